@@ -1,0 +1,139 @@
+noise of the core at the two switched LO states
+.include circuit/mixer_analog.spice
+
+* supplies and reference
+vcc vcc 0 {vdd}
+vdl vdd_logic 0 {vdd_logic}
+iref_a vcc iref_a 50u
+iref_g vcc iref_g 50u
+iref_l vcc iref_l 50u
+
+* RF source, 1 V of differential EMF for the ac runs, 100 ohm
+vrf rf_src_p rf_src_n dc 0 ac 1
+vrf_ref rf_src_n 0 0
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* core held at a switched state through the follower's output impedance, about 25 ohm
+* The state sign is a parameter, so one deck runs both states with the same devices.
+.param state=1 hold=0.12
+xbias_a iref_a vcc 0 vb_tail_a vb_rf_a vb_lo_a vb_ef_a vb_dac_a vb_dacc_a vb_cmp_a vb_cmpc_a bias
+vhold_p hold_p vb_lo_a {state*hold}
+vhold_n hold_n vb_lo_a {-state*hold}
+rlo_p hold_p lo_p 25
+rlo_n hold_n lo_n 25
+xcore_a rf_p rf_n lo_p lo_n if_p if_n vb_rf_a vb_tail_a 0 vdd_logic vcc 0 core
+rif_p if_p 0 10k
+rif_n if_n 0 10k
+cif_p if_p 0 2p
+cif_n if_n 0 2p
+iz 0 if_p dc 0 ac 0
+
+* the same core with its IF nodes held, for the transconductance into the quad
+vrfg rfg_src_p rfg_src_n dc 0 ac 1
+vrfg_ref rfg_src_n 0 0
+rrfg_p rfg_src_p rfg_p 50
+rrfg_n rfg_src_n rfg_n 50
+xbias_g iref_g vcc 0 vb_tail_g vb_rf_g vb_lo_g vb_ef_g vb_dac_g vb_dacc_g vb_cmp_g vb_cmpc_g bias
+vholdg_p holdg_p vb_lo_g {state*hold}
+vholdg_n holdg_n vb_lo_g {-state*hold}
+rlog_p holdg_p log_p 25
+rlog_n holdg_n log_n 25
+xcore_g rfg_p rfg_n log_p log_n ifg_p ifg_n vb_rf_g vb_tail_g 0 vdd_logic vcc 0 core
+vifg_p ifg_p 0 dc {0.68*vdd}
+vifg_n ifg_n 0 dc {0.68*vdd}
+
+* the LO buffer into a core, for the LO amplitude at the quad bases
+xbias_l iref_l vcc 0 vb_tail_l vb_rf_l vb_lo_l vb_ef_l vb_dac_l vb_dacc_l vb_cmp_l vb_cmpc_l bias
+vlo_p lo_src_p 0 dc 0 sin(0 0.15 2.44g 0 0 0)
+vlo_n lo_src_n 0 dc 0 sin(0 0.15 2.44g 0 0 180)
+rlo_sp lo_src_p lo_in_p 50
+rlo_sn lo_src_n lo_in_n 50
+xlo_l lo_in_p lo_in_n lol_p lol_n vb_lo_l vb_ef_l vcc 0 lo_buffer
+xcore_l rfl_p rfl_n lol_p lol_n ifl_p ifl_n vb_rf_l vb_tail_l 0 vdd_logic vcc 0 core
+rrfl_p rfl_p 0 50
+rrfl_n rfl_n 0 50
+rifl_p ifl_p 0 10k
+rifl_n ifl_n 0 10k
+cifl_p ifl_p 0 2p
+cifl_n ifl_n 0 2p
+
+* zero-bias Cje of one quad transistor (six Nx=10)
+vcje_b cje_b 0 dc 0 ac 0
+vcje_e cje_e 0 dc 0
+xcje1 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje2 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje3 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje4 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje5 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje6 0 cje_b cje_e 0 npn13G2 Nx=10
+
+* KLU breaks .noise
+.options sparse
+
+* simulation temperature as a voltage, for the post script
+btemp temp_node 0 v=temper
+rtemp temp_node 0 1meg
+.control
+* Figures pass between analyses as control variables, because each analysis opens its own plot.
+
+* operating point: pair current, base resistance of one quad transistor (six instances), temperature
+op
+let value = @n.xcore_a.xtail.nsg13_hv_nmos[ids]/2
+set i_q = "$&value"
+let value = 1/(6*@q.xcore_a.xquad.xq1a.qnpn13g2[gx]) + 25
+set rb = "$&value"
+let value = v(temp_node)
+set temp_c = "$&value"
+
+* state A
+alterparam state=1
+reset
+noise v(if_p,if_n) vrf lin 1 2.45g 2.45g
+let value = inoise_spectrum^2
+set in_a = "$&value"
+ac lin 1 2.45g 2.45g
+let value = mag(i(vifg_p)-i(vifg_n))
+set gm_a = "$&value"
+
+* state B
+alterparam state=-1
+reset
+noise v(if_p,if_n) vrf lin 1 2.45g 2.45g
+let value = inoise_spectrum^2
+set in_b = "$&value"
+ac lin 1 2.45g 2.45g
+let value = mag(i(vifg_p)-i(vifg_n))
+set gm_b = "$&value"
+
+* one side's IF load at 10 MHz
+alter vrf acmag=0
+alter vrfg acmag=0
+alter iz acmag=1
+ac lin 1 10meg 10meg
+let value = mag(v(if_p))
+set z_load = "$&value"
+alter iz acmag=0
+
+* Cje at the LO frequency
+alter vcje_b acmag=1
+ac lin 1 2.44g 2.44g
+let value = abs(imag(i(vcje_e)))/(2*pi*2.44e9)
+set cje = "$&value"
+
+* LO amplitude at the quad bases, 2 LO periods after 8 of settling
+tran 2p 4.1n 0 5p
+let vlo = v(lol_p)-v(lol_n)
+meas tran vlo_max max vlo from=3.28n to=4.1n
+meas tran vlo_min min vlo from=3.28n to=4.1n
+let v_lo = (vlo_max-vlo_min)/2
+
+* hand the figures to the post script
+let gain_a = $gm_a*$z_load
+let gain_b = $gm_b*$z_load
+let onoise_a = $in_a*gain_a^2
+let onoise_b = $in_b*gain_b^2
+echo "onoise_a onoise_b gain_a gain_b i_q v_lo f_lo cje rb temp_c z_load" > noise.txt
+echo "$&onoise_a $&onoise_b $&gain_a $&gain_b $i_q $&v_lo 2.44e9 $cje $rb $temp_c $z_load" >> noise.txt
+.endc
+.end

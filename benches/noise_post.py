@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Noise figure estimate post script"""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts import lptv_noise, measure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="SSB noise figure estimate from .noise at the quad's switched states.")
+    parser.add_argument("--file", required=True, help="file in $SIGNOFF_DIR with one row of values")
+    args = parser.parse_args()
+
+    # Read the single row
+    path = measure.signoff_file(args.file)
+    print(f"reading {path}", file=sys.stderr)
+    columns = measure.read_columns(path, lptv_noise.NOISE_COLUMNS)
+    rows = len(columns["onoise_a"])
+    if rows != 1:
+        raise measure.MeasureError(f"{path}: {rows} data rows, expected exactly one")
+    values = {name: float(columns[name][0]) for name in lptv_noise.NOISE_COLUMNS}
+
+    result = lptv_noise.estimate(values)
+    measure.print_figures({name: result[name] for name in (
+        "nf_ssb_db", "ratio", "share_source_pct", "share_static_pct", "share_shot_pct",
+        "share_rb_pct")})
+
+
+if __name__ == "__main__":
+    measure.run_front_end(main)

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Trim search under mismatch"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+EXPECTED = ("offset_lo_mv", "code", "offset_trimmed_signed_mv", "offset_untrimmed_signed_mv",
+            "comparator_offset_mv", "lsb_mv", "dnl_major_mv")
+
+DECK = """trim search, one mismatch sample
+.include {header}
+.include {netlist}
+.include {root}/circuit/mixer_analog.spice
+
+* supplies and reference
+vcc vcc 0 {{vdd}}
+vdl vdd_logic 0 {{vdd_logic}}
+iref vcc iref 50u
+
+* RF idle, LO switched by a parameter
+.param lo_on=1 alo=0.15
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+vlo_p lo_src_p 0 sin(0 {{alo*lo_on}} 2.44g 0 0 0)
+vlo_n lo_src_n 0 sin(0 {{alo*lo_on}} 2.44g 0 0 180)
+rlo_p lo_src_p lo_in_p 50
+rlo_n lo_src_n lo_in_n 50
+
+* IF loads, and a bench current that sets a differential for the comparator's trip point
+.param inject=0
+rif_p if_p 0 10k
+rif_n if_n 0 10k
+cif_p if_p 0 2p
+cif_n if_n 0 2p
+iinj if_p if_n {{inject}}
+
+* logic inputs from 50 ohm
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 mute_on=1 cen=0
+vt0 t0s 0 {{b0*vdd_logic}}
+vt1 t1s 0 {{b1*vdd_logic}}
+vt2 t2s 0 {{b2*vdd_logic}}
+vt3 t3s 0 {{b3*vdd_logic}}
+vt4 t4s 0 {{b4*vdd_logic}}
+vt5 t5s 0 {{b5*vdd_logic}}
+rt0 t0s trim0 50
+rt1 t1s trim1 50
+rt2 t2s trim2 50
+rt3 t3s trim3 50
+rt4 t4s trim4 50
+rt5 t5s trim5 50
+vmute mutes 0 {{mute_on*vdd_logic}}
+rmute mutes mute 50
+vcen cens 0 {{cen*vdd_logic}}
+rcen cens cmp_en 50
+vclk clks 0 pulse(0 {{vdd_logic}} 40n 1n 1n 48n 200n)
+rclk clks cmp_clk 50
+
+xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
+cout cmp 0 5f
+
+.options method=gear reltol=1e-4
+.control
+* Figures pass between analyses as control variables, because each analysis opens its own plot.
+* alterparam takes one parameter at a time.
+save v(if_p) v(if_n) v(cmp)
+
+* core offset with the LO running, muted at mid-scale as during the search, 50 LO periods
+tran 5p 70.5n 0 10p
+let vdiff = v(if_p)-v(if_n)
+meas tran lo_offset avg vdiff from=50n to=70.4918n
+set offset_lo = "$&lo_offset"
+destroy all
+
+* DAC codes by op without the LO, muted, for the search and the major carry
+alterparam lo_on=0
+reset
+op
+let value = v(if_p)-v(if_n)
+set ref32 = "$&value"
+destroy all
+alterparam b5=0
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let value = v(if_p)-v(if_n)
+set code31 = "$&value"
+destroy all
+alterparam b5=1
+alterparam b4=1
+alterparam b3=1
+alterparam b2=1
+alterparam b1=1
+alterparam b0=1
+reset
+op
+let value = v(if_p)-v(if_n)
+set code63 = "$&value"
+destroy all
+alterparam b5=0
+alterparam b4=0
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+reset
+op
+let value = v(if_p)-v(if_n)
+set code0 = "$&value"
+destroy all
+
+* half-step released at mid-scale
+alterparam b5=1
+alterparam mute_on=0
+reset
+op
+let value = v(if_p)-v(if_n)
+set unmuted32 = "$&value"
+destroy all
+alterparam mute_on=1
+
+* comparator trip point without the LO, by bisection on the bench current
+* A positive bench current pulls if_p down, so a decision of 1 asks for more of it.
+alterparam cen=1
+set low = -20e-6
+set high = 20e-6
+set trip = 0
+let step = 0
+while step lt 12
+  let middle = ($low+$high)/2
+  alterparam inject=$&middle
+  reset
+  tran 0.1n 90n 0 0.2n
+  let vdiff = v(if_p)-v(if_n)
+  meas tran decision find v(cmp) at=85n
+  meas tran input find vdiff at=39n
+  set trip = "$&input"
+  if decision gt 0.5*{vdd_logic_value}
+    set low = "$&middle"
+  else
+    set high = "$&middle"
+  end
+  destroy all
+  let step = step+1
+end
+alterparam cen=0
+alterparam inject=0
+
+* search as the logic does it, each trial code by op plus the LO offset
+set code = 0
+let bit = 32
+while bit ge 1
+  let trial = $code + bit
+  let c5 = floor(trial/32)
+  let c4 = floor(trial/16) - 2*floor(trial/32)
+  let c3 = floor(trial/8) - 2*floor(trial/16)
+  let c2 = floor(trial/4) - 2*floor(trial/8)
+  let c1 = floor(trial/2) - 2*floor(trial/4)
+  let c0 = trial - 2*floor(trial/2)
+  alterparam b5=$&c5
+  alterparam b4=$&c4
+  alterparam b3=$&c3
+  alterparam b2=$&c2
+  alterparam b1=$&c1
+  alterparam b0=$&c0
+  reset
+  op
+  let residue = v(if_p)-v(if_n) + $offset_lo - $ref32
+  if residue gt $trip
+    set code = "$&trial"
+  end
+  destroy all
+  let bit = floor(bit/2)
+end
+
+* final transient at the chosen code, unmuted, LO running
+let code = $code
+let c5 = floor(code/32)
+let c4 = floor(code/16) - 2*floor(code/32)
+let c3 = floor(code/8) - 2*floor(code/16)
+let c2 = floor(code/4) - 2*floor(code/8)
+let c1 = floor(code/2) - 2*floor(code/4)
+let c0 = code - 2*floor(code/2)
+alterparam b5=$&c5
+alterparam b4=$&c4
+alterparam b3=$&c3
+alterparam b2=$&c2
+alterparam b1=$&c1
+alterparam b0=$&c0
+alterparam mute_on=0
+alterparam lo_on=1
+reset
+tran 5p 70.5n 0 10p
+let vdiff = v(if_p)-v(if_n)
+meas tran trimmed avg vdiff from=50n to=70.4918n
+
+* report
+let offset_lo_mv = 1e3*$offset_lo
+let code = $code
+let offset_trimmed_signed_mv = 1e3*trimmed
+let offset_untrimmed_signed_mv = 1e3*($offset_lo + $unmuted32 - $ref32)
+let comparator_offset_mv = 1e3*$trip
+let lsb_mv = 1e3*($code0 - $code63)/63
+let dnl_major_mv = 1e3*($code31 - $ref32) - lsb_mv
+echo "offset_lo_mv = $&offset_lo_mv"
+echo "code = $&code"
+echo "offset_trimmed_signed_mv = $&offset_trimmed_signed_mv"
+echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
+echo "comparator_offset_mv = $&comparator_offset_mv"
+echo "lsb_mv = $&lsb_mv"
+echo "dnl_major_mv = $&dnl_major_mv"
+.endc
+.end
+"""
+
+
+def write_spiceinit(work):
+    """Give ngspice one thread and the kit's compiled models, unless the run folder has a start-up file."""
+    spiceinit = work / ".spiceinit"
+    if spiceinit.exists():
+        return
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    spiceinit.write_text("\n".join(lines) + "\n")
+
+
+def run_search(work, header, netlist, vdd_logic):
+    """Write and run the deck, and return the figures that it printed."""
+    deck = work / "trim_search.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, vdd_logic_value=vdd_logic))
+    write_spiceinit(work)
+    print(f"running {deck}", file=sys.stderr)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
+                            timeout=1800)
+    (work / "trim_search.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}, see {work / 'trim_search.log'}")
+    return parse_figures(result.stdout + result.stderr)
+
+
+def parse_figures(text):
+    """Read the report lines, failing on an error message or a missing or non-finite figure."""
+    for line in text.splitlines():
+        if line.startswith("Warning from checkvalid") or re.search(r"\berror\b", line, re.IGNORECASE) or "failed" in line:
+            raise RuntimeError(f"ngspice reported: {line.strip()}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in EXPECTED:
+            figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in EXPECTED if name not in figures]
+    if missing:
+        raise RuntimeError(f"no value for {', '.join(missing)}")
+    for name, value in figures.items():
+        if value != value or abs(value) == float("inf"):
+            raise RuntimeError(f"{name} is {value}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Trim search of one mismatch sample.")
+    parser.parse_args()
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
+    except KeyError as missing:
+        print(f"trim_search: {missing.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = run_search(work, header, netlist, vdd_logic)
+    except (RuntimeError, subprocess.TimeoutExpired) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        return 1
+
+    # Print magnitudes for the rows, signed values beside them
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"offset_untrimmed_mv = {abs(figures['offset_untrimmed_signed_mv']):.6g}")
+    print(f"offset_trimmed_mv = {abs(figures['offset_trimmed_signed_mv']):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

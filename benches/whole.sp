@@ -1,0 +1,87 @@
+whole circuit: power-up, calibration by the logic, then conversion
+.include circuit/mixer_analog.spice
+.include circuit/orpine_mixer.spice
+
+* supplies ramped over 100 ns, reference with them
+vcc vcc 0 pwl(0 0 100n {vdd})
+vdl vdd_logic 0 pwl(0 0 100n {vdd_logic})
+gref vcc iref cur='50u*min(time/100n, 1)'
+
+* clock, 20 MHz from 50 ohm with 1 ns edges
+vclk clk_src 0 pulse(0 {vdd_logic} 110n 1n 1n 24n 50n)
+rclk clk_src clk 50
+
+* reset released at 150 ns, enable raised at 350 ns
+vrst rst_src 0 pwl(0 0 150n 0 151n {vdd_logic})
+rrst rst_src rst_n 50
+ven en_src 0 pwl(0 0 350n 0 351n {vdd_logic})
+ren en_src en 50
+
+* RF at -30 dBm from the start, so calibration runs with a carrier present
+.param arf=14.142m alo=0.15
+vrf_p rf_src_p 0 sin(0 {arf} 2.45g 0 0 0)
+vrf_n rf_src_n 0 sin(0 {arf} 2.45g 0 0 180)
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* LO, 300 mV peak differential EMF from 100 ohm
+vlo_p lo_src_p 0 sin(0 {alo} 2.44g 0 0 0)
+vlo_n lo_src_n 0 sin(0 {alo} 2.44g 0 0 180)
+rlo_p lo_src_p lo_in_p 50
+rlo_n lo_src_n lo_in_n 50
+
+* IF loads
+rif_p if_p 0 10k
+rif_n if_n 0 10k
+cif_p if_p 0 2p
+cif_n if_n 0 2p
+cdone done 0 10f
+
+* compiled calibration logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_cosim.vvp"]
+
+xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done orpine_mixer
+
+.options method=gear reltol=1e-4 interp
+.control
+save v(if_p) v(if_n) v(rf_p) v(rf_n) v(en) v(done) i(vcc) v(vcc)
++ v(xdut.xanalog.xcore.quad_in_p) v(xdut.xanalog.xcore.quad_in_n)
++ v(xdut.xanalog.xcore.xgm.e_p) v(xdut.xanalog.xcore.xgm.e_n)
++ v(xdut.xanalog.xlo.ef_p) v(xdut.xanalog.xlo.ef_n) v(xdut.xanalog.vb_lo) v(xdut.xanalog.xbias.rep_e)
++ v(xdut.xanalog.xcmp.col_p) v(xdut.xanalog.xcmp.col_n) v(xdut.xanalog.xcmp.emit)
+tran 10p 1.46u 0 10p
+
+* write the waveforms for the post script
+let vif = v(if_p)-v(if_n)
+let vrf = v(rf_p)-v(rf_n)
+let isupply = -i(vcc)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt vif vrf en done isupply
+
+* highest npn Vce after the ramp, every collector-emitter pair of the circuit
+let vce_q1 = v(if_p)-v(xdut.xanalog.xcore.quad_in_p)
+let vce_q2 = v(if_n)-v(xdut.xanalog.xcore.quad_in_p)
+let vce_q3 = v(if_n)-v(xdut.xanalog.xcore.quad_in_n)
+let vce_q4 = v(if_p)-v(xdut.xanalog.xcore.quad_in_n)
+let vce_gp = v(xdut.xanalog.xcore.quad_in_p)-v(xdut.xanalog.xcore.xgm.e_p)
+let vce_gn = v(xdut.xanalog.xcore.quad_in_n)-v(xdut.xanalog.xcore.xgm.e_n)
+let vce_fp = v(vcc)-v(xdut.xanalog.xlo.ef_p)
+let vce_fn = v(vcc)-v(xdut.xanalog.xlo.ef_n)
+let vce_rep = v(xdut.xanalog.vb_lo)-v(xdut.xanalog.xbias.rep_e)
+let vce_cp = v(xdut.xanalog.xcmp.col_p)-v(xdut.xanalog.xcmp.emit)
+let vce_cn = v(xdut.xanalog.xcmp.col_n)-v(xdut.xanalog.xcmp.emit)
+let vce_all = vce_q1
+let vce_all = vce_all + (vce_q2-vce_all+abs(vce_q2-vce_all))/2
+let vce_all = vce_all + (vce_q3-vce_all+abs(vce_q3-vce_all))/2
+let vce_all = vce_all + (vce_q4-vce_all+abs(vce_q4-vce_all))/2
+let vce_all = vce_all + (vce_gp-vce_all+abs(vce_gp-vce_all))/2
+let vce_all = vce_all + (vce_gn-vce_all+abs(vce_gn-vce_all))/2
+let vce_all = vce_all + (vce_fp-vce_all+abs(vce_fp-vce_all))/2
+let vce_all = vce_all + (vce_fn-vce_all+abs(vce_fn-vce_all))/2
+let vce_all = vce_all + (vce_rep-vce_all+abs(vce_rep-vce_all))/2
+let vce_all = vce_all + (vce_cp-vce_all+abs(vce_cp-vce_all))/2
+let vce_all = vce_all + (vce_cn-vce_all+abs(vce_cn-vce_all))/2
+meas tran vce_max_v max vce_all from=100n to=1.46u
+.endc
+.end

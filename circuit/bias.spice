@@ -1,0 +1,73 @@
+* bias
+.subckt bias iref vcc vss vb_tail vb_rf vb_lo vb_ef vb_dac vb_dacc vb_cmp vb_cmpc
+
+* reference, a stacked pair of 10u/1u diodes at 50 uA
+* The lower diode sets every mirror gate, the upper one the cascode gates, so a cascoded output
+* copies the reference at the same drain voltage.
+xmr_c iref iref ref_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmr ref_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* filtered copies for the tail and the follower sinks, 20 kohm and 2 pF
+* They keep the LO kicked back through the sinks' Cgd off the reference.
+xrf_tail ref_mid vb_tail vss rppd w=0.5u l=38.6u
+xcd_tail vb_tail vss cap_cmim w=36.5u l=36.5u
+xrf_ef ref_mid vb_ef vss rppd w=0.5u l=38.6u
+xcd_ef vb_ef vss cap_cmim w=36.5u l=36.5u
+
+* load replica for the quad base dc
+* Two load units in series carry half of one IF node's current, and 20 kohm stands for the
+* half of the 10 kohm user load, so vb_lo copies the IF dc across rsil corners and supply.
+xrr_1 vcc rep_mid vss rsil w=1u l=180.8u
+xrr_2 rep_mid vb_lo vss rsil w=1u l=180.8u
+xrallow vb_lo vss vss rppd w=0.5u l=38.6u
+xcd_lo vb_lo vss cap_cmim w=36.5u l=36.5u
+
+* quad emitter replica, one quad transistor (six Nx=10) at its balanced current
+xqr1 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+xqr2 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+xqr3 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+xqr4 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+xqr5 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+xqr6 vb_lo vb_lo rep_e vss npn13G2 Nx=10
+
+* gm base at 0.65 of a Vbe below vb_lo
+* Gm Vbc is then 0.35 Vbe, +0.22 to +0.28 V over temperature, which frees tail headroom at ss_cold.
+xrd_a vb_lo vb_rf vss rppd w=0.5u l=46.4u
+xrd_b vb_rf rep_e vss rppd w=0.5u l=25.0u
+xcd_rf vb_rf vss cap_cmim w=36.5u l=36.5u
+
+* replica sink, 6.24 units for 312 uA: (0.6 mA + DAC share) / 2
+xmrep_c rep_e iref rep_s vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u
+xmrep rep_s ref_mid vss vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u
+
+* pmos mirror for the biases that need a sourced current, 50 uA reference
+xmps_c pref iref ps_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmps ps_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmpd pref pref vcc vcc sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+
+* comparator tail gate, a 1u/2u diode at 10 uA: the tail's 5u/2u density at 50 uA
+xmpo_cmp vb_cmp pref vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmd_cmp vb_cmp vb_cmp vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcd_cmp vb_cmp vss cap_cmim w=25.8u l=25.8u
+
+* DAC source gate, four DAC units at their 0.73 uA each
+xmpo_dac vb_dac pref vcc vcc sg13_hv_pmos w=0.584u l=2u as=0.2p ad=0.2p ps=1.85u pd=1.85u
+xmd_dac vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xcd_dac vb_dac vss cap_cmim w=25.8u l=25.8u
+
+* DAC cascode gate, two stacked diodes of four cascode units
+xmpo_dacc vb_dacc pref vcc vcc sg13_hv_pmos w=0.584u l=2u as=0.2p ad=0.2p ps=1.85u pd=1.85u
+xmd_dacc_hi vb_dacc vb_dacc dacc_mid vss sg13_hv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xmd_dacc_lo dacc_mid dacc_mid vss vss sg13_hv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* comparator fold gate, a pmos diode hung from sixteen load units at 50 uA
+* The string copies the preamplifier's load drop, so the fold devices keep their headroom
+* as rsil and the supply move.
+xrc_1 vcc cmpc_1 vss rsil w=1u l=724u
+xrc_2 cmpc_1 cmpc_2 vss rsil w=1u l=724u
+xrc_3 cmpc_2 cmpc_3 vss rsil w=1u l=724u
+xrc_4 cmpc_3 cmpc_src vss rsil w=1u l=724u
+xmpd_cmpc vb_cmpc vb_cmpc cmpc_src cmpc_src sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
+xms_cmpc_c vb_cmpc iref cmpc_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xms_cmpc cmpc_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+.ends bias

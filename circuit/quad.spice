@@ -1,0 +1,51 @@
+* switching quad
+.subckt quad in_p in_n lo_p lo_n if_p if_n vcc vss wires=1
+
+* loads, 180.8 um of 1 um rsil = 1.25 kohm, ratio-matched to the emitter resistors
+xrl_p vcc if_p vss rsil w=1u l=180.8u
+xrl_n vcc if_n vss rsil w=1u l=180.8u
+
+* pair on in_p: lo_p side
+* Six Nx=10 instances a transistor put 2*pi*2.44G*Cje*V_LO/I_Q near one (136 fF zero-bias Cje).
+* They are repeated rather than m= so that each draws its own area mismatch.
+xq1a if_p lo_p in_p vss npn13G2 Nx=10
+xq1b if_p lo_p in_p vss npn13G2 Nx=10
+xq1c if_p lo_p in_p vss npn13G2 Nx=10
+xq1d if_p lo_p in_p vss npn13G2 Nx=10
+xq1e if_p lo_p in_p vss npn13G2 Nx=10
+xq1f if_p lo_p in_p vss npn13G2 Nx=10
+
+* pair on in_p: lo_n side
+xq2a if_n lo_n in_p vss npn13G2 Nx=10
+xq2b if_n lo_n in_p vss npn13G2 Nx=10
+xq2c if_n lo_n in_p vss npn13G2 Nx=10
+xq2d if_n lo_n in_p vss npn13G2 Nx=10
+xq2e if_n lo_n in_p vss npn13G2 Nx=10
+xq2f if_n lo_n in_p vss npn13G2 Nx=10
+
+* pair on in_n: lo_p side
+xq3a if_n lo_p in_n vss npn13G2 Nx=10
+xq3b if_n lo_p in_n vss npn13G2 Nx=10
+xq3c if_n lo_p in_n vss npn13G2 Nx=10
+xq3d if_n lo_p in_n vss npn13G2 Nx=10
+xq3e if_n lo_p in_n vss npn13G2 Nx=10
+xq3f if_n lo_p in_n vss npn13G2 Nx=10
+
+* pair on in_n: lo_n side
+xq4a if_p lo_n in_n vss npn13G2 Nx=10
+xq4b if_p lo_n in_n vss npn13G2 Nx=10
+xq4c if_p lo_n in_n vss npn13G2 Nx=10
+xq4d if_p lo_n in_n vss npn13G2 Nx=10
+xq4e if_p lo_n in_n vss npn13G2 Nx=10
+xq4f if_p lo_n in_n vss npn13G2 Nx=10
+
+* estimated wire loads
+* The common-centroid array spreads each transistor over 60 um, so each LO and emitter net carries about
+* 150 um of Metal2 and each IF net 250 um. Set wires=0 once the block is drawn and extracted.
+cw_lo_p lo_p vss {wires*25f}
+cw_lo_n lo_n vss {wires*25f}
+cw_in_p in_p vss {wires*20f}
+cw_in_n in_n vss {wires*20f}
+cw_if_p if_p vss {wires*35f}
+cw_if_n if_n vss {wires*35f}
+.ends quad

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases through it at the worst corner. A second reading of the plan and the specification added
+cases S1 to S4. Each case below held for the plan, and the table gives its fix and the bench or
+run that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each LO follower sinks the Cje and Cbc current of the two quad transistors that it turns
+       off. That is 2.3 mA peak at tt and 2.7 mA at ss_cold, against a 2.2 mA sink, so the
+       follower cut off on every falling edge.
+     - serious
+     - Sink scaled to the quad, 2.6 mA a follower. The quad bases are AC-coupled, so the sink
+       has volts of headroom.
+     - ``conversion`` prints ``follower_min_ma`` at every corner.
+   * - R2
+     - The IIP3 budget left out the quad's own IM3 and the rsil crossing (0.68 times nominal
+       at bcs and -40 C), where the pair alone gave -7.5 dBm.
+     - serious
+     - Both terms budgeted, R_E of 150 ohm, a large IF drop kept safe by replica biasing.
+       A 200 ohm shunt termination is the reserve.
+     - ``two_tone`` at every corner. The rsil crossings are runs outside CI.
+   * - R3
+     - Base biases were a fixed current times an absolute resistor. With rsil at the fast,
+       hot, low-supply crossing the tail went into triode, and at ss_cold gm Vbc reached +0.40 V.
+     - serious
+     - The quad base DC is ``vb_lo``, a replica of the IF drop made of two load units at half
+       the IF current with an allowance for the user load. The gm base sits 0.65 of a replica
+       Vbe below it, so gm Vbc is 0.35 Vbe.
+     - ``conversion`` prints ``quad_vbc_max_v``, ``gm_vbc_max_v`` and ``tail_min_v``.
+   * - R4
+     - With the 10 kohm loads returned to ground and R_L 1.35 times nominal, the quad reached
+       Vbc of +0.58 V at the tone peaks.
+     - serious
+     - Loads return to ground in every bench. The quad base follows the IF drop.
+     - ``conversion`` and ``two_tone`` margins, and the crossing runs outside CI.
+   * - R5
+     - The CPU time of the whole bench and of CI was understated.
+     - serious
+     - The whole bench is cut to 1.5 us. The trim search runs the LO only in its two offset
+       transients. The CPU time of each bench is recorded in the README.
+     - CPU time in the README's results.
+   * - R6
+     - The followers are AC-coupled, so the psrr and noise benches could not freeze the quad.
+     - minor
+     - ``psrr`` runs at the DC point with the quad balanced. ``noise`` holds the core's LO
+       ports at each switched state through 25 ohm, the follower's output impedance.
+     - ``psrr`` and ``noise``.
+   * - R7
+     - A sign-only search truncates, leaving up to one LSB, and the DAC's DNL at the major carry
+       was not budgeted.
+     - minor
+     - A half-LSB source steered by ``mute`` (see S2). DNL at the major carry is budgeted and
+       printed.
+     - ``trim_search`` prints ``dnl_major_mv`` under mismatch.
+   * - R8
+     - The LO step enters through coupling caps and droops, so it has no final value, and a 1 ns
+       edge hides ringing near 22 GHz.
+     - minor
+     - Overshoot is read against the mean 100 to 200 ps after a 10 ps step.
+     - ``lo_step`` at every corner.
+   * - R9
+     - The comparator preamplifier has the highest Vce during calibration, near 1.5 V at the
+       rsil extreme with a fixed load drop.
+     - minor
+     - Its load is four core load units at a sixth of the core current, so its drop tracks the
+       IF drop.
+     - ``whole`` at 3.6 V prints ``vce_max_v`` over every npn, the comparator's included.
+   * - S1
+     - A -30 dBm carrier present at enable gives 87 mV at the IF unmuted. A shunt switch against
+       100 ohm leaves over 10 mV, which the 100 ns bit period samples as DC and trims in.
+     - serious
+     - Series hv switches at the pins (0 V of source, so vcc of gate drive) ahead of the shunt
+       switch across the gm bases.
+     - ``whole`` applies the carrier from t = 0, so calibration runs with it present.
+   * - S2
+     - A fixed half-LSB source only shifts which code is chosen. The residue still lies within
+       one LSB on one side, 1.6 mV (2.2 mV at the rsil extreme), not half of that.
+     - serious
+     - The half-LSB source is steered into ``if_n`` while ``mute`` is high and into ``if_p``
+       after, which moves the final residue by half a step onto zero.
+     - ``trim_search`` and ``whole``, offset after trim.
+   * - S3
+     - Switching the comparator off after calibration lifts its collectors to vcc, so its Vce
+       reaches about 1.7 V at 3.6 V for as long as the mixer runs.
+     - serious
+     - The preamplifier and fold stay biased, and ``cmp_en`` gates only the latch.
+     - ``whole`` at 3.6 V, ``vce_max_v`` taken over the whole run after the ramp.
+   * - S4
+     - The effect of lowering ``en`` was undefined, and the natural readings lose the trim or
+       leave the RF muted.
+     - serious
+     - A rising ``en`` starts a search. Lowering ``en`` after ``done`` holds the code and
+       ``done``. Lowering it mid-search unmutes at once, keeps ``done`` low and restores the
+       last completed code.
+     - ``logic`` bench, with aborts at every edge and a second calibration.

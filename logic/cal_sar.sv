@@ -1,0 +1,121 @@
+// IF offset calibration SAR
+
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       cmp,
+    output logic [5:0] trim,
+    output logic       mute,
+    output logic       cmp_en,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+    localparam logic [5:0] MID_SCALE = 6'b100000;
+    localparam logic [1:0] SETTLE_LAST = 2'd3;
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        SEARCH
+    } state_t;
+
+    state_t     state;
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic [2:0] en_sync;
+    logic       en_level;
+    logic       en_rise;
+    logic [1:0] settle_count;
+    logic [5:0] trial;
+    logic [5:0] kept_code;
+    logic [5:0] decided;
+
+    // Release reset on a clock edge, assert it at once
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Synchronise en, keep one more stage for its rising edge
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            en_sync <= 3'b000;
+        else
+            en_sync <= {en_sync[1:0], en};
+    end
+
+    assign en_level = en_sync[1];
+    assign en_rise  = en_sync[1] & ~en_sync[2];
+
+    // Keep or clear the trial bit, then try the next one
+    assign decided = (cmp ? trim : trim & ~trial) | (trial >> 1);
+
+    // Calibration sequence
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= IDLE;
+            settle_count <= '0;
+            trial        <= '0;
+            trim         <= MID_SCALE;
+            kept_code    <= MID_SCALE;
+            mute         <= 1'b0;
+            cmp_en       <= 1'b0;
+            cmp_clk      <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (en_rise) begin
+                        state        <= SETTLE;
+                        settle_count <= SETTLE_LAST;
+                        trial        <= MID_SCALE;
+                        trim         <= MID_SCALE;
+                        mute         <= 1'b1;
+                        cmp_en       <= 1'b1;
+                        done         <= 1'b0;
+                    end
+                end
+
+                SETTLE, SEARCH: begin
+                    if (!en_level) begin
+                        // Abort and fall back to the last finished code
+                        state   <= IDLE;
+                        trim    <= kept_code;
+                        mute    <= 1'b0;
+                        cmp_en  <= 1'b0;
+                        cmp_clk <= 1'b0;
+                    end else if (state == SETTLE) begin
+                        if (settle_count == '0)
+                            state <= SEARCH;
+                        settle_count <= settle_count - 2'd1;
+                    end else if (!cmp_clk) begin
+                        cmp_clk <= 1'b1;
+                    end else begin
+                        cmp_clk <= 1'b0;
+                        trim    <= decided;
+                        trial   <= trial >> 1;
+                        if (trial[0]) begin
+                            // Last bit decided, so the code is final
+                            state     <= IDLE;
+                            kept_code <= decided;
+                            mute      <= 1'b0;
+                            cmp_en    <= 1'b0;
+                            done      <= 1'b1;
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

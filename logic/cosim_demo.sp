@@ -1,0 +1,80 @@
+Calibration logic co-simulation demo
+
+.param vdd_logic=1.2
+.param offset=12.3m
+.csparam expected_code={max(0, min(63, floor((offset + 50.8m) / 1.6m)))}
+
+* Clock, reset and enable
+vclk clk 0 pulse(0 {vdd_logic} 10n 1n 1n 24n 50n)
+vrst rst_n 0 pwl(0 0 100n 0 101n {vdd_logic})
+ven en 0 pwl(0 0 300n 0 301n {vdd_logic})
+
+* IF residue in volts, trim bits and the half-LSB source steered by mute
+bres residue 0 v = {offset}
++ + (63 - 2 * (32*v(trim5) + 16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0)) / {vdd_logic}) * 0.8m
++ + (2 * v(mute) / {vdd_logic} - 1) * 0.4m
+rres residue 0 1meg
+
+* Comparator, low while disabled
+bcmp cmp 0 v = v(cmp_en) * (0.5 + 0.5 * tanh(v(residue) / 50u))
+rcmp cmp 0 1meg
+
+* Logic inputs, in[3:0] = {cmp, en, rst_n, clk}
+ain [cmp en rst_n clk] [d_cmp d_en d_rst_n d_clk] to_logic
+.model to_logic adc_bridge in_low={vdd_logic/2} in_high={vdd_logic/2}
+
+* Calibration logic in Icarus
+* ngspice lowers the case of sim_args, so a path with capitals needs a link of its own.
+acal [d_cmp d_en d_rst_n d_clk] [d_done d_cmp_clk d_cmp_en d_mute d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] cal_logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_cosim.vvp"]
+
+* Logic outputs, out[9:0] = {done, cmp_clk, cmp_en, mute, trim[5:0]}
+aout [d_done d_cmp_clk d_cmp_en d_mute d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
++ [done cmp_clk cmp_en mute trim5 trim4 trim3 trim2 trim1 trim0] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vdd_logic}
+rdone done 0 1meg
+
+.control
+set num_threads=1
+tran 0.5n 1.5u
+
+* Preset the times, because a failed meas leaves its vector as it was
+* Compare with gt, lt and ne, since > and < redirect output in a control line
+let en_time = -1
+let done_time = -1
+meas tran en_time when v(en)=0.6 rise=1
+meas tran done_time when v(done)=0.6 rise=1
+meas tran final_residue find v(residue) at=1.45u
+
+* Read the code at the end of the run
+let end_index = length(time) - 1
+let bit5 = v(trim5)[end_index] gt 0.6
+let bit4 = v(trim4)[end_index] gt 0.6
+let bit3 = v(trim3)[end_index] gt 0.6
+let bit2 = v(trim2)[end_index] gt 0.6
+let bit1 = v(trim1)[end_index] gt 0.6
+let bit0 = v(trim0)[end_index] gt 0.6
+let code = 32*bit5 + 16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0
+let cal_time_us = (done_time - en_time) * 1e6
+let residue_mv = final_residue * 1e3
+
+echo "trim[5:0] $&bit5$&bit4$&bit3$&bit2$&bit1$&bit0"
+print code expected_code
+print done_time cal_time_us residue_mv
+
+* Exit with an error unless done rose in time with the expected code
+if en_time lt 0 or done_time lt en_time
+  echo "cosim_demo: done never rose"
+  quit 1
+end
+if code ne expected_code
+  echo "cosim_demo: code differs from the expected one"
+  quit 1
+end
+if cal_time_us gt 1.5
+  echo "cosim_demo: calibration took longer than 1.5 us"
+  quit 1
+end
+.endc
+
+.end

@@ -1,0 +1,249 @@
+// Calibration logic testbench
+
+`timescale 1ns / 1ps
+
+module tb_cal_sar;
+
+    localparam int START_EDGE     = 3;
+    localparam int FIRST_BIT_EDGE = 7;
+    localparam int DONE_EDGE      = 19;
+    localparam int ABORT_DELAY    = 3;
+    localparam int RESTART_EDGE   = 5;
+    localparam int LSB_UV         = 800;
+    localparam int LOW_LIMIT_UV   = -50800;
+    localparam int HIGH_LIMIT_UV  = 51600;
+    localparam logic [5:0] MID_SCALE = 6'b100000;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       en = 1'b0;
+    logic       cmp;
+    logic [5:0] trim;
+    logic       mute;
+    logic       cmp_en;
+    logic       cmp_clk;
+    logic       done;
+
+    int         offset_uv = 0;
+    logic       decision = 1'bx;
+    int         pulses = 0;
+    int         checks = 0;
+    int         failures = 0;
+    int         calibrations = 0;
+    logic [5:0] last_code = MID_SCALE;
+
+    cal_sar dut (.*);
+
+    always #25 clk = ~clk;
+
+    // Residue at the IF in microvolts, the half-LSB source follows mute
+    function automatic int residue_uv(input logic [5:0] code, input logic muted);
+        return offset_uv + (63 - 2 * int'(code)) * LSB_UV + (muted ? LSB_UV / 2 : -LSB_UV / 2);
+    endfunction
+
+    // Latch decides on the rising cmp_clk and reads unknown while disabled
+    always @(posedge cmp_en)
+        decision = 1'bx;
+
+    always @(posedge cmp_clk) begin
+        decision = residue_uv(trim, mute) > 0;
+        pulses++;
+    end
+
+    assign cmp = cmp_en ? decision : 1'bx;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %t: %s", $time, what);
+        end
+    endtask
+
+    task automatic expect_idle(input logic [5:0] code, input logic done_level, input string label);
+        check(trim === code, $sformatf("%s: trim %b, expected %b", label, trim, code));
+        check(done === done_level, $sformatf("%s: done %b, expected %b", label, done, done_level));
+        check(mute === 1'b0, $sformatf("%s: mute %b, expected 0", label, mute));
+        check(cmp_en === 1'b0, $sformatf("%s: cmp_en %b, expected 0", label, cmp_en));
+        check(cmp_clk === 1'b0, $sformatf("%s: cmp_clk %b, expected 0", label, cmp_clk));
+    endtask
+
+    // Expected code of a rounding search, or the end code out of range
+    task automatic check_code(input string label);
+        int residue;
+        residue = residue_uv(trim, 1'b0);
+        if ($isunknown(trim))
+            check(1'b0, $sformatf("%s: trim %b is unknown", label, trim));
+        else if (offset_uv > HIGH_LIMIT_UV)
+            check(trim === 6'd63, $sformatf("%s: trim %0d, expected 63 above range", label, trim));
+        else if (offset_uv < LOW_LIMIT_UV)
+            check(trim === 6'd0, $sformatf("%s: trim %0d, expected 0 below range", label, trim));
+        else
+            check(residue >= -LSB_UV && residue <= LSB_UV,
+                  $sformatf("%s: trim %0d leaves %0d uV", label, trim, residue));
+    endtask
+
+    // Run one calibration, optionally lowering en after edge abort_after
+    task automatic calibrate(input int offset, input int abort_after, input string label);
+        int   abort_edge;
+        int   last_edge;
+        int   bit_index;
+        logic searching;
+        logic aborted;
+
+        offset_uv  = offset;
+        abort_edge = abort_after > 0 ? abort_after + ABORT_DELAY : DONE_EDGE + 100;
+        aborted    = abort_edge <= DONE_EDGE;
+        last_edge  = (aborted ? abort_edge : DONE_EDGE) + 4;
+
+        // Raise en between clock edges
+        @(posedge clk);
+        #10 en = 1'b1;
+        pulses = 0;
+
+        for (int edge_count = 1; edge_count <= last_edge; edge_count++) begin
+            @(posedge clk);
+            if (edge_count == abort_after)
+                #10 en = 1'b0;
+            #1;
+            searching = edge_count >= START_EDGE && edge_count < DONE_EDGE && edge_count < abort_edge;
+
+            check(mute === searching, $sformatf("%s: edge %0d mute %b", label, edge_count, mute));
+            check(cmp_en === searching, $sformatf("%s: edge %0d cmp_en %b", label, edge_count, cmp_en));
+            check(cmp_clk === (searching && edge_count > FIRST_BIT_EDGE && edge_count % 2 == 0),
+                  $sformatf("%s: edge %0d cmp_clk %b", label, edge_count, cmp_clk));
+            if (edge_count >= START_EDGE)
+                check(done === (!aborted && edge_count >= DONE_EDGE),
+                      $sformatf("%s: edge %0d done %b", label, edge_count, done));
+
+            // Trial bit set, lower bits clear
+            if (searching && edge_count <= FIRST_BIT_EDGE + 1)
+                check(trim === MID_SCALE, $sformatf("%s: edge %0d trim %b", label, edge_count, trim));
+            if (searching && edge_count > FIRST_BIT_EDGE + 1 && edge_count % 2 == 1) begin
+                bit_index = 4 - (edge_count - FIRST_BIT_EDGE - 2) / 2;
+                check(trim[bit_index] === 1'b1 && (trim & ((6'd1 << bit_index) - 6'd1)) === 6'd0,
+                      $sformatf("%s: edge %0d trim %b, trial bit %0d", label, edge_count, trim, bit_index));
+            end
+
+            if (aborted && edge_count >= abort_edge)
+                check(trim === last_code,
+                      $sformatf("%s: edge %0d trim %b after abort, expected %b", label, edge_count, trim, last_code));
+        end
+
+        if (aborted) begin
+            check(pulses <= 6, $sformatf("%s: %0d cmp_clk pulses before abort", label, pulses));
+        end else begin
+            check(pulses == 6, $sformatf("%s: %0d cmp_clk pulses, expected 6", label, pulses));
+            check_code(label);
+            last_code = trim;
+        end
+        calibrations++;
+    endtask
+
+    // Lower en after done and watch the code hold
+    task automatic release_en(input int cycles, input string label);
+        logic [5:0] code;
+        logic       done_level;
+        code       = trim;
+        done_level = done;
+        @(posedge clk);
+        #10 en = 1'b0;
+        repeat (cycles) begin
+            @(posedge clk);
+            #1 expect_idle(code, done_level, label);
+        end
+    endtask
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        $display("tb_cal_sar: reset");
+        #5 rst_n = 1'b0;
+        #1 expect_idle(MID_SCALE, 1'b0, "reset value");
+        repeat (3) @(posedge clk);
+        #10 rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        #1 expect_idle(MID_SCALE, 1'b0, "after reset");
+
+        // Abort before any calibration has finished
+        $display("tb_cal_sar: abort after reset");
+        calibrate(20000, 10, "abort after reset");
+        repeat (4) @(posedge clk);
+        #1 expect_idle(MID_SCALE, 1'b0, "idle after first abort");
+
+        // Sweep the offset across and beyond the trim range
+        $display("tb_cal_sar: offset sweep");
+        for (int offset = -70000; offset <= 70000; offset += 350) begin
+            calibrate(offset, 0, $sformatf("sweep %0d uV", offset));
+            release_en(3, $sformatf("sweep %0d uV hold", offset));
+        end
+
+        // Exact decision thresholds and the range limits
+        $display("tb_cal_sar: thresholds and limits");
+        for (int code = 0; code < 64; code += 7) begin
+            calibrate(1600 * code - 50800, 0, $sformatf("threshold of code %0d", code));
+            release_en(3, "threshold hold");
+        end
+        calibrate(LOW_LIMIT_UV, 0, "low limit");
+        release_en(3, "low limit hold");
+        calibrate(LOW_LIMIT_UV - 1, 0, "below low limit");
+        release_en(3, "below low limit hold");
+        calibrate(HIGH_LIMIT_UV, 0, "high limit");
+        release_en(3, "high limit hold");
+        calibrate(HIGH_LIMIT_UV + 1, 0, "above high limit");
+        release_en(3, "above high limit hold");
+
+        // en held high after done, then lowered for a long time
+        $display("tb_cal_sar: hold after done");
+        calibrate(-12345, 0, "hold");
+        repeat (40) begin
+            @(posedge clk);
+            #1 expect_idle(last_code, 1'b1, "en high after done");
+        end
+        release_en(40, "en low after done");
+
+        // Abort at every stage of the search, then calibrate again
+        $display("tb_cal_sar: abort and second calibration");
+        for (int abort_after = 1; abort_after <= DONE_EDGE - ABORT_DELAY; abort_after++) begin
+            calibrate(33333 - 2000 * abort_after, abort_after, $sformatf("abort after edge %0d", abort_after));
+            repeat (3) @(posedge clk);
+            #1 expect_idle(last_code, 1'b0, $sformatf("idle after abort at edge %0d", abort_after));
+            calibrate(-27000 + 1500 * abort_after, 0, $sformatf("second calibration after abort %0d", abort_after));
+            release_en(3, "second calibration hold");
+        end
+
+        // Reset in the middle of a search, with en still high
+        $display("tb_cal_sar: reset during search");
+        offset_uv = 7777;
+        @(posedge clk);
+        #10 en = 1'b1;
+        repeat (12) @(posedge clk);
+        #10 rst_n = 1'b0;
+        #1 expect_idle(MID_SCALE, 1'b0, "reset during search");
+        repeat (3) begin
+            @(posedge clk);
+            #1 expect_idle(MID_SCALE, 1'b0, "held in reset");
+        end
+        last_code = MID_SCALE;
+        #10 rst_n = 1'b1;
+        pulses = 0;
+        for (int edge_count = 1; edge_count <= RESTART_EDGE + DONE_EDGE - START_EDGE + 2; edge_count++) begin
+            @(posedge clk);
+            #1;
+            check(mute === (edge_count >= RESTART_EDGE && edge_count < RESTART_EDGE + DONE_EDGE - START_EDGE),
+                  $sformatf("restart after reset: edge %0d mute %b", edge_count, mute));
+            check(done === (edge_count >= RESTART_EDGE + DONE_EDGE - START_EDGE),
+                  $sformatf("restart after reset: edge %0d done %b", edge_count, done));
+        end
+        check(pulses == 6, $sformatf("restart after reset: %0d cmp_clk pulses", pulses));
+        check_code("restart after reset");
+        last_code = trim;
+        release_en(3, "restart hold");
+
+        $display("tb_cal_sar: %0d calibrations, %0d checks", calibrations, checks);
+        $display("failures = %0d", failures);
+        if (failures > 0)
+            $fatal(1, "calibration logic bench failed");
+        $finish;
+    end
+
+endmodule

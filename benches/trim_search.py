@@ -68,13 +68,14 @@ cout cmp 0 5f
 .options method=gear reltol=1e-4
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
-* alterparam takes one parameter at a time.
+* alterparam takes one parameter at a time. Counters live in the constant plot, so they are
+* changed only after destroy all has made it current again.
 save v(if_p) v(if_n) v(cmp)
 
-* core offset with the LO running, muted at mid-scale as during the search, 50 LO periods
-tran 5p 70.5n 0 10p
+* core offset with the LO running, muted at mid-scale as during the search, 50 LO periods after 40 ns
+tran 5p 60.5n 0 10p
 let vdiff = v(if_p)-v(if_n)
-meas tran lo_offset avg vdiff from=50n to=70.4918n
+meas tran lo_offset avg vdiff from=40n to=60.4918n
 set offset_lo = "$&lo_offset"
 destroy all
 
@@ -130,13 +131,16 @@ destroy all
 alterparam mute_on=1
 
 * comparator trip point without the LO, by bisection on the bench current
-* A positive bench current pulls if_p down, so a decision of 1 asks for more of it.
+* A positive bench current pulls if_p down, so a decision of 1 asks for more of it. The static
+* quad can sit 50 mV off balance without the LO, so the range spans +-165 mV at the IF.
 alterparam cen=1
-set low = -20e-6
-set high = 20e-6
+set low = -150e-6
+set high = 150e-6
 set trip = 0
+let ones = 0
+let zeros = 0
 let step = 0
-while step lt 12
+while step lt 15
   let middle = ($low+$high)/2
   alterparam inject=$&middle
   reset
@@ -145,13 +149,20 @@ while step lt 12
   meas tran decision find v(cmp) at=85n
   meas tran input find vdiff at=39n
   set trip = "$&input"
+  set decided = 0
   if decision gt 0.5*{vdd_logic_value}
     set low = "$&middle"
+    set decided = 1
   else
     set high = "$&middle"
   end
   destroy all
+  let ones = ones+$decided
+  let zeros = zeros+1-$decided
   let step = step+1
+end
+if ones eq 0 or zeros eq 0
+  echo "error: the comparator trip point lies outside the bisection range"
 end
 alterparam cen=0
 alterparam inject=0
@@ -200,9 +211,9 @@ alterparam b0=$&c0
 alterparam mute_on=0
 alterparam lo_on=1
 reset
-tran 5p 70.5n 0 10p
+tran 5p 60.5n 0 10p
 let vdiff = v(if_p)-v(if_n)
-meas tran trimmed avg vdiff from=50n to=70.4918n
+meas tran trimmed avg vdiff from=40n to=60.4918n
 
 * report
 let offset_lo_mv = 1e3*$offset_lo

@@ -7,9 +7,10 @@
 xmr_c iref iref ref_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xmr ref_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* filtered copies for the tail and the follower sinks, 20 kohm and 2 pF
-* They keep the LO kicked back through the sinks' Cgd off the reference.
-xrf_tail ref_mid vb_tail vss rppd w=0.5u l=38.6u
+* filtered copies for the tail (5 kohm, 2 pF) and the follower sinks (20 kohm, 2 pF)
+* They keep the LO kicked back through the sinks' Cgd off the reference. The tail's filter is
+* kept at 10 ns so that the gm stage settles with its bases after power-up.
+xrf_tail ref_mid vb_tail vss rppd w=0.5u l=9.46u
 xcd_tail vb_tail vss cap_cmim w=36.5u l=36.5u
 xrf_ef ref_mid vb_ef vss rppd w=0.5u l=38.6u
 xcd_ef vb_ef vss cap_cmim w=36.5u l=36.5u
@@ -32,9 +33,11 @@ xqr6 vb_lo vb_lo rep_e vss npn13G2 Nx=10
 
 * gm base at 0.65 of a Vbe below vb_lo
 * Gm Vbc is then 0.35 Vbe, +0.22 to +0.28 V over temperature, which frees tail headroom at ss_cold.
-xrd_a vb_lo vb_rf vss rppd w=0.5u l=46.4u
-xrd_b vb_rf rep_e vss rppd w=0.5u l=25.0u
-xcd_rf vb_rf vss cap_cmim w=36.5u l=36.5u
+* The divider is 9 kohm in all, so vb_rf charges the coupling caps in about 10 ns at power-up.
+* Slower, the gm emitters trail their collectors and gm Vce passed 1.7 V after the ramp.
+xrd_a vb_lo vb_rf vss rppd w=0.5u l=11.4u
+xrd_b vb_rf rep_e vss rppd w=0.5u l=6.05u
+xcd_rf vb_rf vss cap_cmim w=25.8u l=25.8u
 
 * replica sink, 6.24 units for 312 uA: (0.6 mA + DAC share) / 2
 xmrep_c rep_e iref rep_s vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u

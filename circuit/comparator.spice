@@ -75,16 +75,17 @@ Xreset out_b sa_n_buf out en vdd_logic vss sg13g2_nand3_1
 .ends comparator
 
 * Eight pair transistors
-* Repeat the instance, because each npn13G2 draws its own area factor.
+* Repeat the instance, because each npn13G2 draws its own area factor. Self-heating is off: each
+* instance dissipates about 1 uW (under 0.02 K), and its thermal node stalled the operating point.
 .subckt comparator_npn8 c b e bn
-X1 c b e bn npn13G2 Nx=1
-X2 c b e bn npn13G2 Nx=1
-X3 c b e bn npn13G2 Nx=1
-X4 c b e bn npn13G2 Nx=1
-X5 c b e bn npn13G2 Nx=1
-X6 c b e bn npn13G2 Nx=1
-X7 c b e bn npn13G2 Nx=1
-X8 c b e bn npn13G2 Nx=1
+X1 c b e bn npn13G2 Nx=1 selft=0
+X2 c b e bn npn13G2 Nx=1 selft=0
+X3 c b e bn npn13G2 Nx=1 selft=0
+X4 c b e bn npn13G2 Nx=1 selft=0
+X5 c b e bn npn13G2 Nx=1 selft=0
+X6 c b e bn npn13G2 Nx=1 selft=0
+X7 c b e bn npn13G2 Nx=1 selft=0
+X8 c b e bn npn13G2 Nx=1 selft=0
 .ends comparator_npn8
 
 * Collector load

@@ -1,4 +1,6 @@
 * mixer core
+.include gm.spice
+.include quad.spice
 .subckt core rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail mute vdd_logic vcc vss wires=1
 xgm rf_p rf_n quad_in_p quad_in_n tail vb_rf mute vdd_logic vcc vss gm wires={wires}
 xquad quad_in_p quad_in_n lo_p lo_n if_p if_n vcc vss quad wires={wires}

@@ -1,0 +1,172 @@
+Trim DAC and comparator
+=======================
+
+The trim DAC and the comparator close the offset loop at power-up. The comparator watches the
+two IF nodes, the calibration logic runs a successive-approximation search on its decisions, and
+the DAC then holds a differential current in the IF loads that cancels the offset. Both blocks
+are hand-written subcircuits (``circuit/trim_dac.spice`` and ``circuit/comparator.spice``). They
+use kit stdcells, so a deck that includes them must also include the kit's
+``sg13g2_stdcell.spice``.
+
+Every figure in this note comes from schematic simulation in ngspice with the kit models, with
+junction areas on every MOS and no estimated wire loads. The corners are tt (3.3 V, 27 C,
+vdd_logic 1.2 V), ss_cold (mos ss, res, cap and hbt wcs, 3.0 V, -40 C, vdd_logic 1.08 V) and
+ff_hot (mos ff, res, cap and hbt bcs, 3.6 V, 85 C, vdd_logic 1.32 V). Mismatch figures come from
+12 samples at each corner, drawn with the kit's mismatch sections and seeds 1 to 12, so sample N
+sees the same draw at every corner.
+
+Trim DAC
+--------
+
+The DAC steers 63 unit currents of 0.73 uA and one half-unit current between ``if_p`` and
+``if_n``. Bit k holds 2^k unit cells, and every cell is its own instance with its own mismatch
+draw. A unit cell is a long sg13_hv nmos source (W/L = 1/10 um, gate ``vb_dac``), an sg13_lv nmos
+steering pair, and one sg13_hv nmos cascode per side (gate ``vb_dacc``). The cascodes take the
+whole IF swing, so no lv device sees more than 1.2 V.
+
+When ``trimK`` is high, the 2^k cells of bit k pull on ``if_p``. When it is low, they pull on
+``if_n``. The differential offset that the DAC adds is therefore about (63 - 2 code) x 0.8 mV,
+and one code step moves it by 1.6 mV. The half-unit cell (two unit sources in series) sits on
+``if_n`` while ``mute`` is high and moves to ``if_p`` when ``mute`` falls. This shifts the
+residue by half a step after the search, so the sign-only search rounds instead of truncating.
+
+The steering gates are driven by kit inverters that run from ``vdd_logic`` through a 50 ns RC
+(25 kohm rppd, 2 pF cmim). Without this filter, ripple on ``vdd_logic`` reaches the IF through
+the channel charge of the conducting switches. The RC is short enough for the gates to be up
+within 150 ns of power-up.
+
+The step tracks the load and not the unit current. The unit current is a fixed ratio of the
+``vb_dac`` reference, so the step is 2 x 0.73 uA x (R_L || 10 kohm) and follows rsil through R_L,
+diluted by the fixed 10 kohm user load. It is 9% small at ss_cold and 1.5% large at ff_hot.
+
+The ``vcc`` port has no connection inside the block. The DAC draws its 46 uA from the IF nodes
+and nothing from ``vcc``.
+
+.. list-table:: Trim DAC ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``if_p``, ``if_n``
+     - output
+     - IF nodes, current sinks through the cascodes
+   * - ``trim0`` to ``trim5``
+     - input
+     - code, ``trim5`` is the MSB, 1 pulls on ``if_p``
+   * - ``mute``
+     - input
+     - 1 puts the half step on ``if_n`` (during the search), 0 on ``if_p``
+   * - ``vb_dac``, ``vb_dacc``
+     - input
+     - unit source and cascode gate bias
+   * - ``vdd_logic``, ``vcc``, ``vss``
+     - supply
+     - ``vcc`` is not used inside
+
+Comparator
+----------
+
+The preamplifier is an npn13G2 pair of 64 repeated Nx = 1 instances per side, with its bases on
+``in_p`` and ``in_n`` and a 0.2 mA sg13_hv nmos tail (gate ``vb_cmp``, one sixth of the core's
+tail). Each collector has a 5 kohm load built from four core load segments (rsil, w = 1 um) and
+is folded into the logic domain by a wide sg13_hv pmos common-gate device (gate ``vb_cmpc``). The
+pmos drain feeds a 6.5 kohm rppd to ``vss`` with 0.5 pF across it, which sets the latch input
+near 0.65 V. The collector carries 0.1 mA of pair current and 0.1 mA of fold current.
+
+The collector voltage is set by ``vb_cmpc`` plus one pmos Vsg. Because ``vb_cmpc`` hangs from
+``vcc`` through a string of the same rsil, the collector drop is a fixed current times rsil and
+follows the IF drop over process, temperature and supply. That keeps the pair's Vce and Vbc in
+range at every corner.
+
+The latch is an sg13_lv StrongARM at ``vdd_logic``, clocked by ``clk`` AND ``en``. Its two
+outputs go through identical buffers into a NAND hold latch. ``out`` goes high when
+V(``in_p``) > V(``in_n``) at the rising edge of ``clk`` and holds while ``clk`` is low. While
+``en`` is low the clock is gated off, the hold latch is cleared and ``out`` is low, and the
+logic domain draws only leakage. The preamplifier and fold stage stay biased whatever ``en`` is,
+because an unbiased pair would let its collectors rise to ``vcc`` and push Vce past 1.5 V.
+
+The npn13G2 instances have self-heating turned off (``selft=0``). Each dissipates about 1 uW,
+under 0.02 K, and the thermal node stopped the operating point from converging under mismatch.
+
+.. list-table:: Comparator ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``in_p``, ``in_n``
+     - input
+     - IF nodes, DC coupled, 1.8 to 2.7 V common mode
+   * - ``clk``
+     - input
+     - decision on the rising edge, at least 50 ns high and 50 ns low
+   * - ``en``
+     - input
+     - 1 enables the latch, 0 clears ``out``
+   * - ``out``
+     - output
+     - 1 when ``in_p`` is higher, drives one sg13g2_buf_1
+   * - ``vb_cmp``, ``vb_cmpc``
+     - input
+     - tail and fold gate bias
+   * - ``vcc``, ``vdd_logic``, ``vss``
+     - supply
+     - 
+
+Bias voltages
+-------------
+
+Each bias is defined as the gate of a diode-connected device (or stack) carrying a stated
+current. The block benches make them exactly so, with an ideal current. The DAC biases carry
+more current than the DAC needs, because ``vb_dac`` is loaded by 3.3 pF of source gates and
+must settle within about 150 ns of power-up.
+
+.. list-table:: Bias definitions
+   :header-rows: 1
+
+   * - Net
+     - Definition
+     - Current
+     - tt / ss_cold / ff_hot (V)
+   * - ``vb_dac``
+     - gate and drain of a diode-connected sg13_hv_nmos W = 32 um, L = 10 um, ng = 32
+       (32 unit sources), source and bulk at ``vss``
+     - 23.36 uA into the drain
+     - 1.004 / 1.079 / 0.931
+   * - ``vb_dacc``
+     - top gate and drain of two diode-connected sg13_hv_nmos in series, each W = 16 um,
+       L = 1 um, ng = 16, lower source and both bulks at ``vss``
+     - 11.68 uA into the top drain
+     - 1.543 / 1.705 / 1.362
+   * - ``vb_cmp``
+     - gate and drain of a diode-connected sg13_hv_nmos W = 5 um, L = 2 um, ng = 1, source and
+       bulk at ``vss``
+     - 50 uA into the drain
+     - 1.233 / 1.275 / 1.190
+   * - ``vb_cmpc``
+     - gate and drain of a diode-connected sg13_hv_pmos W = 30 um, L = 0.4 um, ng = 6, source
+       and bulk (own n-well) at the foot of 16 rsil segments (w = 1 um, l = 181 um each,
+       20 kohm at tt) in series from ``vcc``
+     - 50 uA out of the drain to ``vss``
+     - 1.519 / 1.197 / 1.923
+
+Results
+-------
+
+RESULTS
+
+Benches
+-------
+
+BENCHES
+
+Design problems met
+-------------------
+
+PROBLEMS
+
+Not covered
+-----------
+
+NOTCOVERED

@@ -5,14 +5,21 @@ SIGNOFF ?= signoff
 CONFIG := signoff/orpine_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
+# Icarus 13 sits in /usr/local/bin; ngspice's libvvp refuses images from an older release
+export PATH := /usr/local/bin:$(PATH)
+
 include logic/logic.mk
 
-.PHONY: all typical corners test pytest signoff pending clean
+.PHONY: all setup typical corners test pytest signoff pending clean
 
 all: logic-cosim
 
+# Python packages that the measurement scripts and their tests import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+
 # Whole mixer at typical: gain, IIP3 and the offset before and after trim
-typical: logic-cosim
+typical: setup logic-cosim
 	@echo "== conversion at tt"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 	@echo "== two-tone at tt"
@@ -21,7 +28,7 @@ typical: logic-cosim
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 # The same benches at every corner, with the fixed-seed mismatch run of the trim search
-corners: logic-cosim
+corners: setup logic-cosim
 	for corner in $(CORNERS); do \
 	  for bench in conversion two_tone whole; do \
 	    echo "== $$bench at $$corner"; \
@@ -30,7 +37,7 @@ corners: logic-cosim
 	done
 
 # Everything CI runs: build, unit tests, sign-off of every configuration
-test: logic-cosim pytest signoff pending
+test: setup logic-cosim pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

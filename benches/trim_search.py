@@ -86,40 +86,7 @@ op
 let value = v(if_p)-v(if_n)
 set ref32 = "$&value"
 destroy all
-alterparam b5=0
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
-op
-let value = v(if_p)-v(if_n)
-set code31 = "$&value"
-destroy all
-alterparam b5=1
-alterparam b4=1
-alterparam b3=1
-alterparam b2=1
-alterparam b1=1
-alterparam b0=1
-reset
-op
-let value = v(if_p)-v(if_n)
-set code63 = "$&value"
-destroy all
-alterparam b5=0
-alterparam b4=0
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-reset
-op
-let value = v(if_p)-v(if_n)
-set code0 = "$&value"
-destroy all
-
+{code_ops}
 * half-step released at mid-scale
 alterparam b5=1
 alterparam mute_on=0
@@ -172,18 +139,7 @@ set code = 0
 let bit = 32
 while bit ge 1
   let trial = $code + bit
-  let c5 = floor(trial/32)
-  let c4 = floor(trial/16) - 2*floor(trial/32)
-  let c3 = floor(trial/8) - 2*floor(trial/16)
-  let c2 = floor(trial/4) - 2*floor(trial/8)
-  let c1 = floor(trial/2) - 2*floor(trial/4)
-  let c0 = trial - 2*floor(trial/2)
-  alterparam b5=$&c5
-  alterparam b4=$&c4
-  alterparam b3=$&c3
-  alterparam b2=$&c2
-  alterparam b1=$&c1
-  alterparam b0=$&c0
+{apply_trial}
   reset
   op
   let residue = v(if_p)-v(if_n) + $offset_lo - $ref32
@@ -196,18 +152,7 @@ end
 
 * final transient at the chosen code, unmuted, LO running
 let code = $code
-let c5 = floor(code/32)
-let c4 = floor(code/16) - 2*floor(code/32)
-let c3 = floor(code/8) - 2*floor(code/16)
-let c2 = floor(code/4) - 2*floor(code/8)
-let c1 = floor(code/2) - 2*floor(code/4)
-let c0 = code - 2*floor(code/2)
-alterparam b5=$&c5
-alterparam b4=$&c4
-alterparam b3=$&c3
-alterparam b2=$&c2
-alterparam b1=$&c1
-alterparam b0=$&c0
+{apply_code}
 alterparam mute_on=0
 alterparam lo_on=1
 reset
@@ -235,6 +180,24 @@ echo "dnl_major_mv = $&dnl_major_mv"
 """
 
 
+def code_op(name, code):
+    """Control lines that set a fixed DAC code, run the DC point and keep the IF differential."""
+    lines = [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5, -1, -1)]
+    lines += ["reset", "op", "let value = v(if_p)-v(if_n)", f'set {name} = "$&value"', "destroy all"]
+    return "\n".join(lines)
+
+
+def apply_vector(vector, indent=""):
+    """Control lines that split a control vector holding a code into its bits and set the DAC."""
+    lines = []
+    for bit in range(5, -1, -1):
+        low = f"floor({vector}/{2 ** bit})" if bit else vector
+        high = f" - 2*floor({vector}/{2 ** (bit + 1)})" if bit < 5 else ""
+        lines.append(f"let c{bit} = {low}{high}")
+    lines += [f"alterparam b{bit}=$&c{bit}" for bit in range(5, -1, -1)]
+    return "\n".join(indent + line for line in lines)
+
+
 def write_spiceinit(work):
     """Give ngspice one thread and the kit's compiled models, unless the run folder has a start-up file."""
     spiceinit = work / ".spiceinit"
@@ -249,7 +212,10 @@ def write_spiceinit(work):
 def run_search(work, header, netlist, vdd_logic):
     """Write and run the deck, and return the figures that it printed."""
     deck = work / "trim_search.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, vdd_logic_value=vdd_logic))
+    code_ops = "\n".join(code_op(name, code) for name, code in (("code31", 31), ("code63", 63), ("code0", 0)))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, vdd_logic_value=vdd_logic,
+                                code_ops=code_ops, apply_trial=apply_vector("trial", "  "),
+                                apply_code=apply_vector("code")))
     write_spiceinit(work)
     print(f"running {deck}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
@@ -269,7 +235,10 @@ def parse_figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match and match.group(1) in EXPECTED:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RuntimeError(f"cannot read {line.strip()!r}") from None
     missing = [name for name in EXPECTED if name not in figures]
     if missing:
         raise RuntimeError(f"no value for {', '.join(missing)}")

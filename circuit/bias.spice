@@ -33,11 +33,13 @@ xqr6 vb_lo vb_lo rep_e vss npn13G2 Nx=10
 
 * gm base at 0.65 of a Vbe below vb_lo
 * Gm Vbc is then 0.35 Vbe, +0.22 to +0.28 V over temperature, which frees tail headroom at ss_cold.
-* The divider is 9 kohm in all, so vb_rf charges the coupling caps in about 10 ns at power-up.
-* Slower, the gm emitters trail their collectors and gm Vce passed 1.7 V after the ramp.
+* The divider is 9 kohm in all. Slower, the gm emitters trail their collectors at power-up and
+* gm Vce passes 1.5 V after the ramp.
 xrd_a vb_lo vb_rf vss rppd w=0.5u l=11.4u
 xrd_b vb_rf rep_e vss rppd w=0.5u l=6.05u
-xcd_rf vb_rf vss cap_cmim w=25.8u l=25.8u
+* 3 pF to vcc, since vb_rf follows vcc through the ladder: the supply ramp itself then charges
+* the two 2 pF coupling caps behind the base resistors, and the divider need not.
+xcd_rf vb_rf vcc cap_cmim w=44.7u l=44.7u
 
 * replica sink, 6.24 units for 312 uA: (0.6 mA + DAC share) / 2
 xmrep_c rep_e iref rep_s vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u

@@ -8,8 +8,11 @@ xss_p rf_p on_hv sw_p vss sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=8
 xss_n rf_n on_hv sw_n vss sg13_hv_nmos w=60u l=0.45u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
 
 * pin-side dc return, keeps sw_p and sw_n at 0 V while muted
-xrp_p sw_p vss vss rppd w=0.5u l=38u
-xrp_n sw_n vss vss rppd w=0.5u l=38u
+* 3 kohm, so that the coupling caps hold under 0.2 V while the bases ramp at power-up with the
+* switches still open; closing them then kicks the bases by no more than that. Against the
+* 77 ohm of source and switch it costs about 0.1 dB of gain.
+xrp_p sw_p vss vss rppd w=0.5u l=5.7u
+xrp_n sw_n vss vss rppd w=0.5u l=5.7u
 
 * coupling caps, 2 pF = 32 ohm at 2.45 GHz, small against the base input
 xcc_p sw_p base_p cap_cmim w=36.5u l=36.5u

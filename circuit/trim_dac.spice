@@ -27,29 +27,92 @@ Xinvh half_p mute vdd_drv vss sg13g2_inv_1
 Xbufh half_n half_p vdd_drv vss sg13g2_inv_1
 
 * Place the binary-weighted bits
-Xbit0 if_p if_n sel0_p sel0_n vb_dac vb_dacc vss trim_dac_cell1
-Xbit1 if_p if_n sel1_p sel1_n vb_dac vb_dacc vss trim_dac_cell2
-Xbit2 if_p if_n sel2_p sel2_n vb_dac vb_dacc vss trim_dac_cell4
-Xbit3 if_p if_n sel3_p sel3_n vb_dac vb_dacc vss trim_dac_cell8
-Xbit4 if_p if_n sel4_p sel4_n vb_dac vb_dacc vss trim_dac_cell16
-Xbit5 if_p if_n sel5_p sel5_n vb_dac vb_dacc vss trim_dac_cell32
+* Bit k is one set of devices with 2^k unit fingers. The kit draws MOS mismatch as
+* sigma/sqrt(w*l) over the total width, so bit k sees the spread of 2^k independent unit cells;
+* one draw per bit costs a third of the simulation time of 63 separate cells.
+Xbit0 if_p if_n sel0_p sel0_n vb_dac vb_dacc vss trim_dac_bit0
+Xbit1 if_p if_n sel1_p sel1_n vb_dac vb_dacc vss trim_dac_bit1
+Xbit2 if_p if_n sel2_p sel2_n vb_dac vb_dacc vss trim_dac_bit2
+Xbit3 if_p if_n sel3_p sel3_n vb_dac vb_dacc vss trim_dac_bit3
+Xbit4 if_p if_n sel4_p sel4_n vb_dac vb_dacc vss trim_dac_bit4
+Xbit5 if_p if_n sel5_p sel5_n vb_dac vb_dacc vss trim_dac_bit5
 
 * Add the half step
 Xhalf if_p if_n half_p half_n vb_dac vb_dacc vss trim_dac_half
 
 .ends trim_dac
 
-* Unit cell
-.subckt trim_dac_cell1 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 sets 0.73 uA with about 1% sigma
+* Bit 0, 1 unit finger
+.subckt trim_dac_bit0 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
 Xsrc tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, wide enough to keep the tail above 0.45 V at ss_cold
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* hv cascodes keep the IF nodes off the lv pair, small for little IF capacitance
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
 Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends trim_dac_cell1
+.ends trim_dac_bit0
+
+* Bit 1, 2 unit fingers
+.subckt trim_dac_bit1 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
+Xsrc tail vb_dac vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+.ends trim_dac_bit1
+
+* Bit 2, 4 unit fingers
+.subckt trim_dac_bit2 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
+Xsrc tail vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+.ends trim_dac_bit2
+
+* Bit 3, 8 unit fingers
+.subckt trim_dac_bit3 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
+Xsrc tail vb_dac vss vss sg13_hv_nmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+.ends trim_dac_bit3
+
+* Bit 4, 16 unit fingers
+.subckt trim_dac_bit4 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
+Xsrc tail vb_dac vss vss sg13_hv_nmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+.ends trim_dac_bit4
+
+* Bit 5, 32 unit fingers
+.subckt trim_dac_bit5 out_p out_n sel_p sel_n vb_dac vb_dacc vss
+* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
+Xsrc tail vb_dac vss vss sg13_hv_nmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=16u l=0.13u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=16u l=0.13u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=32u l=1u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=32u l=1u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+.ends trim_dac_bit5
 
 * Half-step cell
 .subckt trim_dac_half out_p out_n sel_p sel_n vb_dac vb_dacc vss
@@ -61,30 +124,3 @@ Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends trim_dac_half
-
-* Bit groups
-* Pair the group below, so that bit k holds 2^k unit cells, each with its own mismatch draw.
-.subckt trim_dac_cell2 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-Xa out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell1
-Xb out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell1
-.ends trim_dac_cell2
-
-.subckt trim_dac_cell4 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-Xa out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell2
-Xb out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell2
-.ends trim_dac_cell4
-
-.subckt trim_dac_cell8 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-Xa out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell4
-Xb out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell4
-.ends trim_dac_cell8
-
-.subckt trim_dac_cell16 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-Xa out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell8
-Xb out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell8
-.ends trim_dac_cell16
-
-.subckt trim_dac_cell32 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-Xa out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell16
-Xb out_p out_n sel_p sel_n vb_dac vb_dacc vss trim_dac_cell16
-.ends trim_dac_cell32

@@ -9,20 +9,22 @@ use kit stdcells, so a deck that includes them must also include the kit's
 ``sg13g2_stdcell.spice``.
 
 Every figure in this note comes from schematic simulation in ngspice with the kit models, with
-junction areas on every MOS and no estimated wire loads. The corners are tt (3.3 V, 27 C,
-vdd_logic 1.2 V), ss_cold (mos ss, res, cap and hbt wcs, 3.0 V, -40 C, vdd_logic 1.08 V) and
-ff_hot (mos ff, res, cap and hbt bcs, 3.6 V, 85 C, vdd_logic 1.32 V). Mismatch figures come from
-12 samples at each corner, drawn with the kit's mismatch sections and seeds 1 to 12, so sample N
-sees the same draw at every corner.
+junction areas on every MOS and no estimated wire loads. The corners are those of the
+specification table: tt (3.3 V, 27 C, vdd_logic 1.2 V), ss_cold (mos ss, res, cap and hbt wcs,
+3.0 V, -40 C, vdd_logic 1.08 V) and ff_hot (mos ff, res, cap and hbt bcs, 3.6 V, 85 C,
+vdd_logic 1.32 V). Mismatch figures come from the sign-off's fixed-seed samples, so sample N sees
+the same draw at every corner.
 
 Trim DAC
 --------
 
 The DAC steers 63 unit currents of 0.73 uA and one half-unit current between ``if_p`` and
-``if_n``. Bit k holds 2^k unit cells, and every cell is its own instance with its own mismatch
-draw. A unit cell is a long sg13_hv nmos source (W/L = 1/10 um, gate ``vb_dac``), an sg13_lv nmos
-steering pair, and one sg13_hv nmos cascode per side (gate ``vb_dacc``). The cascodes take the
-whole IF swing, so no lv device sees more than 1.2 V.
+``if_n``. Bit k is one set of devices with 2^k unit fingers: a long sg13_hv nmos source
+(1/10 um a finger, gate ``vb_dac``), an sg13_lv nmos steering pair, and one sg13_hv nmos cascode
+per side (gate ``vb_dacc``). The cascodes take the whole IF swing, so no lv device sees more than
+1.2 V. The kit draws MOS threshold and mobility mismatch as sigma/sqrt(w l) over the total
+width, so bit k sees the same spread as 2^k separate unit cells, and the netlist simulates about
+three times faster than one with 63 separate cells, which the first cut had.
 
 When ``trimK`` is high, the 2^k cells of bit k pull on ``if_p``. When it is low, they pull on
 ``if_n``. The differential offset that the DAC adds is therefore about (63 - 2 code) x 0.8 mV,
@@ -154,19 +156,75 @@ must settle within about 150 ns of power-up.
 Results
 -------
 
-RESULTS
+Trim search at tt, 12 mismatch samples, schematic (``signoff sim signoff/orpine_mixer.toml
+trim_search --corner tt --samples 12``, with the per-bit DAC):
+
+.. list-table:: Trim search at tt
+   :header-rows: 1
+
+   * - Figure
+     - Lowest
+     - Highest
+     - Sigma
+   * - comparator offset (mV)
+     - -0.66
+     - 0.90
+     - 0.38
+   * - DAC step, LSB (mV)
+     - 1.78
+     - 1.91
+     - 0.045
+   * - DNL at the major carry, code 31 to 32 (mV)
+     - -0.20
+     - 0.32
+     - 0.14
+   * - chosen code
+     - 29
+     - 32
+     - 1.2
+   * - offset before trim, magnitude (mV)
+     - 0.23
+     - 5.87
+     - 2.08
+   * - offset after trim, magnitude (mV)
+     - 0.04
+     - 2.70
+     - 0.76
+
+The worst trimmed sample (sample 10, 2.70 mV) is larger than half a step plus the comparator
+offset. Its IF offset moves by several millivolts when the LO starts, and the search sees that
+shift only as the bench adds it, so the figure holds the bench's approximation as well as the
+loop's error. The ``whole`` bench, in which the logic runs the search on the running circuit, is
+the measurement that the row ``offset_trimmed`` judges.
 
 Benches
 -------
 
-BENCHES
+- ``trim_search`` (a command bench, ``benches/trim_search.py``) bisects the comparator's trip
+  point with a bench current between the IF nodes, runs the six-step search at the DC point with
+  the LO offset added, and then a transient at the chosen code, unmuted with the LO running. It
+  prints the comparator offset, the DAC step, the DNL at the major carry and the offsets before
+  and after trim.
+- ``whole`` runs both blocks inside the whole circuit with the logic, and prints the highest
+  npn Vce, the comparator's preamplifier included.
 
 Design problems met
 -------------------
 
-PROBLEMS
+- The thermal node of each npn13G2 stalled the operating point under mismatch. Self-heating is
+  off in the comparator's pair, whose devices dissipate about 1 uW each.
+- Ripple on ``vdd_logic`` reached the IF through the channel charge of the steering switches.
+  The drivers run from a 50 ns RC.
+- An unbiased preamplifier lets its collectors rise to ``vcc``. The preamplifier stays biased,
+  and ``en`` gates the latch alone.
+- The first cut held 63 separate unit cells, and a trim search took about 6 minutes a sample.
+  Bit k is now one device set of 2^k fingers, with the same mismatch spread.
 
 Not covered
 -----------
 
-NOTCOVERED
+- The comparator's decision time, hysteresis and kickback have no bench of their own yet; the
+  logic allows 50 ns a decision, and the ``whole`` bench shows only that the search ends.
+- The trim search has been run at tt only in this note; ss_cold and ff_hot run in
+  ``signoff run``.
+- The DAC step at the rsil crossings (0.68 and 1.35 times nominal) has not been run.

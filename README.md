@@ -1,0 +1,92 @@
+# orpine-mixer
+
+orpine-mixer is a double-balanced Gilbert-cell downconversion mixer on IHP SG13G2, for a 2.45 GHz
+RF input, a 2.44 GHz LO and a 10 MHz IF. At power-up it trims its own differential IF offset with
+a 6-bit successive-approximation loop: a comparator watches the IF nodes while the RF input is
+muted, the calibration logic searches, and a current-steering DAC holds the code. It runs from a
+3.0 to 3.6 V analog supply and a 1.2 V logic supply, from -40 to 85 C.
+
+This is a first cut on transistors: every analog block is a hand-written SPICE subcircuit of the
+kit's devices, the logic is synthesisable SystemVerilog run in ngspice through d_cosim, and every
+figure below comes from the schematic. Nothing is drawn yet.
+
+## Block diagram
+
+```
+                 vcc 3.0 to 3.6 V                                  10 kohm || 2 pF each side
+                      |                                                     |
+ rf_p, rf_n --> [ gm: mute switches, npn pair, R_E ] --> [ switching quad, R_L ] --> if_p, if_n
+                      | tail                                 ^         ^   |
+                 [ tail nmos ]                               |         |   +--> [ comparator ] --> cmp
+                                                             |  [ trim DAC, 6 bits + half step ]    |
+ lo_in_p, lo_in_n --> [ LO buffer: emitter followers ] ------+         ^                           |
+                                                                       | trim[5:0], mute           v
+ iref 50 uA --> [ bias: mirror and replicas ] --> vb_* of every block  +--- [ cal_sar logic ] <-- clk, rst_n, en
+                                                                            (1.2 V, d_cosim)  --> done
+```
+
+`core` (gm, quad and tail) is the block that will be drawn. `mixer_analog.spice` wires the analog
+blocks, and `orpine_mixer.spice` adds the logic through kit stdcell buffers.
+
+## Results
+
+Every figure is from the schematic (kit models, junction areas on every MOS, estimated wire
+loads on the RF, LO and IF nets), from `signoff run signoff/orpine_mixer.toml` on this tree unless
+the row says otherwise. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C.
+
+RESULTS_TABLE
+
+The offset rows under mismatch take 12 fixed-seed samples at each corner, and the supply
+rejection 20. The model, the drawn and extracted core, and the OpenROAD flow of the logic are
+not built yet, so no figure here comes from an extracted layout or from the model; see
+`signoff/pending`.
+
+## CPU time of each bench
+
+One ngspice thread a run, on this machine with all 8 cores loaded; seconds are wall time of one
+run, which is its CPU time to within the load.
+
+| Bench | Runs in `signoff run` | Seconds a run | What one run is |
+|---|---|---|---|
+| `conversion` | 3 (a corner each) | 170 to 220 | 300 ns transient, 10 ps steps, and the DC point |
+| `two_tone` | 3 | 310 to 330 | 300 ns transient with two RF tones |
+| `whole` | 6 (each corner at its supply and at 3.6 V) | 1040 to 1560 | 1.46 us transient: supply ramp, calibration by the logic through d_cosim, conversion |
+| `trim_search` | 36 (12 samples a corner) | 90 to 205 | bisection of the comparator trip point, six DC trials, two 60 ns transients |
+| `psrr` | 60 (20 samples a corner) | 2 to 4 | AC at the DC point |
+| `noise` | 3 | 6 to 7 | .noise at the two switched states of the quad |
+| `lo_step` | 3 | 17 to 19 | 10 ps differential LO step |
+| `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
+
+The whole `signoff run` of `signoff/orpine_mixer.toml` took 41 minutes of wall time on 8 cores
+(its spec check: 2453 s), most of it the six `whole` runs.
+
+## The two commands
+
+```
+make typical     # installs the Python packages, builds the logic, runs conversion, two-tone
+                 # and the whole circuit at tt: gain, IIP3, offset before and after trim
+make test        # installs, builds from source, runs pytest, then signoff run on every
+                 # configuration in signoff/, and prints signoff/pending
+```
+
+Both need ngspice with d_cosim, Icarus Verilog 13 (in /usr/local/bin, ahead of the system's 12),
+Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`. `.ci/run` checks for them and
+calls `make test`.
+
+## Sign-off
+
+`signoff` is a tool that this project needs and does not contain: it simulates every bench at
+every corner of the locked specification table and judges each row. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+`signoff/pending`, which holds every figure not yet met and every part not yet built; CI prints it.
+
+## Layout of the tree
+
+- `circuit/`: one block a file (`gm`, `quad`, `core`, `lo_buffer`, `bias`, `trim_dac`,
+  `comparator`) and the two top levels.
+- `logic/`: `cal_sar.sv`, its d_cosim wrapper `cal_cosim.sv`, the logic bench and reset test.
+- `benches/`: one ngspice deck or command for each transistor row, and their post scripts.
+- `scripts/`: the measurements (coherent tone amplitude, gain, IIP3, offset, calibration time,
+  the LPTV noise estimate), tested under `tests/`.
+- `signoff/`: the configuration, the locked limits and the pending list.
+- `doc/`: the design review table, the design notes and the trim DAC and comparator notes.

@@ -38,3 +38,16 @@ The first trim-search run returned code 63 with a DNL of 59 mV. ngspice's ``alte
 parameter a command and silently ignores the rest, so the trial codes never reached the DAC. Each
 parameter now has its own ``alterparam`` line. Figures that must outlive an analysis are kept in
 control variables, since each analysis opens a new plot and ``destroy all`` removes the vectors.
+
+Power-up kick through the RF coupling caps at ss_cold
+-----------------------------------------------------
+
+The first ``signoff run`` read ``vce_max_v`` of 1.64 V at ss_cold with 3.6 V, 6 ns after the
+supply ramp, on the gm pair; ff_hot and tt stayed below 1.2 V. A 200 ns run of the whole bench at
+that corner showed two causes. The series mute switches stay open until the level shifter wakes
+at about 88 ns, and through the ramp the pin-side node behind each coupling cap followed its base
+up to 0.74 V against its 20 kohm return; when the switches closed, that node fell to 0 V and
+kicked both bases down by 0.45 V. And ``vb_rf`` charged the two 2 pF coupling caps through the
+divider, so it trailed its final value by 0.4 V at the end of the ramp. The pin-side return is
+now 3 kohm, and the 3 pF decoupling of ``vb_rf`` goes to vcc, which ``vb_rf`` follows through the
+ladder, so the ramp itself charges the coupling caps. The same 200 ns run then read 1.27 V.

@@ -156,8 +156,8 @@ must settle within about 150 ns of power-up.
 Results
 -------
 
-Trim search at tt, 12 mismatch samples, schematic (``signoff sim signoff/orpine_mixer.toml
-trim_search --corner tt --samples 12``, with the per-bit DAC):
+Trim search at tt, 12 mismatch samples, schematic, from the CI run of ``signoff run
+signoff/orpine_mixer.toml`` on a clean clone (sample standard deviation):
 
 .. list-table:: Trim search at tt
    :header-rows: 1
@@ -183,13 +183,13 @@ trim_search --corner tt --samples 12``, with the per-bit DAC):
      - 32
      - 1.2
    * - offset before trim, magnitude (mV)
-     - 0.23
-     - 5.87
-     - 2.08
+     - 0.24
+     - 6.15
+     - 2.14
    * - offset after trim, magnitude (mV)
      - 0.04
      - 2.70
-     - 0.76
+     - 0.74
 
 The worst trimmed sample (sample 10, 2.70 mV) is larger than half a step plus the comparator
 offset. Its IF offset moves by several millivolts when the LO starts, and the search sees that
@@ -225,6 +225,7 @@ Not covered
 
 - The comparator's decision time, hysteresis and kickback have no bench of their own yet; the
   logic allows 50 ns a decision, and the ``whole`` bench shows only that the search ends.
-- The trim search has been run at tt only in this note; ss_cold and ff_hot run in
-  ``signoff run``.
+- This note tabulates tt alone. The same CI run gives an offset after trim of at most 3.25 mV
+  at ss_cold and 3.40 mV at ff_hot, and a comparator offset of -0.81 to 1.08 mV over all 36
+  samples.
 - The DAC step at the rsil crossings (0.68 and 1.35 times nominal) has not been run.

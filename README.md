@@ -31,10 +31,37 @@ blocks, and `orpine_mixer.spice` adds the logic through kit stdcell buffers.
 ## Results
 
 Every figure is from the schematic (kit models, junction areas on every MOS, estimated wire
-loads on the RF, LO and IF nets), from `signoff run signoff/orpine_mixer.toml` on this tree unless
-the row says otherwise. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C.
+loads on the RF, LO and IF nets). ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V,
+85 C; the Vce row runs each corner at 3.6 V.
 
-RESULTS_TABLE
+Figures from the CI run of `.ci/run` on a clean clone (`signoff run signoff/orpine_mixer.toml`,
+2026-12-24), all on the schematic. Worst is over the three table corners; under mismatch, over
+every sample.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Conversion gain (`conversion`) | at least 8 dB | 9.39 | 9.85 | 9.05 | met |
+| Conversion gain, stretch | at least 10 dB | 9.39 | 9.85 | 9.05 | missed (stretch) |
+| IIP3 (`two_tone`) | at least -8 dBm | -1.12 | -2.42 | -0.71 | met |
+| Whole circuit gain after calibration (`whole`) | at least 8 dB | 9.41 | 9.88 | 9.07 | met |
+| Offset before trim, whole circuit | printed | 1.36 mV | 5.81 mV | 0.62 mV | printed |
+| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.42 | 0.39 | 1.29 | met |
+| Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 6.15 mV | up to 12.95 mV | up to 4.67 mV | printed |
+| Offset after trim, 12 samples a corner | at most 6 mV | 2.70 | 3.25 | 3.40 | met |
+| Calibration time | at most 1.5 us | 0.912 | 0.913 | 0.912 | met |
+| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -44.5 | -43.6 | -45.0 | met |
+| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 0.95 | 1.27 | 0.88 | met |
+| Supply current at 3.3 V, 27 C | at most 10 mA | 8.36 | | | met |
+| SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 14.25 | 13.58 | 14.56 | missed (stretch) |
+| LO buffer overshoot (`lo_step`) | at most 20 % | 5.35 | 5.36 | 5.95 | met |
+| Logic bench failures, reset unknowns (`logic`, Icarus) | 0 | 0, 0 | | | met |
+| Model agreement, flow slacks and violations | | | | | not built yet |
+
+The conversion bench also prints the design review's margins. At tt the lowest follower
+emitter current is 1.28 mA, the highest quad Vbc 0.15 V and gm Vbc 0.25 V, the lowest tail drain
+0.90 V, and the LPTV sizing ratio w Cje V_LO / I_Q is 0.80 (Cje 135 fF, V_LO 230 mV,
+I_Q 0.60 mA). Over the 36 trim-search samples the comparator offset spans -0.81 to 1.08 mV, the
+DAC step 1.67 to 1.91 mV, and the DNL at the major carry -0.20 to 0.32 mV.
 
 The offset rows under mismatch take 12 fixed-seed samples at each corner, and the supply
 rejection 20. The model, the drawn and extracted core, and the OpenROAD flow of the logic are
@@ -57,8 +84,9 @@ run, which is its CPU time to within the load.
 | `lo_step` | 3 | 17 to 19 | 10 ps differential LO step |
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
 
-The whole `signoff run` of `signoff/orpine_mixer.toml` took 41 minutes of wall time on 8 cores
-(its spec check: 2453 s), most of it the six `whole` runs.
+The seconds a run come from a `signoff run` in the working tree, one step before the CI run. The
+CI run (`.ci/run` on a clean clone, with an empty HOME) took 36 minutes of wall time on 8 cores,
+its spec check 2149 s, most of it the six `whole` runs.
 
 ## The two commands
 

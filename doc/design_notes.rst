@@ -51,3 +51,13 @@ kicked both bases down by 0.45 V. And ``vb_rf`` charged the two 2 pF coupling ca
 divider, so it trailed its final value by 0.4 V at the end of the ramp. The pin-side return is
 now 3 kohm, and the 3 pF decoupling of ``vb_rf`` goes to vcc, which ``vb_rf`` follows through the
 ladder, so the ramp itself charges the coupling caps. The same 200 ns run then read 1.27 V.
+
+Trim search lost a sample to its bisection range
+------------------------------------------------
+
+The first mismatch run of ``trim_search`` at tt failed one of 12 samples. The comparator's trip
+point was bisected over a bench current of plus and minus 20 uA, but without the LO the quad sits
+static and one sample's IF was far enough off balance that the trip point lay outside that range,
+so every trial decided the same way. The range is now plus and minus 150 uA over 15 steps, and the
+deck prints an error line, which fails the sample, when every trial decides the same way. All 36
+samples of the CI run then passed.

@@ -82,10 +82,9 @@ run that covers it. No limit was eased.
      - serious
      - Series hv switches at the pins (0 V of source, so vcc of gate drive) ahead of the shunt
        switch across the gm bases.
-     - ``whole`` applies the carrier from t = 0, so calibration runs with it present, and the
-       project's own row ``carrier_offset`` judges its offset after trim. A scratch run of the
-       ``conversion`` deck at tt with ``mute`` held high read 0.63 mV of IF against 78.0 mV
-       unmuted, 41.8 dB of muting (schematic).
+     - ``whole`` applies the carrier from t = 0, so ``offset_trimmed`` holds calibration with
+       it present. The ``mute`` bench holds the mute on under the same carrier, and the
+       project's own row ``mute_depth`` bounds the IF it leaves at 0.87 mV, 40 dB of muting.
    * - S2
      - A fixed half-LSB source only shifts which code is chosen. The residue still lies within
        one LSB on one side, 1.6 mV (2.2 mV at the rsil extreme), not half of that.

@@ -13,7 +13,10 @@ junction areas on every MOS and no estimated wire loads. The corners are those o
 specification table: tt (3.3 V, 27 C, vdd_logic 1.2 V), ss_cold (mos ss, res, cap and hbt wcs,
 3.0 V, -40 C, vdd_logic 1.08 V) and ff_hot (mos ff, res, cap and hbt bcs, 3.6 V, 85 C,
 vdd_logic 1.32 V). Mismatch figures come from the sign-off's fixed-seed samples, so sample N sees
-the same draw at every corner.
+the same draw at every corner. The step's spread over the corners, the pair's offset sigma and
+the bias voltages in the table below come from block testbenches of the first cut (ideal bias
+currents, schematic, the three corners), which are not kept in the tree. The trim-search table
+comes from the CI run of ``signoff run``.
 
 Trim DAC
 --------

@@ -48,6 +48,12 @@ def run_post():
     return run
 
 
+def assert_fails(result, message, status=1):
+    assert result.returncode == status, result.stderr
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 def parse_figures(stdout):
     figures = {}
     for line in stdout.splitlines():

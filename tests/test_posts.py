@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, ngspice_grid, parse_figures, write_wrdata
+from conftest import CASES, assert_fails, ngspice_grid, parse_figures, write_wrdata
 
 WINDOW = ["--t0", "100n", "--t1", "300n"]
 CONVERSION = ["--file", "conversion.txt", *WINDOW, "--f-if", "10meg", "--f-rf", "2.45g"]
@@ -43,12 +43,6 @@ def run_dir(tmp_path_factory):
     for name in ("garbled_number.txt", "empty.txt"):
         shutil.copy(CASES / name, folder / name)
     return folder
-
-
-def assert_fails(result, message, status=1):
-    assert result.returncode == status, result.stderr
-    assert message in result.stderr
-    assert result.stdout == ""
 
 
 # Normal operation

@@ -1,12 +1,11 @@
 """Whole-circuit post script tests"""
 
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ngspice_grid, parse_figures, write_wrdata
+from conftest import assert_fails, ngspice_grid, parse_figures, write_wrdata
 
 WHOLE = ["--file", "whole.txt", "--untrimmed", "250n", "350n", "--trimmed", "1.36u", "1.46u",
          "--f-if", "10meg", "--f-rf", "2.45g"]
@@ -48,7 +47,9 @@ def run_dir(tmp_path_factory):
     missing = whole_run(times, 2.5e-3, -0.4e-3)
     del missing["isupply"]
     write_wrdata(folder / "whole_no_supply.txt", missing)
-    shutil.copy(CASES / "garbled_number.txt", folder / "garbled_number.txt")
+    lines = (folder / "whole.txt").read_text().splitlines(keepends=True)
+    lines[1000] = lines[1000].replace("e-0", "O-0", 1)
+    (folder / "whole_garbled.txt").write_text("".join(lines))
     return folder
 
 
@@ -56,12 +57,6 @@ def run_whole(run_post, run_dir, name, *extra):
     arguments = list(WHOLE)
     arguments[1] = name
     return run_post("whole_post.py", [*arguments, *extra], run_dir)
-
-
-def assert_fails(result, message):
-    assert result.returncode == 1, result.stderr
-    assert message in result.stderr
-    assert result.stdout == ""
 
 
 def test_known_run(run_post, run_dir):
@@ -114,7 +109,4 @@ def test_missing_file(run_post, run_dir):
 
 
 def test_garbled_file(run_post, run_dir):
-    result = run_whole(run_post, run_dir, "garbled_number.txt")
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert result.stderr.strip()
+    assert_fails(run_whole(run_post, run_dir, "whole_garbled.txt"), "is not a number")

@@ -1,0 +1,40 @@
+* Conversion stimulus
+
+* supplies and reference
+vcc vcc 0 {vdd}
+vdl vdd_logic 0 {vdd_logic}
+iref vcc iref 50u
+
+* RF, -30 dBm available from 100 ohm differential (28.3 mV peak EMF)
+.param arf=14.142m alo=0.15
+vrf_p rf_src_p 0 sin(0 {arf} 2.45g 0 0 0)
+vrf_n rf_src_n 0 sin(0 {arf} 2.45g 0 0 180)
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* LO, 300 mV peak differential EMF from 100 ohm
+vlo_p lo_src_p 0 sin(0 {alo} 2.44g 0 0 0)
+vlo_n lo_src_n 0 sin(0 {alo} 2.44g 0 0 180)
+rlo_p lo_src_p lo_in_p 50
+rlo_n lo_src_n lo_in_n 50
+
+* IF loads
+rif_p if_p 0 10k
+rif_n if_n 0 10k
+cif_p if_p 0 2p
+cif_n if_n 0 2p
+
+* logic held: trim at mid-scale, comparator off
+vhi hi 0 {vdd_logic}
+rt5 hi trim5 50
+rt4 0 trim4 50
+rt3 0 trim3 50
+rt2 0 trim2 50
+rt1 0 trim1 50
+rt0 0 trim0 50
+rcen 0 cmp_en 50
+rclk 0 cmp_clk 50
+
+xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
+cout cmp 0 5f

@@ -48,6 +48,7 @@ every sample.
 | Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.42 | 0.39 | 1.29 | met |
 | Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 6.15 mV | up to 12.95 mV | up to 4.67 mV | printed |
 | Offset after trim, 12 samples a corner | at most 6 mV | 2.70 | 3.25 | 3.40 | met |
+| IF left by the carrier with the mute on (`mute`, own row) | at most 0.87 mV | 0.63 | 0.68 | 0.59 | met |
 | Calibration time | at most 1.5 us | 0.912 | 0.913 | 0.912 | met |
 | Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -44.5 | -43.6 | -45.0 | met |
 | Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 0.95 | 1.27 | 0.88 | met |
@@ -76,6 +77,7 @@ run, which is its CPU time to within the load.
 | Bench | Runs in `signoff run` | Seconds a run | What one run is |
 |---|---|---|---|
 | `conversion` | 3 (a corner each) | 170 to 220 | 300 ns transient, 10 ps steps, and the DC point |
+| `mute` | 3 | 130 to 185 | the conversion stimulus with the mute held on |
 | `two_tone` | 3 | 310 to 330 | 300 ns transient with two RF tones |
 | `whole` | 6 (each corner at its supply and at 3.6 V) | 1040 to 1560 | 1.46 us transient: supply ramp, calibration by the logic through d_cosim, conversion |
 | `trim_search` | 36 (12 samples a corner) | 90 to 205 | bisection of the comparator trip point, six DC trials, two 60 ns transients |

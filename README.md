@@ -87,8 +87,8 @@ run, which is its CPU time to within the load.
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
 
 The seconds a run come from a `signoff run` in the working tree, one step before the CI run. The
-CI run (`.ci/run` on a clean clone, with an empty HOME) took 36 minutes of wall time on 8 cores,
-its spec check 2149 s, most of it the six `whole` runs.
+CI run (`.ci/run` on a clean clone, with an empty HOME) took 33 minutes of wall time on 8 cores,
+its spec check 1971 s, most of it the six `whole` runs.
 
 ## The two commands
 

@@ -1,9 +1,20 @@
 conversion gain, 2.45 GHz RF at -30 dBm to 10 MHz IF
 .include circuit/mixer_analog.spice
+* Name every block, so that a configuration that lists the core alone takes the rest as schematic
+.include circuit/core.spice
+.include circuit/lo_buffer.spice
+.include circuit/bias.spice
+.include circuit/trim_dac.spice
+.include circuit/comparator.spice
 .include benches/conversion_stimulus.spice
 
 * mute off
 rmute 0 mute 50
+
+* emitter resistor replica at the drop it sees, for the tail current
+* Take the current from net voltages, because extraction renumbers the tail device. Keep it equal to xre_p of gm.spice.
+vre_ref re_ref 0 0.09
+xre_ref re_ref 0 0 rsil w=2u l=42u
 
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1
@@ -24,9 +35,9 @@ let cje_f = cje
 
 * run the conversion
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad_in_p) v(xdut.xcore.quad_in_n)
-+ v(xdut.xcore.xgm.base_p) v(xdut.xcore.xgm.base_n) v(xdut.xcore.tail)
++ v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref)
 + @q.xdut.xlo.xqf_p1.qnpn13g2[ie] @q.xdut.xlo.xqf_p2.qnpn13g2[ie]
-+ @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie] @n.xdut.xcore.xtail.nsg13_hv_nmos[ids]
++ @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie]
 tran 10p 300n 0 10p
 
 * write the waveforms for the post script
@@ -44,9 +55,9 @@ let vbc_q1 = v(xdut.lo_p)-v(if_p)
 let vbc_q2 = v(xdut.lo_n)-v(if_n)
 let vbc_q3 = v(xdut.lo_p)-v(if_n)
 let vbc_q4 = v(xdut.lo_n)-v(if_p)
-let vbc_gp = v(xdut.xcore.xgm.base_p)-v(xdut.xcore.quad_in_p)
-let vbc_gn = v(xdut.xcore.xgm.base_n)-v(xdut.xcore.quad_in_n)
-let itail = @n.xdut.xcore.xtail.nsg13_hv_nmos[ids]
+let vbc_gp = v(xdut.xcore.base_p)-v(xdut.xcore.quad_in_p)
+let vbc_gn = v(xdut.xcore.base_n)-v(xdut.xcore.quad_in_n)
+let itail = (v(xdut.xcore.e_p)+v(xdut.xcore.e_n)-2*v(xdut.xcore.tail))*abs(i(vre_ref))/0.09
 meas tran ief_p_min min ief_p from=100n to=300n
 meas tran ief_n_min min ief_n from=100n to=300n
 meas tran vbc_q1_max max vbc_q1 from=100n to=300n

@@ -46,7 +46,7 @@ xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done 
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(en) v(done) i(vcc) v(vcc)
 + v(xdut.xanalog.xcore.quad_in_p) v(xdut.xanalog.xcore.quad_in_n)
-+ v(xdut.xanalog.xcore.xgm.e_p) v(xdut.xanalog.xcore.xgm.e_n)
++ v(xdut.xanalog.xcore.e_p) v(xdut.xanalog.xcore.e_n)
 + v(xdut.xanalog.xlo.ef_p) v(xdut.xanalog.xlo.ef_n) v(xdut.xanalog.vb_lo) v(xdut.xanalog.xbias.rep_e)
 + v(xdut.xanalog.xcmp.col_p) v(xdut.xanalog.xcmp.col_n) v(xdut.xanalog.xcmp.emit)
 tran 10p 1.46u 0 10p
@@ -64,8 +64,8 @@ let vce_q1 = v(if_p)-v(xdut.xanalog.xcore.quad_in_p)
 let vce_q2 = v(if_n)-v(xdut.xanalog.xcore.quad_in_p)
 let vce_q3 = v(if_n)-v(xdut.xanalog.xcore.quad_in_n)
 let vce_q4 = v(if_p)-v(xdut.xanalog.xcore.quad_in_n)
-let vce_gp = v(xdut.xanalog.xcore.quad_in_p)-v(xdut.xanalog.xcore.xgm.e_p)
-let vce_gn = v(xdut.xanalog.xcore.quad_in_n)-v(xdut.xanalog.xcore.xgm.e_n)
+let vce_gp = v(xdut.xanalog.xcore.quad_in_p)-v(xdut.xanalog.xcore.e_p)
+let vce_gn = v(xdut.xanalog.xcore.quad_in_n)-v(xdut.xanalog.xcore.e_n)
 let vce_fp = v(vcc)-v(xdut.xanalog.xlo.ef_p)
 let vce_fn = v(vcc)-v(xdut.xanalog.xlo.ef_n)
 let vce_rep = v(xdut.xanalog.vb_lo)-v(xdut.xanalog.xbias.rep_e)

@@ -1,5 +1,5 @@
 * transconductor with input mute
-.subckt gm rf_p rf_n out_p out_n tail vb_rf mute vdd_logic vcc vss wires=1
+.subckt gm rf_p rf_n out_p out_n base_p base_n e_p e_n tail vb_rf mute vdd_logic vcc vss wires=1
 
 * series mute switches at the pins
 * The pins sit at 0 V, so the switch sees the full vcc of gate drive: 27 ohm on at 3.0 V.

@@ -1,12 +1,15 @@
 # orpine-mixer
 
-PYTHON ?= python3
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/orpine_mixer.toml
 CORNERS := tt ss_cold ff_hot
 
-# Icarus 13 sits in /usr/local/bin; ngspice's libvvp refuses images from an older release
-export PATH := /usr/local/bin:$(PATH)
+# Icarus 13 sits in /usr/local/bin; ngspice's libvvp refuses images from an older release.
+# The virtual environment comes first, so that the benches' python3 has the packages.
+export PATH := $(CURDIR)/$(VENV)/bin:/usr/local/bin:$(PATH)
 
 include logic/logic.mk
 
@@ -14,27 +17,41 @@ include logic/logic.mk
 
 all: logic-cosim
 
-# Python packages that the measurement scripts and their tests import
-setup:
+# Python packages that the measurement scripts and their tests import, in a virtual environment
+# A distribution's own Python refuses installs into its site-packages (externally managed).
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Whole mixer at typical: gain, IIP3 and the offset before and after trim
-typical: setup logic-cosim
-	@echo "== conversion at tt"
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
-	@echo "== two-tone at tt"
-	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt
-	@echo "== whole circuit at tt"
-	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+# The three benches run side by side, one ngspice thread each, and print in turn.
+TYPICAL_BENCHES := conversion two_tone whole
 
-# The same benches at every corner, with the fixed-seed mismatch run of the trim search
+typical: setup logic-cosim
+	mkdir -p build/typical
+	@status=0; \
+	for bench in $(TYPICAL_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1 & \
+	done; \
+	for bench in $(TYPICAL_BENCHES); do wait -n || status=1; done; \
+	for bench in $(TYPICAL_BENCHES); do echo "== $$bench at tt"; cat build/typical/$$bench.log; done; \
+	exit $$status
+
+# The same benches at every corner, the two-tone also 6 dB lower for the IM3 slope, then the
+# fixed-seed mismatch run of the trim search
 corners: setup logic-cosim
-	for corner in $(CORNERS); do \
-	  for bench in conversion two_tone whole; do \
-	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	  done; \
-	done
+	mkdir -p build/corners
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) conversion > build/corners/conversion.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) two_tone --at arf=25.15m,12.58m > build/corners/two_tone.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) whole > build/corners/whole.log 2>&1 & \
+	for job in 1 2 3; do wait -n || status=1; done; \
+	$(SIGNOFF) sim $(CONFIG) trim_search --samples 12 > build/corners/trim_search.log 2>&1 || status=1; \
+	$(PYTHON) scripts/corners_report.py build/corners || status=1; \
+	exit $$status
 
 # Everything CI runs: build, unit tests, sign-off of every configuration
 test: setup logic-cosim pytest signoff pending

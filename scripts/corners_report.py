@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Corner table from the logs of make corners"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts import measure  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)(?: sample (?P<sample>\d+))?: "
+                  r"(?P<figures>\w+=.*)$")
+FIGURE = re.compile(r"^(\w+)=(\S+)$")
+
+
+class ReportError(Exception):
+    pass
+
+
+def parse_log(text):
+    runs = []
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        changes = dict(item.split("=", 1) for item in match["changes"].split())
+        figures = {}
+        for item in match["figures"].split(", "):
+            figure = FIGURE.match(item.strip())
+            if not figure:
+                raise ReportError(f"unreadable figure '{item}' in: {line.strip()}")
+            try:
+                figures[figure[1]] = float(figure[2])
+            except ValueError as error:
+                raise ReportError(f"unreadable number '{figure[2]}' in: {line.strip()}") from error
+        runs.append({"bench": match["bench"], "corner": match["corner"], "changes": changes,
+                     "sample": int(match["sample"]) if match["sample"] else None, "figures": figures})
+    return runs
+
+
+def pick(runs, bench, corner, figure, **changes):
+    values = [run["figures"][figure] for run in runs
+              if run["bench"] == bench and run["corner"] == corner
+              and run["changes"] == changes
+              and figure in run["figures"]]
+    if not values:
+        where = " ".join([corner, *(f"{key}={value}" for key, value in changes.items())])
+        raise ReportError(f"no {bench}.{figure} at {where}")
+    return values
+
+
+def one(runs, bench, corner, figure, **changes):
+    values = pick(runs, bench, corner, figure, **changes)
+    if len(values) != 1:
+        raise ReportError(f"{len(values)} values of {bench}.{figure} at {corner}, expected one")
+    return values[0]
+
+
+def tone_powers(runs):
+    amplitudes = sorted({run["changes"]["arf"] for run in runs
+                         if run["bench"] == "two_tone" and "arf" in run["changes"]},
+                        key=measure.si_argument, reverse=True)
+    if len(amplitudes) != 2:
+        raise ReportError(f"two_tone needs two tone amplitudes, found {amplitudes or 'none'}")
+    return amplitudes
+
+
+def intercepts(runs, corner, pin_dbm):
+    # IM3 and fundamental at the two tone powers; the post's IIP3 assumes the higher power
+    high, low = tone_powers(runs)
+    step_db = 20 * math.log10(measure.si_argument(high) / measure.si_argument(low))
+    levels = {}
+    for amplitude in (high, low):
+        fund_mv = one(runs, "two_tone", corner, "fund_mv", arf=amplitude)
+        im3_dbc = one(runs, "two_tone", corner, "im3_dbc", arf=amplitude)
+        levels[amplitude] = (20 * math.log10(fund_mv), im3_dbc)
+    fund_slope = (levels[high][0] - levels[low][0]) / step_db
+    if not 0.9 < fund_slope < 1.1:
+        raise ReportError(f"the fundamental moved {fund_slope:.2f} dB per dB at {corner}: "
+                          "the lower tone power did not take")
+    im3_slope = ((levels[high][0] + levels[high][1]) - (levels[low][0] + levels[low][1])) / step_db
+    return {
+        "iip3_dbm": pin_dbm - levels[high][1] / 2,
+        "iip3_low_dbm": pin_dbm - step_db - levels[low][1] / 2,
+        "im3_slope": im3_slope,
+    }
+
+
+def corner_table(runs, pin_dbm):
+    table = {}
+    for corner in CORNERS:
+        row = {"gain_db": one(runs, "conversion", corner, "gain_db")}
+        row.update(intercepts(runs, corner, pin_dbm))
+        row["whole_untrimmed_mv"] = one(runs, "whole", corner, "offset_untrimmed_mv")
+        row["whole_trimmed_mv"] = one(runs, "whole", corner, "offset_trimmed_mv")
+        row["search_untrimmed_max_mv"] = max(abs(value) for value in
+                                             pick(runs, "trim_search", corner, "offset_untrimmed_mv"))
+        row["search_trimmed_max_mv"] = max(abs(value) for value in
+                                           pick(runs, "trim_search", corner, "offset_trimmed_mv"))
+        row["samples"] = len(pick(runs, "trim_search", corner, "offset_trimmed_mv"))
+        table[corner] = row
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--pin-dbm", type=float, default=-25.0,
+                        help="available power per tone at the higher amplitude, dBm")
+    args = parser.parse_args(argv)
+
+    runs = []
+    for name in ("conversion", "two_tone", "whole", "trim_search"):
+        path = args.folder / f"{name}.log"
+        print(f"corners_report: reading {path}", file=sys.stderr)
+        if not path.is_file():
+            print(f"corners_report: {path} is missing", file=sys.stderr)
+            return 1
+        try:
+            runs += parse_log(path.read_text())
+        except ReportError as error:
+            print(f"corners_report: {error}", file=sys.stderr)
+            return 1
+    try:
+        table = corner_table(runs, args.pin_dbm)
+    except ReportError as error:
+        print(f"corners_report: {error}", file=sys.stderr)
+        return 1
+
+    print("| Corner | Gain dB | IIP3 dBm | IIP3 6 dB lower | IM3 slope | Offset before trim mV "
+          "| after trim mV | Worst of samples before | after |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for corner, row in table.items():
+        print(f"| {corner} | {row['gain_db']:.2f} | {row['iip3_dbm']:.2f} | {row['iip3_low_dbm']:.2f} "
+              f"| {row['im3_slope']:.2f} | {row['whole_untrimmed_mv']:.2f} | {row['whole_trimmed_mv']:.2f} "
+              f"| {row['search_untrimmed_max_mv']:.2f} | {row['search_trimmed_max_mv']:.2f} "
+              f"({row['samples']} samples) |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+"""Corner table from make corners logs"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scripts import corners_report
+
+CASES = Path(__file__).parent / "cases" / "corners"
+
+
+def table(folder=CASES):
+    runs = []
+    for name in ("conversion", "two_tone", "whole", "trim_search"):
+        runs += corners_report.parse_log((folder / f"{name}.log").read_text())
+    return corners_report.corner_table(runs, -25.0)
+
+
+def test_intercepts_and_slope_known_answer():
+    tt = table()["tt"]
+    assert tt["iip3_dbm"] == pytest.approx(-5.0, abs=0.01)
+    assert tt["iip3_low_dbm"] == pytest.approx(-5.0, abs=0.01)
+    assert tt["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_nominal_supply_run_is_read_not_the_3v6_one():
+    rows = table()
+    assert rows["tt"]["whole_untrimmed_mv"] == pytest.approx(1.36)
+    assert rows["ff_hot"]["whole_trimmed_mv"] == pytest.approx(1.29)
+
+
+def test_worst_sample_by_magnitude_in_both_orders():
+    rows = table()
+    assert rows["ss_cold"]["search_untrimmed_max_mv"] == pytest.approx(12.95)
+    assert rows["ss_cold"]["search_trimmed_max_mv"] == pytest.approx(3.25)
+    assert rows["tt"]["search_trimmed_max_mv"] == pytest.approx(2.7)
+
+
+def test_missing_log_fails(tmp_path):
+    for name in ("conversion", "two_tone", "whole"):
+        shutil.copy(CASES / f"{name}.log", tmp_path)
+    assert corners_report.main([str(tmp_path)]) == 1
+
+
+def test_missing_corner_fails(tmp_path):
+    for name in ("conversion", "two_tone", "whole", "trim_search"):
+        shutil.copy(CASES / f"{name}.log", tmp_path)
+    text = (tmp_path / "conversion.log").read_text().replace("conversion ff_hot", "conversion other")
+    (tmp_path / "conversion.log").write_text(text)
+    assert corners_report.main([str(tmp_path)]) == 1
+
+
+def test_garbled_number_fails():
+    with pytest.raises(corners_report.ReportError):
+        corners_report.parse_log("conversion tt: gain_db=9.3.9")
+
+
+def test_lower_power_that_did_not_take_fails(tmp_path):
+    for name in ("conversion", "two_tone", "whole", "trim_search"):
+        shutil.copy(CASES / f"{name}.log", tmp_path)
+    text = (tmp_path / "two_tone.log").read_text().replace("fund_mv=50", "fund_mv=100")
+    (tmp_path / "two_tone.log").write_text(text)
+    assert corners_report.main([str(tmp_path)]) == 1
+
+
+def test_report_prints_every_corner(capsys):
+    assert corners_report.main([str(CASES)]) == 0
+    out = capsys.readouterr().out
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert f"| {corner} |" in out

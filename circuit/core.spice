@@ -1,10 +1,10 @@
 * mixer core
 .include gm.spice
 .include quad.spice
-.subckt core rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail mute vdd_logic vcc vss wires=1
+.subckt core rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail mute vdd_logic vcc vss
 * base and emitter nets sit at this level so that benches can probe them after extraction
-xgm rf_p rf_n quad_in_p quad_in_n base_p base_n e_p e_n tail vb_rf mute vdd_logic vcc vss gm wires={wires}
-xquad quad_in_p quad_in_n lo_p lo_n if_p if_n vcc vss quad wires={wires}
+xgm rf_p rf_n quad_in_p quad_in_n base_p base_n e_p e_n tail vb_rf mute vdd_logic vcc vss gm
+xquad quad_in_p quad_in_n lo_p lo_n if_p if_n vcc vss quad
 
 * tail, 24 units of the bias reference (10u/1u at 50 uA) for 1.2 mA
 * Vdsat is near 0.26 V, so 0.45 V of drain at the worst corner keeps it saturated.

@@ -1,5 +1,5 @@
 * transconductor with input mute
-.subckt gm rf_p rf_n out_p out_n base_p base_n e_p e_n tail vb_rf mute vdd_logic vcc vss wires=1
+.subckt gm rf_p rf_n out_p out_n base_p base_n e_p e_n tail vb_rf mute vdd_logic vcc vss
 
 * series mute switches at the pins
 * The pins sit at 0 V, so the switch sees the full vcc of gate drive: 27 ohm on at 3.0 V.
@@ -43,11 +43,4 @@ xls_n2 mute_hv mute_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.6
 xls_p1 on_hv mute_hv vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xls_p2 mute_hv on_hv vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire loads
-cw_rf_p rf_p vss {wires*20f}
-cw_rf_n rf_n vss {wires*20f}
-cw_base_p base_p vss {wires*10f}
-cw_base_n base_n vss {wires*10f}
-cw_out_p out_p vss {wires*15f}
-cw_out_n out_n vss {wires*15f}
 .ends gm

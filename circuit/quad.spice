@@ -1,5 +1,5 @@
 * switching quad
-.subckt quad in_p in_n lo_p lo_n if_p if_n vcc vss wires=1
+.subckt quad in_p in_n lo_p lo_n if_p if_n vcc vss
 
 * loads, 180.8 um of 1 um rsil = 1.25 kohm, ratio-matched to the emitter resistors
 xrl_p vcc if_p vss rsil w=1u l=180.8u
@@ -39,13 +39,4 @@ xq4d if_p lo_n in_n vss npn13G2 Nx=10
 xq4e if_p lo_n in_n vss npn13G2 Nx=10
 xq4f if_p lo_n in_n vss npn13G2 Nx=10
 
-* estimated wire loads
-* The common-centroid array spreads each transistor over 60 um, so each LO and emitter net carries about
-* 150 um of Metal2 and each IF net 250 um. Set wires=0 once the block is drawn and extracted.
-cw_lo_p lo_p vss {wires*25f}
-cw_lo_n lo_n vss {wires*25f}
-cw_in_p in_p vss {wires*20f}
-cw_in_n in_n vss {wires*20f}
-cw_if_p if_p vss {wires*35f}
-cw_if_n if_n vss {wires*35f}
 .ends quad

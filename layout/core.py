@@ -35,7 +35,7 @@ SHIFTER_PMOS = (0.5, 1.0)
 INVERTER_NMOS = (0.74, 0.13)
 INVERTER_PMOS = (1.12, 0.13)
 
-OUTPUT = "build/layout/core.gds"
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -81,8 +81,9 @@ def cuts(name, size, space, short, long, box, cell=None):
     count_y = int((height - 2 * margin_y + space) // (size + space) + 1e-9)
     if count_x < 1 or count_y < 1:
         raise ValueError(f"no room for {name} in {box}")
-    x0 = box.left + (width - count_x * size - (count_x - 1) * space) / 2
-    y0 = box.bottom + (height - count_y * size - (count_y - 1) * space) / 2
+    # snap the array once so that every cut keeps its exact size and pitch
+    x0 = snap(box.left + (width - count_x * size - (count_x - 1) * space) / 2)
+    y0 = snap(box.bottom + (height - count_y * size - (count_y - 1) * space) / 2)
     for i in range(count_x):
         for j in range(count_y):
             x = x0 + i * (size + space)

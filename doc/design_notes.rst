@@ -61,3 +61,162 @@ static and one sample's IF was far enough off balance that the trip point lay ou
 so every trial decided the same way. The range is now plus and minus 150 uA over 15 steps, and the
 deck prints an error line, which fails the sample, when every trial decides the same way. All 36
 samples of the CI run then passed.
+
+Layout
+------
+
+.. image:: core_layout.png
+   :width: 60%
+
+The core is drawn by ``layout/core.py``, a klayout.db script that places the kit's PCells one at a
+time and wires them with plain shapes. ``make layout`` writes ``build/layout/core.gds`` (top cell
+``core``, 163.5 by 172.2 um), ``make extract`` runs DRC, LVS and extraction on it and then the
+conversion bench at tt on the extracted core, and ``make layout-plot`` redraws the plot above from
+the GDS. The sizes are named constants at the top of the script. A change of the quad count, the
+load length or the R_E length is a one-line edit, and the drawing follows it. Drawn at 5 and at 9
+instances a transistor, with a 150.3 um load and a 37.5 um R_E, the core passed DRC and LVS against
+netlists edited to match.
+
+Floorplan
+~~~~~~~~~
+
+The block is symmetric about a vertical centre line, and you read it from the bottom up:
+
+- A substrate tie row along the bottom edge carries vss. The tail (one sg13_hv_nmos of 24
+  fingers) sits on it at the centre, and the mute level shifter at the left.
+- The two emitter resistors stand on the centre line with the shunt mute switch to their left.
+  The gm pair is mirrored about the centre line, and each emitter drops on Metal2 to its own
+  resistor.
+- The coupling caps sit outside the pair. Each top plate is strapped on TopMetal1 to its series
+  switch at the block edge, where ``rf_p`` and ``rf_n`` are labelled, and each bottom plate joins
+  its base on Metal5. The base bias resistors stand between cap and transistor, fed by ``vb_rf`` on
+  a Metal3 line across the block.
+- Two Metal4 lines above the pair collect the quad emitters. The quad array follows, then four
+  Metal4 lines for ``lo_p``, ``lo_n``, ``if_p`` and ``if_n``, then the loads. ``vcc`` runs over the
+  loads and down the left edge on Metal3 to the level shifter.
+
+Every port of the core is labelled on metal in the top cell.
+
+Matching
+~~~~~~~~
+
+The quad is an array of abutted npn13G2 PCells (Nx = 10) in six columns, four for the
+transistors and a dummy at each end, and one row for each instance of a transistor. Every row holds
+each transistor once, as Q1 Q2 Q4 Q3 (row A) or its mirror Q3 Q4 Q2 Q1 (row B), and the rows run A
+B B A. The instances of each transistor therefore alternate ABBA along both axes, and at an even
+count every centroid lies at the array centre. An odd count leaves each centroid 1.5/N columns off
+the centre in x (7 um at N = 5). Q1 to Q4 are the ``xq1`` to ``xq4`` groups of the quad netlist.
+Each column carries five Metal3 buses (``if_p``, ``in_p``, LO, ``in_n``, ``if_n``), and each
+instance reaches three of them through via stacks on its collector and base strips and a Via2 on
+its emitter stripe. The dummies have all three terminals on one bus, which goes to the substrate
+ties, so LVS drops them.
+
+Each load is five series segments of 36.16 um of 1 um rsil. The two loads are interdigitated in
+the order A B B A A B B A A B, with a dummy tied to the substrate at each end. The series straps run
+on Metal2, on separate tracks for the two loads at each end, so the loads never share a track. The
+two emitter resistors stand side by side in the same orientation.
+
+Substrate ties and wide metal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tie rows run below the quad array, through its middle and above it, with tie columns at its sides.
+Every nmos lies within 12 um of a tie, and the load dummies have ties beside them. The LU.a and LU.b
+rules of the kit's deck (20 um) pass. Buses are 0.9 um and collection lines 1.0 um wide, at least
+1 um apart, and only the cap plates are wider than 10 um.
+
+Results
+~~~~~~~
+
+DRC, LVS and extraction come from ``make extract`` (``signoff run signoff/core.toml --only
+drc,lvs,pex`` and ``signoff extract signoff/core.toml core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit KLayout deck
+     - 0 errors
+   * - LVS, Magic and netgen
+     - match
+   * - Area
+     - 28160 um2
+   * - Wiring capacitance
+     - 606 fF
+
+The extracted wiring capacitance of the signal nets is larger than the estimates that the schematic
+carried before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Former estimate (fF)
+   * - quad emitters (``quad_in_p``, ``quad_in_n``)
+     - 97, 96
+     - 35
+   * - ``lo_p``, ``lo_n``
+     - 50, 47
+     - 25
+   * - ``if_p``, ``if_n``
+     - 66, 66
+     - 35
+   * - ``base_p``, ``base_n``
+     - 28, 30
+     - 10
+   * - ``rf_p``, ``rf_n``
+     - 5, 5
+     - 20
+
+The gain holds all the same. The extracted figures below come from ``signoff sim signoff/core.toml
+conversion --corner CORNER``, one corner a run, which drives the extracted core from the schematic
+LO buffer and bias. The schematic figures are those of the CI run in the README, with the estimated
+wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core (dB)
+     - Schematic (dB)
+     - Limit (dB)
+   * - tt
+     - 9.42
+     - 9.39
+     - at least 8
+   * - ss_cold
+     - 9.93
+     - 9.85
+     - at least 8
+   * - ff_hot
+     - 9.04
+     - 9.05
+     - at least 8
+
+``signoff sim signoff/orpine_mixer.toml conversion --corner tt`` simulates the extracted core in
+the models configuration and reads the same 9.42 dB.
+
+Failures met while drawing the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Via cuts off size at other quad counts
+   Drawn at 4 and 5 instances, DRC reported 12 Via2 cuts of 0.185 and 0.195 um (V2.a). Each cut's
+   two edges were rounded to the 5 nm grid on their own. The array origin is now rounded once and
+   every cut keeps its exact size and pitch.
+
+Base bias resistor against the gm transistor
+   The first rppd stood 0.05 um from the pSD ring of the gm npn13G2 (pSD.b, EXTB.c). It was moved
+   1.4 um outwards, beside the cap's bottom plate.
+
+Pin-side returns reached vss through the substrate
+   LVS found each 3 kohm return tied only to a local substrate tie. Its tie is now joined to the
+   bottom tie row on Metal1.
+
+Mute inverter source on vdd_logic
+   LVS put one sg13_lv_nmos source on ``vdd_logic`` in the schematic and on vss in the layout. The
+   transconductor netlist gives the inverter nmos (``xinv``) the source ``vdd_logic``, so when mute
+   is asserted the inverter pulls ``mute_b`` towards ``vdd_logic`` instead of to ground. The layout
+   follows the netlist so that LVS compares like with like. When the netlist line is corrected to
+   vss, the Metal1 strap that joins the inverter sources in ``layout/core.py`` must go to the
+   bottom tie row instead.

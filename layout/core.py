@@ -9,7 +9,7 @@ sys.path[:0] = [kit_python, os.path.join(kit_python, "pycell4klayout-api/source/
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-# Sizes, as in circuit/core.spice, gm.spice and quad.spice
+# Sizes, as in the core's netlists
 QUAD_COUNT = 6
 NPN_NX = 10
 LOAD_LENGTH = 180.8
@@ -184,17 +184,14 @@ def place_mos(kind, size, x, y, fingers=1, mirror=False):
     return {name: box.transformed(trans) for name, box in pins.items()}
 
 
-def tie(x0, y0, x1, y1, cell=None):
+def tie(x0, y0, x1, y1):
     """Substrate tie over a rectangle, its Metal1 returned."""
-    device = pcell("ptap1", w=(x1 - x0) * 1e-6, l=(y1 - y0) * 1e-6)
-    trans = place(device, x0, y0, parent=cell)
-    return db.DBox(x0 + 0.08, y0 + 0.03, x1 - 0.08, y1 - 0.03).transformed(db.DTrans())
+    place(pcell("ptap1", w=(x1 - x0) * 1e-6, l=(y1 - y0) * 1e-6), x0, y0)
+    return db.DBox(x0 + 0.08, y0 + 0.03, x1 - 0.08, y1 - 0.03)
 
 
 def well_tie(x0, y0, x1, y1):
-    device = pcell("ntap1", w=(x1 - x0) * 1e-6, l=(y1 - y0) * 1e-6)
-    place(device, x0, y0)
-    return db.DBox(x0 + 0.08, y0 + 0.03, x1 - 0.08, y1 - 0.03)
+    place(pcell("ntap1", w=(x1 - x0) * 1e-6, l=(y1 - y0) * 1e-6), x0, y0)
 
 
 # npn13G2 geometry of the PCell at Nx=10, relative to its origin
@@ -264,6 +261,8 @@ middle_tie_y = ARRAY_Y + (QUAD_COUNT // 2) * NPN_PITCH_Y + 0.8
 tie_rows = [ARRAY_Y - 1.6, middle_tie_y, ARRAY_TOP + 0.8]
 bus_x = {net: [] for net in LINE_Y}
 
+print(f"drawing the quad array: {QUAD_COUNT} instances a transistor, {ARRAY_COLUMNS} columns")
+
 # place the ties above, below and through the array
 array_right = ARRAY_X + ARRAY_COLUMNS * NPN_PITCH_X
 for y in tie_rows:
@@ -278,6 +277,7 @@ for column in range(ARRAY_COLUMNS):
     for row, y in enumerate(row_y):
         place(npn, origin_x, y)
         if dummy:
+            # a dummy puts all three terminals on the one bus in the LO slot
             nets = ("lo", "lo", "lo")
         else:
             pattern = ROW_A if row % 4 in (0, 3) else ROW_B
@@ -326,6 +326,8 @@ for net, xs in bus_x.items():
         stack(box_at(x - BUS / 2, LINE_Y[net] - LINE / 2, x + BUS / 2, LINE_Y[net] + LINE / 2), "m3", "m4")
 for net in ("lo_p", "lo_n", "if_p", "if_n"):
     label("m4", net, min(bus_x[net]), LINE_Y[net])
+
+print("drawing the transconductor, tail and front ends")
 
 # Bottom tie row, the vss rail
 bottom_tie = tie(1.0, 1.0, 2 * XC - 1.0, 2.0)
@@ -458,6 +460,8 @@ def riser(box, x, y, track_net):
     tracks[track_net].append(x)
 
 
+print("drawing the mute level shifter")
+
 # Mute level shifter, bottom left
 tracks = {"mute": [], "mute_b": [], "mute_hv": [], "on_hv": []}
 track_y = {"mute": SHIFTER_Y + 6.0, "mute_b": SHIFTER_Y + 7.2, "mute_hv": SHIFTER_Y + 8.4,
@@ -499,7 +503,7 @@ rect("m1", 11.4, source.bottom, 12.0, SHIFTER_Y + 0.5)
 label("m1", "vdd_logic", 11.7, source.center().y)
 
 rect("nwell", 24.2, SHIFTER_Y - 0.9, 34.6, SHIFTER_Y + 1.6)
-hv_tie = well_tie(32.6, SHIFTER_Y, 33.6, SHIFTER_Y + 1.0)
+well_tie(32.6, SHIFTER_Y, 33.6, SHIFTER_Y + 1.0)
 source = shifter["ls_p1"]["s"]
 rect("m1", source.left, source.bottom, 33.1, source.top)
 rect("m1", 32.8, source.bottom, 33.4, SHIFTER_Y + 0.5)
@@ -535,6 +539,8 @@ pad = gate_pad(shunt["g"])
 stack(pad, "m1", "m3")
 vline("m3", x, track_y["mute_hv"] - 0.3, pad.top, 0.6)
 rect("m3", x, pad.bottom, pad.right, pad.top)
+
+print(f"drawing the loads: {LOAD_SEGMENTS} segments of {snap(LOAD_LENGTH / LOAD_SEGMENTS):.3f} um each")
 
 # Loads, interdigitated ABBA with a dummy at each end, in series segments
 segment = snap(LOAD_LENGTH / LOAD_SEGMENTS)

@@ -9,6 +9,7 @@ CORNERS := tt ss_cold ff_hot
 export PATH := /usr/local/bin:$(PATH)
 
 include logic/logic.mk
+include sweep/sweep.mk
 
 .PHONY: all setup typical corners test pytest signoff pending clean
 

@@ -35,7 +35,8 @@ let cje_f = cje
 
 * run the conversion
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad_in_p) v(xdut.xcore.quad_in_n)
-+ v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref)
++ v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref) i(vcc)
++ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n)
 + @q.xdut.xlo.xqf_p1.qnpn13g2[ie] @q.xdut.xlo.xqf_p2.qnpn13g2[ie]
 + @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie]
 tran 10p 300n 0 10p
@@ -67,7 +68,27 @@ meas tran vbc_q4_max max vbc_q4 from=100n to=300n
 meas tran vbc_gp_max max vbc_gp from=100n to=300n
 meas tran vbc_gn_max max vbc_gn from=100n to=300n
 meas tran tail_min min v(xdut.xcore.tail) from=100n to=300n
+
+* collector-emitter voltage of the quad, the pair and the followers
+let vce_q1 = v(if_p)-v(xdut.xcore.quad_in_p)
+let vce_q2 = v(if_n)-v(xdut.xcore.quad_in_p)
+let vce_q3 = v(if_n)-v(xdut.xcore.quad_in_n)
+let vce_q4 = v(if_p)-v(xdut.xcore.quad_in_n)
+let vce_gp = v(xdut.xcore.quad_in_p)-v(xdut.xcore.e_p)
+let vce_gn = v(xdut.xcore.quad_in_n)-v(xdut.xcore.e_n)
+let vce_fp = v(vcc)-v(xdut.xlo.ef_p)
+let vce_fn = v(vcc)-v(xdut.xlo.ef_n)
+meas tran vce_q1_max max vce_q1 from=100n to=300n
+meas tran vce_q2_max max vce_q2 from=100n to=300n
+meas tran vce_q3_max max vce_q3 from=100n to=300n
+meas tran vce_q4_max max vce_q4 from=100n to=300n
+meas tran vce_gp_max max vce_gp from=100n to=300n
+meas tran vce_gn_max max vce_gn from=100n to=300n
+meas tran vce_fp_max max vce_fp from=100n to=300n
+meas tran vce_fn_max max vce_fn from=100n to=300n
 meas tran itail_avg avg itail from=100n to=300n
+let isupply = -i(vcc)
+meas tran isupply_avg avg isupply from=100n to=300n
 
 * print the margins
 let follower_min_ma = 1e3*(ief_p_min+ief_n_min-abs(ief_p_min-ief_n_min))/2
@@ -76,11 +97,24 @@ let vbc_q34 = (vbc_q3_max+vbc_q4_max+abs(vbc_q3_max-vbc_q4_max))/2
 let quad_vbc_max_v = (vbc_q12+vbc_q34+abs(vbc_q12-vbc_q34))/2
 let gm_vbc_max_v = (vbc_gp_max+vbc_gn_max+abs(vbc_gp_max-vbc_gn_max))/2
 let tail_min_v = tail_min
+let vce_quad_12 = (vce_q1_max+vce_q2_max+abs(vce_q1_max-vce_q2_max))/2
+let vce_quad_34 = (vce_q3_max+vce_q4_max+abs(vce_q3_max-vce_q4_max))/2
+let vce_quad = (vce_quad_12+vce_quad_34+abs(vce_quad_12-vce_quad_34))/2
+let vce_pair = (vce_gp_max+vce_gn_max+abs(vce_gp_max-vce_gn_max))/2
+let vce_follower = (vce_fp_max+vce_fn_max+abs(vce_fp_max-vce_fn_max))/2
+let vce_core = (vce_quad+vce_pair+abs(vce_quad-vce_pair))/2
+let vce_max_v = (vce_core+vce_follower+abs(vce_core-vce_follower))/2
 let i_q = itail_avg/2
 echo "follower_min_ma = $&follower_min_ma"
 echo "quad_vbc_max_v = $&quad_vbc_max_v"
 echo "gm_vbc_max_v = $&gm_vbc_max_v"
 echo "tail_min_v = $&tail_min_v"
+echo "vce_quad_v = $&vce_quad"
+echo "vce_pair_v = $&vce_pair"
+echo "vce_follower_v = $&vce_follower"
+echo "vce_max_v = $&vce_max_v"
+let supply_current_ma = 1e3*isupply_avg
+echo "supply_current_ma = $&supply_current_ma"
 
 * hand Cje and I_Q to the post script
 echo "cje i_q" > conversion_op.txt

@@ -61,3 +61,46 @@ static and one sample's IF was far enough off balance that the trip point lay ou
 so every trial decided the same way. The range is now plus and minus 150 uA over 15 steps, and the
 deck prints an error line, which fails the sample, when every trial decides the same way. All 36
 samples of the CI run then passed.
+
+Quad size
+---------
+
+Each quad transistor is six npn13G2 instances of Nx=10 (57.6 um of emitter), and each LO
+follower sinks 2.6 mA. The size was chosen from ``make sweep-quad``, which runs the schematic at tt
+for 4 to 9 instances a transistor. At each point the follower sinks scale with the quad
+(52 units of the reference at six instances) and so does the quad replica in the bias block,
+because each follower must carry the Cje and Cbc current of the two quad transistors that it turns
+off. The gain, the LPTV ratio, the follower floor and the supply current come from the
+``conversion`` deck, the IIP3 from ``two_tone`` and the noise figure from the LPTV estimate of the
+``noise`` deck, each rewritten for the point's instance count.
+
+The table below is from ``make sweep-quad`` of 2026-12-24 (schematic, tt, 3.3 V, 27 C, 15.5 minutes
+on three cores).
+
+========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
+Instances Emitter length (um) Sink (mA) Gain (dB) IIP3 (dBm) NF est. (dB) Ratio Cje (fF) V_LO (mV) I_Q (mA) Follower min (mA) Quad Vbc max (V) Supply (mA)
+========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
+        4                38.4      1.75      9.71      -1.95        13.97 0.558     90.1     241.6    0.599             0.746            0.158        6.51
+        5                48.0      2.15      9.54      -1.60        14.10 0.680    112.6     235.8    0.599             0.980            0.154        7.38
+        6                57.6      2.60      9.39      -1.12        14.25 0.796    135.1     230.2    0.599             1.281            0.151        8.36
+        7                67.2      3.05      9.28      -0.70        14.41 0.907    157.7     224.7    0.599             1.597            0.148        9.34
+        8                76.8      3.45      9.19      -0.41        14.60 1.011    180.2     219.3    0.599             1.886            0.146       10.21
+        9                86.4      3.90      9.12      -0.23        14.88 1.112    202.7     214.3    0.599             2.235            0.143       11.19
+========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
+
+A ratio of one needs eight instances, and eight and nine draw more than the 10 mA that the
+specification allows at 3.3 V and 27 C, so only four to seven are open. Over that range the noise
+estimate shows no minimum. It holds the capacitance terms at their low-frequency values below a
+ratio of one (Hull, section 7.2), so it only follows the conversion gain, which falls by 0.1 to
+0.17 dB an instance as the larger Cje loads the quad emitters and pulls V_LO down. The IIP3 rises by
+0.3 to 0.5 dB an instance over the same range.
+
+Six instances are kept. Seven would cost 0.11 dB of gain and 0.16 dB of estimated noise figure and
+leave 0.66 mA below the supply limit, for 0.42 dB of IIP3 that is not needed at tt. Five would gain
+0.15 dB of gain, but the IIP3 is lowest at the cold rsil crossing, which read -4.71 dBm with six
+instances (``signoff sim crossings/crossings.toml two_tone --corner cold_bcs``, schematic), and
+the gain margin work trades IIP3 for gain. Five would also drop the follower floor to 0.98 mA and
+raise the quad's offset sigma by a factor of 1.1. The drawn quad keeps its six instances.
+
+Note that the ``noise`` deck counts six instances when it reads the quad's Cje and base
+resistance. The sweep substitutes the point's count into its own copy.

@@ -13,6 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:/usr/local/bin:$(PATH)
 
 include logic/logic.mk
 include layout/layout.mk
+include sweep/sweep.mk
 
 .PHONY: all setup typical corners test pytest signoff pending clean
 

@@ -36,7 +36,7 @@ xre_n e_n tail vss rsil w=2u l=42u
 * mute level shifter, 1.2 V logic to vcc
 * The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and
 * the cross-coupled pmos are long.
-xinv mute_b mute vdd_logic vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xinv mute_b mute vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
 xinvp mute_b mute vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
 xls_n1 on_hv mute vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xls_n2 mute_hv mute_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u

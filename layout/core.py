@@ -486,13 +486,9 @@ for name, gate_net, drain_net in connections:
     riser(pins["d"], drain_x, track_y[drain_net], drain_net)
 
 # nmos sources to the bottom tie
-for name in ("ls_n1", "ls_n2"):
+for name in ("inv_n", "ls_n1", "ls_n2"):
     source = shifter[name]["s"]
     rect("m1", source.left, bottom_tie.top - 0.1, source.left + 0.3, source.top)
-
-# The schematic puts the inverter nmos source on vdd_logic, so it joins the pmos source here.
-rect("m1", shifter["inv_n"]["s"].left, shifter["inv_n"]["s"].bottom, shifter["inv_p"]["s"].right,
-     shifter["inv_n"]["s"].top)
 
 # wells: the inverter pmos on vdd_logic, the high-voltage pmos on vcc
 source = shifter["inv_p"]["s"]

@@ -122,6 +122,32 @@ def wide_space(layout, top, layers, width_um, run_um, window_um):
     return smallest
 
 
+def subckt_ports(netlist_path, name):
+    """Ports of the named subcircuit in a SPICE netlist."""
+    try:
+        text = open(netlist_path).read()
+    except OSError as error:
+        raise LayoutError(f"cannot read {netlist_path}: {error}")
+
+    # Join continuation lines, then find the definition
+    lines = text.replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise LayoutError(f"{netlist_path} defines no subcircuit {name}")
+
+
+def unlabelled_ports(path, top_name, ports):
+    """Ports that no text in the top cell names."""
+    layout, top = load(path, top_name)
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            labels.add(shape.text_string)
+    return [port for port in ports if port not in labels]
+
+
 def measure(path, top_name=None):
     layout, top = load(path, top_name)
     figures = {"tie_distance_um": tie_distance(layout, top)}
@@ -143,10 +169,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--top", default=None)
+    parser.add_argument("--netlist", default=None,
+                        help="extracted netlist whose subcircuit --top must match the drawn ports")
     args = parser.parse_args(argv)
 
     print(f"layout_rules: reading {args.gds}", file=sys.stderr)
     try:
+        # Check that the drawing is the extracted cell, by its ports
+        if args.netlist:
+            if not args.top:
+                raise LayoutError("--netlist needs --top")
+            print(f"layout_rules: reading the ports of {args.top} in {args.netlist}", file=sys.stderr)
+            missing = unlabelled_ports(args.gds, args.top, subckt_ports(args.netlist, args.top))
+            if missing:
+                raise LayoutError(f"ports of the netlist not labelled in {args.top}: {' '.join(missing)}")
         figures, notes = measure(args.gds, args.top)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)

@@ -127,3 +127,22 @@ def test_empty_layout_and_wrong_top_fail(tmp_path):
         layout_rules.measure(only_metal, "core")
     with pytest.raises(layout_rules.LayoutError):
         layout_rules.measure(draw(tmp_path / "ok.gds", nmos_and_tie(5.0)), "nocell")
+
+
+def test_netlist_ports_must_be_labelled(tmp_path):
+    path = draw(tmp_path / "ok.gds", nmos_and_tie(5.0))
+    layout = db.Layout()
+    layout.read(path)
+    layout.top_cell().shapes(layout.layer(*layout_rules.METALS["metal1"])).insert(db.Text("a", 0, 0))
+    layout.write(path)
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("* extracted\n.subckt core a\n+ b\nm1 a b a a nmos\n.ends\n")
+    assert layout_rules.unlabelled_ports(path, "core", layout_rules.subckt_ports(netlist, "core")) == ["b"]
+    assert layout_rules.main([path, "--top", "core", "--netlist", str(netlist)]) != 0
+
+    # A labelled port passes, a missing netlist or cell fails
+    netlist.write_text(".subckt core a\n.ends\n")
+    assert layout_rules.main([path, "--top", "core", "--netlist", str(netlist)]) == 0
+    assert layout_rules.main([path, "--top", "core", "--netlist", str(tmp_path / "none.spice")]) != 0
+    netlist.write_text(".subckt other a\n.ends\n")
+    assert layout_rules.main([path, "--top", "core", "--netlist", str(netlist)]) != 0

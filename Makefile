@@ -32,7 +32,7 @@ $(VENV)/installed: requirements.txt
 # The three benches run side by side, one ngspice thread each, and print in turn.
 TYPICAL_BENCHES := conversion two_tone whole
 
-typical: setup logic-cosim
+typical: setup logic-cosim layout
 	mkdir -p build/typical
 	@status=0; \
 	for bench in $(TYPICAL_BENCHES); do \
@@ -44,7 +44,7 @@ typical: setup logic-cosim
 
 # The same benches at every corner, the two-tone also 6 dB lower for the IM3 slope, then the
 # fixed-seed mismatch run of the trim search
-corners: setup logic-cosim
+corners: setup logic-cosim layout
 	mkdir -p build/corners
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) conversion > build/corners/conversion.log 2>&1 & \
@@ -56,7 +56,7 @@ corners: setup logic-cosim
 	exit $$status
 
 # Everything CI runs: build, unit tests, sign-off of every configuration
-test: setup logic-cosim pytest signoff pending
+test: setup logic-cosim layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

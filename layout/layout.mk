@@ -1,6 +1,7 @@
 # Core layout targets
 
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+# The kit's KLayout Python, or else the virtual environment's klayout package
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORE_CONFIG := signoff/core.toml
 CORE_GDS := build/layout/core.gds
 
@@ -8,7 +9,7 @@ CORE_GDS := build/layout/core.gds
 
 layout: $(CORE_GDS)
 
-$(CORE_GDS): layout/core.py
+$(CORE_GDS): layout/core.py | $(VENV)/installed
 	$(KLAYOUT_PYTHON) layout/core.py
 
 # DRC and LVS, the extracted netlist, then the extracted core's gain at tt

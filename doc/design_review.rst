@@ -106,3 +106,64 @@ run that covers it. No limit was eased.
        ``done``. Lowering it mid-search unmutes at once, keeps ``done`` low and restores the
        last completed code.
      - ``logic`` bench, with aborts at every edge and a second calibration.
+
+Second review
+-------------
+
+The first cut and the plan for the corners, the drawn core, the model and the flow were read
+again, and the first cut itself was tried on the cases T1 to T3. Each case below held, and the
+table gives its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Extraction flattens the core, so a probe of a net or device nested in it (``xgm.base_p``,
+       the tail's ``[ids]``, the quad's ``[gx]``) finds no vector, and the estimated wire-load
+       capacitors are ideal elements that LVS refuses.
+     - serious
+     - Probes read nets at the core's own level and its ports (``base_p``, ``e_p``, ``tail``),
+       currents come from net voltages and a bench replica of R_E, and the wire loads are gone
+       from the core's files.
+     - Every bench of the models configuration and of the core's configuration run on the
+       extracted core, one corner each with ``signoff sim``, then ``signoff run`` in CI.
+   * - U2
+     - CI could not hold 30 minutes. The six ``whole`` runs took 17 to 26 minutes each, 45% of
+       CI's CPU, before extraction, DRC, LVS and the faults were added.
+     - serious
+     - ``whole`` enables at the end of the ramp and takes a coarser step, ``trim_search`` bisects
+       around the computed null, and the README keeps the CPU time of each bench.
+     - The README's CPU table and the wall time of the CI run.
+   * - U3
+     - A circuit slip that the block benches see is followed by the model's fit, so a fault aimed
+       at ``model_agreement`` is never caught.
+     - serious
+     - The model gets a gain row of its own, and the model fault is aimed at it.
+     - Comes with the model, listed on ``signoff/pending``.
+   * - U4
+     - Sizing, crossings and CI runs left too little time for the layout.
+     - serious
+     - The layout was drawn from named constants at once, beside the sweep and the crossings, and
+       the crossings use short benches.
+     - The layout script and its DRC and LVS in CI.
+   * - U5
+     - The quad would be drawn before the sweep that sizes it. Six instances give an LPTV ratio
+       of 0.80 at tt.
+     - serious
+     - ``make sweep-quad`` ran on the schematic before the drawing settled, with the follower
+       sinks scaled at each point. Six instances were kept, because seven and more cost gain and
+       eight and nine break the 10 mA supply limit.
+     - The recorded quad sweep in the design notes (``make sweep-quad``, schematic, tt).
+   * - T3
+     - ``.ci/run`` installed the Python packages into the first python3 on PATH, which a stock
+       distribution Python refuses as an externally managed environment.
+     - serious
+     - ``make setup`` makes a virtual environment under ``build/venv`` and every bench and test
+       runs its Python, and ``.ci/run`` installs ``python3-venv`` where it is missing.
+     - ``.ci/run`` on a clean clone with an empty HOME.

@@ -61,14 +61,16 @@ test: setup logic-cosim layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, because the core's own takes only a few cores
 signoff: logic-cosim
 	mkdir -p build
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  [ $$code -eq 0 ] || status=1; \
+	@status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	for config in $$configs; do wait -n || status=1; done; \
+	for config in $$configs; do \
+	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status
 
 pending:

@@ -14,6 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:/usr/local/bin:$(PATH)
 include logic/logic.mk
 include layout/layout.mk
 include sweep/sweep.mk
+include crossings/crossings.mk
 
 .PHONY: all setup typical corners test pytest signoff pending clean
 

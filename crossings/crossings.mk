@@ -23,10 +23,16 @@ crossings: setup logic-cosim $(if $(filter extracted,$(CROSSING_VIEW)),layout)
 	@cat $(CROSSINGS_BUILD)/table.txt
 
 # Give each run its own folder, since signoff sim empties the one that it writes
-# A failed run keeps its log apart, so that the next make retries it.
+# signoff sim exits 1 when a row is missed, and a missed row is a result here, so keep such a run
+# when every row line reads met, missed or measured. Any other failure keeps its log apart, so
+# that the next make retries it.
 $(CROSSINGS_BUILD)/%.log: $(CROSSING_INPUTS)
 	@mkdir -p $(@D)
 	@echo "== $(*F) at $(*D)"
-	$(SIGNOFF) sim crossings/crossings.toml $(*F) --corner $(*D) $(CROSSING_FLAGS) \
-		--out $(CROSSINGS_BUILD)/$*.run > $@.partial 2>&1 || { tail -20 $@.partial; exit 1; }
+	@status=0; $(SIGNOFF) sim crossings/crossings.toml $(*F) --corner $(*D) $(CROSSING_FLAGS) \
+		--out $(CROSSINGS_BUILD)/$*.run > $@.partial 2>&1 || status=$$?; \
+	if [ $$status -eq 1 ] && grep -q '^row [a-z_0-9]*, missed' $@.partial \
+		&& ! grep '^row ' $@.partial | grep -qv '^row [a-z_0-9]*, \(met\|missed\|measured\) '; then \
+		echo "$(*F) at $(*D): a row is missed, kept for the table"; status=0; fi; \
+	if [ $$status -ne 0 ]; then tail -20 $@.partial; exit 1; fi; \
 	mv $@.partial $@

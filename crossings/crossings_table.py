@@ -69,7 +69,7 @@ def read_run(folder, corner, bench, samples=None):
     figures_of_runs = []
     for run in runs:
         figures = {}
-        for name in ("run.log", "post.log"):
+        for name in ("run.log", "post.log", "command.log"):
             if (run / name).is_file():
                 figures.update(read_figures(run / name))
         if not figures:
@@ -99,8 +99,6 @@ def worst(values, bound):
 
 
 def meets(value, bound):
-    if bound is None:
-        return True
     return value >= bound[1] if bound[0] == "min" else value <= bound[1]
 
 
@@ -115,7 +113,8 @@ def crossing_table(folder, corners, benches, samples=None):
         worst_value = worst(values, bound)
         table.append({
             "title": title, "limit": limit, "values": values, "style": style,
-            "worst": worst_value, "met": all(meets(value, bound) for value in values),
+            "worst": worst_value,
+            "met": None if bound is None else all(meets(value, bound) for value in values),
         })
     return table
 
@@ -127,7 +126,7 @@ def format_table(table, corners):
     for row in table:
         worst_text = "" if row["worst"] is None else row["style"].format(row["worst"])
         rows.append([row["title"], row["limit"], *(row["style"].format(value) for value in row["values"]),
-                     worst_text, "yes" if row["met"] else "no"])
+                     worst_text, {True: "yes", False: "no", None: ""}[row["met"]]])
     widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
@@ -156,7 +155,7 @@ def main(argv=None):
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(format_table(table, args.corners))
-    missed = [row["title"] for row in table if not row["met"]]
+    missed = [row["title"] for row in table if row["met"] is False]
     print(f"crossings_table: {len(table)} rows, {len(missed)} missed"
           + (f" ({'; '.join(missed)})" if missed else ""), file=sys.stderr)
     return 0

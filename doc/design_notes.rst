@@ -98,12 +98,98 @@ ratio of one (Hull, section 7.2), so it only follows the conversion gain, which 
 Six instances are kept. Seven would cost 0.11 dB of gain and 0.16 dB of estimated noise figure and
 leave 0.66 mA below the supply limit, for 0.42 dB of IIP3 that is not needed at tt. Five would gain
 0.15 dB of gain, but the IIP3 is lowest at the cold rsil crossing, which read -4.71 dBm with six
-instances (``signoff sim crossings/crossings.toml two_tone --corner cold_bcs``, schematic), and
-the gain margin work trades IIP3 for gain. Five would also drop the follower floor to 0.98 mA and
-raise the quad's offset sigma by a factor of 1.1. The drawn quad keeps its six instances.
+instances before the core was drawn (``signoff sim crossings/crossings.toml two_tone --corner
+cold_bcs``, schematic with the estimated wire loads), and any later gain margin would be bought
+with IIP3. The same crossing now reads -5.15 dBm on the schematic without wire loads and
+-4.43 dBm on the extracted core (Crossings, section Results). Five would also drop the follower
+floor to 0.98 mA and raise the quad's offset sigma by a factor of 1.1. The drawn quad keeps its
+six instances.
 
 Note that the ``noise`` deck counts six instances when it reads the quad's Cje and base
 resistance. The sweep substitutes the point's count into its own copy.
+
+Gain margin
+-----------
+
+The extracted core must hold the specification's 8 dB at every corner, and the drawn core reads
+up to 0.23 dB below its netlists (hot_wcs). The schematic is therefore held to a working target of at
+least 9 dB of gain and at least -6 dBm of IIP3 at the three corners and at each crossing of the
+Crossings note. The gain moves with R_E, I_Q and the IF drop I_Q R_L, and so does the pair's part
+of the IIP3, in the opposite sense for R_E.
+
+The schematic figures below come from one run on 2026-12-24 of::
+
+   make crossings CROSSING_VIEW=schematic CROSSING_BENCHES="two_tone conversion" \
+      CROSSINGS="tt ss_cold ff_hot ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs"
+
+which runs ``signoff sim crossings/crossings.toml BENCH --corner CORNER --schematic`` for every
+pair. The ``--schematic`` option simulates the core from ``circuit/core.spice`` although the
+models configuration gives it a layout, so no second configuration is needed. These netlists carry
+no estimated wire loads since the core was drawn, so tt reads 9.54 dB here against 9.39 dB in the
+first CI run. Five of the 16 runs (conversion at hot_wcs, ff_hot_3v0 and ff_hot, two_tone at
+cold_bcs and cold_3v6_bcs) were made just before by the same signoff sim command and placed in
+the make's folder, which took them as up to date.
+
+============ ========= ========== =========== =============== ============== ============
+Corner       Gain (dB) IIP3 (dBm) Supply (mA) Highest Vce (V) Tail drain (V) Quad Vbc (V)
+============ ========= ========== =========== =============== ============== ============
+tt                9.54      -1.55        8.36           0.948          0.902        0.153
+ss_cold           9.95      -2.89        8.17           1.017          0.624        0.159
+ff_hot            9.23      -0.96        8.58           0.880          1.245        0.141
+ss_cold_3v6      10.06      -2.75        8.56           1.019          1.162        0.189
+ff_hot_3v0        9.10      -1.19        8.21           0.878          0.725        0.125
+cold_bcs          9.55      -5.15        8.27           1.014          0.817        0.126
+hot_wcs           9.30       1.59        8.09           0.881          0.457        0.149
+cold_3v6_bcs      9.67      -5.04        8.66           1.016          1.360        0.139
+============ ========= ========== =========== =============== ============== ============
+
+The lowest gain is at ff_hot_3v0 (9.10 dB) and not at hot_wcs (9.30 dB). Hot, the pair's r_e is
+about 52 ohm at 0.6 mA, and it does not scale with rsil, so Z_L/(R_E + r_e) is smallest where R_E
+is smallest, which is with bcs passives. The wcs passives raise R_E and R_L together, and the
+10 kohm user load takes less from the larger R_L than r_e takes from R_E. The supply moves the
+gain by only 0.13 dB between ff_hot_3v0 and ff_hot. The lowest IIP3 is
+at cold_bcs (-5.15 dBm), and cold_3v6_bcs reads 0.11 dB higher.
+
+Both targets hold with the sizes as drawn, 0.10 dB above 9 dB and 0.85 dB above -6 dBm. No size
+was changed, so the drawn core, its DRC and LVS, and the extracted gains of the Layout section
+stand, and no attempt is recorded. The record of the design as it stands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bound
+   * - Worst gain, schematic
+     - 9.10 dB at ff_hot_3v0
+     - at least 9 dB
+   * - Worst IIP3, schematic
+     - -5.15 dBm at cold_bcs
+     - at least -6 dBm
+   * - Supply current at tt, 3.3 V
+     - 8.36 mA
+     - at most 10 mA
+   * - Highest npn Vce at 3.6 V, in operation
+     - 1.019 V at ss_cold_3v6
+     - at most 1.5 V
+   * - Tail drain at ss_cold, 3.0 V
+     - 0.624 V
+     - at least 0.35 V
+   * - Quad Vbc at ss_cold, 3.0 V
+     - 0.159 V
+     - at most 0.3 V
+
+The Vce figure is the conversion bench's, over the quad, the pair and the LO followers. The
+specification's row also covers calibration, where the comparator preamplifier is on, and the
+``whole`` bench judges that at every corner.
+
+Note that the 0.10 dB of margin is smaller than the 0.19 dB that extraction takes at ff_hot_3v0,
+so the extracted core reads 8.91 dB there (Crossings, section Results). If the margin must grow,
+a shorter R_E is the lever that moves neither the supply current nor the DC ladder. By the gain
+and IIP3 expressions of the architecture's budget, 10% less R_E would give about 0.6 dB of gain at
+ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs. That was not simulated. A larger I_Q lowers
+r_e as well, but its extra IF drop lowers the tail drain, and hot_wcs has only 0.11 V over the
+0.35 V bound.
 
 Layout
 ------
@@ -258,8 +344,8 @@ Pin-side returns reached vss through the substrate
 
 Mute inverter source on vdd_logic
    LVS put one sg13_lv_nmos source on ``vdd_logic`` in the schematic and on vss in the layout. The
-   transconductor netlist gives the inverter nmos (``xinv``) the source ``vdd_logic``, so when mute
-   is asserted the inverter pulls ``mute_b`` towards ``vdd_logic`` instead of to ground. The layout
-   follows the netlist so that LVS compares like with like. When the netlist line is corrected to
-   vss, the Metal1 strap that joins the inverter sources in ``layout/core.py`` must go to the
-   bottom tie row instead.
+   transconductor netlist gave the inverter nmos (``xinv``) the source ``vdd_logic``, so when mute
+   was asserted the inverter pulled ``mute_b`` towards ``vdd_logic`` instead of to ground. The
+   netlist line now has vss, and the Metal1 strap that joins the inverter sources in
+   ``layout/core.py`` goes to the bottom tie row. The ``mute`` bench reads the mute on the drawn
+   core at each crossing (Crossings, section Results).

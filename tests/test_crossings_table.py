@@ -25,7 +25,9 @@ def write_run(folder, corner, bench, samples):
         run.mkdir(parents=True)
         lines = ["ief_p_min           =  1.367431e-03 at=  2.736171e-07"]
         lines += [f"{name} = {value}" for name, value in figures.items()]
-        (run / "run.log").write_text("\n".join(lines) + "\n")
+        # a command bench prints into command.log, a deck into run.log
+        log = "command.log" if bench == "trim_search" else "run.log"
+        (run / log).write_text("\n".join(lines) + "\n")
 
 
 def corners_with(folder, gains, vces, trimmed):
@@ -64,6 +66,7 @@ def test_miss_against_each_sense_of_bound(tmp_path):
     assert not table["Highest npn Vce (V)"]["met"]
     assert not table["Offset after trim, worst sample (mV)"]["met"]
     assert table["Quad Vbc, highest (V)"]["met"]
+    assert table["Supply current (mA)"]["met"] is None
 
 
 def test_negative_bound_judged_by_sign(tmp_path):

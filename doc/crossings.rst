@@ -60,7 +60,7 @@ thread each, and prints the table of the next section. Each run is
 ``build/crossings/VIEW/CROSSING/BENCH.run``, because signoff sim empties the folder that it writes.
 A failed run keeps its log as ``BENCH.log.partial`` and is tried again by the next make. The
 table is written by ``crossings/crossings_table.py`` from the ``name = value`` lines of each
-run's deck and post script. It fails on a missing run, a missing figure, a garbled number or a
+run's deck, post script or command. It fails on a missing run, a missing figure, a garbled number or a
 wrong count of samples.
 
 .. list-table::
@@ -108,11 +108,11 @@ wrong count of samples.
      - supply to differential IF gain, worst of the samples
 
 The highest npn Vce is taken over the quad, the gm pair and the LO followers, from nets at the
-core's own level and the LO buffer's outputs. The bias replicas are diodes and the comparator is
+core's own level and the LO buffer's emitter nodes. The bias replicas are diodes and the comparator is
 off in this bench, so they are not included. The Vce limit is the specification's at 3.6 V, and at
 the 3.0 V crossings the figure is printed for comparison. The tail drain and quad Vbc bounds are
-the DC ladder's of the architecture (section Budgets), not limits of the specification, and the
-supply current limit holds at tt alone.
+those of the DC ladder in the orpine-mixer architecture (section Budgets), not limits of the
+specification, and the supply current limit holds at tt alone.
 
 Results
 -------
@@ -121,7 +121,9 @@ The table below is from ``make crossings`` on 2026-12-24, on the extracted core 
 buffer, bias, trim DAC and comparator as schematics. Each run was made once. The first make
 stopped at the first run that missed a row, so its recipe now keeps such a run, and a second make
 ran the other 15. A third make only wrote the table again, after the script had learned to read
-the log of a command bench. Offsets and supply rejection are the worst of seeds 1 to 3.
+the log of a command bench. Offsets and supply rejection are the worst of seeds 1 to 3. Note
+that signoff sim prints these rows as met or missed "on the schematic" although each run's
+``cells.spice`` holds the core as extracted by Magic, with its wiring capacitance.
 
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
 Figure                                Limit                          ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs Worst Met

@@ -179,6 +179,12 @@ stand, and no attempt is recorded. The record of the design as it stands:
      - 0.159 V
      - at most 0.3 V
 
+The mute, LO buffer and supply rejection rows hold at tt on the design as it stands, with the
+extracted core in the models configuration. ``signoff sim signoff/orpine_mixer.toml mute
+--corner tt`` read 0.487 mV (at most 0.87 mV), ``lo_step`` 5.20% (at most 20%), and ``psrr
+--samples 3`` -49.9 dB at worst (at most -30 dB). ``signoff run signoff/core.toml --only drc,lvs``
+passed both checks.
+
 The Vce figure is the conversion bench's, over the quad, the pair and the LO followers. The
 specification's row also covers calibration, where the comparator preamplifier is on, and the
 ``whole`` bench judges that at every corner.
@@ -187,7 +193,7 @@ Note that the 0.10 dB of margin is smaller than the 0.19 dB that extraction take
 so the extracted core reads 8.91 dB there (Crossings, section Results). If the margin must grow,
 a shorter R_E is the lever that moves neither the supply current nor the DC ladder. By the gain
 and IIP3 expressions of the architecture's budget, 10% less R_E would give about 0.6 dB of gain at
-ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs. That was not simulated. A larger I_Q lowers
+ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs, which was not simulated. A larger I_Q lowers
 r_e as well, but its extra IF drop lowers the tail drain, and hot_wcs has only 0.11 V over the
 0.35 V bound.
 

@@ -23,7 +23,9 @@ xrb_p vb_rf base_p vss rppd w=0.5u l=10u
 xrb_n vb_rf base_n vss rppd w=0.5u l=10u
 
 * shunt mute switch across the bases
-xsh base_p mute_hv base_n vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+* 40 um, because the drawn series switch leaves about 3.4 fF of wiring across itself, and at the
+* cold crossings with bcs passives 20 um let 1.1 mV of a -30 dBm carrier through to the IF.
+xsh base_p mute_hv base_n vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 
 * pair, one Nx=10 each at 0.6 mA, far below the fT peak (over 5 mA)
 xq_p out_p base_p e_p vss npn13G2 Nx=10

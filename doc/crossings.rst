@@ -118,28 +118,26 @@ Results
 -------
 
 The table below is from ``make crossings`` on 2026-12-24, on the extracted core with the LO
-buffer, bias, trim DAC and comparator as schematics. Each run was made once. The first make
-stopped at the first run that missed a row, so its recipe now keeps such a run, and a second make
-ran the other 15. A third make only wrote the table again, after the script had learned to read
-the log of a command bench. Offsets and supply rejection are the worst of seeds 1 to 3. Note
+buffer, bias, trim DAC and comparator as schematics, after the shunt mute switch was widened (see
+below). Each run was made once. Offsets and supply rejection are the worst of seeds 1 to 3. Note
 that signoff sim prints these rows as met or missed "on the schematic" although each run's
 ``cells.spice`` holds the core as extracted by Magic, with its wiring capacitance.
 
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
 Figure                                Limit                          ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs Worst Met
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
-Conversion gain (dB)                  at least 8                     10.03       8.91       9.56     9.07    9.67         8.91  yes
+Conversion gain (dB)                  at least 8                     9.99        8.86       9.51     9.03    9.62         8.86  yes
 Highest npn Vce (V)                   at most 1.5 at 3.6 V           1.019       0.878      1.014    0.881   1.015        1.019 yes
 Supply current (mA)                   at most 10 at tt, printed here 8.56        8.21       8.26     8.09    8.65
-Tail drain, lowest (V)                at least 0.35 (design)         1.162       0.725      0.817    0.457   1.360        0.457 yes
-Quad Vbc, highest (V)                 at most 0.3 (design)           0.210       0.153      0.147    0.174   0.162        0.210 yes
+Tail drain, lowest (V)                at least 0.35 (design)         1.162       0.725      0.817    0.457   1.361        0.457 yes
+Quad Vbc, highest (V)                 at most 0.3 (design)           0.210       0.152      0.147    0.174   0.161        0.210 yes
 Follower current, lowest (mA)         above 0 (design)               1.13        1.39       1.08     1.36    1.18         1.08  yes
-IIP3 (dBm)                            at least -8                    -1.94       -0.70      -4.43    1.87    -4.24        -4.43 yes
-IF with the mute on (mV)              at most 0.87                   0.606       0.481      0.981    0.358   1.075        1.075 no
+IIP3 (dBm)                            at least -8                    -1.88       -0.63      -4.36    1.94    -4.18        -4.36 yes
+IF with the mute on (mV)              at most 0.87                   0.319       0.252      0.553    0.184   0.616        0.616 yes
 LO buffer overshoot (%)               at most 20                     5.68        5.34       7.42     3.22    7.90         7.90  yes
-Offset before trim, worst sample (mV) printed                        5.05        4.00       3.41     5.03    3.55
-Offset after trim, worst sample (mV)  at most 6                      0.99        1.87       0.99     1.05    1.27         1.87  yes
-Supply to IF gain, worst sample (dB)  at most -30                    -51.2       -48.7      -51.0    -43.7   -52.1        -43.7 yes
+Offset before trim, worst sample (mV) printed                        20.15       2.63       13.93    6.56    13.37
+Offset after trim, worst sample (mV)  at most 6                      0.32        1.48       0.44     1.02    1.02         1.48  yes
+Supply to IF gain, worst sample (dB)  at most -30                    -42.8       -40.5      -42.7    -35.7   -43.7        -35.7 yes
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
 
 The gain of each crossing, extracted from the run above and schematic from ``make crossings
@@ -154,57 +152,47 @@ notes):
      - Extracted (dB)
      - Extraction (dB)
    * - ``ss_cold_3v6``
-     - 10.06
-     - 10.03
-     - -0.03
+     - 10.04
+     - 9.99
+     - -0.05
    * - ``ff_hot_3v0``
-     - 9.10
-     - 8.91
-     - -0.19
-   * - ``cold_bcs``
-     - 9.55
-     - 9.56
-     - +0.01
-   * - ``hot_wcs``
-     - 9.30
      - 9.07
-     - -0.23
+     - 8.86
+     - -0.21
+   * - ``cold_bcs``
+     - 9.52
+     - 9.51
+     - -0.01
+   * - ``hot_wcs``
+     - 9.27
+     - 9.03
+     - -0.24
    * - ``cold_3v6_bcs``
-     - 9.67
-     - 9.67
-     - 0.00
+     - 9.64
+     - 9.62
+     - -0.02
 
-Every block works at every crossing. The gain, the IIP3, the LO buffer's overshoot, the trim
-and the supply rejection meet their limits, and the DC ladder keeps the tail drain and the quad
-Vbc inside their bounds. The lowest gain is at ``ff_hot_3v0`` (8.91 dB extracted), and the Gain
-margin section of the design notes explains it. The tail drain is lowest at ``hot_wcs`` (0.457 V),
-where the IF drop is largest. One row is missed, at two crossings, on the extracted core alone.
+Every block works at every crossing, and every row is met. The lowest gain is at ``ff_hot_3v0``
+(8.86 dB extracted), and the Gain margin section of the design notes explains it. The tail drain
+is lowest at ``hot_wcs`` (0.457 V), where the IF drop is largest. The offsets before trim and the
+supply rejection under mismatch moved from the first table run (worst 5.05 mV and -43.7 dB) to
+20.15 mV and -35.7 dB, because the wider shunt switch renumbers the devices of the extracted
+netlist, so the same seeds draw different mismatch. On the schematic, where the order holds, the
+supply rejection at ``hot_wcs`` reads -46.19 dB over six samples with either switch
+(``signoff sim crossings/crossings.toml psrr --corner hot_wcs --samples 6 --schematic``).
 
-Mute depth with bcs passives at -40 C (unmet)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Mute depth with bcs passives at -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the mute on, a -30 dBm carrier leaves 0.981 mV of IF at ``cold_bcs`` and 1.075 mV at
-``cold_3v6_bcs``, against the 0.87 mV of the project's own ``mute_depth`` row (40 dB below the
-unmuted IF). The extracted core meets it at tt (0.487 mV) and ss_cold (0.566 mV), from
-``signoff sim signoff/orpine_mixer.toml mute --corner tt`` and ``--corner ss_cold``, and at the
-other three crossings. Both misses pair ss transistors at -40 C with bcs passives, at either
-supply.
+The first table run missed the project's own ``mute_depth`` row (0.87 mV, 40 dB below the unmuted
+IF) at ``cold_bcs`` (0.981 mV) and ``cold_3v6_bcs`` (1.075 mV), on the extracted core alone. With
+the mute on, the carrier reaches the bases through the series switches, which are off, and the
+shunt switch across the bases turns what gets through into a differential voltage by its
+on-resistance. The extracted netlist has 3.39 fF from ``rf_p`` to the switch's far side
+(``xgm_sw_p``), and the same on the n side, in parallel with each off switch, which the schematic
+does not have (0.224 mV at ``cold_3v6_bcs`` with ``--schematic``).
 
-The miss comes from the drawing. The schematic core reads 0.224 mV at ``cold_3v6_bcs``
-(``signoff sim crossings/crossings.toml mute --corner cold_3v6_bcs --schematic``), 4.8 times less
-than the extracted one. With the mute on, the carrier reaches the bases through the series
-switches, which are off, and the shunt switch across the bases turns what gets through into a
-differential voltage by its on-resistance. The extracted netlist has 3.39 fF from ``rf_p`` to the
-switch's far side (``xgm_sw_p``), and the same on the n side, in parallel with each off switch.
-The schematic has no such wiring capacitance.
-
-One netlist change was tried on the schematic and not kept. With the shunt switch ``xsh`` at
-40 um in four fingers, in place of 20 um in two, the same command read 0.125 mV, 5 dB below the
-present switch. If the extracted leak falls by as much, it would meet the row with about 3 dB to
-spare, but that has not been simulated. Other mends are a shunt switch to vss on each far side,
-driven with the shunt across the bases, or series switches drawn with less drain-to-source metal
-coupling.
-
-The miss is not mended in the drawn core, so neither crossing is a corner of the models
-configuration yet. It is listed in the pending list with its figure. A mend changes the core's
-netlist and drawing, so it needs DRC, LVS, the ``core_gain`` runs and this table again.
+The shunt switch ``xsh`` is now 40 um in four fingers in place of 20 um in two, in the netlist and
+the drawing. The two crossings read 0.553 mV and 0.616 mV in the table above, and the schematic
+gain drops by 0.03 dB. The new drawing passes DRC and LVS (``signoff run signoff/core.toml --only
+drc,lvs``), and the CI run signs off the core's own gain on it.

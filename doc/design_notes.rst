@@ -108,6 +108,16 @@ six instances.
 Note that the ``noise`` deck counts six instances when it reads the quad's Cje and base
 resistance. The sweep substitutes the point's count into its own copy.
 
+Mute depth missed at the cold crossings with bcs passives
+---------------------------------------------------------
+
+The first crossing run on the extracted core left 0.981 mV at cold_bcs and 1.075 mV at
+cold_3v6_bcs of IF from a -30 dBm carrier with the mute on, against the 0.87 mV of the
+``mute_depth`` row. The drawn series switches carry 3.39 fF of wiring from each pin to the far
+side, in parallel with the off switch, and the 20 um shunt switch across the bases turned what
+came through into too much IF. The shunt switch is now 40 um in four fingers, which halves its
+on-resistance, and the two crossings read 0.553 mV and 0.616 mV (Crossings, section Mute depth).
+
 Gain margin
 -----------
 
@@ -117,7 +127,8 @@ least 9 dB of gain and at least -6 dBm of IIP3 at the three corners and at each 
 Crossings note. The gain moves with R_E, I_Q and the IF drop I_Q R_L, and so does the pair's part
 of the IIP3, in the opposite sense for R_E.
 
-The schematic figures below come from one run on 2026-12-24 of::
+The schematic figures below come from one run on 2026-12-24, after the shunt mute switch was
+widened (Crossings, section Mute depth), of::
 
    make crossings CROSSING_VIEW=schematic CROSSING_BENCHES="two_tone conversion" \
       CROSSINGS="tt ss_cold ff_hot ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs"
@@ -125,34 +136,32 @@ The schematic figures below come from one run on 2026-12-24 of::
 which runs ``signoff sim crossings/crossings.toml BENCH --corner CORNER --schematic`` for every
 pair. The ``--schematic`` option simulates the core from ``circuit/core.spice`` although the
 models configuration gives it a layout, so no second configuration is needed. These netlists carry
-no estimated wire loads since the core was drawn, so tt reads 9.54 dB here against 9.39 dB in the
-first CI run. Five of the 16 runs (conversion at hot_wcs, ff_hot_3v0 and ff_hot, two_tone at
-cold_bcs and cold_3v6_bcs) were made just before by the same signoff sim command and placed in
-the make's folder, which took them as up to date.
+no estimated wire loads since the core was drawn, so tt reads 9.51 dB here against 9.39 dB in the
+first CI run. With the former 20 um shunt switch the same runs read 0.03 dB more gain and 0.04 dB
+less IIP3 at every corner.
 
 ============ ========= ========== =========== =============== ============== ============
 Corner       Gain (dB) IIP3 (dBm) Supply (mA) Highest Vce (V) Tail drain (V) Quad Vbc (V)
 ============ ========= ========== =========== =============== ============== ============
-tt                9.54      -1.55        8.36           0.948          0.902        0.153
-ss_cold           9.95      -2.89        8.17           1.017          0.624        0.159
-ff_hot            9.23      -0.96        8.58           0.880          1.245        0.141
-ss_cold_3v6      10.06      -2.75        8.56           1.019          1.162        0.189
-ff_hot_3v0        9.10      -1.19        8.21           0.878          0.725        0.125
-cold_bcs          9.55      -5.15        8.27           1.014          0.817        0.126
-hot_wcs           9.30       1.59        8.09           0.881          0.457        0.149
-cold_3v6_bcs      9.67      -5.04        8.66           1.016          1.360        0.139
+tt                9.51      -1.50        8.36           0.948          0.902        0.153
+ss_cold           9.92      -2.84        8.17           1.017          0.624        0.159
+ff_hot            9.20      -0.91        8.58           0.880          1.245        0.141
+ss_cold_3v6      10.04      -2.71        8.56           1.019          1.162        0.189
+ff_hot_3v0        9.07      -1.13        8.21           0.878          0.725        0.124
+cold_bcs          9.52      -5.11        8.27           1.014          0.817        0.126
+hot_wcs           9.27       1.65        8.09           0.881          0.457        0.149
+cold_3v6_bcs      9.64      -4.99        8.66           1.016          1.360        0.139
 ============ ========= ========== =========== =============== ============== ============
 
-The lowest gain is at ff_hot_3v0 (9.10 dB) and not at hot_wcs (9.30 dB). Hot, the pair's r_e is
+The lowest gain is at ff_hot_3v0 (9.07 dB) and not at hot_wcs (9.27 dB). Hot, the pair's r_e is
 about 52 ohm at 0.6 mA, and it does not scale with rsil, so Z_L/(R_E + r_e) is smallest where R_E
 is smallest, which is with bcs passives. The wcs passives raise R_E and R_L together, and the
 10 kohm user load takes less from the larger R_L than r_e takes from R_E. The supply moves the
 gain by only 0.13 dB between ff_hot_3v0 and ff_hot. The lowest IIP3 is
-at cold_bcs (-5.15 dBm), and cold_3v6_bcs reads 0.11 dB higher.
+at cold_bcs (-5.11 dBm), and cold_3v6_bcs reads 0.12 dB higher.
 
-Both targets hold with the sizes as drawn, 0.10 dB above 9 dB and 0.85 dB above -6 dBm. No size
-was changed, so the drawn core, its DRC and LVS, and the extracted gains of the Layout section
-stand, and no attempt is recorded. The record of the design as it stands:
+Both targets hold with the sizes as drawn, 0.07 dB above 9 dB and 0.89 dB above -6 dBm, so no
+attempt is recorded. The gain-setting sizes (R_E, R_L, I_Q, the quad) are those of the first cut. The record of the design as it stands:
 
 .. list-table::
    :header-rows: 1
@@ -161,10 +170,10 @@ stand, and no attempt is recorded. The record of the design as it stands:
      - Value
      - Bound
    * - Worst gain, schematic
-     - 9.10 dB at ff_hot_3v0
+     - 9.07 dB at ff_hot_3v0
      - at least 9 dB
    * - Worst IIP3, schematic
-     - -5.15 dBm at cold_bcs
+     - -5.11 dBm at cold_bcs
      - at least -6 dBm
    * - Supply current at tt, 3.3 V
      - 8.36 mA
@@ -179,7 +188,7 @@ stand, and no attempt is recorded. The record of the design as it stands:
      - 0.159 V
      - at most 0.3 V
 
-The mute, LO buffer and supply rejection rows hold at tt on the design as it stands, with the
+The mute, LO buffer and supply rejection rows held at tt with the 20 um shunt switch, with the
 extracted core in the models configuration. ``signoff sim signoff/orpine_mixer.toml mute
 --corner tt`` read 0.487 mV (at most 0.87 mV), ``lo_step`` 5.20% (at most 20%), and ``psrr
 --samples 3`` -49.9 dB at worst (at most -30 dB). ``signoff run signoff/core.toml --only drc,lvs``
@@ -189,8 +198,8 @@ The Vce figure is the conversion bench's, over the quad, the pair and the LO fol
 specification's row also covers calibration, where the comparator preamplifier is on, and the
 ``whole`` bench judges that at every corner.
 
-Note that the 0.10 dB of margin is smaller than the 0.19 dB that extraction takes at ff_hot_3v0,
-so the extracted core reads 8.91 dB there (Crossings, section Results). If the margin must grow,
+Note that the 0.07 dB of margin is smaller than the 0.21 dB that extraction takes at ff_hot_3v0,
+so the extracted core reads 8.86 dB there (Crossings, section Results). If the margin must grow,
 a shorter R_E is the lever that moves neither the supply current nor the DC ladder. By the gain
 and IIP3 expressions of the architecture's budget, 10% less R_E would give about 0.6 dB of gain at
 ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs, which was not simulated. A larger I_Q lowers

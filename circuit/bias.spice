@@ -55,9 +55,11 @@ xmpo_cmp vb_cmp pref vcc vcc sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u p
 xmd_cmp vb_cmp vb_cmp vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcd_cmp vb_cmp vss cap_cmim w=25.8u l=25.8u
 
-* DAC source gate, four DAC units at their 0.73 uA each
-xmpo_dac vb_dac pref vcc vcc sg13_hv_pmos w=0.584u l=2u as=0.2p ad=0.2p ps=1.85u pd=1.85u
-xmd_dac vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* DAC source gate, 32 DAC units at their 0.73 uA each
+* 23 uA charges the 3.3 pF of source gates and the decoupling about 150 ns after the ramp, so a
+* calibration enabled at the end of the ramp searches with the final step. Four units took 2 us.
+xmpo_dac vb_dac pref vcc vcc sg13_hv_pmos w=4.672u l=2u ng=8 as=0.99p ad=0.8p ps=9.39u pd=7.58u
+xmd_dac vb_dac vb_dac vss vss sg13_hv_nmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
 xcd_dac vb_dac vss cap_cmim w=25.8u l=25.8u
 
 * DAC cascode gate, two stacked diodes of four cascode units

@@ -11,16 +11,22 @@ gref vcc iref cur='50u*min(time/100n, 1)'
 vclk clk_src 0 pulse(0 {vdd_logic} 110n 1n 1n 24n 50n)
 rclk clk_src clk 50
 
-* reset released at 150 ns, enable raised at 350 ns
-vrst rst_src 0 pwl(0 0 150n 0 151n {vdd_logic})
+* reset released and enable raised at the end of the ramp
+* Reset is asserted again after the trimmed window, which puts the code back to mid-scale on a
+* settled circuit: the offset before trim is read there, because nothing has settled before an
+* enable at the end of the ramp. Moving t_enable moves the reset and the end of the run with it.
+.param t_enable=100n t_reset={t_enable+1.18u}
+.csparam t_stop={t_enable+1.235u}
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic} {t_reset} {vdd_logic} {t_reset+1n} 0)
 rrst rst_src rst_n 50
-ven en_src 0 pwl(0 0 350n 0 351n {vdd_logic})
+ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})
 ren en_src en 50
 
-* RF at -30 dBm from the start, so calibration runs with a carrier present
+* RF at -30 dBm until the reset, so calibration runs with a carrier present
+* The carrier stops at the reset, so that a window of whole LO periods reads the offset before trim.
 .param arf=14.142m alo=0.15
-vrf_p rf_src_p 0 sin(0 {arf} 2.45g 0 0 0)
-vrf_n rf_src_n 0 sin(0 {arf} 2.45g 0 0 180)
+brf_p rf_src_p 0 v={arf}*sin(2*pi*2.45e9*time)*(time < {t_reset} ? 1 : 0)
+brf_n rf_src_n 0 v={-arf}*sin(2*pi*2.45e9*time)*(time < {t_reset} ? 1 : 0)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
@@ -42,22 +48,26 @@ cdone done 0 10f
 
 xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done orpine_mixer
 
-.options method=gear reltol=1e-4 interp
+* No interp: with a maximum step above the print step, ngspice wrote garbled waveforms.
+.options method=gear reltol=1e-4
 .control
+* Restore the default trtol, which ngspice lowers to 1 in any deck with XSPICE devices.
+set xtrtol=7
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(en) v(done) i(vcc) v(vcc)
 + v(xdut.xanalog.xcore.quad_in_p) v(xdut.xanalog.xcore.quad_in_n)
 + v(xdut.xanalog.xcore.e_p) v(xdut.xanalog.xcore.e_n)
 + v(xdut.xanalog.xlo.ef_p) v(xdut.xanalog.xlo.ef_n) v(xdut.xanalog.vb_lo) v(xdut.xanalog.xbias.rep_e)
 + v(xdut.xanalog.xcmp.col_p) v(xdut.xanalog.xcmp.col_n) v(xdut.xanalog.xcmp.emit)
-tran 10p 1.46u 0 10p
+tran 10p $&t_stop 0 20p
 
 * write the waveforms for the post script
 let vif = v(if_p)-v(if_n)
 let vrf = v(rf_p)-v(rf_n)
 let isupply = -i(vcc)
+let vsupply = v(vcc)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt vif vrf en done isupply
+wrdata whole.txt vif vrf en done isupply vsupply
 
 * highest npn Vce after the ramp, every collector-emitter pair of the circuit
 let vce_q1 = v(if_p)-v(xdut.xanalog.xcore.quad_in_p)
@@ -82,6 +92,6 @@ let vce_all = vce_all + (vce_fn-vce_all+abs(vce_fn-vce_all))/2
 let vce_all = vce_all + (vce_rep-vce_all+abs(vce_rep-vce_all))/2
 let vce_all = vce_all + (vce_cp-vce_all+abs(vce_cp-vce_all))/2
 let vce_all = vce_all + (vce_cn-vce_all+abs(vce_cn-vce_all))/2
-meas tran vce_max_v max vce_all from=100n to=1.46u
+meas tran vce_max_v max vce_all from=100n
 .endc
 .end

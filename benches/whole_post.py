@@ -11,9 +11,65 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from scripts import measure  # noqa: E402
 
+SETTLING_BAND = 0.01
+AVERAGED_LO_PERIODS = 10
 
-def whole_figures(columns, untrimmed, trimmed, f_if, f_rf):
-    """Offsets, calibration time, gain and supply current of one whole-circuit run."""
+
+def running_mean(time, signal, width):
+    """Mean of the piecewise-linear signal over the width centred on each time point."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (signal[:-1] + signal[1:]) / 2)))
+    start = np.maximum(time - width / 2, time[0])
+    stop = np.minimum(time + width / 2, time[-1])
+    return (np.interp(stop, time, area) - np.interp(start, time, area)) / (stop - start)
+
+
+def ramp_end_time(time, supply_voltage):
+    """First time at which the supply reaches its final value to within 0.1%."""
+    final = float(supply_voltage[-1])
+    if not final > 0:
+        raise measure.MeasureError(f"the supply ends at {final:g} V")
+    reached = np.nonzero(supply_voltage >= final * (1 - 1e-3))[0]
+    return float(time[reached[0]])
+
+
+def settling_time(time, current, supply_voltage, final, calibration_end, window, f_lo):
+    """Time from the end of the supply ramp until the supply current stays within the band of final.
+
+    final is the mean current over window, which must start after the current has settled. The
+    current is averaged over whole LO periods, because the followers swing it by milliamperes at
+    the LO. The stretch from calibration_end to the window is left out, because releasing the mute
+    steps the current by up to 1% for about 20 ns.
+    """
+    start, end = window
+    if not final > 0:
+        raise measure.MeasureError(f"final supply current of {final:g} A is not positive")
+    ramp_end = ramp_end_time(time, supply_voltage)
+    if not ramp_end < calibration_end <= start < end:
+        raise measure.MeasureError(f"the supply ramp ends at {ramp_end:g} s, calibration at "
+                                   f"{calibration_end:g} s and the window starts at {start:g} s, "
+                                   "which is not in that order")
+
+    # Average the ripple away, then find the last point outside the band
+    width = AVERAGED_LO_PERIODS / f_lo
+    averaged = running_mean(time, current, width)
+    judged = (((time >= ramp_end) & (time < calibration_end - width / 2))
+              | ((time >= start + width / 2) & (time <= end)))
+    outside = judged & (np.abs(averaged - final) > SETTLING_BAND * final)
+    if not np.any(outside):
+        return 0.0
+    last = float(time[np.nonzero(outside)[0][-1]])
+    if last >= start:
+        raise measure.MeasureError(f"the supply current is outside {100 * SETTLING_BAND:g}% of its "
+                                   f"final value at {last:g} s, inside the window that sets it")
+    return last - ramp_end
+
+
+def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
+    """Offsets, calibration time, gain, supply current and its settling from one whole-circuit run.
+
+    trimmed is a window after done rises and untrimmed a window after it falls again, both in
+    seconds from that edge.
+    """
     time = columns["time"]
     level = 0.5 * float(np.max(columns["en"]))
     if level <= 0:
@@ -22,19 +78,24 @@ def whole_figures(columns, untrimmed, trimmed, f_if, f_rf):
     # Time the calibration from en to done
     en_time = measure.crossing_time(time, columns["en"], level, after=time[0])
     done_time = measure.crossing_time(time, columns["done"], level, after=en_time)
-    if done_time > trimmed[0]:
-        raise measure.MeasureError(f"done rises at {done_time * 1e9:.1f} ns, after the trimmed window starts")
-    if untrimmed[1] > en_time:
-        raise measure.MeasureError("the untrimmed window runs past the rise of en")
+    trimmed_window = (done_time + trimmed[0], done_time + trimmed[1])
 
-    # Offsets before and after trim, over whole IF periods
-    before = measure.mean_in_window(time, columns["vif"], *untrimmed)
-    after = measure.mean_in_window(time, columns["vif"], *trimmed)
+    # Find the reset that puts the code back to mid-scale
+    reset_time = measure.crossing_time(time, columns["done"], level, after=done_time, rising=False)
+    if reset_time < trimmed_window[1]:
+        raise measure.MeasureError(f"done falls at {reset_time * 1e9:.1f} ns, inside the trimmed window")
+    untrimmed_window = (reset_time + untrimmed[0], reset_time + untrimmed[1])
+
+    # Offsets after and before trim
+    after = measure.mean_in_window(time, columns["vif"], *trimmed_window)
+    before = measure.mean_in_window(time, columns["vif"], *untrimmed_window)
 
     # Gain and supply current after calibration
-    if_amplitude = measure.tone_amplitude(time, columns["vif"], f_if, *trimmed)
-    rf_amplitude = measure.tone_amplitude(time, columns["vrf"], f_rf, *trimmed)
-    supply = measure.mean_in_window(time, columns["isupply"], *trimmed)
+    if_amplitude = measure.tone_amplitude(time, columns["vif"], f_if, *trimmed_window)
+    rf_amplitude = measure.tone_amplitude(time, columns["vrf"], f_rf, *trimmed_window)
+    supply = measure.mean_in_window(time, columns["isupply"], *trimmed_window)
+    settling = settling_time(time, columns["isupply"], columns["vsupply"], supply, done_time,
+                              trimmed_window, f_lo)
 
     return {
         "gain_db": measure.gain_db(if_amplitude, rf_amplitude),
@@ -44,26 +105,29 @@ def whole_figures(columns, untrimmed, trimmed, f_if, f_rf):
         "offset_trimmed_signed_mv": 1e3 * after,
         "cal_time_us": 1e6 * (done_time - en_time),
         "supply_current_ma": 1e3 * supply,
+        "powerup_settling_us": 1e6 * settling,
     }
 
 
 def main():
     parser = argparse.ArgumentParser(description="Figures of the whole-circuit run.")
     parser.add_argument("--file", required=True, help="wrdata file in $SIGNOFF_DIR")
-    parser.add_argument("--untrimmed", required=True, nargs=2, type=measure.si_argument,
-                        metavar=("T0", "T1"), help="window before en, s")
     parser.add_argument("--trimmed", required=True, nargs=2, type=measure.si_argument,
-                        metavar=("T0", "T1"), help="window after done, s")
+                        metavar=("T0", "T1"), help="window after done rises, s from the edge")
+    parser.add_argument("--untrimmed", required=True, nargs=2, type=measure.si_argument,
+                        metavar=("T0", "T1"), help="window after done falls at reset, s from the edge")
     parser.add_argument("--f-if", required=True, type=measure.si_argument, help="IF, Hz")
     parser.add_argument("--f-rf", required=True, type=measure.si_argument, help="RF, Hz")
+    parser.add_argument("--f-lo", required=True, type=measure.si_argument, help="LO, Hz")
     args = parser.parse_args()
 
     # Read the waveforms
     path = measure.signoff_file(args.file)
     print(f"reading {path}", file=sys.stderr)
-    columns = measure.read_columns(path, ("time", "vif", "vrf", "en", "done", "isupply"))
+    columns = measure.read_columns(path, ("time", "vif", "vrf", "en", "done", "isupply", "vsupply"))
 
-    measure.print_figures(whole_figures(columns, args.untrimmed, args.trimmed, args.f_if, args.f_rf))
+    measure.print_figures(whole_figures(columns, args.trimmed, args.untrimmed, args.f_if, args.f_rf,
+                                        args.f_lo))
 
 
 if __name__ == "__main__":

@@ -7,10 +7,15 @@ import pytest
 
 from conftest import assert_fails, ngspice_grid, parse_figures, write_wrdata
 
-WHOLE = ["--file", "whole.txt", "--untrimmed", "250n", "350n", "--trimmed", "1.36u", "1.46u",
-         "--f-if", "10meg", "--f-rf", "2.45g"]
-EN_RISE = 350e-9
-DONE_RISE = 1.262e-6
+WHOLE = ["--file", "whole.txt", "--trimmed", "50n", "150n", "--untrimmed", "30n", "50.082n",
+         "--f-if", "10meg", "--f-rf", "2.45g", "--f-lo", "2.44g"]
+RAMP_END = 100e-9
+EN_RISE = 100e-9
+DONE_RISE = 1.1125e-6
+RESET = 1.28e-6
+STOP = 1.335e-6
+SUPPLY = 8.3e-3
+SETTLE_TAU = 100e-9
 
 
 def edge(times, t_rise, high=1.2, width=1e-9):
@@ -18,35 +23,58 @@ def edge(times, t_rise, high=1.2, width=1e-9):
     return high * np.clip((times - t_rise) / width, 0.0, 1.0)
 
 
-def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE):
-    """Whole-circuit waveforms with known offsets, a 28 mV IF over a 10 mV RF, and 8.3 mA."""
-    trimmed = times >= done_rise
-    offset = np.where(trimmed, offset_after, offset_before)
-    vif = offset + 0.028 * np.sin(2 * math.pi * 10e6 * times + 0.4) + 0.05 * np.sin(2 * math.pi * 2.44e9 * times)
-    vrf = 0.010 * np.cos(2 * math.pi * 2.45e9 * times)
-    isupply = 8.3e-3 + 0.2e-3 * np.sin(2 * math.pi * 20e6 * times)
-    return {"time": times, "vif": vif, "vrf": vrf, "en": edge(times, EN_RISE),
-            "done": edge(times, done_rise), "isupply": isupply}
+def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RESET, step=-0.05):
+    """Whole-circuit waveforms with known offsets, a 28 mV IF over a 10 mV RF, and 8.3 mA.
+
+    The supply current starts a step away from its final value at the end of the ramp and decays
+    with SETTLE_TAU, under 2 mA of LO ripple.
+    """
+    searching = times < done_rise
+    untrimmed = times >= reset
+    offset = np.where(untrimmed, offset_before, np.where(searching, 7e-3, offset_after))
+    carrier = np.where(untrimmed, 0.0, 1.0)
+    vif = (offset + carrier * 0.028 * np.sin(2 * math.pi * 10e6 * times + 0.4)
+           + 0.05 * np.sin(2 * math.pi * 2.44e9 * times))
+    vrf = carrier * 0.010 * np.cos(2 * math.pi * 2.45e9 * times)
+    settling = 1 + step * np.exp(-np.clip(times - RAMP_END, 0, None) / SETTLE_TAU)
+    ramp = np.clip(times / RAMP_END, 0, 1)
+    isupply = SUPPLY * ramp * settling + 2e-3 * ramp * np.sin(2 * math.pi * 2.44e9 * times)
+    done = edge(times, done_rise) - edge(times, reset)
+    return {"time": times, "vif": vif, "vrf": vrf, "en": edge(times, EN_RISE), "done": done,
+            "isupply": isupply, "vsupply": 3.3 * ramp}
 
 
 @pytest.fixture(scope="module")
 def run_dir(tmp_path_factory):
     folder = tmp_path_factory.mktemp("signoff")
-    times = ngspice_grid(1.46e-6, 4e-12, 12e-12, seed=5)
+    times = ngspice_grid(STOP, 4e-12, 12e-12, seed=5)
     print(f"writing {len(times)} time points a file")
     write_wrdata(folder / "whole.txt", whole_run(times, 2.5e-3, -0.4e-3))
-    write_wrdata(folder / "whole_swapped.txt", whole_run(times, -2.5e-3, 0.4e-3))
-    late = whole_run(times, 2.5e-3, -0.4e-3, done_rise=1.40e-6)
-    write_wrdata(folder / "whole_late.txt", late)
+    write_wrdata(folder / "whole_swapped.txt", whole_run(times, -2.5e-3, 0.4e-3, step=0.05))
+
+    # Faults: late done, no done, no en, no reset, a supply step, missing and garbled columns
+    write_wrdata(folder / "whole_late.txt", whole_run(times, 2.5e-3, -0.4e-3, done_rise=1.2e-6))
     never = whole_run(times, 2.5e-3, -0.4e-3)
     never["done"] = 0 * times
     write_wrdata(folder / "whole_no_done.txt", never)
     no_en = whole_run(times, 2.5e-3, -0.4e-3)
     no_en["en"] = 0 * times
     write_wrdata(folder / "whole_no_en.txt", no_en)
+    write_wrdata(folder / "whole_no_reset.txt", whole_run(times, 2.5e-3, -0.4e-3, reset=2e-6))
+    slow = whole_run(times, 2.5e-3, -0.4e-3)
+    slow["isupply"] = slow["isupply"] * (1 + 0.03 * (times > 1.2e-6))
+    write_wrdata(folder / "whole_supply_step.txt", slow)
+
+    # Supply excursions: one as the mute releases at done, one late in the calibration
+    glitch = whole_run(times, 2.5e-3, -0.4e-3)
+    glitch["isupply"] = glitch["isupply"] * (1 + 0.03 * ((times > DONE_RISE) & (times < DONE_RISE + 20e-9)))
+    write_wrdata(folder / "whole_done_glitch.txt", glitch)
+    excursion = whole_run(times, 2.5e-3, -0.4e-3)
+    excursion["isupply"] = excursion["isupply"] * (1 + 0.03 * ((times > 0.8e-6) & (times < 0.81e-6)))
+    write_wrdata(folder / "whole_late_excursion.txt", excursion)
     missing = whole_run(times, 2.5e-3, -0.4e-3)
-    del missing["isupply"]
-    write_wrdata(folder / "whole_no_supply.txt", missing)
+    del missing["vsupply"]
+    write_wrdata(folder / "whole_no_vsupply.txt", missing)
     lines = (folder / "whole.txt").read_text().splitlines(keepends=True)
     lines[1000] = lines[1000].replace("e-0", "O-0", 1)
     (folder / "whole_garbled.txt").write_text("".join(lines))
@@ -69,7 +97,9 @@ def test_known_run(run_post, run_dir):
     assert figures["offset_trimmed_mv"] == pytest.approx(0.4, abs=0.02)
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(-0.4, abs=0.02)
     assert figures["cal_time_us"] == pytest.approx(1e6 * (DONE_RISE - EN_RISE), abs=0.002)
-    assert figures["supply_current_ma"] == pytest.approx(8.3, abs=0.01)
+    assert figures["supply_current_ma"] == pytest.approx(1e3 * SUPPLY, abs=0.01)
+    # 5% decays to the 1% band after tau ln 5
+    assert figures["powerup_settling_us"] == pytest.approx(1e6 * SETTLE_TAU * math.log(5), abs=0.002)
 
 
 def test_swapped_signs(run_post, run_dir):
@@ -80,28 +110,48 @@ def test_swapped_signs(run_post, run_dir):
     assert figures["offset_untrimmed_signed_mv"] == pytest.approx(-2.5, abs=0.02)
     assert figures["offset_trimmed_mv"] == pytest.approx(0.4, abs=0.02)
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(0.4, abs=0.02)
+    assert figures["powerup_settling_us"] == pytest.approx(1e6 * SETTLE_TAU * math.log(5), abs=0.002)
 
 
-def test_done_after_trimmed_window(run_post, run_dir):
-    assert_fails(run_whole(run_post, run_dir, "whole_late.txt"), "after the trimmed window starts")
+def test_mute_release_left_out(run_post, run_dir):
+    figures = parse_figures(run_whole(run_post, run_dir, "whole_done_glitch.txt").stdout)
+    assert figures["powerup_settling_us"] == pytest.approx(1e6 * SETTLE_TAU * math.log(5), abs=0.002)
+
+
+def test_late_excursion_counts(run_post, run_dir):
+    figures = parse_figures(run_whole(run_post, run_dir, "whole_late_excursion.txt").stdout)
+    # The 10-period average stays above 1% until about 1.4 ns after the excursion ends
+    assert figures["powerup_settling_us"] == pytest.approx(0.81 - 0.1 + 0.0014, abs=0.001)
+
+
+def test_trimmed_window_past_reset(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_late.txt"), "inside the trimmed window")
 
 
 def test_done_never_rises(run_post, run_dir):
-    assert_fails(run_whole(run_post, run_dir, "whole_no_done.txt"), "crossing")
+    assert_fails(run_whole(run_post, run_dir, "whole_no_done.txt"), "rising crossing")
+
+
+def test_reset_never_comes(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_no_reset.txt"), "falling crossing")
 
 
 def test_en_never_rises(run_post, run_dir):
     assert_fails(run_whole(run_post, run_dir, "whole_no_en.txt"), "en never rises")
 
 
-def test_untrimmed_window_past_enable(run_post, run_dir):
+def test_supply_steps_in_window(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_supply_step.txt"), "inside the window that sets it")
+
+
+def test_untrimmed_window_past_data(run_post, run_dir):
     arguments = list(WHOLE)
-    arguments[3:5] = ["300n", "400n"]
-    assert_fails(run_post("whole_post.py", arguments, run_dir), "runs past the rise of en")
+    arguments[6:8] = ["30n", "130n"]
+    assert_fails(run_post("whole_post.py", arguments, run_dir), "does not hold the window")
 
 
 def test_missing_column(run_post, run_dir):
-    assert_fails(run_whole(run_post, run_dir, "whole_no_supply.txt"), "missing column isupply")
+    assert_fails(run_whole(run_post, run_dir, "whole_no_vsupply.txt"), "missing column vsupply")
 
 
 def test_missing_file(run_post, run_dir):

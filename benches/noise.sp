@@ -7,6 +7,7 @@ vdl vdd_logic 0 {vdd_logic}
 iref_a vcc iref_a 50u
 iref_g vcc iref_g 50u
 iref_l vcc iref_l 50u
+iref_h vcc iref_h 50u
 
 * RF source, 1 V of differential EMF for the ac runs, 100 ohm
 vrf rf_src_p rf_src_n dc 0 ac 1
@@ -28,6 +29,37 @@ rif_n if_n 0 10k
 cif_p if_p 0 2p
 cif_n if_n 0 2p
 iz 0 if_p dc 0 ac 0
+
+* trim DAC at mid-scale and the idle comparator on the IF nodes, as after calibration
+* The DAC's long-channel sources add about a fifth of the loads' noise current, and the
+* preamplifier stays biased with its clock gated off.
+rt5 vdd_logic trim5 50
+rt4 0 trim4 50
+rt3 0 trim3 50
+rt2 0 trim2 50
+rt1 0 trim1 50
+rt0 0 trim0 50
+rcen 0 cmp_en 50
+rclk 0 cmp_clk 50
+xdac_a if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 0 vb_dac_a vb_dacc_a vdd_logic vcc 0 trim_dac
+xcmp_a if_p if_n cmp_clk cmp_en cmp vb_cmp_a vb_cmpc_a vcc vdd_logic 0 comparator
+cout cmp 0 5f
+
+* a copy of the DAC and comparator on held IF nodes, for their noise current at the IF
+* The switched states are read at the RF, where the DAC cascodes and the preamplifier's input
+* capacitance pass several times the noise that they give at 10 MHz. The copy measures their
+* share at both frequencies, and the control section moves it to the IF.
+xbias_h iref_h vcc 0 vb_tail_h vb_rf_h vb_lo_h vb_ef_h vb_dac_h vb_dacc_h vb_cmp_h vb_cmpc_h bias
+vifh_p ifh_src_p 0 dc {0.68*vdd}
+vifh_n ifh_src_n 0 dc {0.68*vdd}
+vsense_p ifh_src_p ifh_p 0
+vsense_n ifh_src_n ifh_n 0
+xdac_h ifh_p ifh_n trim0 trim1 trim2 trim3 trim4 trim5 0 vb_dac_h vb_dacc_h vdd_logic vcc 0 trim_dac
+xcmp_h ifh_p ifh_n cmp_clk cmp_en cmp_h vb_cmp_h vb_cmpc_h vcc vdd_logic 0 comparator
+couth cmp_h 0 5f
+* differential current out of the held nodes, 1 V per mA
+hsense_p sense sense_mid vsense_p 1k
+hsense_n sense_mid 0 vsense_n -1k
 
 * the same core with its IF nodes held, for the transconductance into the quad
 vrfg rfg_src_p rfg_src_n dc 0 ac 1
@@ -58,15 +90,25 @@ rifl_n ifl_n 0 10k
 cifl_p ifl_p 0 2p
 cifl_n ifl_n 0 2p
 
-* zero-bias Cje of one quad transistor (six Nx=10)
+* quad instances per transistor, as in quad.spice
+.param quad_instances=6
+.csparam quad_count={quad_instances}
+
+* emitter resistor replica at the drop it sees, for the tail current
+* Take the current from net voltages, because extraction renumbers the tail device. Keep it equal to xre_p of gm.spice.
+vre_ref re_ref 0 0.09
+xre_ref re_ref 0 0 rsil w=2u l=42u
+
+* one quad instance at its share of the on-state pair current, for the base resistance
+* A bench copy stays schematic, where the quad's own devices are renumbered by extraction.
+vrb_b rb_b 0 0
+irb rb_e 0 {0.6m/quad_instances}
+xrb rb_b rb_b rb_e 0 npn13G2 Nx=10
+
+* zero-bias Cje of one quad instance
 vcje_b cje_b 0 dc 0 ac 0
 vcje_e cje_e 0 dc 0
-xcje1 0 cje_b cje_e 0 npn13G2 Nx=10
-xcje2 0 cje_b cje_e 0 npn13G2 Nx=10
-xcje3 0 cje_b cje_e 0 npn13G2 Nx=10
-xcje4 0 cje_b cje_e 0 npn13G2 Nx=10
-xcje5 0 cje_b cje_e 0 npn13G2 Nx=10
-xcje6 0 cje_b cje_e 0 npn13G2 Nx=10
+xcje 0 cje_b cje_e 0 npn13G2 Nx=10
 
 * KLU breaks .noise
 .options sparse
@@ -77,11 +119,11 @@ rtemp temp_node 0 1meg
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
 
-* operating point: pair current, base resistance of one quad transistor (six instances), temperature
+* operating point: pair current, base resistance of one quad transistor, temperature
 op
-let value = @n.xcore_a.xtail.nsg13_hv_nmos[ids]/2
+let value = (v(xcore_a.e_p)+v(xcore_a.e_n)-2*v(xcore_a.tail))*abs(i(vre_ref))/0.09/2
 set i_q = "$&value"
-let value = 1/(6*@q.xcore_a.xquad.xq1a.qnpn13g2[gx]) + 25
+let value = 1/(quad_count*@q.xrb.qnpn13g2[gx]) + 25
 set rb = "$&value"
 let value = v(temp_node)
 set temp_c = "$&value"
@@ -118,8 +160,18 @@ alter iz acmag=0
 * Cje at the LO frequency
 alter vcje_b acmag=1
 ac lin 1 2.44g 2.44g
-let value = abs(imag(i(vcje_e)))/(2*pi*2.44e9)
+let value = quad_count*abs(imag(i(vcje_e)))/(2*pi*2.44e9)
 set cje = "$&value"
+
+* noise current of the DAC and comparator at the IF and at the RF
+noise v(sense) vrf lin 1 10meg 10meg
+let value = (onoise_spectrum/1k)^2
+set if_extra = "$&value"
+noise v(sense) vrf lin 1 2.45g 2.45g
+let value = (onoise_spectrum/1k)^2
+set rf_extra = "$&value"
+echo "dac_comparator_if_a2 = $if_extra"
+echo "dac_comparator_rf_a2 = $rf_extra"
 
 * LO amplitude at the quad bases, 2 LO periods after 8 of settling
 tran 2p 4.1n 0 5p
@@ -128,11 +180,12 @@ meas tran vlo_max max vlo from=3.28n to=4.1n
 meas tran vlo_min min vlo from=3.28n to=4.1n
 let v_lo = (vlo_max-vlo_min)/2
 
-* hand the figures to the post script
+* hand the figures to the post script, with the DAC and comparator noise at the IF
 let gain_a = $gm_a*$z_load
 let gain_b = $gm_b*$z_load
-let onoise_a = $in_a*gain_a^2
-let onoise_b = $in_b*gain_b^2
+let moved = ($if_extra - $rf_extra)*$z_load^2
+let onoise_a = $in_a*gain_a^2 + moved
+let onoise_b = $in_b*gain_b^2 + moved
 echo "onoise_a onoise_b gain_a gain_b i_q v_lo f_lo cje rb temp_c z_load" > noise.txt
 echo "$&onoise_a $&onoise_b $&gain_a $&gain_b $i_q $&v_lo 2.44e9 $cje $rb $temp_c $z_load" >> noise.txt
 .endc

@@ -13,6 +13,20 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 EXPECTED = ("offset_lo_mv", "code", "offset_trimmed_signed_mv", "offset_untrimmed_signed_mv",
             "comparator_offset_mv", "lsb_mv", "dnl_major_mv")
 
+# LO transients, muted at mid-scale and then trimmed: step, start and end of the averaged window
+# The IF settles from the operating point with a time constant of about 4 ns, so 10 LO periods
+# from 25 ns read 0.014 mV below 50 periods from 40 ns at tt. A 20 ps step moved the average by
+# 0.19 mV, so the step stays at 10 ps.
+LO_STEP = 10e-12
+LO_FROM = 25e-9
+LO_STOP = LO_FROM + 10 / 2.44e9
+
+# Trip point: the IF span searched either side of balance, the bisection steps and the decision time
+PROBE_CURRENT = 10e-6
+TRIP_SPAN = 12e-3
+TRIP_STEPS = 11
+DECISION_TIME = 20e-9
+
 DECK = """trim search, one mismatch sample
 .include {header}
 .include {netlist}
@@ -58,7 +72,7 @@ vmute mutes 0 {{mute_on*vdd_logic}}
 rmute mutes mute 50
 vcen cens 0 {{cen*vdd_logic}}
 rcen cens cmp_en 50
-vclk clks 0 pulse(0 {{vdd_logic}} 40n 1n 1n 48n 200n)
+vclk clks 0 pulse(0 {{vdd_logic}} 5n 1n 1n 48n 200n)
 rclk clks cmp_clk 50
 
 xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
@@ -72,10 +86,10 @@ cout cmp 0 5f
 * changed only after destroy all has made it current again.
 save v(if_p) v(if_n) v(cmp)
 
-* core offset with the LO running, muted at mid-scale as during the search, 50 LO periods after 40 ns
-tran 5p 60.5n 0 10p
+* core offset with the LO running, muted at mid-scale as during the search
+tran {lo_step} {lo_stop} 0 {lo_step}
 let vdiff = v(if_p)-v(if_n)
-meas tran lo_offset avg vdiff from=40n to=60.4918n
+meas tran lo_offset avg vdiff from={lo_from} to={lo_stop}
 set offset_lo = "$&lo_offset"
 destroy all
 
@@ -97,24 +111,36 @@ set unmuted32 = "$&value"
 destroy all
 alterparam mute_on=1
 
-* comparator trip point without the LO, by bisection on the bench current
-* A positive bench current pulls if_p down, so a decision of 1 asks for more of it. The static
-* quad can sit 50 mV off balance without the LO, so the range spans +-165 mV at the IF.
+* bench current that nulls the IF without the LO, and the IF change per ampere
+alterparam inject={probe_current}
+reset
+op
+let value = (v(if_p)-v(if_n)-($ref32))/{probe_current}
+set slope = "$&value"
+destroy all
+
+* comparator trip point without the LO, by bisection on the bench current around the null
+* A positive bench current pulls if_p down, so a decision of 1 asks for more of it. Each trial
+* starts from its operating point, so the clock can rise at 5 ns.
 alterparam cen=1
-set low = -150e-6
-set high = 150e-6
+let balance = -1*($ref32)/($slope)
+let span = {trip_span}/abs($slope)
+let value = balance-span
+set low = "$&value"
+let value = balance+span
+set high = "$&value"
 set trip = 0
 let ones = 0
 let zeros = 0
 let step = 0
-while step lt 15
+while step lt {trip_steps}
   let middle = ($low+$high)/2
   alterparam inject=$&middle
   reset
-  tran 0.1n 90n 0 0.2n
+  tran 0.1n {decision_stop} 0 0.2n
   let vdiff = v(if_p)-v(if_n)
-  meas tran decision find v(cmp) at=85n
-  meas tran input find vdiff at=39n
+  meas tran decision find v(cmp) at={decision_time}
+  meas tran input find vdiff at=4n
   set trip = "$&input"
   set decided = 0
   if decision gt 0.5*{vdd_logic_value}
@@ -156,9 +182,9 @@ let code = $code
 alterparam mute_on=0
 alterparam lo_on=1
 reset
-tran 5p 60.5n 0 10p
+tran {lo_step} {lo_stop} 0 {lo_step}
 let vdiff = v(if_p)-v(if_n)
-meas tran trimmed avg vdiff from=40n to=60.4918n
+meas tran trimmed avg vdiff from={lo_from} to={lo_stop}
 
 * report
 let offset_lo_mv = 1e3*$offset_lo
@@ -215,7 +241,11 @@ def run_search(work, header, netlist, vdd_logic):
     code_ops = "\n".join(code_op(name, code) for name, code in (("code31", 31), ("code63", 63), ("code0", 0)))
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, vdd_logic_value=vdd_logic,
                                 code_ops=code_ops, apply_trial=apply_vector("trial", "  "),
-                                apply_code=apply_vector("code")))
+                                apply_code=apply_vector("code"), lo_step=f"{LO_STEP:g}",
+                                lo_from=f"{LO_FROM:g}", lo_stop=f"{LO_STOP:.6g}",
+                                probe_current=f"{PROBE_CURRENT:g}", trip_span=f"{TRIP_SPAN:g}",
+                                trip_steps=TRIP_STEPS, decision_time=f"{DECISION_TIME:g}",
+                                decision_stop=f"{DECISION_TIME + 1e-9:g}"))
     write_spiceinit(work)
     print(f"running {deck}", file=sys.stderr)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,

@@ -13,8 +13,8 @@ rclk clk_src clk 50
 
 * reset released and enable raised at the end of the ramp
 * Reset is asserted again after the trimmed window, which puts the code back to mid-scale on a
-* settled circuit: the offset before trim is read there, because nothing has settled before an
-* enable at the end of the ramp. Moving t_enable moves the reset and the end of the run with it.
+* settled circuit, and the offset before trim is read there. Moving t_enable moves the second
+* reset and the end of the run with it.
 .param t_enable=100n t_reset={t_enable+1.18u}
 .csparam t_stop={t_enable+1.235u}
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic} {t_reset} {vdd_logic} {t_reset+1n} 0)

@@ -79,14 +79,18 @@ run, which is its CPU time to within the load.
 | `conversion` | 3 (a corner each) | 170 to 220 | 300 ns transient, 10 ps steps, and the DC point |
 | `mute` | 3 | 130 to 185 | the conversion stimulus with the mute held on |
 | `two_tone` | 3 | 310 to 330 | 300 ns transient with two RF tones |
-| `whole` | 6 (each corner at its supply and at 3.6 V) | 1040 to 1560 | 1.46 us transient: supply ramp, calibration by the logic through d_cosim, conversion |
-| `trim_search` | 36 (12 samples a corner) | 90 to 205 | bisection of the comparator trip point, six DC trials, two 60 ns transients |
+| `whole` | 6 (each corner at its supply and at 3.6 V) | 730 to 1410 | 1.335 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion, then a second reset for the offset before trim |
+| `trim_search` | 36 (12 samples a corner) | 105 to 115 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
 | `psrr` | 60 (20 samples a corner) | 2 to 4 | AC at the DC point |
-| `noise` | 3 | 6 to 7 | .noise at the two switched states of the quad |
+| `noise` | 3 | 40 to 90 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
 | `lo_step` | 3 | 17 to 19 | 10 ps differential LO step |
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
 
-The seconds a run come from a `signoff run` in the working tree, one step before the CI run. The
+The seconds a run come from a `signoff run` in the working tree, one step before the CI run,
+except those of `whole`, `trim_search` and `noise`, which come from `signoff sim` runs of one
+corner at a time (three samples a corner for `trim_search`, at tt and ss_cold) on the extracted
+core, with other simulations sharing the machine. Their CPU time was within 2% of the wall time.
+`whole` is slowest at ss_cold (1410 s at 3.0 V, 1060 s at 3.6 V) and fastest at tt (730 s). The
 CI run (`.ci/run` on a clean clone, with an empty HOME) took 33 minutes of wall time on 8 cores,
 its spec check 1971 s, most of it the six `whole` runs.
 

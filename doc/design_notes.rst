@@ -263,3 +263,289 @@ Mute inverter source on vdd_logic
    follows the netlist so that LVS compares like with like. When the netlist line is corrected to
    vss, the Metal1 strap that joins the inverter sources in ``layout/core.py`` must go to the
    bottom tie row instead.
+
+Power-up settling and an early calibration
+------------------------------------------
+
+The ``whole`` testbench ramps both supplies and the reference over 100 ns, releases reset and
+raises ``en`` at the end of the ramp (``t_enable`` = 100 ns), and lets the logic calibrate with a
+-30 dBm carrier at the RF pins. It then reads the offset after trim and the gain over one IF
+period from 50 ns after ``done``. After that window the bench asserts reset again, which puts
+the code back to mid-scale on a settled circuit, stops the carrier, and reads the offset before
+trim over 49 LO periods from 30 ns after ``done`` falls. It also prints ``powerup_settling_us``,
+the time from the end of the ramp until the supply current, averaged over 10 LO periods, stays
+within 1% of its value in the trimmed window. The stretch from ``done`` to the trimmed window is
+left out of that test, because releasing the mute steps the supply current by up to 1% for about
+20 ns.
+
+Failing case
+~~~~~~~~~~~~
+
+On the earlier testbench and the schematic core, with ``en`` raised together with the reset
+release at the end of the ramp, the calibration ended at -1.30 mV at tt and -1.22 mV at ss_cold,
+one code away from the +0.42 and +0.39 mV that the bench read with ``en`` at 350 ns. That bench
+also read the offset before trim from 250 to 350 ns, while the supply current was still rising.
+It gave 5.81 mV at ss_cold in the CI run, against the 1.32 mV of the settled circuit.
+
+Cause and fix
+~~~~~~~~~~~~~
+
+The supply current settles to 1% only 0.6 to 0.8 us after the ramp (table below), and the search
+makes its first decision about 500 ns after an early enable. The DAC source gate ``vb_dac`` was fed
+by four DAC units (2.9 uA), which charge the 3.3 pF of source gates and decoupling in about 2 us,
+so the early bits were searched with a DAC step well below its final value. The source gate is
+now fed by 32 units (23 uA, 20 uA more supply current) and settles about 150 ns after the ramp.
+The rest of the bias keeps its filters, and the supply current still takes 0.6 to 0.8 us to
+settle, but an early and a late enable now end on the same code at tt and ss_cold.
+
+To check the cause, the present testbench was run at tt with the earlier ``bias.spice`` swapped
+in, through a configuration outside ``signoff/`` that includes ``signoff/orpine_mixer.toml``, lists
+that netlist as the bias cell and adds ``benches/whole.sp`` as a bench of its own (757 s). The
+early enable then ended at -1.19 mV after trim, one code below the +0.47 mV of the fixed bias,
+and the offset read after the second reset was -1.27 mV, because the DAC step had still not
+settled 1.2 us after the ramp.
+
+Results
+~~~~~~~
+
+The figures come from the models configuration, in which the core is extracted from
+``build/layout/core.gds`` and the other blocks are schematic. Each corner runs at its own supply;
+the Vce column is the run at 3.6 V. The wall time is that of one ngspice thread on a machine that
+was shared with other simulations, and its CPU time was within 2% of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable (ns)
+     - Offset before trim (mV)
+     - Offset after trim (mV)
+     - Calibration (us)
+     - Supply settling (us)
+     - Gain (dB)
+     - Supply current (mA)
+     - Highest Vce at 3.6 V (V)
+     - Wall time (s)
+   * - tt
+     - 100
+     - -1.40
+     - +0.47
+     - 1.012
+     - 0.69
+     - 9.46
+     - 8.38
+     - 0.96
+     - 729, 739 at 3.6 V
+   * - tt
+     - 350
+     - -1.40
+     - +0.47
+     - 0.912
+     - 0.69
+     - 9.46
+     - 8.38
+     -
+     - 874
+   * - ss_cold
+     - 100
+     - -1.32
+     - +0.44
+     - 1.013
+     - 0.77
+     - 10.00
+     - 8.19
+     - 1.37
+     - 1406, 1057 at 3.6 V
+   * - ss_cold
+     - 350
+     - -1.32
+     - +0.44
+     - 0.913
+     - 0.78
+     - 10.00
+     - 8.20
+     -
+     - 1723
+   * - ff_hot
+     - 100
+     - -1.40
+     - +0.47
+     - 1.012
+     - 0.60
+     - 9.06
+     - 8.59
+     - 0.88
+     - 816, 780 at 3.6 V
+
+The CI run on the schematic, with ``en`` at 350 ns, read 0.42, 0.39 and 1.29 mV after trim,
+9.41, 9.88 and 9.07 dB of gain and 0.95, 1.27 and 0.88 V of highest Vce at tt, ss_cold and ff_hot.
+Because ff_hot is already at 3.6 V, its second run repeats the first.
+
+Every row that ``whole`` feeds is met at every corner: gain at least 8 dB, offset after trim at
+most 6 mV, calibration within 1.5 us, highest Vce at most 1.5 V and supply current at most 10 mA
+at tt. The early enable costs two clock cycles of calibration time, because ``en`` is
+synchronised only after the reset synchroniser has released. The highest Vce at ss_cold is the gm
+pair at the end of the ramp. It reads 1.37 V with the DAC bias as it was and with a 10 ps step
+too, so it follows the present core and not the changes here. The 1.27 V of the earlier CI run was
+read on the schematic.
+
+You run the early enable with ``signoff sim signoff/orpine_mixer.toml whole --corner CORNER``
+(one run at the corner's supply and one at 3.6 V) and the late enable with ``signoff sim
+signoff/orpine_mixer.toml whole --corner CORNER --at t_enable=350n``. The ``--at`` value reaches
+``t_enable`` and, through it, the second reset and the stop time. The late runs above were taken at
+the corner's own supply only.
+
+Run time
+~~~~~~~~
+
+A run now covers 1.335 us instead of 1.46 us, and ngspice's truncation tolerance, which it lowers
+to 1 in any deck with XSPICE devices, is set back to 7 with ``xtrtol``, with a maximum step of
+20 ps. A 300 ns run at tt then took 143 s against 306 s with the earlier settings, and its
+supply current and IF differed from them by under 1%. A run still takes 730 to 1400 s, above the
+480 s aimed at. The step is held at its maximum almost everywhere, so a longer step is the
+remaining lever, and it costs accuracy. In the trim search deck a 20 ps step already moved the
+LO-averaged offset by 0.19 mV. The 20 ps points also read the 2.45 GHz RF amplitude 0.06 dB low
+through the linear interpolation of the post script's Fourier sum, against 0.02 dB at 10 ps, so
+the gain reads about 0.05 dB higher than before. The comparator's 128 preamplifier instances are
+most of the circuit's npn13G2 devices.
+
+Garbled waveforms with a step above the print step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run of the faster bench read ``vce_max_v`` of 1380 V and a supply current of thousands
+of amperes. The deck kept ``.options interp`` with a 10 ps print step and a 20 ps maximum step,
+and ngspice's interpolation wrote garbage once the internal step passed the print step. The same
+run without ``interp`` matched the 10 ps reference. The bench writes the simulated points
+instead.
+
+Trim search run time
+--------------------
+
+The trim search spent most of its time in its two LO transients and its 15 bisection
+transients. Each LO transient now starts its average at 25 ns and takes 10 LO periods. The IF
+settles from the operating point with a time constant of about 4 ns, and at tt this read
+0.014 mV below the earlier 50 periods from 40 ns. The step stays at 10 ps. The comparator's trip
+point is bisected in 11 steps over 12 mV of IF on either side of the balance computed from the
+operating point and a 10 uA probe, with the clock rising at 5 ns and the decision read at 20 ns.
+Every trial starts from its operating point, so nothing needs the earlier 40 ns of settling.
+
+Run on the same mismatch sample (tt, seed 3), the earlier deck read a comparator offset of
+-1.447 mV, code 34 and -2.341 mV after trim in 144 s, and the present one -1.471 mV, code 34 and
+-2.363 mV in about 110 s. A sample now takes 105 to 115 s of one thread, short of the 60 s aimed
+at. The two LO transients take about 60% of it, the 11 trials about 20% and the DC points most
+of the rest.
+
+The table gives three samples a corner from ``signoff sim signoff/orpine_mixer.toml trim_search
+--samples 3 --corner CORNER`` (extracted core). Every sample passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Code
+     - Before trim (mV)
+     - After trim (mV)
+     - Comparator offset (mV)
+     - LSB (mV)
+     - DNL at the major carry (mV)
+   * - tt
+     - 1
+     - 32
+     - +0.64
+     - +0.60
+     - -0.24
+     - 1.871
+     - -0.12
+   * - tt
+     - 2
+     - 29
+     - -4.40
+     - +1.33
+     - +0.69
+     - 1.902
+     - -0.03
+   * - tt
+     - 3
+     - 34
+     - +1.52
+     - -2.36
+     - -1.47
+     - 1.892
+     - -0.19
+   * - ss_cold
+     - 1
+     - 34
+     - +2.72
+     - -0.82
+     - -0.19
+     - 1.756
+     - -0.12
+   * - ss_cold
+     - 2
+     - 29
+     - -4.41
+     - +0.96
+     - +0.53
+     - 1.785
+     - -0.02
+   * - ss_cold
+     - 3
+     - 36
+     - +5.45
+     - -1.76
+     - -1.20
+     - 1.778
+     - -0.19
+
+Trim DAC and comparator in the noise estimate
+---------------------------------------------
+
+The ``noise`` testbench holds the core at each switched LO state and runs ``.noise`` at the RF,
+and the post script combines the two states with the quad's transition noise (the LPTV estimate).
+The trim DAC and the comparator hang on the IF nodes in the product, but the testbench left them
+out. Their long-channel DAC sources carry 46 uA, and the comparator preamplifier stays biased with
+its clock gated off after calibration.
+
+The testbench now places the DAC at mid-scale (code 32, mute low) and the idle comparator on the
+IF nodes of the core that it measures. Read at 2.45 GHz, the two blocks add a differential noise
+current of 3.7e-23 A^2/Hz at tt, which is more than the loads' own 2.6e-23 A^2/Hz. At 10 MHz
+they add 3.4e-24 A^2/Hz, about an eighth of the loads. At the RF the capacitance at the DAC
+cascode sources lets the cascodes' own noise through, and the preamplifier's input capacitance
+passes its base-resistance and collector noise into the IF nodes. Neither reaches the IF output,
+because both blocks sit after the switches. The testbench therefore measures the two blocks
+again on a copy whose IF nodes are held at their DC level, at 10 MHz and at 2.45 GHz, and moves
+their share of each state's output noise from the RF figure to the IF figure. The copy reads the
+same 3.7e-23 A^2/Hz at 2.45 GHz as the difference between the testbench with and without the
+blocks, and it prints both currents (``dac_comparator_if_a2``, ``dac_comparator_rf_a2``).
+
+The noise figures below come from ``signoff sim signoff/orpine_mixer.toml noise --corner
+CORNER`` on the extracted core, run on the testbench without the two blocks, with them read at
+the RF, and as it is now. The specification's stretch limit is 14 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without DAC and comparator (dB)
+     - With them, read at the RF (dB)
+     - With them, moved to the IF (dB)
+     - DAC and comparator at the IF (A^2/Hz)
+   * - tt
+     - 14.37
+     - 14.83
+     - 14.42
+     - 3.4e-24
+   * - ss_cold
+     - 13.67
+     - 14.16
+     - 13.71
+     - 2.9e-24
+   * - ff_hot
+     - 14.70
+     - 15.11
+     - 14.74
+     - 3.8e-24
+
+The estimate rises by 0.04 to 0.05 dB. The stretch row stays missed at tt and ff_hot, and it is
+met at ss_cold.

@@ -311,7 +311,8 @@ Results
 The figures come from the models configuration, in which the core is extracted from
 ``build/layout/core.gds`` and the other blocks are schematic. Each corner runs at its own supply;
 the Vce column is the run at 3.6 V. The wall time is that of one ngspice thread on a machine that
-was shared with other simulations, and its CPU time was within 2% of it.
+was shared with other simulations, and its CPU time was within 2% of it. A repeat of the tt runs
+with the final testbench and post script gave the same figures in 768 and 803 s.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ run that covers it. No limit was eased.
    * - R5
      - The CPU time of the whole bench and of CI was understated.
      - serious
-     - The whole bench is cut to 1.5 us. The trim search runs the LO only in its two offset
+     - The whole bench is cut to 1.335 us. The trim search runs the LO only in its two offset
        transients. The CPU time of each bench is recorded in the README.
      - CPU time in the README's results.
    * - R6
@@ -160,6 +160,24 @@ table gives its fix and the run that covers it.
        sinks scaled at each point. Six instances were kept, because seven and more cost gain and
        eight and nine break the 10 mA supply limit.
      - The recorded quad sweep in the design notes (``make sweep-quad``, schematic, tt).
+   * - T1
+     - The supply current settles about 0.5 us after the ramp at tt, so the offset before trim
+       was read on a bias still moving, and a calibration enabled at the end of the ramp ended
+       one code away (-1.30 mV against +0.42 mV with a late enable at tt).
+     - serious
+     - The DAC source gate is fed from 32 bias units, so it settles about 150 ns after the ramp.
+       ``whole`` enables at the end of the ramp, prints the power-up settling time, and reads the
+       offset before trim after a second reset on the settled circuit. An early and a late
+       enable end at the same code (+0.47 mV at tt, +0.44 mV at ss_cold, extracted core).
+     - ``whole`` at every corner, and the late-enable runs in the design notes (Power-up
+       settling and an early calibration).
+   * - T2
+     - ``noise`` left out the trim DAC's current sources and the comparator preamplifier, which
+       hang on the IF nodes.
+     - minor
+     - The DAC at mid-scale and the idle comparator load the IF nodes in the bench, and their
+       noise is read at the IF on a held copy. The estimate rises by 0.04 to 0.05 dB.
+     - ``noise`` at every corner.
    * - T3
      - ``.ci/run`` installed the Python packages into the first python3 on PATH, which a stock
        distribution Python refuses as an externally managed environment.

@@ -286,7 +286,7 @@ drc,lvs,pex`` and ``signoff extract signoff/core.toml core``).
    * - Area
      - 28160 um2
    * - Wiring capacitance
-     - 606 fF
+     - 606 fF (609 fF with the 40 um shunt switch)
 
 The extracted wiring capacitance of the signal nets is larger than the estimates that the schematic
 carried before the core was drawn.
@@ -313,10 +313,11 @@ carried before the core was drawn.
      - 5, 5
      - 20
 
-The gain holds all the same. The extracted figures below come from ``signoff sim signoff/core.toml
-conversion --corner CORNER``, one corner a run, which drives the extracted core from the schematic
-LO buffer and bias. The schematic figures are those of the CI run in the README, with the estimated
-wire loads.
+The gain holds all the same. The extracted figures below come from the CI run of 2026-12-24
+(``signoff run signoff/core.toml``, the ``core_gain`` row), which drives the extracted core from
+the schematic LO buffer and bias, and the models configuration reads the same figures. The
+schematic figures are the same netlists without the drawing's wiring, from ``make crossings
+CROSSING_VIEW=schematic`` of the same date. Both have the 40 um shunt mute switch.
 
 .. list-table::
    :header-rows: 1
@@ -326,20 +327,19 @@ wire loads.
      - Schematic (dB)
      - Limit (dB)
    * - tt
-     - 9.42
-     - 9.39
+     - 9.38
+     - 9.51
      - at least 8
    * - ss_cold
-     - 9.93
-     - 9.85
+     - 9.90
+     - 9.92
      - at least 8
    * - ff_hot
-     - 9.04
-     - 9.05
+     - 8.99
+     - 9.20
      - at least 8
 
-``signoff sim signoff/orpine_mixer.toml conversion --corner tt`` simulates the extracted core in
-the models configuration and reads the same 9.42 dB.
+The same CI run reads 609 fF of wiring capacitance on the drawing with the wider shunt switch.
 
 Failures met while drawing the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -6,9 +6,12 @@ a 6-bit successive-approximation loop: a comparator watches the IF nodes while t
 muted, the calibration logic searches, and a current-steering DAC holds the code. It runs from a
 3.0 to 3.6 V analog supply and a 1.2 V logic supply, from -40 to 85 C.
 
-This is a first cut on transistors: every analog block is a hand-written SPICE subcircuit of the
-kit's devices, the logic is synthesisable SystemVerilog run in ngspice through d_cosim, and every
-figure below comes from the schematic. Nothing is drawn yet.
+Every analog block is a hand-written SPICE subcircuit of the kit's devices, and the logic is
+synthesisable SystemVerilog run in ngspice through d_cosim. The core (transconductor with its
+mute, switching quad, loads and tail) is drawn by `layout/core.py` with the kit's PCells, and
+every bench simulates it extracted. The LO buffer, bias, trim DAC and comparator stay schematic.
+
+![Drawn core](doc/core_layout.png)
 
 ## Block diagram
 
@@ -25,74 +28,78 @@ figure below comes from the schematic. Nothing is drawn yet.
                                                                             (1.2 V, d_cosim)  --> done
 ```
 
-`core` (gm, quad and tail) is the block that will be drawn. `mixer_analog.spice` wires the analog
-blocks, and `orpine_mixer.spice` adds the logic through kit stdcell buffers.
+`core` (gm, quad and tail) is the drawn block. `mixer_analog.spice` wires the analog blocks, and
+`orpine_mixer.spice` adds the logic through kit stdcell buffers.
 
 ## Results
 
-Every figure is from the schematic (kit models, junction areas on every MOS, estimated wire
-loads on the RF, LO and IF nets). ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V,
-85 C; the Vce row runs each corner at 3.6 V.
-
-Figures from the CI run of `.ci/run` on a clean clone (`signoff run signoff/orpine_mixer.toml`,
-2026-12-24), all on the schematic. Worst is over the three table corners; under mismatch, over
-every sample.
+Figures from the CI run of `.ci/run` on a clean clone of this tree (`signoff run` of
+`signoff/orpine_mixer.toml` and `signoff/core.toml`, 2026-12-24). Every bench simulates the core
+extracted from its drawing, with the LO buffer, bias, trim DAC and comparator as schematics.
+ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C; the Vce row runs each corner
+at 3.6 V. Under mismatch the figure is the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Conversion gain (`conversion`) | at least 8 dB | 9.39 | 9.85 | 9.05 | met |
-| Conversion gain, stretch | at least 10 dB | 9.39 | 9.85 | 9.05 | missed (stretch) |
-| IIP3 (`two_tone`) | at least -8 dBm | -1.12 | -2.42 | -0.71 | met |
-| Whole circuit gain after calibration (`whole`) | at least 8 dB | 9.41 | 9.88 | 9.07 | met |
-| Offset before trim, whole circuit | printed | 1.36 mV | 5.81 mV | 0.62 mV | printed |
-| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.42 | 0.39 | 1.29 | met |
-| Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 6.15 mV | up to 12.95 mV | up to 4.67 mV | printed |
-| Offset after trim, 12 samples a corner | at most 6 mV | 2.70 | 3.25 | 3.40 | met |
-| IF left by the carrier with the mute on (`mute`, own row) | at most 0.87 mV | 0.63 | 0.68 | 0.59 | met |
-| Calibration time | at most 1.5 us | 0.912 | 0.913 | 0.912 | met |
-| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -44.5 | -43.6 | -45.0 | met |
-| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 0.95 | 1.27 | 0.88 | met |
-| Supply current at 3.3 V, 27 C | at most 10 mA | 8.36 | | | met |
-| SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 14.25 | 13.58 | 14.56 | missed (stretch) |
-| LO buffer overshoot (`lo_step`) | at most 20 % | 5.35 | 5.36 | 5.95 | met |
+| Conversion gain (`conversion`), extracted core | at least 8 dB | 9.38 | 9.90 | 8.99 | met |
+| Conversion gain of the drawn core alone (`core_gain`, `signoff/core.toml`) | at least 8 dB | 9.38 | 9.90 | 8.99 | met |
+| Conversion gain, stretch | at least 10 dB | 9.38 | 9.90 | 8.99 | missed (stretch) |
+| IIP3 (`two_tone`) | at least -8 dBm | -0.75 | -2.15 | -0.44 | met |
+| Whole circuit gain after calibration (`whole`) | at least 8 dB | 9.42 | 9.96 | 9.02 | met |
+| Offset before trim, whole circuit | printed | 1.40 mV | 1.32 mV | 1.40 mV | printed |
+| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.47 | 0.43 | 0.47 | met |
+| Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 11.26 mV | up to 20.91 mV | up to 4.42 mV | printed |
+| Offset after trim, 12 samples a corner | at most 6 mV | 1.80 | 1.68 | 2.06 | met |
+| IF left by the carrier with the mute on (`mute`, own row) | at most 0.87 mV | 0.25 | 0.30 | 0.26 | met |
+| Calibration time, enable at the end of the supply ramp | at most 1.5 us | 1.012 | 1.013 | 1.012 | met |
+| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -41.7 | -40.9 | -42.0 | met |
+| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 0.97 | 1.38 | 0.88 | met |
+| Supply current at 3.3 V, 27 C | at most 10 mA | 8.38 | | | met |
+| SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 14.46 | 13.75 | 14.79 | missed (stretch) |
+| LO buffer overshoot (`lo_step`) | at most 20 % | 5.20 | 5.23 | 5.79 | met |
 | Logic bench failures, reset unknowns (`logic`, Icarus) | 0 | 0, 0 | | | met |
+| Tie distance, N+ outside a well (own rule, LU.b) | at most 20 um | 12.0 | | | met |
+| Wide-metal space, least margin over the rule (own rule) | at least 0 um | 0.265 | | | met |
 | Model agreement, flow slacks and violations | | | | | not built yet |
 
-The conversion bench also prints the design review's margins. At tt the lowest follower
-emitter current is 1.28 mA, the highest quad Vbc 0.15 V and gm Vbc 0.25 V, the lowest tail drain
-0.90 V, and the LPTV sizing ratio w Cje V_LO / I_Q is 0.80 (Cje 135 fF, V_LO 230 mV,
-I_Q 0.60 mA). Over the 36 trim-search samples the comparator offset spans -0.81 to 1.08 mV, the
-DAC step 1.67 to 1.91 mV, and the DNL at the major carry -0.20 to 0.32 mV.
+The drawn core passes the kit's DRC deck with no errors and matches its netlist in LVS. It is
+163.5 by 172.2 um (28160 um2). The schematic gains of the same netlists, without the drawing's
+wiring, are 9.51, 9.92 and 9.20 dB at tt, ss_cold and ff_hot (`make crossings
+CROSSING_VIEW=schematic`, 2026-12-24), so extraction takes 0.02 to 0.21 dB. The crossings of
+`doc/crossings.rst` add five corners outside CI, where the worst extracted gain is 8.86 dB and the
+worst IIP3 -4.36 dBm.
+
+The whole bench also prints the power-up settling time, from the end of the supply ramp until the
+supply current stays within 1% of its final value: 0.69, 0.77 and 0.61 us at tt, ss_cold and
+ff_hot. The offset before trim is read after a second reset on the settled circuit.
 
 The offset rows under mismatch take 12 fixed-seed samples at each corner, and the supply
-rejection 20. The model, the drawn and extracted core, and the OpenROAD flow of the logic are
-not built yet, so no figure here comes from an extracted layout or from the model; see
-`signoff/pending`.
+rejection 20. The extracted netlist numbers its devices differently from the schematic, so the
+same seeds draw different mismatch than in the first cut. The model and the OpenROAD flow of the
+logic are not built yet, so no figure here comes from the model; see `signoff/pending`.
 
 ## CPU time of each bench
 
-One ngspice thread a run, on this machine with all 8 cores loaded; seconds are wall time of one
-run, which is its CPU time to within the load.
+One ngspice thread a run, from the CI run above on 8 cores; seconds are wall time of one run,
+with every core loaded, which is its CPU time to within the load.
 
 | Bench | Runs in `signoff run` | Seconds a run | What one run is |
 |---|---|---|---|
-| `conversion` | 3 (a corner each) | 170 to 220 | 300 ns transient, 10 ps steps, and the DC point |
-| `mute` | 3 | 130 to 185 | the conversion stimulus with the mute held on |
-| `two_tone` | 3 | 310 to 330 | 300 ns transient with two RF tones |
-| `whole` | 6 (each corner at its supply and at 3.6 V) | 730 to 1410 | 1.335 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion, then a second reset for the offset before trim |
-| `trim_search` | 36 (12 samples a corner) | 105 to 115 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
-| `psrr` | 60 (20 samples a corner) | 2 to 4 | AC at the DC point |
-| `noise` | 3 | 40 to 90 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
-| `lo_step` | 3 | 17 to 19 | 10 ps differential LO step |
+| `conversion` | 3, and 3 more in `signoff/core.toml` | 283 to 374 | 300 ns transient, 10 ps steps, and the DC point |
+| `mute` | 3 | 216 to 317 | the conversion stimulus with the mute held on |
+| `two_tone` | 3 | 472 to 561 | 300 ns transient with two RF tones |
+| `whole` | 6 (each corner at its supply and at 3.6 V) | 724 to 1318 | 1.335 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion, then a second reset for the offset before trim |
+| `trim_search` | 36 (12 samples a corner) | 75 to 133 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
+| `psrr` | 60 (20 samples a corner) | 1 to 4 | AC at the DC point |
+| `noise` | 3 | 49 to 92 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
+| `lo_step` | 3 | 21 to 31 | 10 ps differential LO step |
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
+| `layout_rules` | 3 | a few | tie distance and wide-metal spaces on the drawn GDS |
 
-The seconds a run come from a `signoff run` in the working tree, one step before the CI run,
-except those of `whole`, `trim_search` and `noise`, which come from `signoff sim` runs of one
-corner at a time (three samples a corner for `trim_search`, at tt and ss_cold) on the extracted
-core, with other simulations sharing the machine. Their CPU time was within 2% of the wall time.
-`whole` is slowest at ss_cold (1410 s at 3.0 V, 1060 s at 3.6 V) and fastest at tt (730 s). The
-CI run (`.ci/run` on a clean clone, with an empty HOME) took 33 minutes of wall time on 8 cores,
-its spec check 1971 s, most of it the six `whole` runs.
+The CI run took 36 minutes of wall time (2180 s). The models configuration's spec check took
+1960 s and its fault 188 s, and the core's configuration ran beside it. `whole` is slowest at
+ss_cold (1318 s). Its three runs at 3.6 V start only after the 36 trim-search samples and the 60
+supply-rejection samples, 1092 s into the check, and they end it.
 
 ## The two commands
 
@@ -104,8 +111,22 @@ make test        # installs, builds from source, runs pytest, then signoff run o
 ```
 
 Both need ngspice with d_cosim, Icarus Verilog 13 (in /usr/local/bin, ahead of the system's 12),
-Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and `signoff`. `.ci/run` checks for them and
-calls `make test`.
+Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`. The
+Python packages (numpy, pytest, klayout) go into a virtual environment under `build/venv`.
+The core is drawn with `$PYTHON_EXE` where it is set, or else with that environment's klayout.
+`.ci/run` installs make and python3-venv where they are missing, checks for the rest and calls
+`make test`.
+
+Other targets, run outside CI:
+
+| Target | What it does |
+|---|---|
+| `make corners` | conversion, two-tone (also 6 dB lower, for the IM3 slope) and the whole circuit at every corner, then the mismatch run of the trim search, and a table of gain, IIP3 and offsets |
+| `make crossings` | the short benches of each block at the five crossings of `crossings/crossings.toml` (`CROSSING_VIEW=schematic` for the core's netlist) |
+| `make sweep-quad` | the quad sweep, 4 to 9 instances a transistor, on the schematic at tt |
+| `make layout` | draws `build/layout/core.gds` |
+| `make extract` | DRC, LVS and extraction of the core, then its conversion bench at tt |
+| `make layout-plot` | redraws `doc/core_layout.png` |
 
 ## Sign-off
 
@@ -122,5 +143,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 - `benches/`: one ngspice deck or command for each transistor row, and their post scripts.
 - `scripts/`: the measurements (coherent tone amplitude, gain, IIP3, offset, calibration time,
   the LPTV noise estimate), tested under `tests/`.
-- `signoff/`: the configuration, the locked limits and the pending list.
-- `doc/`: the design review table, the design notes and the trim DAC and comparator notes.
+- `layout/`: the drawing script of the core and its plot.
+- `crossings/`, `sweep/`: the crossing corners and the quad sweep, with their table scripts.
+- `signoff/`: the models configuration (`orpine_mixer.toml`), the drawn core's own
+  (`core.toml`, with the tie-distance and wide-metal rules of `scripts/layout_rules.py`), the
+  locked limits and the pending list.
+- `tests/faults/`: the planted faults, each a patch applied to a copy by `signoff run`.
+- `doc/`: the design review table, the design notes, the crossing table and the trim DAC and
+  comparator notes.

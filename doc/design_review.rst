@@ -139,7 +139,7 @@ table gives its fix and the run that covers it.
      - serious
      - ``whole`` enables at the end of the ramp and takes a coarser step, ``trim_search`` bisects
        around the computed null, and the README keeps the CPU time of each bench.
-     - The README's CPU table and the wall time of the CI run: 36 minutes on 8 cores with the
+     - The README's CPU table and the wall time of the CI run: 32 to 36 minutes on 8 cores with the
        drawn core, its DRC, LVS and extraction and both faults, against 33 before them. The
        25 minutes aimed at are not reached, because the three ``whole`` runs at 3.6 V start
        after every mismatch sample and take 724 to 867 s.

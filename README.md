@@ -96,7 +96,8 @@ with every core loaded, which is its CPU time to within the load.
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
 | `layout_rules` | 3 | a few | tie distance and wide-metal spaces on the drawn GDS |
 
-The CI run took 36 minutes of wall time (2180 s). The models configuration's spec check took
+The CI run took 36 minutes of wall time (2180 s), and a second CI run of the same tree with only
+these documents changed took 32 minutes (1904 s) and gave the same figures. The models configuration's spec check took
 1960 s and its fault 188 s, and the core's configuration ran beside it. `whole` is slowest at
 ss_cold (1318 s). Its three runs at 3.6 V start only after the 36 trim-search samples and the 60
 supply-rejection samples, 1092 s into the check, and they end it.

@@ -100,8 +100,8 @@ leave 0.66 mA below the supply limit, for 0.42 dB of IIP3 that is not needed at 
 0.15 dB of gain, but the IIP3 is lowest at the cold rsil crossing, which read -4.71 dBm with six
 instances before the core was drawn (``signoff sim crossings/crossings.toml two_tone --corner
 cold_bcs``, schematic with the estimated wire loads), and any later gain margin would be bought
-with IIP3. The same crossing now reads -5.15 dBm on the schematic without wire loads and
--4.43 dBm on the extracted core (Crossings, section Results). Five would also drop the follower
+with IIP3. With the 40 um shunt mute switch the same crossing reads -5.11 dBm on the schematic without wire
+loads and -4.36 dBm on the extracted core (Crossings, section Results). Five would also drop the follower
 floor to 0.98 mA and raise the quad's offset sigma by a factor of 1.1. The drawn quad keeps its
 six instances.
 

@@ -26,7 +26,7 @@ xcje4 0 cje_b cje_e 0 npn13G2 Nx=10
 xcje5 0 cje_b cje_e 0 npn13G2 Nx=10
 xcje6 0 cje_b cje_e 0 npn13G2 Nx=10
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 * measure Cje at the LO frequency
 ac lin 1 2.44g 2.44g
@@ -39,7 +39,7 @@ save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad
 + v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n)
 + @q.xdut.xlo.xqf_p1.qnpn13g2[ie] @q.xdut.xlo.xqf_p2.qnpn13g2[ie]
 + @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie]
-tran 10p 300n 0 10p
+tran 10p 150n 0 10p
 
 * write the waveforms for the post script
 let vif = v(if_p)-v(if_n)
@@ -59,15 +59,15 @@ let vbc_q4 = v(xdut.lo_n)-v(if_p)
 let vbc_gp = v(xdut.xcore.base_p)-v(xdut.xcore.quad_in_p)
 let vbc_gn = v(xdut.xcore.base_n)-v(xdut.xcore.quad_in_n)
 let itail = (v(xdut.xcore.e_p)+v(xdut.xcore.e_n)-2*v(xdut.xcore.tail))*abs(i(vre_ref))/0.09
-meas tran ief_p_min min ief_p from=100n to=300n
-meas tran ief_n_min min ief_n from=100n to=300n
-meas tran vbc_q1_max max vbc_q1 from=100n to=300n
-meas tran vbc_q2_max max vbc_q2 from=100n to=300n
-meas tran vbc_q3_max max vbc_q3 from=100n to=300n
-meas tran vbc_q4_max max vbc_q4 from=100n to=300n
-meas tran vbc_gp_max max vbc_gp from=100n to=300n
-meas tran vbc_gn_max max vbc_gn from=100n to=300n
-meas tran tail_min min v(xdut.xcore.tail) from=100n to=300n
+meas tran ief_p_min min ief_p from=50n to=150n
+meas tran ief_n_min min ief_n from=50n to=150n
+meas tran vbc_q1_max max vbc_q1 from=50n to=150n
+meas tran vbc_q2_max max vbc_q2 from=50n to=150n
+meas tran vbc_q3_max max vbc_q3 from=50n to=150n
+meas tran vbc_q4_max max vbc_q4 from=50n to=150n
+meas tran vbc_gp_max max vbc_gp from=50n to=150n
+meas tran vbc_gn_max max vbc_gn from=50n to=150n
+meas tran tail_min min v(xdut.xcore.tail) from=50n to=150n
 
 * collector-emitter voltage of the quad, the pair and the followers
 let vce_q1 = v(if_p)-v(xdut.xcore.quad_in_p)
@@ -78,17 +78,17 @@ let vce_gp = v(xdut.xcore.quad_in_p)-v(xdut.xcore.e_p)
 let vce_gn = v(xdut.xcore.quad_in_n)-v(xdut.xcore.e_n)
 let vce_fp = v(vcc)-v(xdut.xlo.ef_p)
 let vce_fn = v(vcc)-v(xdut.xlo.ef_n)
-meas tran vce_q1_max max vce_q1 from=100n to=300n
-meas tran vce_q2_max max vce_q2 from=100n to=300n
-meas tran vce_q3_max max vce_q3 from=100n to=300n
-meas tran vce_q4_max max vce_q4 from=100n to=300n
-meas tran vce_gp_max max vce_gp from=100n to=300n
-meas tran vce_gn_max max vce_gn from=100n to=300n
-meas tran vce_fp_max max vce_fp from=100n to=300n
-meas tran vce_fn_max max vce_fn from=100n to=300n
-meas tran itail_avg avg itail from=100n to=300n
+meas tran vce_q1_max max vce_q1 from=50n to=150n
+meas tran vce_q2_max max vce_q2 from=50n to=150n
+meas tran vce_q3_max max vce_q3 from=50n to=150n
+meas tran vce_q4_max max vce_q4 from=50n to=150n
+meas tran vce_gp_max max vce_gp from=50n to=150n
+meas tran vce_gn_max max vce_gn from=50n to=150n
+meas tran vce_fp_max max vce_fp from=50n to=150n
+meas tran vce_fn_max max vce_fn from=50n to=150n
+meas tran itail_avg avg itail from=50n to=150n
 let isupply = -i(vcc)
-meas tran isupply_avg avg isupply from=100n to=300n
+meas tran isupply_avg avg isupply from=50n to=150n
 
 * print the margins
 let follower_min_ma = 1e3*(ief_p_min+ief_n_min-abs(ief_p_min-ief_n_min))/2

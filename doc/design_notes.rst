@@ -600,6 +600,31 @@ The table gives three samples a corner from ``signoff sim signoff/orpine_mixer.t
      - 1.778
      - -0.19
 
+Shorter benches and the KLU solver
+----------------------------------
+
+Every transient bench now names ``klu`` on its ``.options`` line. On the extracted core at tt,
+KLU gave the same figures as ngspice's default sparse solver to six digits in conversion (gain
+9.37509 dB), two_tone (IIP3 -0.75881 dBm), trim_search (two samples, every printed figure) and a
+whole 1.335 us ``whole`` run (gain 9.41712 dB, 0.46954 mV after trim), and took 7 to 25% less
+time. The runs were copies of the decks that ``signoff sim`` wrote, run by hand on the machine
+with other runs beside them.
+
+The conversion and mute benches stop at 150 ns and read one IF period from 50 ns, and two_tone
+stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the conversion stimulus
+completes whole periods in 100 ns, and the IF settles with a time constant near 4 ns. Read from
+the same 300 ns waveforms at tt, the shorter windows moved the gain from 9.37509 to 9.37523 dB,
+the muted IF from 0.25372 to 0.25391 mV and the IIP3 from -0.75477 to -0.75881 dBm. The two-tone
+bench keeps its 5 ps step, because 10 ps moved the IIP3 by 0.07 dB.
+
+A longer step does not help ``whole``. At tt the step sits at its 20 ps maximum, and at ss_cold
+truncation error holds it near 9 ps once the calibration starts, at both settings. A 40 ps
+maximum took longer than 20 ps at tt, and raising ``xtrtol`` from 7 to 15 at ss_cold removed
+only 12% of the points. ``perf`` on a 120 ns run at tt put about a third of the time in the
+PSP103 evaluation of the MOS devices. A copy of the deck with the comparator's 128 preamplifier
+instances cut to 16 (a cost probe, since the pair needs its 64 draws a side for matching) ran a
+fifth faster.
+
 Trim DAC and comparator in the noise estimate
 ---------------------------------------------
 

@@ -26,11 +26,11 @@ DIFFUSION_LENGTH = 0.38
 EMITTER_LENGTH_UM = 10 * 0.96
 NOISE_DECK_COUNT = 6
 
-CONVERSION_POST = ["python3", "benches/conversion_post.py", "--file", "conversion.txt", "--t0", "100n",
-                   "--t1", "300n", "--f-if", "10meg", "--f-rf", "2.45g", "--f-lo", "2.44g",
+CONVERSION_POST = ["python3", "benches/conversion_post.py", "--file", "conversion.txt", "--t0", "50n",
+                   "--t1", "150n", "--f-if", "10meg", "--f-rf", "2.45g", "--f-lo", "2.44g",
                    "--op-file", "conversion_op.txt"]
-TWO_TONE_POST = ["python3", "benches/two_tone_post.py", "--file", "two_tone.txt", "--t0", "100n",
-                 "--t1", "300n", "--pin-dbm", "-25", "--f-fund", "10meg", "--f-im3", "5meg"]
+TWO_TONE_POST = ["python3", "benches/two_tone_post.py", "--file", "two_tone.txt", "--t0", "50n",
+                 "--t1", "250n", "--pin-dbm", "-25", "--f-fund", "10meg", "--f-im3", "5meg"]
 CONVERSION_FIGURES = ("follower_min_ma", "quad_vbc_max_v", "gm_vbc_max_v", "tail_min_v",
                       "supply_current_ma")
 

@@ -85,9 +85,9 @@ with every core loaded, which is its CPU time to within the load.
 
 | Bench | Runs in `signoff run` | Seconds a run | What one run is |
 |---|---|---|---|
-| `conversion` | 3, and 3 more in `signoff/core.toml` | 283 to 374 | 300 ns transient, 10 ps steps, and the DC point |
-| `mute` | 3 | 216 to 317 | the conversion stimulus with the mute held on |
-| `two_tone` | 3 | 472 to 561 | 300 ns transient with two RF tones |
+| `conversion` | 3, and 3 more in `signoff/core.toml` | 283 to 374 | 150 ns transient, 10 ps steps, KLU, and the DC point |
+| `mute` | 3 | 216 to 317 | the conversion stimulus, 150 ns, with the mute held on |
+| `two_tone` | 3 | 472 to 561 | 250 ns transient with two RF tones, 5 ps steps |
 | `whole` | 6 (each corner at its supply and at 3.6 V) | 724 to 1318 | 1.335 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion, then a second reset for the offset before trim |
 | `trim_search` | 36 (12 samples a corner) | 75 to 133 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
 | `psrr` | 60 (20 samples a corner) | 1 to 4 | AC at the DC point |

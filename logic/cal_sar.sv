@@ -15,7 +15,7 @@ module cal_sar (
 );
 
     localparam logic [5:0] MID_SCALE = 6'b100000;
-    localparam logic [1:0] SETTLE_LAST = 2'd3;
+    localparam logic [1:0] SETTLE_LAST = 2'd0;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -33,6 +33,7 @@ module cal_sar (
     logic [5:0] trial;
     logic [5:0] kept_code;
     logic [5:0] decided;
+    logic       cmp_gate;
 
     // Release reset on a clock edge, assert it at once
     always_ff @(posedge clk or negedge rst_n) begin
@@ -58,6 +59,11 @@ module cal_sar (
     // Keep or clear the trial bit, then try the next one
     assign decided = (cmp ? trim : trim & ~trial) | (trial >> 1);
 
+    // Pulse the comparator in every low half of the clock while cmp_gate is set
+    // cmp_gate changes only on a rising edge, while clk is high and ~clk holds the AND low, so
+    // cmp_clk is glitch-free and every pulse is a whole low half.
+    assign cmp_clk = cmp_gate & ~clk;
+
     // Calibration sequence
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -68,7 +74,7 @@ module cal_sar (
             kept_code    <= MID_SCALE;
             mute         <= 1'b0;
             cmp_en       <= 1'b0;
-            cmp_clk      <= 1'b0;
+            cmp_gate     <= 1'b0;
             done         <= 1'b0;
         end else begin
             case (state)
@@ -87,27 +93,28 @@ module cal_sar (
                 SETTLE, SEARCH: begin
                     if (!en_level) begin
                         // Abort and fall back to the last finished code
-                        state   <= IDLE;
-                        trim    <= kept_code;
-                        mute    <= 1'b0;
-                        cmp_en  <= 1'b0;
-                        cmp_clk <= 1'b0;
+                        state    <= IDLE;
+                        trim     <= kept_code;
+                        mute     <= 1'b0;
+                        cmp_en   <= 1'b0;
+                        cmp_gate <= 1'b0;
                     end else if (state == SETTLE) begin
-                        if (settle_count == '0)
-                            state <= SEARCH;
+                        if (settle_count == '0) begin
+                            state    <= SEARCH;
+                            cmp_gate <= 1'b1;
+                        end
                         settle_count <= settle_count - 2'd1;
-                    end else if (!cmp_clk) begin
-                        cmp_clk <= 1'b1;
                     end else begin
-                        cmp_clk <= 1'b0;
-                        trim    <= decided;
-                        trial   <= trial >> 1;
+                        // Take the decision of the last low half
+                        trim  <= decided;
+                        trial <= trial >> 1;
                         if (trial[0]) begin
                             // Last bit decided, so the code is final
                             state     <= IDLE;
                             kept_code <= decided;
                             mute      <= 1'b0;
                             cmp_en    <= 1'b0;
+                            cmp_gate  <= 1'b0;
                             done      <= 1'b1;
                         end
                     end

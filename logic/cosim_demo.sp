@@ -42,9 +42,17 @@ tran 0.5n 1.5u
 * Compare with gt, lt and ne, since > and < redirect output in a control line
 let en_time = -1
 let done_time = -1
+let sixth_pulse = -1
+let seventh_pulse = -1
+let pulse_width = -1
 meas tran en_time when v(en)=0.6 rise=1
 meas tran done_time when v(done)=0.6 rise=1
 meas tran final_residue find v(residue) at=1.45u
+
+* Count the comparator pulses, one a bit, each a low half of the clock
+meas tran sixth_pulse when v(cmp_clk)=0.6 rise=6
+meas tran seventh_pulse when v(cmp_clk)=0.6 rise=7
+meas tran pulse_width trig v(cmp_clk) val=0.6 rise=1 targ v(cmp_clk) val=0.6 fall=1
 
 * Read the code at the end of the run
 let end_index = length(time) - 1
@@ -57,14 +65,23 @@ let bit0 = v(trim0)[end_index] gt 0.6
 let code = 32*bit5 + 16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0
 let cal_time_us = (done_time - en_time) * 1e6
 let residue_mv = final_residue * 1e3
+let pulse_width_ns = pulse_width * 1e9
 
 echo "trim[5:0] $&bit5$&bit4$&bit3$&bit2$&bit1$&bit0"
 print code expected_code
-print done_time cal_time_us residue_mv
+print done_time cal_time_us residue_mv pulse_width_ns
 
 * Exit with an error unless done rose in time with the expected code
 if en_time lt 0 or done_time lt en_time
   echo "cosim_demo: done never rose"
+  quit 1
+end
+if sixth_pulse lt 0 or seventh_pulse gt 0
+  echo "cosim_demo: cmp_clk did not pulse exactly six times"
+  quit 1
+end
+if pulse_width_ns lt 24.5 or pulse_width_ns gt 25.5
+  echo "cosim_demo: cmp_clk pulse is not a low half of the clock"
   quit 1
 end
 if code ne expected_code

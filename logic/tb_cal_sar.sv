@@ -5,10 +5,11 @@
 module tb_cal_sar;
 
     localparam int START_EDGE     = 3;
-    localparam int FIRST_BIT_EDGE = 7;
-    localparam int DONE_EDGE      = 19;
+    localparam int SEARCH_EDGE    = 4;
+    localparam int DONE_EDGE      = 10;
     localparam int ABORT_DELAY    = 3;
     localparam int RESTART_EDGE   = 5;
+    localparam int HALF_PERIOD    = 25;
     localparam int LSB_UV         = 800;
     localparam int LOW_LIMIT_UV   = -50800;
     localparam int HIGH_LIMIT_UV  = 51600;
@@ -31,6 +32,8 @@ module tb_cal_sar;
     int         failures = 0;
     int         calibrations = 0;
     logic [5:0] last_code = MID_SCALE;
+    realtime    code_change = 0;
+    realtime    pulse_start = 0;
 
     cal_sar dut (.*);
 
@@ -45,9 +48,27 @@ module tb_cal_sar;
     always @(posedge cmp_en)
         decision = 1'bx;
 
+    always @(trim or mute)
+        code_change = $realtime;
+
+    // Decide on the rising cmp_clk, which must follow the falling clock after a settled half
     always @(posedge cmp_clk) begin
+        check(clk === 1'b0, $sformatf("cmp_clk rose with clk %b", clk));
+        check($realtime - code_change >= HALF_PERIOD,
+              $sformatf("cmp_clk rose %0.1f ns after the code changed", $realtime - code_change));
         decision = residue_uv(trim, mute) > 0;
+        pulse_start = $realtime;
         pulses++;
+    end
+
+    // Hold the code through the pulse, which must end with the low half
+    always @(negedge cmp_clk) begin
+        if (rst_n === 1'b1) begin
+            check($realtime - pulse_start == HALF_PERIOD,
+                  $sformatf("cmp_clk pulse of %0.1f ns", $realtime - pulse_start));
+            check(clk === 1'b1, $sformatf("cmp_clk fell with clk %b", clk));
+            check(code_change <= pulse_start, "code changed while cmp_clk was high");
+        end
     end
 
     assign cmp = cmp_en ? decision : 1'bx;
@@ -66,6 +87,14 @@ module tb_cal_sar;
         check(mute === 1'b0, $sformatf("%s: mute %b, expected 0", label, mute));
         check(cmp_en === 1'b0, $sformatf("%s: cmp_en %b, expected 0", label, cmp_en));
         check(cmp_clk === 1'b0, $sformatf("%s: cmp_clk %b, expected 0", label, cmp_clk));
+    endtask
+
+    // Check the idle outputs after the rising edge and again in the low half
+    task automatic idle_cycle(input logic [5:0] code, input logic done_level, input string label);
+        @(posedge clk);
+        #1 expect_idle(code, done_level, label);
+        @(negedge clk);
+        #1 expect_idle(code, done_level, {label, ", low half"});
     endtask
 
     // Expected code of a rounding search, or the end code out of range
@@ -88,13 +117,16 @@ module tb_cal_sar;
         int   abort_edge;
         int   last_edge;
         int   bit_index;
+        int   expected_pulses;
         logic searching;
+        logic gated;
         logic aborted;
 
         offset_uv  = offset;
         abort_edge = abort_after > 0 ? abort_after + ABORT_DELAY : DONE_EDGE + 100;
         aborted    = abort_edge <= DONE_EDGE;
         last_edge  = (aborted ? abort_edge : DONE_EDGE) + 4;
+        expected_pulses = aborted ? (abort_edge > SEARCH_EDGE ? abort_edge - SEARCH_EDGE : 0) : 6;
 
         // Raise en between clock edges
         @(posedge clk);
@@ -107,20 +139,20 @@ module tb_cal_sar;
                 #10 en = 1'b0;
             #1;
             searching = edge_count >= START_EDGE && edge_count < DONE_EDGE && edge_count < abort_edge;
+            gated     = searching && edge_count >= SEARCH_EDGE;
 
             check(mute === searching, $sformatf("%s: edge %0d mute %b", label, edge_count, mute));
             check(cmp_en === searching, $sformatf("%s: edge %0d cmp_en %b", label, edge_count, cmp_en));
-            check(cmp_clk === (searching && edge_count > FIRST_BIT_EDGE && edge_count % 2 == 0),
-                  $sformatf("%s: edge %0d cmp_clk %b", label, edge_count, cmp_clk));
+            check(cmp_clk === 1'b0, $sformatf("%s: edge %0d cmp_clk %b", label, edge_count, cmp_clk));
             if (edge_count >= START_EDGE)
                 check(done === (!aborted && edge_count >= DONE_EDGE),
                       $sformatf("%s: edge %0d done %b", label, edge_count, done));
 
             // Trial bit set, lower bits clear
-            if (searching && edge_count <= FIRST_BIT_EDGE + 1)
+            if (searching && edge_count <= SEARCH_EDGE)
                 check(trim === MID_SCALE, $sformatf("%s: edge %0d trim %b", label, edge_count, trim));
-            if (searching && edge_count > FIRST_BIT_EDGE + 1 && edge_count % 2 == 1) begin
-                bit_index = 4 - (edge_count - FIRST_BIT_EDGE - 2) / 2;
+            if (searching && edge_count > SEARCH_EDGE) begin
+                bit_index = 4 - (edge_count - SEARCH_EDGE - 1);
                 check(trim[bit_index] === 1'b1 && (trim & ((6'd1 << bit_index) - 6'd1)) === 6'd0,
                       $sformatf("%s: edge %0d trim %b, trial bit %0d", label, edge_count, trim, bit_index));
             end
@@ -128,12 +160,17 @@ module tb_cal_sar;
             if (aborted && edge_count >= abort_edge)
                 check(trim === last_code,
                       $sformatf("%s: edge %0d trim %b after abort, expected %b", label, edge_count, trim, last_code));
+
+            // One comparator pulse in each low half of the search
+            @(negedge clk);
+            #1;
+            check(cmp_clk === gated, $sformatf("%s: low half after edge %0d cmp_clk %b", label, edge_count, cmp_clk));
+            check(mute === searching, $sformatf("%s: low half after edge %0d mute %b", label, edge_count, mute));
         end
 
-        if (aborted) begin
-            check(pulses <= 6, $sformatf("%s: %0d cmp_clk pulses before abort", label, pulses));
-        end else begin
-            check(pulses == 6, $sformatf("%s: %0d cmp_clk pulses, expected 6", label, pulses));
+        check(pulses == expected_pulses,
+              $sformatf("%s: %0d cmp_clk pulses, expected %0d", label, pulses, expected_pulses));
+        if (!aborted) begin
             check_code(label);
             last_code = trim;
         end
@@ -148,27 +185,25 @@ module tb_cal_sar;
         done_level = done;
         @(posedge clk);
         #10 en = 1'b0;
-        repeat (cycles) begin
-            @(posedge clk);
-            #1 expect_idle(code, done_level, label);
-        end
+        repeat (cycles)
+            idle_cycle(code, done_level, label);
     endtask
 
     initial begin
+        logic searching;
+
         $timeformat(-9, 0, " ns", 0);
         $display("tb_cal_sar: reset");
         #5 rst_n = 1'b0;
         #1 expect_idle(MID_SCALE, 1'b0, "reset value");
         repeat (3) @(posedge clk);
         #10 rst_n = 1'b1;
-        repeat (4) @(posedge clk);
-        #1 expect_idle(MID_SCALE, 1'b0, "after reset");
+        repeat (4) idle_cycle(MID_SCALE, 1'b0, "after reset");
 
         // Abort before any calibration has finished
         $display("tb_cal_sar: abort after reset");
-        calibrate(20000, 10, "abort after reset");
-        repeat (4) @(posedge clk);
-        #1 expect_idle(MID_SCALE, 1'b0, "idle after first abort");
+        calibrate(20000, SEARCH_EDGE + 1, "abort after reset");
+        repeat (4) idle_cycle(MID_SCALE, 1'b0, "idle after first abort");
 
         // Sweep the offset across and beyond the trim range
         $display("tb_cal_sar: offset sweep");
@@ -195,44 +230,43 @@ module tb_cal_sar;
         // en held high after done, then lowered for a long time
         $display("tb_cal_sar: hold after done");
         calibrate(-12345, 0, "hold");
-        repeat (40) begin
-            @(posedge clk);
-            #1 expect_idle(last_code, 1'b1, "en high after done");
-        end
+        repeat (40) idle_cycle(last_code, 1'b1, "en high after done");
         release_en(40, "en low after done");
 
         // Abort at every stage of the search, then calibrate again
         $display("tb_cal_sar: abort and second calibration");
         for (int abort_after = 1; abort_after <= DONE_EDGE - ABORT_DELAY; abort_after++) begin
             calibrate(33333 - 2000 * abort_after, abort_after, $sformatf("abort after edge %0d", abort_after));
-            repeat (3) @(posedge clk);
-            #1 expect_idle(last_code, 1'b0, $sformatf("idle after abort at edge %0d", abort_after));
+            repeat (3) idle_cycle(last_code, 1'b0, $sformatf("idle after abort at edge %0d", abort_after));
             calibrate(-27000 + 1500 * abort_after, 0, $sformatf("second calibration after abort %0d", abort_after));
             release_en(3, "second calibration hold");
         end
 
-        // Reset in the middle of a search, with en still high
+        // Reset in the middle of a search, with en still high and a comparator pulse running
         $display("tb_cal_sar: reset during search");
         offset_uv = 7777;
         @(posedge clk);
         #10 en = 1'b1;
-        repeat (12) @(posedge clk);
-        #10 rst_n = 1'b0;
+        repeat (SEARCH_EDGE + 3) @(posedge clk);
+        @(negedge clk);
+        #10 check(cmp_clk === 1'b1, $sformatf("before reset: cmp_clk %b", cmp_clk));
+        rst_n = 1'b0;
         #1 expect_idle(MID_SCALE, 1'b0, "reset during search");
-        repeat (3) begin
-            @(posedge clk);
-            #1 expect_idle(MID_SCALE, 1'b0, "held in reset");
-        end
+        repeat (3) idle_cycle(MID_SCALE, 1'b0, "held in reset");
         last_code = MID_SCALE;
         #10 rst_n = 1'b1;
         pulses = 0;
         for (int edge_count = 1; edge_count <= RESTART_EDGE + DONE_EDGE - START_EDGE + 2; edge_count++) begin
             @(posedge clk);
             #1;
-            check(mute === (edge_count >= RESTART_EDGE && edge_count < RESTART_EDGE + DONE_EDGE - START_EDGE),
-                  $sformatf("restart after reset: edge %0d mute %b", edge_count, mute));
+            searching = edge_count >= RESTART_EDGE && edge_count < RESTART_EDGE + DONE_EDGE - START_EDGE;
+            check(mute === searching, $sformatf("restart after reset: edge %0d mute %b", edge_count, mute));
+            check(cmp_clk === 1'b0, $sformatf("restart after reset: edge %0d cmp_clk %b", edge_count, cmp_clk));
             check(done === (edge_count >= RESTART_EDGE + DONE_EDGE - START_EDGE),
                   $sformatf("restart after reset: edge %0d done %b", edge_count, done));
+            @(negedge clk);
+            #1 check(cmp_clk === (searching && edge_count >= RESTART_EDGE + SEARCH_EDGE - START_EDGE),
+                     $sformatf("restart after reset: low half after edge %0d cmp_clk %b", edge_count, cmp_clk));
         end
         check(pulses == 6, $sformatf("restart after reset: %0d cmp_clk pulses", pulses));
         check_code("restart after reset");

@@ -85,7 +85,7 @@ module tb_reset;
         $display("tb_reset: abort after reset");
         en  = 1'b1;
         cmp = 1'b1;
-        run_cycles(8, "search after reset");
+        run_cycles(4, "search after reset");
         en = 1'b0;
         run_cycles(5, "abort after reset");
 
@@ -100,12 +100,15 @@ module tb_reset;
         cmp = 1'bx;
         run_cycles(6, "idle after calibration");
 
-        // Reset again in the middle of a search
+        // Reset again in the middle of a search, during a comparator pulse
         $display("tb_reset: reset during a search");
         en  = 1'b1;
         cmp = 1'b1;
-        run_cycles(12, "search before reset");
-        #10 rst_n = 1'b0;
+        run_cycles(6, "search before reset");
+        #10;
+        if (cmp_clk !== 1'b1)
+            $fatal(1, "cmp_clk is %b, so the test can't reset during a comparator pulse", cmp_clk);
+        rst_n = 1'b0;
         en  = 1'bx;
         cmp = 1'bx;
         #1 count_unknowns("reset during search");

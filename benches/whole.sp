@@ -12,11 +12,13 @@ vclk clk_src 0 pulse(0 {vdd_logic} 110n 1n 1n 24n 50n)
 rclk clk_src clk 50
 
 * reset released and enable raised at the end of the ramp
-* Reset is asserted again after the trimmed window, which puts the code back to mid-scale on a
-* settled circuit, and the offset before trim is read there. Moving t_enable moves the second
-* reset and the end of the run with it.
-.param t_enable=100n t_reset={t_enable+1.18u}
-.csparam t_stop={t_enable+1.235u}
+* Reset is asserted again after the trimmed window, which puts the code back to mid-scale, and the
+* offset before trim is read there. The post script reads the supply current over the last IF
+* period before the reset and needs it settled, so the reset waits until 1.28 us although the
+* calibration ends 0.56 us after an enable at the end of the ramp. An enable after 450 ns moves the
+* second reset and the end of the run with it.
+.param t_enable=100n t_reset={max(t_enable+0.83u, 1.28u)}
+.csparam t_stop={max(t_enable+0.83u, 1.28u)+55n}
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic} {t_reset} {vdd_logic} {t_reset+1n} 0)
 rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})
@@ -49,7 +51,7 @@ cdone done 0 10f
 xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done orpine_mixer
 
 * No interp: with a maximum step above the print step, ngspice wrote garbled waveforms.
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 * Restore the default trtol, which ngspice lowers to 1 in any deck with XSPICE devices.
 set xtrtol=7

@@ -14,6 +14,12 @@ from scripts import measure  # noqa: E402
 SETTLING_BAND = 0.01
 AVERAGED_LO_PERIODS = 10
 
+# The supply current is read over the IF period that ends 10 ns before done falls at the second
+# reset, because the calibration ends long before the current has settled. It must differ from
+# the IF period before by less than a tenth of the settling band.
+SUPPLY_GAP = 10e-9
+SUPPLY_DRIFT_LIMIT = SETTLING_BAND / 10
+
 
 def running_mean(time, signal, width):
     """Mean of the piecewise-linear signal over the width centred on each time point."""
@@ -32,43 +38,58 @@ def ramp_end_time(time, supply_voltage):
     return float(time[reached[0]])
 
 
-def settling_time(time, current, supply_voltage, final, calibration_end, window, f_lo):
+def settling_time(time, current, supply_voltage, final, calibration_end, resume, window, f_lo):
     """Time from the end of the supply ramp until the supply current stays within the band of final.
 
     final is the mean current over window, which must start after the current has settled. The
     current is averaged over whole LO periods, because the followers swing it by milliamperes at
-    the LO. The stretch from calibration_end to the window is left out, because releasing the mute
-    steps the current by up to 1% for about 20 ns.
+    the LO. The stretch from calibration_end to resume is left out, because releasing the mute
+    steps the current by up to 1% for about 20 ns. A current still outside the band when that
+    stretch begins settled somewhere inside it, and the end of the stretch is returned.
     """
     start, end = window
     if not final > 0:
         raise measure.MeasureError(f"final supply current of {final:g} A is not positive")
     ramp_end = ramp_end_time(time, supply_voltage)
-    if not ramp_end < calibration_end <= start < end:
+    if not ramp_end < calibration_end <= resume < start < end:
         raise measure.MeasureError(f"the supply ramp ends at {ramp_end:g} s, calibration at "
-                                   f"{calibration_end:g} s and the window starts at {start:g} s, "
-                                   "which is not in that order")
+                                   f"{calibration_end:g} s, the trimmed window starts at {resume:g} s "
+                                   f"and the supply window at {start:g} s, which is not in that order")
 
     # Average the ripple away, then find the last point outside the band
     width = AVERAGED_LO_PERIODS / f_lo
     averaged = running_mean(time, current, width)
     judged = (((time >= ramp_end) & (time < calibration_end - width / 2))
-              | ((time >= start + width / 2) & (time <= end)))
+              | ((time >= resume + width / 2) & (time <= end)))
     outside = judged & (np.abs(averaged - final) > SETTLING_BAND * final)
     if not np.any(outside):
         return 0.0
-    last = float(time[np.nonzero(outside)[0][-1]])
+    last_index = np.nonzero(outside)[0][-1]
+    last = float(time[last_index])
     if last >= start:
         raise measure.MeasureError(f"the supply current is outside {100 * SETTLING_BAND:g}% of its "
                                    f"final value at {last:g} s, inside the window that sets it")
+
+    # Take the end of the left-out stretch if the current was still outside as it began
+    before_stretch = judged & (time < calibration_end)
+    if before_stretch[last_index] and not np.any(before_stretch[last_index + 1:]):
+        last = float(time[np.nonzero(judged & (time >= resume))[0][0]])
     return last - ramp_end
+
+
+def supply_drift(time, current, window):
+    """Change of the mean supply current from the span before the window to the window, relative."""
+    start, end = window
+    earlier = measure.mean_in_window(time, current, 2 * start - end, start)
+    later = measure.mean_in_window(time, current, start, end)
+    return (later - earlier) / later
 
 
 def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
     """Offsets, calibration time, gain, supply current and its settling from one whole-circuit run.
 
     trimmed is a window after done rises and untrimmed a window after it falls again, both in
-    seconds from that edge.
+    seconds from that edge. The supply current is read over the IF period before done falls.
     """
     time = columns["time"]
     level = 0.5 * float(np.max(columns["en"]))
@@ -85,17 +106,28 @@ def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
     if reset_time < trimmed_window[1]:
         raise measure.MeasureError(f"done falls at {reset_time * 1e9:.1f} ns, inside the trimmed window")
     untrimmed_window = (reset_time + untrimmed[0], reset_time + untrimmed[1])
+    supply_window = (reset_time - SUPPLY_GAP - 1 / f_if, reset_time - SUPPLY_GAP)
+    if supply_window[0] - 1 / f_if < trimmed_window[0]:
+        raise measure.MeasureError(f"done falls at {reset_time * 1e9:.1f} ns, too soon after it "
+                                   "rose to read the settled supply current")
 
     # Offsets after and before trim
     after = measure.mean_in_window(time, columns["vif"], *trimmed_window)
     before = measure.mean_in_window(time, columns["vif"], *untrimmed_window)
 
-    # Gain and supply current after calibration
+    # Gain after calibration
     if_amplitude = measure.tone_amplitude(time, columns["vif"], f_if, *trimmed_window)
     rf_amplitude = measure.tone_amplitude(time, columns["vrf"], f_rf, *trimmed_window)
-    supply = measure.mean_in_window(time, columns["isupply"], *trimmed_window)
+
+    # Supply current once settled, and the time it took
+    supply = measure.mean_in_window(time, columns["isupply"], *supply_window)
+    drift = supply_drift(time, columns["isupply"], supply_window)
+    if abs(drift) > SUPPLY_DRIFT_LIMIT:
+        raise measure.MeasureError(f"the supply current moves by {100 * drift:.3g}% into the window "
+                                   f"from {supply_window[0] * 1e9:.1f} to {supply_window[1] * 1e9:.1f} ns, "
+                                   "so it has not settled")
     settling = settling_time(time, columns["isupply"], columns["vsupply"], supply, done_time,
-                              trimmed_window, f_lo)
+                              trimmed_window[0], supply_window, f_lo)
 
     return {
         "gain_db": measure.gain_db(if_amplitude, rf_amplitude),
@@ -105,6 +137,7 @@ def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
         "offset_trimmed_signed_mv": 1e3 * after,
         "cal_time_us": 1e6 * (done_time - en_time),
         "supply_current_ma": 1e3 * supply,
+        "supply_drift_pct": 100 * drift,
         "powerup_settling_us": 1e6 * settling,
     }
 

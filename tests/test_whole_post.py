@@ -11,7 +11,7 @@ WHOLE = ["--file", "whole.txt", "--trimmed", "50n", "150n", "--untrimmed", "30n"
          "--f-if", "10meg", "--f-rf", "2.45g", "--f-lo", "2.44g"]
 RAMP_END = 100e-9
 EN_RISE = 100e-9
-DONE_RISE = 1.1125e-6
+DONE_RISE = 0.6625e-6
 RESET = 1.28e-6
 STOP = 1.335e-6
 SUPPLY = 8.3e-3
@@ -23,11 +23,12 @@ def edge(times, t_rise, high=1.2, width=1e-9):
     return high * np.clip((times - t_rise) / width, 0.0, 1.0)
 
 
-def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RESET, step=-0.05):
+def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RESET, step=-0.05,
+              tau=SETTLE_TAU):
     """Whole-circuit waveforms with known offsets, a 28 mV IF over a 10 mV RF, and 8.3 mA.
 
     The supply current starts a step away from its final value at the end of the ramp and decays
-    with SETTLE_TAU, under 2 mA of LO ripple.
+    with tau, under 2 mA of LO ripple.
     """
     searching = times < done_rise
     untrimmed = times >= reset
@@ -36,7 +37,7 @@ def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RES
     vif = (offset + carrier * 0.028 * np.sin(2 * math.pi * 10e6 * times + 0.4)
            + 0.05 * np.sin(2 * math.pi * 2.44e9 * times))
     vrf = carrier * 0.010 * np.cos(2 * math.pi * 2.45e9 * times)
-    settling = 1 + step * np.exp(-np.clip(times - RAMP_END, 0, None) / SETTLE_TAU)
+    settling = 1 + step * np.exp(-np.clip(times - RAMP_END, 0, None) / tau)
     ramp = np.clip(times / RAMP_END, 0, 1)
     isupply = SUPPLY * ramp * settling + 2e-3 * ramp * np.sin(2 * math.pi * 2.44e9 * times)
     done = edge(times, done_rise) - edge(times, reset)
@@ -52,8 +53,10 @@ def run_dir(tmp_path_factory):
     write_wrdata(folder / "whole.txt", whole_run(times, 2.5e-3, -0.4e-3))
     write_wrdata(folder / "whole_swapped.txt", whole_run(times, -2.5e-3, 0.4e-3, step=0.05))
 
-    # Faults: late done, no done, no en, no reset, a supply step, missing and garbled columns
+    # Faults: late done, early reset, no done, no en, no reset, a supply step, a supply still
+    # settling, missing and garbled columns
     write_wrdata(folder / "whole_late.txt", whole_run(times, 2.5e-3, -0.4e-3, done_rise=1.2e-6))
+    write_wrdata(folder / "whole_early_reset.txt", whole_run(times, 2.5e-3, -0.4e-3, reset=0.9e-6))
     never = whole_run(times, 2.5e-3, -0.4e-3)
     never["done"] = 0 * times
     write_wrdata(folder / "whole_no_done.txt", never)
@@ -64,14 +67,26 @@ def run_dir(tmp_path_factory):
     slow = whole_run(times, 2.5e-3, -0.4e-3)
     slow["isupply"] = slow["isupply"] * (1 + 0.03 * (times > 1.2e-6))
     write_wrdata(folder / "whole_supply_step.txt", slow)
+    write_wrdata(folder / "whole_unsettled.txt", whole_run(times, 2.5e-3, -0.4e-3, step=-0.2, tau=300e-9))
+    swing = whole_run(times, 2.5e-3, -0.4e-3)
+    swing["isupply"] = swing["isupply"] * (1 + 0.03 * ((times > 1.2e-6) & (times < 1.205e-6))
+                                           - 0.03 * ((times > 1.24e-6) & (times < 1.245e-6)))
+    write_wrdata(folder / "whole_supply_swing.txt", swing)
 
-    # Supply excursions: one as the mute releases at done, one late in the calibration
+    # Supply excursions: one as the mute releases at done, one late in the calibration and one
+    # after the trimmed window
     glitch = whole_run(times, 2.5e-3, -0.4e-3)
     glitch["isupply"] = glitch["isupply"] * (1 + 0.03 * ((times > DONE_RISE) & (times < DONE_RISE + 20e-9)))
     write_wrdata(folder / "whole_done_glitch.txt", glitch)
     excursion = whole_run(times, 2.5e-3, -0.4e-3)
-    excursion["isupply"] = excursion["isupply"] * (1 + 0.03 * ((times > 0.8e-6) & (times < 0.81e-6)))
+    excursion["isupply"] = excursion["isupply"] * (1 + 0.03 * ((times > 0.5e-6) & (times < 0.51e-6)))
     write_wrdata(folder / "whole_late_excursion.txt", excursion)
+    after_window = whole_run(times, 2.5e-3, -0.4e-3)
+    after_window["isupply"] = after_window["isupply"] * (1 + 0.03 * ((times > 0.9e-6) & (times < 0.91e-6)))
+    write_wrdata(folder / "whole_settled_excursion.txt", after_window)
+    muted_low = whole_run(times, 2.5e-3, -0.4e-3)
+    muted_low["isupply"] = muted_low["isupply"] * (1 - 0.02 * (times < DONE_RISE))
+    write_wrdata(folder / "whole_muted_low.txt", muted_low)
     missing = whole_run(times, 2.5e-3, -0.4e-3)
     del missing["vsupply"]
     write_wrdata(folder / "whole_no_vsupply.txt", missing)
@@ -98,6 +113,7 @@ def test_known_run(run_post, run_dir):
     assert figures["offset_trimmed_signed_mv"] == pytest.approx(-0.4, abs=0.02)
     assert figures["cal_time_us"] == pytest.approx(1e6 * (DONE_RISE - EN_RISE), abs=0.002)
     assert figures["supply_current_ma"] == pytest.approx(1e3 * SUPPLY, abs=0.01)
+    assert abs(figures["supply_drift_pct"]) < 0.01
     # 5% decays to the 1% band after tau ln 5
     assert figures["powerup_settling_us"] == pytest.approx(1e6 * SETTLE_TAU * math.log(5), abs=0.002)
 
@@ -121,7 +137,19 @@ def test_mute_release_left_out(run_post, run_dir):
 def test_late_excursion_counts(run_post, run_dir):
     figures = parse_figures(run_whole(run_post, run_dir, "whole_late_excursion.txt").stdout)
     # The 10-period average stays above 1% until about 1.4 ns after the excursion ends
-    assert figures["powerup_settling_us"] == pytest.approx(0.81 - 0.1 + 0.0014, abs=0.001)
+    assert figures["powerup_settling_us"] == pytest.approx(0.51 - 0.1 + 0.0014, abs=0.001)
+
+
+def test_settled_across_mute_release(run_post, run_dir):
+    figures = parse_figures(run_whole(run_post, run_dir, "whole_muted_low.txt").stdout)
+    # Outside the band until done, inside from the trimmed window on, so the end of the gap counts
+    resumed = DONE_RISE + 50e-9 + 5 / 2.44e9
+    assert figures["powerup_settling_us"] == pytest.approx(1e6 * (resumed - RAMP_END), abs=0.001)
+
+
+def test_excursion_after_trimmed_window_counts(run_post, run_dir):
+    figures = parse_figures(run_whole(run_post, run_dir, "whole_settled_excursion.txt").stdout)
+    assert figures["powerup_settling_us"] == pytest.approx(0.91 - 0.1 + 0.0014, abs=0.001)
 
 
 def test_trimmed_window_past_reset(run_post, run_dir):
@@ -141,7 +169,19 @@ def test_en_never_rises(run_post, run_dir):
 
 
 def test_supply_steps_in_window(run_post, run_dir):
-    assert_fails(run_whole(run_post, run_dir, "whole_supply_step.txt"), "inside the window that sets it")
+    assert_fails(run_whole(run_post, run_dir, "whole_supply_step.txt"), "has not settled")
+
+
+def test_supply_still_settling(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_unsettled.txt"), "has not settled")
+
+
+def test_supply_swings_in_window(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_supply_swing.txt"), "inside the window that sets it")
+
+
+def test_reset_too_soon_for_supply(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_early_reset.txt"), "too soon after it rose")
 
 
 def test_untrimmed_window_past_data(run_post, run_dir):

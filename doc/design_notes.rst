@@ -371,13 +371,14 @@ Power-up settling and an early calibration
 The ``whole`` testbench ramps both supplies and the reference over 100 ns, releases reset and
 raises ``en`` at the end of the ramp (``t_enable`` = 100 ns), and lets the logic calibrate with a
 -30 dBm carrier at the RF pins. It then reads the offset after trim and the gain over one IF
-period from 50 ns after ``done``. After that window the bench asserts reset again, which puts
-the code back to mid-scale on a settled circuit, stops the carrier, and reads the offset before
-trim over 49 LO periods from 30 ns after ``done`` falls. It also prints ``powerup_settling_us``,
-the time from the end of the ramp until the supply current, averaged over 10 LO periods, stays
-within 1% of its value in the trimmed window. The stretch from ``done`` to the trimmed window is
-left out of that test, because releasing the mute steps the supply current by up to 1% for about
-20 ns.
+period from 50 ns after ``done``. Later the bench asserts reset again, which puts the code back
+to mid-scale on a settled circuit, stops the carrier, and reads the offset before trim over 49 LO
+periods from 30 ns after ``done`` falls. It also prints ``powerup_settling_us``, the time from the
+end of the ramp until the supply current, averaged over 10 LO periods, stays within 1% of its
+final value. The stretch from ``done`` to the trimmed window is left out of that test, because
+releasing the mute steps the supply current by up to 1% for about 20 ns. The supply current and
+its final value are read over the last IF period before the second reset (section Calibration
+timing).
 
 Failing case
 ~~~~~~~~~~~~
@@ -392,7 +393,7 @@ Cause and fix
 ~~~~~~~~~~~~~
 
 The supply current settles to 1% only 0.6 to 0.8 us after the ramp (table below), and the search
-makes its first decision about 500 ns after an early enable. The DAC source gate ``vb_dac`` was fed
+made its first decision about 500 ns after an early enable. The DAC source gate ``vb_dac`` was fed
 by four DAC units (2.9 uA), which charge the 3.3 pF of source gates and decoupling in about 2 us,
 so the early bits were searched with a DAC step well below its final value. The source gate is
 now fed by 32 units (23 uA, 20 uA more supply current) and settles about 150 ns after the ramp.
@@ -409,7 +410,8 @@ settled 1.2 us after the ramp.
 Results
 ~~~~~~~
 
-The figures come from the models configuration, in which the core is extracted from
+These runs used the earlier logic, two clock cycles a bit, which read the supply current in the
+trimmed window. The figures come from the models configuration, in which the core is extracted from
 ``build/layout/core.gds`` and the other blocks are schematic. Each corner runs at its own supply;
 the Vce column is the run at 3.6 V. The wall time is that of one ngspice thread on a machine that
 was shared with other simulations, and its CPU time was within 2% of it. A repeat of the tt runs
@@ -500,7 +502,7 @@ the corner's own supply only.
 Run time
 ~~~~~~~~
 
-A run now covers 1.335 us instead of 1.46 us, and ngspice's truncation tolerance, which it lowers
+A run covers 1.335 us instead of 1.46 us, and ngspice's truncation tolerance, which it lowers
 to 1 in any deck with XSPICE devices, is set back to 7 with ``xtrtol``, with a maximum step of
 20 ps. A 300 ns run at tt then took 143 s against 306 s with the earlier settings, and its
 supply current and IF differed from them by under 1%. A run still takes 730 to 1400 s, above the
@@ -519,6 +521,159 @@ of amperes. The deck kept ``.options interp`` with a 10 ps print step and a 20 p
 and ngspice's interpolation wrote garbage once the internal step passed the print step. The same
 run without ``interp`` matched the 10 ps reference. The bench writes the simulated points
 instead.
+
+Calibration timing
+------------------
+
+The calibration logic decides one bit a clock cycle. Each rising edge of the search takes the
+comparator's decision and sets the next trial bit. The DAC and the IF settle while the clock is
+high, and ``cmp_clk`` is high for the low half that follows, so the comparator precharges for
+25 ns with the new code at its inputs, regenerates on the falling clock edge and holds its
+decision in its NAND latch until the next rising edge. SETTLE lasts one cycle. The earlier logic
+spent two cycles a bit, with ``cmp_clk`` high for a whole cycle, after four cycles of SETTLE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge
+     - Logic
+     - Low half after the edge
+   * - start
+     - ``mute`` and ``cmp_en`` rise, code at mid-scale, SETTLE
+     - no pulse
+   * - start + 1
+     - search begins
+     - pulse for bit 5
+   * - start + 2 to start + 6
+     - bit 5 to bit 1 decided, next trial bit set
+     - pulse for bit 4 to bit 0
+   * - start + 7
+     - bit 0 decided, ``done`` rises, ``mute`` and ``cmp_en`` fall
+     - no pulse
+
+The start edge is the third rising edge after ``en`` rises, or the fifth after reset is released
+with ``en`` high, so ``done`` rises on the 10th edge after a late ``en`` and on the 12th after an
+enable at the end of the supply ramp. At 20 MHz that is 0.46 and 0.56 us, against 0.91 and
+1.01 us before. Lowering ``en`` mid-search still restores the last finished code, and ``mute``,
+``cmp_en`` and ``done`` behave as before.
+
+``cmp_clk`` is the AND of the inverted clock with a flip-flop that changes only on rising edges.
+The flip-flop changes while the clock is high and the AND output is held low, so ``cmp_clk``
+carries whole low halves and no partial pulse. Yosys maps the gate to one AND-NOT cell, and the
+synthesised netlist passes the logic bench and the reset test. The logic bench checks the level of
+``cmp_clk`` in both halves of every cycle, that each pulse lasts exactly the low half and that the
+code has held for a half cycle before it, and ``make logic-demo`` counts six pulses of 25 ns through
+d_cosim.
+
+One SETTLE cycle is enough. In the tt run below, 25 ns after ``mute`` rose, the IF averaged over
+10 LO periods had settled to within the 10 MHz ripple of about 0.3 mV that the muted carrier
+leaves, and the first pulse comes 75 ns after ``mute``. The 28 mV step that follows the first
+decision was within 0.2 mV of its final value when the next pulse came, 25 ns after the code
+changed. The search now ends before the supply current has settled, but the differential offset
+that it trims has. The early and the late
+enable end on the same code, and so does the earlier logic, whose last decision came 1.01 us
+after the ramp. The offsets after trim agree with its CI run to 0.01 mV at every corner.
+
+The comparator's clock is now high and low for 25 ns, where the Trim DAC and comparator notes
+(section Comparator) ask for at least 50 ns each. With it the comparator ends on the same codes
+at every corner in the runs below. A scratch deck of the comparator and the bias block alone
+(schematic, inputs from 500 ohm at a common mode 1 V below vcc, the input changed at each falling
+clock edge) shows what the shorter halves cost. With 25 ns halves, tt and ff_hot decided 50 uV
+correctly after 60 mV of the opposite sign in the cycle before. At ss_cold, 150 uV after 60 mV
+and 50 uV after 15 mV were decided correctly, but 100 uV after 60 mV and 50 uV after 30 mV were
+not. With 50 ns halves every corner decided 50 uV after 60 mV. At ss_cold the comparator
+therefore carries about 0.2% of the previous input into the next decision. That is the same order
+as the 0.2 mV left of a 28 mV DAC step, and far below the 1.8 mV step of the DAC and the
+comparator's offset budget of 2.3 mV. A residue within that margin can end the search one code
+away.
+
+Supply current and the length of the run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench was first shortened with the calibration: the second reset 0.73 us after the enable
+and the end 55 ns later, which keeps the windows after ``done`` and after the second reset. Run
+that way at tt, ss_cold and ff_hot with ``signoff sim signoff/orpine_mixer.toml whole --corner
+CORNER`` (381 to 653 s a run), it read the same offsets and gains as the runs below. But the
+trimmed window then lies 0.61 to 0.71 us after the ramp, where the supply current is still
+rising, and it read 8.28, 8.01 and 8.54 mA against the settled 8.38, 8.19 and 8.59 mA, with a
+power-up settling time of 0.55 to 0.56 us that was only the end of the calibration.
+
+The post script therefore reads the supply current over the last IF period before the second
+reset, and it fails the run unless that period differs from the one before it by less than 0.1%,
+a tenth of the settling band. For an enable at the end of the ramp the reset must stay at
+1.28 us, where ss_cold reads 0.09%, so a run still covers 1.335 us. A bias that settles more
+slowly would need a later reset. A run took 616 to 1068 s, against 724 to 1318 s in the CI run
+of the earlier logic, with the KLU solver (``.options klu``) and a different load on the machine.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/orpine_mixer.toml whole --corner CORNER`` and, for the
+late enable, ``signoff sim signoff/orpine_mixer.toml whole --corner ss_cold --at t_enable=350n``,
+on 2026-12-24. signoff labels them "on the schematic", which is a known fault of its labels. The
+configuration gives the core its layout, so the core is extracted from ``build/layout/core.gds``
+and the other blocks are schematic. The wall time is that of one ngspice thread on eight cores
+shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Enable (ns)
+     - Offset before trim (mV)
+     - Offset after trim (mV)
+     - Calibration (us)
+     - Supply settling (us)
+     - Gain (dB)
+     - Supply current (mA)
+     - Highest Vce at 3.6 V (V)
+     - Wall time (s)
+   * - tt
+     - 100
+     - -1.40
+     - +0.48
+     - 0.562
+     - 0.69
+     - 9.41
+     - 8.38
+     - 0.97
+     - 616, 618 at 3.6 V
+   * - ss_cold
+     - 100
+     - -1.32
+     - +0.44
+     - 0.563
+     - 0.76
+     - 9.96
+     - 8.19
+     - 1.38
+     - 1016, 735 at 3.6 V
+   * - ss_cold
+     - 350
+     - -1.32
+     - +0.43
+     - 0.463
+     - 0.77
+     - 9.96
+     - 8.19
+     - 1.38
+     - 1068, 855 at 3.6 V
+   * - ff_hot
+     - 100
+     - -1.40
+     - +0.48
+     - 0.562
+     - 0.61
+     - 9.01
+     - 8.59
+     - 0.88
+     - 630, 619 at 3.6 V
+
+Every row that ``whole`` feeds is met at every corner. Against the CI run of the earlier logic,
+with the trimmed window now 0.45 us earlier, the gain reads up to 0.01 dB lower and the offset
+after trim 0.01 mV higher. The offset before trim, the supply current, the highest Vce and the
+settling times are the same to the digits shown, apart from the settling at ss_cold (0.76
+against 0.77 us).
 
 Trim search run time
 --------------------

@@ -48,6 +48,7 @@ module tb_cal_sar;
     always @(posedge cmp_en)
         decision = 1'bx;
 
+    // Time the last change of the code or the half-LSB source
     always @(trim or mute)
         code_change = $realtime;
 

@@ -14,11 +14,10 @@ rclk clk_src clk 50
 * reset released and enable raised at the end of the ramp
 * Reset is asserted again after the trimmed window, which puts the code back to mid-scale, and the
 * offset before trim is read there. The post script reads the supply current over the last IF
-* period before the reset and needs it settled, so the reset waits until 1.28 us although the
-* calibration ends 0.56 us after an enable at the end of the ramp. An enable after 450 ns moves the
-* second reset and the end of the run with it.
-.param t_enable=100n t_reset={max(t_enable+0.83u, 1.28u)}
-.csparam t_stop={max(t_enable+0.83u, 1.28u)+55n}
+* period before the reset and fails unless it has settled. Moving t_enable moves the second reset
+* and the end of the run with it.
+.param t_enable=100n t_reset={t_enable+0.83u}
+.csparam t_stop={t_enable+0.885u}
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic} {t_reset} {vdd_logic} {t_reset+1n} 0)
 rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})

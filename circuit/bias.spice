@@ -7,12 +7,13 @@
 xmr_c iref iref ref_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xmr ref_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 
-* filtered copies for the tail (5 kohm, 2 pF) and the follower sinks (20 kohm, 2 pF)
+* filtered copies for the tail and the follower sinks, 5 kohm and 2 pF each
 * They keep the LO kicked back through the sinks' Cgd off the reference. The tail's filter is
-* kept at 10 ns so that the gm stage settles with its bases after power-up.
+* kept at 10 ns so that the gm stage settles with its bases after power-up. The sinks add about
+* 3.4 pF of gate, and with 20 kohm their 5.2 mA took 130 ns a time constant to settle.
 xrf_tail ref_mid vb_tail vss rppd w=0.5u l=9.46u
 xcd_tail vb_tail vss cap_cmim w=36.5u l=36.5u
-xrf_ef ref_mid vb_ef vss rppd w=0.5u l=38.6u
+xrf_ef ref_mid vb_ef vss rppd w=0.5u l=9.65u
 xcd_ef vb_ef vss cap_cmim w=36.5u l=36.5u
 
 * load replica for the quad base dc

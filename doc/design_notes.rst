@@ -601,9 +601,21 @@ power-up settling time of 0.55 to 0.56 us that was only the end of the calibrati
 The post script therefore reads the supply current over the last IF period before the second
 reset, and it fails the run unless that period differs from the one before it by less than 0.1%,
 a tenth of the settling band. For an enable at the end of the ramp the reset must stay at
-1.28 us, where ss_cold reads 0.09%, so a run still covers 1.335 us. A bias that settles more
-slowly would need a later reset. A run took 616 to 1068 s, against 724 to 1318 s in the CI run
-of the earlier logic, with the KLU solver (``.options klu``) and a different load on the machine.
+1.28 us, where ss_cold reads 0.09%, so a run covered 1.335 us. A run took 616 to 1068 s,
+against 724 to 1318 s in the CI run of the earlier logic, with the KLU solver (``.options klu``)
+and a different load on the machine.
+
+The slow part of the settling was the follower sinks' gate filter. Its 20 kohm fed 2 pF of
+decoupling and about 3.4 pF of sink gate, a time constant near 130 ns, and the sinks carry 5.2 mA
+of the 8.4 mA. The filter now has 5 kohm like the tail's, which still puts more than 50 dB
+between the reference and an LO kicked back through the sinks' Cgd, and the LO reaches the shared
+gate only as its common-mode harmonics. The power-up settling time fell to 0.31 us at tt and
+0.33 us at ss_cold, the supply current then drifts by under 0.003% into its window with the
+second reset 0.83 us after the enable, and a run covers 0.985 us. With ``signoff sim
+signoff/orpine_mixer.toml whole --corner CORNER`` (extracted core, 2026-12-25) tt read 9.417 dB,
+0.474 mV after trim, 8.380 mA and 1.026 V of highest Vce (1.056 V at 3.6 V), and ss_cold read
+9.962 dB, 0.449 mV after trim and 1.252 V (1.369 V at 3.6 V). The Vce at tt is 0.07 V above the
+earlier bias, because the faster sinks pull the follower emitters down sooner during the ramp.
 
 Results
 ~~~~~~~

@@ -47,8 +47,11 @@ run that covers it. No limit was eased.
    * - R5
      - The CPU time of the whole bench and of CI was understated.
      - serious
-     - The whole bench is cut to 1.335 us. The trim search runs the LO only in its two offset
-       transients. The CPU time of each bench is recorded in the README.
+     - The whole bench is cut to 0.985 us: the logic decides one bit a clock cycle, and the
+       follower sinks' bias settles in about 0.3 us. Every transient deck uses KLU, and the
+       conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
+       The trim search runs the LO only in its two offset transients. The CPU time of each
+       bench is recorded in the README.
      - CPU time in the README's results.
    * - R6
      - The followers are AC-coupled, so the psrr and noise benches could not freeze the quad.

@@ -105,7 +105,7 @@ under 0.02 K, and the thermal node stopped the operating point from converging u
      - IF nodes, DC coupled, 1.8 to 2.7 V common mode
    * - ``clk``
      - input
-     - decision on the rising edge, at least 50 ns high and 50 ns low
+     - decision on the rising edge, at least 25 ns high and 25 ns low
    * - ``en``
      - input
      - 1 enables the latch, 0 clears ``out``
@@ -227,7 +227,7 @@ Not covered
 -----------
 
 - The comparator's decision time, hysteresis and kickback have no bench of their own yet; the
-  logic allows 50 ns a decision, and the ``whole`` bench shows only that the search ends.
+  logic allows 25 ns a decision, and the ``whole`` bench shows only that the search ends.
 - This note tabulates tt alone. The same CI run gives an offset after trim of at most 3.25 mV
   at ss_cold and 3.40 mV at ff_hot, and a comparator offset of -0.81 to 1.08 mV over all 36
   samples.

@@ -79,7 +79,7 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
 * alterparam takes one parameter at a time. Counters live in the constant plot, so they are

@@ -16,8 +16,8 @@ rclk clk_src clk 50
 * offset before trim is read there. The post script reads the supply current over the last IF
 * period before the reset and fails unless it has settled. Moving t_enable moves the second reset
 * and the end of the run with it.
-.param t_enable=100n t_reset={t_enable+0.83u}
-.csparam t_stop={t_enable+0.885u}
+.param t_enable=100n t_reset={t_enable+0.74u}
+.csparam t_stop={t_enable+0.795u}
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd_logic} {t_reset} {vdd_logic} {t_reset+1n} 0)
 rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})

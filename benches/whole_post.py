@@ -15,10 +15,10 @@ SETTLING_BAND = 0.01
 AVERAGED_LO_PERIODS = 10
 
 # The supply current is read over the IF period that ends 10 ns before done falls at the second
-# reset, because the calibration ends long before the current has settled. It must differ from
-# the IF period before by less than a tenth of the settling band.
+# reset. Its two halves must differ by less than a twentieth of the settling band, which is the
+# same rate as a tenth of the band from one IF period to the next.
 SUPPLY_GAP = 10e-9
-SUPPLY_DRIFT_LIMIT = SETTLING_BAND / 10
+SUPPLY_DRIFT_LIMIT = SETTLING_BAND / 20
 
 
 def running_mean(time, signal, width):
@@ -78,10 +78,11 @@ def settling_time(time, current, supply_voltage, final, calibration_end, resume,
 
 
 def supply_drift(time, current, window):
-    """Change of the mean supply current from the span before the window to the window, relative."""
+    """Change of the mean supply current from the first half of the window to the second, relative."""
     start, end = window
-    earlier = measure.mean_in_window(time, current, 2 * start - end, start)
-    later = measure.mean_in_window(time, current, start, end)
+    middle = (start + end) / 2
+    earlier = measure.mean_in_window(time, current, start, middle)
+    later = measure.mean_in_window(time, current, middle, end)
     return (later - earlier) / later
 
 
@@ -107,7 +108,7 @@ def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
         raise measure.MeasureError(f"done falls at {reset_time * 1e9:.1f} ns, inside the trimmed window")
     untrimmed_window = (reset_time + untrimmed[0], reset_time + untrimmed[1])
     supply_window = (reset_time - SUPPLY_GAP - 1 / f_if, reset_time - SUPPLY_GAP)
-    if supply_window[0] - 1 / f_if < trimmed_window[0]:
+    if supply_window[0] < trimmed_window[0]:
         raise measure.MeasureError(f"done falls at {reset_time * 1e9:.1f} ns, too soon after it "
                                    "rose to read the settled supply current")
 

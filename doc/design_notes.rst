@@ -610,12 +610,18 @@ decoupling and about 3.4 pF of sink gate, a time constant near 130 ns, and the s
 of the 8.4 mA. The filter now has 5 kohm like the tail's, which still puts more than 50 dB
 between the reference and an LO kicked back through the sinks' Cgd, and the LO reaches the shared
 gate only as its common-mode harmonics. The power-up settling time fell to 0.31 us at tt and
-0.33 us at ss_cold, the supply current then drifts by under 0.003% into its window with the
-second reset 0.83 us after the enable, and a run covers 0.985 us. With ``signoff sim
+0.33 us at ss_cold, and the supply current then drifts by under 0.003% into its window with the
+second reset 0.83 us after the enable, a run of 0.985 us. With ``signoff sim
 signoff/orpine_mixer.toml whole --corner CORNER`` (extracted core, 2026-12-25) tt read 9.417 dB,
 0.474 mV after trim, 8.380 mA and 1.026 V of highest Vce (1.056 V at 3.6 V), and ss_cold read
 9.962 dB, 0.449 mV after trim and 1.252 V (1.369 V at 3.6 V). The Vce at tt is 0.07 V above the
 earlier bias, because the faster sinks pull the follower emitters down sooner during the ramp.
+
+The post script now judges the drift between the two halves of the supply window, at a twentieth
+of the settling band, the same rate as before. The supply window then only has to start after the
+trimmed window does, so the second reset comes 0.74 us after the enable and a run covers
+0.895 us. At tt this read the same gain (9.4171 dB), offsets (0.4735 and 1.4037 mV) and supply
+current (8.3804 mA) as the 0.985 us run, with a drift of -0.0015%.
 
 Results
 ~~~~~~~

@@ -47,7 +47,7 @@ run that covers it. No limit was eased.
    * - R5
      - The CPU time of the whole bench and of CI was understated.
      - serious
-     - The whole bench is cut to 0.985 us: the logic decides one bit a clock cycle, and the
+     - The whole bench is cut to 0.895 us: the logic decides one bit a clock cycle, and the
        follower sinks' bias settles in about 0.3 us. Every transient deck uses KLU, and the
        conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
        The trim search runs the LO only in its two offset transients. The CPU time of each

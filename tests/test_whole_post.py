@@ -56,7 +56,7 @@ def run_dir(tmp_path_factory):
     # Faults: late done, early reset, no done, no en, no reset, a supply step, a supply still
     # settling, missing and garbled columns
     write_wrdata(folder / "whole_late.txt", whole_run(times, 2.5e-3, -0.4e-3, done_rise=1.2e-6))
-    write_wrdata(folder / "whole_early_reset.txt", whole_run(times, 2.5e-3, -0.4e-3, reset=0.9e-6))
+    write_wrdata(folder / "whole_early_reset.txt", whole_run(times, 2.5e-3, -0.4e-3, reset=0.818e-6))
     never = whole_run(times, 2.5e-3, -0.4e-3)
     never["done"] = 0 * times
     write_wrdata(folder / "whole_no_done.txt", never)
@@ -69,8 +69,10 @@ def run_dir(tmp_path_factory):
     write_wrdata(folder / "whole_supply_step.txt", slow)
     write_wrdata(folder / "whole_unsettled.txt", whole_run(times, 2.5e-3, -0.4e-3, step=-0.2, tau=300e-9))
     swing = whole_run(times, 2.5e-3, -0.4e-3)
-    swing["isupply"] = swing["isupply"] * (1 + 0.03 * ((times > 1.2e-6) & (times < 1.205e-6))
-                                           - 0.03 * ((times > 1.24e-6) & (times < 1.245e-6)))
+    pulses = np.zeros_like(times)
+    for start, sign in ((1.18e-6, 1), (1.19e-6, -1), (1.23e-6, 1), (1.24e-6, -1)):
+        pulses += sign * 0.03 * ((times > start) & (times < start + 5e-9))
+    swing["isupply"] = swing["isupply"] * (1 + pulses)
     write_wrdata(folder / "whole_supply_swing.txt", swing)
 
     # Supply excursions: one as the mute releases at done, one late in the calibration and one

@@ -96,7 +96,7 @@ with every core loaded, which is its CPU time to within the load.
 | `conversion` | 3, and 3 more in `signoff/core.toml` | 283 to 374 | 150 ns transient, 10 ps steps, KLU, and the DC point |
 | `mute` | 3 | 216 to 317 | the conversion stimulus, 150 ns, with the mute held on |
 | `two_tone` | 3 | 472 to 561 | 250 ns transient with two RF tones, 5 ps steps |
-| `whole` | 6 (each corner at its supply and at 3.6 V) | to be timed | 0.985 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion until the supply current has settled, then a second reset for the offset before trim |
+| `whole` | 6 (each corner at its supply and at 3.6 V) | to be timed | 0.895 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion until the supply current has settled, then a second reset for the offset before trim |
 | `trim_search` | 36 (12 samples a corner) | 75 to 133 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
 | `psrr` | 60 (20 samples a corner) | 1 to 4 | AC at the DC point |
 | `noise` | 3 | 49 to 92 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |

@@ -776,12 +776,15 @@ The table gives three samples a corner from ``signoff sim signoff/orpine_mixer.t
 Shorter benches and the KLU solver
 ----------------------------------
 
-Every transient bench now names ``klu`` on its ``.options`` line. On the extracted core at tt,
-KLU gave the same figures as ngspice's default sparse solver to six digits in conversion (gain
-9.37509 dB), two_tone (IIP3 -0.75881 dBm), trim_search (two samples, every printed figure) and a
-whole 1.335 us ``whole`` run (gain 9.41712 dB, 0.46954 mV after trim), and took 7 to 25% less
-time. The runs were copies of the decks that ``signoff sim`` wrote, run by hand on the machine
-with other runs beside them.
+The conversion, mute, two-tone, LO step and whole benches name ``klu`` on their ``.options``
+line. On the extracted core at tt, KLU gave the same figures as ngspice's default sparse solver
+to six digits in conversion (gain 9.37509 dB), two_tone (IIP3 -0.75881 dBm), trim_search (two
+samples, every printed figure) and a whole 1.335 us ``whole`` run (gain 9.41712 dB, 0.46954 mV
+after trim), and took 7 to 25% less time. The runs were copies of the decks that ``signoff sim``
+wrote, run by hand on the machine with other runs beside them. The trim search stays on the
+sparse solver. In the CI run of 2026-12-25 with KLU, 15 of its 36 samples (ten at ss_cold and
+five at ff_hot) stopped with "Transient solution failed", in the operating point of a bisection
+trial after ``reset``, where the sparse solver had never failed.
 
 The conversion and mute benches stop at 150 ns and read one IF period from 50 ns, and two_tone
 stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the conversion stimulus

@@ -7,7 +7,10 @@ module cal_sar (
     input  logic       rst_n,
     input  logic       en,
     input  logic       cmp,
+    input  logic       trim_load,
+    input  logic [5:0] trim_in,
     output logic [5:0] trim,
+    output logic [5:0] trim_code,
     output logic       mute,
     output logic       cmp_en,
     output logic       cmp_clk,
@@ -29,6 +32,8 @@ module cal_sar (
     logic [2:0] en_sync;
     logic       en_level;
     logic       en_rise;
+    logic [2:0] load_sync;
+    logic       load_rise;
     logic [1:0] settle_count;
     logic [5:0] trial;
     logic [5:0] kept_code;
@@ -56,6 +61,19 @@ module cal_sar (
     assign en_level = en_sync[1];
     assign en_rise  = en_sync[1] & ~en_sync[2];
 
+    // Synchronise trim_load the same way, only its rising edge loads
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            load_sync <= 3'b000;
+        else
+            load_sync <= {load_sync[1:0], trim_load};
+    end
+
+    assign load_rise = load_sync[1] & ~load_sync[2];
+
+    // Read back the last finished code, which a search leaves alone until it ends
+    assign trim_code = kept_code;
+
     // Keep or clear the trial bit, then try the next one
     assign decided = (cmp ? trim : trim & ~trial) | (trial >> 1);
 
@@ -76,6 +94,17 @@ module cal_sar (
             cmp_en       <= 1'b0;
             cmp_gate     <= 1'b0;
             done         <= 1'b0;
+        end else if (load_rise) begin
+            // A load ends like a finished calibration, with done set and mute released. It wins
+            // over a rising en and aborts a search under way. trim_in has no synchroniser, so it
+            // must hold from trim_load rising until trim_code shows it.
+            state     <= IDLE;
+            trim      <= trim_in;
+            kept_code <= trim_in;
+            mute      <= 1'b0;
+            cmp_en    <= 1'b0;
+            cmp_gate  <= 1'b0;
+            done      <= 1'b1;
         end else begin
             case (state)
                 IDLE: begin

@@ -30,4 +30,4 @@ logic-demo: $(LOGIC_BUILD)/cal_cosim.vvp
 	sed 's#\$$ROOT/build/logic/cal_cosim.vvp#./cal_cosim.vvp#' logic/cosim_demo.sp > $(LOGIC_BUILD)/demo/cosim_demo.sp
 	printf 'set num_threads=1\n' > $(LOGIC_BUILD)/demo/.spiceinit
 	cd $(LOGIC_BUILD)/demo && $(NGSPICE) -b cosim_demo.sp > cosim_demo.log 2>&1 || { cat cosim_demo.log; exit 1; }
-	grep -E '^trim\[|code =|done_time =|cal_time_us =|pulse_width_ns =' $(LOGIC_BUILD)/demo/cosim_demo.log
+	grep -E '^trim\[|code =|readback =|done_time =|cal_time_us =|pulse_width_ns =' $(LOGIC_BUILD)/demo/cosim_demo.log

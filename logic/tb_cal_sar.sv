@@ -8,6 +8,7 @@ module tb_cal_sar;
     localparam int SEARCH_EDGE    = 4;
     localparam int DONE_EDGE      = 10;
     localparam int ABORT_DELAY    = 3;
+    localparam int LOAD_DELAY     = 3;
     localparam int RESTART_EDGE   = 5;
     localparam int HALF_PERIOD    = 25;
     localparam int LSB_UV         = 800;
@@ -19,7 +20,10 @@ module tb_cal_sar;
     logic       rst_n = 1'b1;
     logic       en = 1'b0;
     logic       cmp;
+    logic       trim_load = 1'b0;
+    logic [5:0] trim_in = 6'b000000;
     logic [5:0] trim;
+    logic [5:0] trim_code;
     logic       mute;
     logic       cmp_en;
     logic       cmp_clk;
@@ -31,6 +35,7 @@ module tb_cal_sar;
     int         checks = 0;
     int         failures = 0;
     int         calibrations = 0;
+    int         loads = 0;
     logic [5:0] last_code = MID_SCALE;
     realtime    code_change = 0;
     realtime    pulse_start = 0;
@@ -84,6 +89,7 @@ module tb_cal_sar;
 
     task automatic expect_idle(input logic [5:0] code, input logic done_level, input string label);
         check(trim === code, $sformatf("%s: trim %b, expected %b", label, trim, code));
+        check(trim_code === code, $sformatf("%s: trim_code %b, expected %b", label, trim_code, code));
         check(done === done_level, $sformatf("%s: done %b, expected %b", label, done, done_level));
         check(mute === 1'b0, $sformatf("%s: mute %b, expected 0", label, mute));
         check(cmp_en === 1'b0, $sformatf("%s: cmp_en %b, expected 0", label, cmp_en));
@@ -138,7 +144,7 @@ module tb_cal_sar;
             @(posedge clk);
             if (edge_count == abort_after)
                 #10 en = 1'b0;
-            #1;
+            #1 trim_in = 6'(7 * edge_count + offset);
             searching = edge_count >= START_EDGE && edge_count < DONE_EDGE && edge_count < abort_edge;
             gated     = searching && edge_count >= SEARCH_EDGE;
 
@@ -161,6 +167,14 @@ module tb_cal_sar;
             if (aborted && edge_count >= abort_edge)
                 check(trim === last_code,
                       $sformatf("%s: edge %0d trim %b after abort, expected %b", label, edge_count, trim, last_code));
+
+            // Readback holds the last finished code until this search ends
+            if (!aborted && edge_count >= DONE_EDGE)
+                check(trim_code === trim,
+                      $sformatf("%s: edge %0d trim_code %b, trim %b", label, edge_count, trim_code, trim));
+            else
+                check(trim_code === last_code,
+                      $sformatf("%s: edge %0d trim_code %b, expected %b", label, edge_count, trim_code, last_code));
 
             // One comparator pulse in each low half of the search
             @(negedge clk);
@@ -188,6 +202,106 @@ module tb_cal_sar;
         #10 en = 1'b0;
         repeat (cycles)
             idle_cycle(code, done_level, label);
+    endtask
+
+    // Load a code while idle, then move trim_in, which the logic must ignore once it has loaded
+    task automatic load_idle(input logic [5:0] code, input string label);
+        logic [5:0] code_before;
+        logic       done_before;
+        logic       loaded;
+        code_before = trim;
+        done_before = done;
+
+        @(posedge clk);
+        #10 trim_in = code;
+        trim_load = 1'b1;
+
+        for (int edge_count = 1; edge_count <= LOAD_DELAY + 3; edge_count++) begin
+            @(posedge clk);
+            #1;
+            loaded = edge_count >= LOAD_DELAY;
+            expect_idle(loaded ? code : code_before, loaded ? 1'b1 : done_before,
+                        $sformatf("%s: edge %0d", label, edge_count));
+            if (edge_count == LOAD_DELAY)
+                trim_in = ~code;
+            @(negedge clk);
+            #1 expect_idle(loaded ? code : code_before, loaded ? 1'b1 : done_before,
+                           $sformatf("%s: low half after edge %0d", label, edge_count));
+        end
+
+        #10 trim_load = 1'b0;
+        repeat (3)
+            idle_cycle(code, 1'b1, {label, ", trim_load low"});
+        last_code = code;
+        loads++;
+    endtask
+
+    // Start a search and raise trim_load after edge load_after, which may come after done
+    task automatic load_during_search(input int offset, input int load_after, input logic [5:0] code,
+                                      input string label);
+        int   load_edge;
+        int   expected_pulses;
+        logic loaded;
+        logic finished;
+        logic searching;
+
+        offset_uv = offset;
+        load_edge = load_after + LOAD_DELAY;
+        expected_pulses = load_edge > DONE_EDGE ? 6 : (load_edge > SEARCH_EDGE ? load_edge - SEARCH_EDGE : 0);
+
+        @(posedge clk);
+        #10 en = 1'b1;
+        pulses = 0;
+
+        for (int edge_count = 1; edge_count <= load_edge + 3; edge_count++) begin
+            @(posedge clk);
+            if (edge_count == load_after) begin
+                #10 trim_in = code;
+                trim_load = 1'b1;
+            end
+            #1;
+            loaded    = edge_count >= load_edge;
+            finished  = !loaded && edge_count >= DONE_EDGE;
+            searching = !loaded && edge_count >= START_EDGE && edge_count < DONE_EDGE;
+
+            check(mute === searching, $sformatf("%s: edge %0d mute %b", label, edge_count, mute));
+            check(cmp_en === searching, $sformatf("%s: edge %0d cmp_en %b", label, edge_count, cmp_en));
+            check(cmp_clk === 1'b0, $sformatf("%s: edge %0d cmp_clk %b", label, edge_count, cmp_clk));
+            if (loaded) begin
+                check(trim === code, $sformatf("%s: edge %0d trim %b, loaded %b", label, edge_count, trim, code));
+                check(trim_code === code,
+                      $sformatf("%s: edge %0d trim_code %b, loaded %b", label, edge_count, trim_code, code));
+                check(done === 1'b1, $sformatf("%s: edge %0d done %b after the load", label, edge_count, done));
+            end else if (finished) begin
+                check(trim_code === trim,
+                      $sformatf("%s: edge %0d trim_code %b, trim %b", label, edge_count, trim_code, trim));
+                check(done === 1'b1, $sformatf("%s: edge %0d done %b", label, edge_count, done));
+            end else begin
+                check(trim_code === last_code,
+                      $sformatf("%s: edge %0d trim_code %b, expected %b", label, edge_count, trim_code, last_code));
+                if (edge_count >= START_EDGE)
+                    check(done === 1'b0, $sformatf("%s: edge %0d done %b", label, edge_count, done));
+            end
+
+            @(negedge clk);
+            #1;
+            check(cmp_clk === (searching && edge_count >= SEARCH_EDGE),
+                  $sformatf("%s: low half after edge %0d cmp_clk %b", label, edge_count, cmp_clk));
+            check(mute === searching, $sformatf("%s: low half after edge %0d mute %b", label, edge_count, mute));
+        end
+
+        check(pulses == expected_pulses,
+              $sformatf("%s: %0d cmp_clk pulses, expected %0d", label, pulses, expected_pulses));
+
+        // Neither trim_load nor en falling may start or undo anything
+        #10 trim_load = 1'b0;
+        repeat (2)
+            idle_cycle(code, 1'b1, {label, ", trim_load low"});
+        #10 en = 1'b0;
+        repeat (3)
+            idle_cycle(code, 1'b1, {label, ", en low"});
+        last_code = code;
+        loads++;
     endtask
 
     initial begin
@@ -265,6 +379,8 @@ module tb_cal_sar;
             check(cmp_clk === 1'b0, $sformatf("restart after reset: edge %0d cmp_clk %b", edge_count, cmp_clk));
             check(done === (edge_count >= RESTART_EDGE + DONE_EDGE - START_EDGE),
                   $sformatf("restart after reset: edge %0d done %b", edge_count, done));
+            check(trim_code === (done ? trim : MID_SCALE),
+                  $sformatf("restart after reset: edge %0d trim_code %b", edge_count, trim_code));
             @(negedge clk);
             #1 check(cmp_clk === (searching && edge_count >= RESTART_EDGE + SEARCH_EDGE - START_EDGE),
                      $sformatf("restart after reset: low half after edge %0d cmp_clk %b", edge_count, cmp_clk));
@@ -274,7 +390,67 @@ module tb_cal_sar;
         last_code = trim;
         release_en(3, "restart hold");
 
-        $display("tb_cal_sar: %0d calibrations, %0d checks", calibrations, checks);
+        // Load every code from idle, then calibrate and abort around a loaded code
+        $display("tb_cal_sar: load while idle");
+        for (int code = 0; code < 64; code++)
+            load_idle(6'(code), $sformatf("load %0d", code));
+        calibrate(-4321, SEARCH_EDGE + 2, "abort after a load");
+        repeat (3) idle_cycle(last_code, 1'b0, "idle after abort after a load");
+        calibrate(15000, 0, "calibration after a load");
+        release_en(3, "calibration after a load hold");
+
+        // Load with en held high after done, which must not start a search
+        $display("tb_cal_sar: load with en high after done");
+        calibrate(-30000, 0, "before load with en high");
+        load_idle(6'b010110, "load with en high");
+        repeat (5) idle_cycle(6'b010110, 1'b1, "en still high after the load");
+        release_en(3, "en low after the load");
+
+        // Load at every stage of a search, and after it has finished
+        $display("tb_cal_sar: load during a search");
+        for (int load_after = 1; load_after <= DONE_EDGE; load_after++) begin
+            load_during_search(25000 - 4000 * load_after, load_after, 6'(9 * load_after + 3),
+                               $sformatf("load after edge %0d", load_after));
+            calibrate(-18000 + 3000 * load_after, 0, $sformatf("calibration after load %0d", load_after));
+            release_en(3, "calibration after a load during a search hold");
+        end
+
+        // en and trim_load raised together: the load wins and no search starts
+        $display("tb_cal_sar: en and trim_load together");
+        offset_uv = 9000;
+        pulses = 0;
+        @(posedge clk);
+        #10 trim_in = 6'b111000;
+        en = 1'b1;
+        trim_load = 1'b1;
+        repeat (LOAD_DELAY - 1) idle_cycle(last_code, 1'b1, "en and trim_load together, before the load");
+        repeat (DONE_EDGE + 2) idle_cycle(6'b111000, 1'b1, "en and trim_load together");
+        check(pulses == 0, $sformatf("en and trim_load together: %0d cmp_clk pulses", pulses));
+        #10 trim_load = 1'b0;
+        en = 1'b0;
+        last_code = 6'b111000;
+        repeat (3) idle_cycle(last_code, 1'b1, "en and trim_load low again");
+        calibrate(-9000, 0, "calibration after en and trim_load together");
+        release_en(3, "calibration after en and trim_load together hold");
+
+        // Reset after a load restores mid-scale, and trim_load held through reset loads again
+        $display("tb_cal_sar: reset after a load");
+        load_idle(6'b000111, "load before reset");
+        @(posedge clk);
+        #10 rst_n = 1'b0;
+        #1 expect_idle(MID_SCALE, 1'b0, "reset after a load");
+        trim_in = 6'b101101;
+        trim_load = 1'b1;
+        repeat (3) idle_cycle(MID_SCALE, 1'b0, "in reset with trim_load high");
+        #10 rst_n = 1'b1;
+        repeat (RESTART_EDGE - 1) idle_cycle(MID_SCALE, 1'b0, "trim_load high through reset");
+        repeat (4) idle_cycle(6'b101101, 1'b1, "load after reset");
+        #10 trim_load = 1'b0;
+        last_code = 6'b101101;
+        calibrate(2500, 0, "calibration after the load after reset");
+        release_en(3, "calibration after the load after reset hold");
+
+        $display("tb_cal_sar: %0d calibrations, %0d loads, %0d checks", calibrations, loads, checks);
         $display("failures = %0d", failures);
         if (failures > 0)
             $fatal(1, "calibration logic bench failed");

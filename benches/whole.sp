@@ -23,6 +23,18 @@ rrst rst_src rst_n 50
 ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd_logic})
 ren en_src en 50
 
+* production load held off, trim_in at code 22, which the search must not take
+* The high bits ramp with the logic supply.
+vload trim_load_src 0 0
+rload trim_load_src trim_load 50
+vin_high trim_in_high 0 pwl(0 0 100n {vdd_logic})
+rin0 0 trim_in0 50
+rin1 trim_in_high trim_in1 50
+rin2 trim_in_high trim_in2 50
+rin3 0 trim_in3 50
+rin4 trim_in_high trim_in4 50
+rin5 0 trim_in5 50
+
 * RF at -30 dBm until the reset, so calibration runs with a carrier present
 * The carrier stops at the reset, so that a window of whole LO periods reads the offset before trim.
 .param arf=14.142m alo=0.15
@@ -43,11 +55,19 @@ rif_n if_n 0 10k
 cif_p if_p 0 2p
 cif_n if_n 0 2p
 cdone done 0 10f
+ccode0 trim_code0 0 10f
+ccode1 trim_code1 0 10f
+ccode2 trim_code2 0 10f
+ccode3 trim_code3 0 10f
+ccode4 trim_code4 0 10f
+ccode5 trim_code5 0 10f
 
 * compiled calibration logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_cosim.vvp"]
 
-xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done orpine_mixer
+xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done
++ trim_load trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 orpine_mixer
 
 * No interp: with a maximum step above the print step, ngspice wrote garbled waveforms.
 .options method=gear reltol=1e-4 klu
@@ -59,6 +79,8 @@ save v(if_p) v(if_n) v(rf_p) v(rf_n) v(en) v(done) i(vcc) v(vcc)
 + v(xdut.xanalog.xcore.e_p) v(xdut.xanalog.xcore.e_n)
 + v(xdut.xanalog.xlo.ef_p) v(xdut.xanalog.xlo.ef_n) v(xdut.xanalog.vb_lo) v(xdut.xanalog.xbias.rep_e)
 + v(xdut.xanalog.xcmp.col_p) v(xdut.xanalog.xcmp.col_n) v(xdut.xanalog.xcmp.emit)
++ v(vdd_logic) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
++ v(trim_code0) v(trim_code1) v(trim_code2) v(trim_code3) v(trim_code4) v(trim_code5)
 tran 10p $&t_stop 0 20p
 
 * write the waveforms for the post script
@@ -66,9 +88,19 @@ let vif = v(if_p)-v(if_n)
 let vrf = v(rf_p)-v(rf_n)
 let isupply = -i(vcc)
 let vsupply = v(vcc)
+
+* DAC code and its readback as integers, each bit against half the logic supply
+let half_logic = v(vdd_logic)/2
+let dac_code = 32*(v(xdut.trim5) gt half_logic) + 16*(v(xdut.trim4) gt half_logic)
++ + 8*(v(xdut.trim3) gt half_logic) + 4*(v(xdut.trim2) gt half_logic)
++ + 2*(v(xdut.trim1) gt half_logic) + (v(xdut.trim0) gt half_logic)
+let trim_code = 32*(v(trim_code5) gt half_logic) + 16*(v(trim_code4) gt half_logic)
++ + 8*(v(trim_code3) gt half_logic) + 4*(v(trim_code2) gt half_logic)
++ + 2*(v(trim_code1) gt half_logic) + (v(trim_code0) gt half_logic)
+
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt vif vrf en done isupply vsupply
+wrdata whole.txt vif vrf en done isupply vsupply dac_code trim_code
 
 * highest npn Vce after the ramp, every collector-emitter pair of the circuit
 let vce_q1 = v(if_p)-v(xdut.xanalog.xcore.quad_in_p)

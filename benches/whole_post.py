@@ -13,6 +13,7 @@ from scripts import measure  # noqa: E402
 
 SETTLING_BAND = 0.01
 AVERAGED_LO_PERIODS = 10
+CODE_COUNT = 64
 
 # The supply current is read over the IF period that ends 10 ns before done falls at the second
 # reset, because the calibration ends long before the current has settled. It must differ from
@@ -85,11 +86,47 @@ def supply_drift(time, current, window):
     return (later - earlier) / later
 
 
+def code_in_window(time, code, window, name):
+    """Codes that the column holds in the window, after checking that each sample is a code."""
+    start, end = window
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no sample of {name} from {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    values = code[inside]
+    rounded = np.round(values)
+    bad = np.nonzero((np.abs(values - rounded) > 1e-6) | (rounded < 0) | (rounded >= CODE_COUNT))[0]
+    if bad.size:
+        raise measure.MeasureError(f"{name} reads {values[bad[0]]:g}, which is not a 6-bit code")
+    return rounded.astype(int)
+
+
+def readback_errors(time, dac_code, readback, windows):
+    """Code read back after the first window, and the windows in which trim_code left the DAC code.
+
+    A window counts once if the readback differs from the DAC code at any sample, or if either
+    code changes inside it.
+    """
+    errors = 0
+    first = None
+    for window in windows:
+        dac = code_in_window(time, dac_code, window, "dac_code")
+        read = code_in_window(time, readback, window, "trim_code")
+        if first is None:
+            first = int(read[0])
+        if np.any(read != dac) or np.any(dac != dac[0]) or np.any(read != read[0]):
+            errors += 1
+            print(f"trim_code reads {sorted(set(read.tolist()))} against the DAC code "
+                  f"{sorted(set(dac.tolist()))} from {window[0] * 1e9:.1f} to {window[1] * 1e9:.1f} ns",
+                  file=sys.stderr)
+    return first, errors
+
+
 def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
     """Offsets, calibration time, gain, supply current and its settling from one whole-circuit run.
 
     trimmed is a window after done rises and untrimmed a window after it falls again, both in
-    seconds from that edge. The supply current is read over the IF period before done falls.
+    seconds from that edge. The supply current is read over the IF period before done falls. The
+    code read back on trim_code must equal the DAC code in both windows.
     """
     time = columns["time"]
     level = 0.5 * float(np.max(columns["en"]))
@@ -129,6 +166,10 @@ def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
     settling = settling_time(time, columns["isupply"], columns["vsupply"], supply, done_time,
                               trimmed_window[0], supply_window, f_lo)
 
+    # Read the code back after calibration and after the reset
+    code, errors = readback_errors(time, columns["dac_code"], columns["trim_code"],
+                                   (trimmed_window, untrimmed_window))
+
     return {
         "gain_db": measure.gain_db(if_amplitude, rf_amplitude),
         "offset_untrimmed_mv": 1e3 * abs(before),
@@ -139,6 +180,8 @@ def whole_figures(columns, trimmed, untrimmed, f_if, f_rf, f_lo):
         "supply_current_ma": 1e3 * supply,
         "supply_drift_pct": 100 * drift,
         "powerup_settling_us": 1e6 * settling,
+        "trim_code": code,
+        "readback_errors": errors,
     }
 
 
@@ -157,10 +200,16 @@ def main():
     # Read the waveforms
     path = measure.signoff_file(args.file)
     print(f"reading {path}", file=sys.stderr)
-    columns = measure.read_columns(path, ("time", "vif", "vrf", "en", "done", "isupply", "vsupply"))
+    columns = measure.read_columns(path, ("time", "vif", "vrf", "en", "done", "isupply", "vsupply",
+                                          "dac_code", "trim_code"))
 
-    measure.print_figures(whole_figures(columns, args.trimmed, args.untrimmed, args.f_if, args.f_rf,
-                                        args.f_lo))
+    figures = whole_figures(columns, args.trimmed, args.untrimmed, args.f_if, args.f_rf, args.f_lo)
+    measure.print_figures(figures)
+
+    # Fail the run on a wrong readback, which no row of the specification judges
+    if figures["readback_errors"] > 0:
+        raise measure.MeasureError(f"trim_code differs from the DAC code in {figures['readback_errors']} "
+                                   "of the windows after calibration and after reset")
 
 
 if __name__ == "__main__":

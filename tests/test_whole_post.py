@@ -16,6 +16,8 @@ RESET = 1.28e-6
 STOP = 1.335e-6
 SUPPLY = 8.3e-3
 SETTLE_TAU = 100e-9
+MID_SCALE = 32
+FINAL_CODE = 37
 
 
 def edge(times, t_rise, high=1.2, width=1e-9):
@@ -28,7 +30,8 @@ def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RES
     """Whole-circuit waveforms with known offsets, a 28 mV IF over a 10 mV RF, and 8.3 mA.
 
     The supply current starts a step away from its final value at the end of the ramp and decays
-    with tau, under 2 mA of LO ripple.
+    with tau, under 2 mA of LO ripple. The DAC code steps through a search from the enable and
+    ends on FINAL_CODE at done, which trim_code reads back until the reset puts both at mid-scale.
     """
     searching = times < done_rise
     untrimmed = times >= reset
@@ -41,8 +44,13 @@ def whole_run(times, offset_before, offset_after, done_rise=DONE_RISE, reset=RES
     ramp = np.clip(times / RAMP_END, 0, 1)
     isupply = SUPPLY * ramp * settling + 2e-3 * ramp * np.sin(2 * math.pi * 2.44e9 * times)
     done = edge(times, done_rise) - edge(times, reset)
+    trials = np.clip((times - EN_RISE) // 50e-9, 0, 5).astype(int)
+    dac_code = np.where(times < EN_RISE, MID_SCALE, np.array([32, 48, 40, 36, 38, 37])[trials])
+    finished = (times >= done_rise) & ~untrimmed
+    dac_code = np.where(finished, FINAL_CODE, np.where(untrimmed, MID_SCALE, dac_code))
+    trim_code = np.where(finished, FINAL_CODE, MID_SCALE)
     return {"time": times, "vif": vif, "vrf": vrf, "en": edge(times, EN_RISE), "done": done,
-            "isupply": isupply, "vsupply": 3.3 * ramp}
+            "isupply": isupply, "vsupply": 3.3 * ramp, "dac_code": dac_code, "trim_code": trim_code}
 
 
 @pytest.fixture(scope="module")
@@ -90,6 +98,26 @@ def run_dir(tmp_path_factory):
     missing = whole_run(times, 2.5e-3, -0.4e-3)
     del missing["vsupply"]
     write_wrdata(folder / "whole_no_vsupply.txt", missing)
+    missing = whole_run(times, 2.5e-3, -0.4e-3)
+    del missing["trim_code"]
+    write_wrdata(folder / "whole_no_trim_code.txt", missing)
+
+    # Readback faults: stuck at mid-scale, kept through the reset, both, one bit lost, half a code
+    stuck = whole_run(times, 2.5e-3, -0.4e-3)
+    stuck["trim_code"] = np.full_like(times, MID_SCALE)
+    write_wrdata(folder / "whole_readback_stuck.txt", stuck)
+    kept = whole_run(times, 2.5e-3, -0.4e-3)
+    kept["trim_code"] = np.where(times >= DONE_RISE, FINAL_CODE, MID_SCALE)
+    write_wrdata(folder / "whole_readback_kept.txt", kept)
+    swapped = whole_run(times, 2.5e-3, -0.4e-3)
+    swapped["trim_code"] = np.where((times >= DONE_RISE) & (times < RESET), MID_SCALE, FINAL_CODE)
+    write_wrdata(folder / "whole_readback_swapped.txt", swapped)
+    lost_bit = whole_run(times, 2.5e-3, -0.4e-3)
+    lost_bit["trim_code"] = np.where((times >= DONE_RISE) & (times < RESET), FINAL_CODE - 1, MID_SCALE)
+    write_wrdata(folder / "whole_readback_lost_bit.txt", lost_bit)
+    half = whole_run(times, 2.5e-3, -0.4e-3)
+    half["trim_code"] = half["trim_code"] + 0.5 * (times > DONE_RISE + 100e-9)
+    write_wrdata(folder / "whole_readback_half.txt", half)
     lines = (folder / "whole.txt").read_text().splitlines(keepends=True)
     lines[1000] = lines[1000].replace("e-0", "O-0", 1)
     (folder / "whole_garbled.txt").write_text("".join(lines))
@@ -116,6 +144,8 @@ def test_known_run(run_post, run_dir):
     assert abs(figures["supply_drift_pct"]) < 0.01
     # 5% decays to the 1% band after tau ln 5
     assert figures["powerup_settling_us"] == pytest.approx(1e6 * SETTLE_TAU * math.log(5), abs=0.002)
+    assert figures["trim_code"] == FINAL_CODE
+    assert figures["readback_errors"] == 0
 
 
 def test_swapped_signs(run_post, run_dir):
@@ -150,6 +180,44 @@ def test_settled_across_mute_release(run_post, run_dir):
 def test_excursion_after_trimmed_window_counts(run_post, run_dir):
     figures = parse_figures(run_whole(run_post, run_dir, "whole_settled_excursion.txt").stdout)
     assert figures["powerup_settling_us"] == pytest.approx(0.91 - 0.1 + 0.0014, abs=0.001)
+
+
+def readback_failure(result):
+    assert result.returncode == 1, result.stderr
+    assert "trim_code differs from the DAC code" in result.stderr
+    return parse_figures(result.stdout)
+
+
+def test_readback_stuck_at_mid_scale(run_post, run_dir):
+    figures = readback_failure(run_whole(run_post, run_dir, "whole_readback_stuck.txt"))
+    assert figures["trim_code"] == MID_SCALE
+    assert figures["readback_errors"] == 1
+
+
+def test_readback_kept_through_reset(run_post, run_dir):
+    figures = readback_failure(run_whole(run_post, run_dir, "whole_readback_kept.txt"))
+    assert figures["trim_code"] == FINAL_CODE
+    assert figures["readback_errors"] == 1
+
+
+def test_readback_wrong_in_both_windows(run_post, run_dir):
+    figures = readback_failure(run_whole(run_post, run_dir, "whole_readback_swapped.txt"))
+    assert figures["trim_code"] == MID_SCALE
+    assert figures["readback_errors"] == 2
+
+
+def test_readback_one_bit_lost(run_post, run_dir):
+    figures = readback_failure(run_whole(run_post, run_dir, "whole_readback_lost_bit.txt"))
+    assert figures["trim_code"] == FINAL_CODE - 1
+    assert figures["readback_errors"] == 1
+
+
+def test_readback_not_a_code(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_readback_half.txt"), "not a 6-bit code")
+
+
+def test_missing_readback_column(run_post, run_dir):
+    assert_fails(run_whole(run_post, run_dir, "whole_no_trim_code.txt"), "missing column trim_code")
 
 
 def test_trimmed_window_past_reset(run_post, run_dir):

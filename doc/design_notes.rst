@@ -843,3 +843,221 @@ the RF, and as it is now. The specification's stretch limit is 14 dB.
 
 The estimate rises by 0.04 to 0.05 dB. The stretch row stays missed at tt and ff_hot, and it is
 met at ss_cold.
+
+Trim readback and production load
+---------------------------------
+
+Besides the search, the calibration logic reads back the code in use on ``trim_code`` and lets a
+production test load a code of its own. ``trim_code`` holds the last finished code: mid-scale
+(32) after reset, then the result of the last calibration that ran to its end or the last code
+loaded. A search leaves it alone until its last decision, so you can sample it at any time and
+always get a code that the DAC has held. An aborted search leaves it where it was, as it does the
+DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``trim_load``
+     - input
+     - load request, synchronised in two flip-flops like ``en``, which loads on its rising edge
+   * - ``trim_in[5:0]``
+     - input
+     - code to load, sampled without a synchroniser
+   * - ``trim_code[5:0]``
+     - output
+     - code in use after the last calibration or load, mid-scale after reset
+   * - ``trim[5:0]``
+     - output
+     - code on the DAC, which is the trial code during a search
+   * - ``done``
+     - output
+     - set at the end of a calibration or a load, cleared when a calibration starts and by reset
+
+A load takes effect on the third rising clock edge after ``trim_load`` rises, the same delay as the
+start of a calibration after ``en``. On that edge ``trim`` and ``trim_code`` take ``trim_in``,
+``done`` is set, and ``mute``, ``cmp_en`` and ``cmp_clk`` are released, so a load ends in the same
+state as a finished calibration. A load during a search aborts the search on that edge. If ``en``
+and ``trim_load`` rise together, the load wins and no search starts, and ``en`` must fall and rise
+again to calibrate. Only the rising edge of ``trim_load`` loads: holding it high loads once, and
+holding it high through a reset loads again after the release.
+
+Keep ``trim_load`` high for at least two clock cycles, so that the synchroniser sees it. Because
+``trim_in`` has no synchroniser, it must be steady from the rising edge of ``trim_load`` until
+``trim_code`` shows the new code.
+
+In the whole circuit the three ports are pins of ``orpine_mixer`` (``trim_load``, ``trim_in0`` to
+``trim_in5`` and ``trim_code0`` to ``trim_code5``), each through a kit buffer and a bridge like the
+other logic pins. The ``whole`` testbench holds ``trim_load`` low with code 22 on ``trim_in``.
+Its post script reads the DAC code and ``trim_code`` in the window after calibration and in the
+window after the second reset, prints the code read back after calibration (``trim_code``) and
+the number of windows in which the two differ (``readback_errors``), and fails the run unless that
+number is 0.
+
+The logic testbench checks ``trim_code`` at every clock edge of every search, abort and load. It
+loads all 64 codes while idle and then changes ``trim_in`` under a high ``trim_load``, loads at
+every edge of a search and after its end, raises ``en`` and ``trim_load`` together, loads with
+``en`` held high after ``done``, and resets after a load and with ``trim_load`` held high. A
+calibration and an abort follow the loads, to check that the loaded code is the one restored. The
+reset test drives ``trim_load`` and ``trim_in`` through unknown, low and high in reset, loads with
+``trim_in`` unknown before and after, and counts unknown bits on ``trim_code`` too. ``make
+logic-check`` (Icarus 13) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Calibrations
+     - Loads
+     - Checks
+     - Result
+   * - ``tb_cal_sar``
+     - 446
+     - 76
+     - 86339
+     - ``failures = 0``
+   * - ``tb_reset``
+     -
+     -
+     - 324
+     - ``reset_unknowns = 0``
+
+Planted logic fault
+~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/readback_from_trial.patch`` takes ``trim_code`` from ``trim``, the register that
+drives the DAC, in place of the last finished code. The two agree whenever the logic is idle, so
+a readback checked only after ``done`` would pass. During a search ``trim_code`` then shows the
+trial codes. On a patched copy of the tree, ``signoff sim signoff/orpine_mixer.toml logic``
+printed ``failures = 2830`` and ``reset_unknowns = 0``, so the ``logic_bench`` row was missed. The
+``[[fault]]`` entry of ``signoff/orpine_mixer.toml`` expects exactly that row to fail.
+
+Whole circuit with the new pins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/orpine_mixer.toml whole --corner tt`` (extracted core, 2026-12-25, one
+ngspice thread, 1032 s for both runs) read the same figures as before the new pins: 9.417 dB of
+gain, 0.474 mV after trim and 1.405 mV before, 0.562 us of calibration, 8.380 mA, 0.308 us of
+power-up settling, and a highest Vce of 1.026 V (1.056 V in the run at 3.6 V). Both runs read
+back code 31 after calibration with ``readback_errors = 0``. The simulated time is unchanged.
+
+Calibration logic flow
+----------------------
+
+``flow/run_flow.sh`` takes ``logic/cal_sar.sv`` through the stock OpenROAD flow of the platform
+ihp-sg13g2 (OpenROAD-flow-scripts in ``$FLOW_HOME``), from synthesis to a routed GDS, and then runs
+the kit's maximal KLayout deck on that GDS. It builds in ``build/flow``, which it empties first,
+and starts the flow's make there, because some steps write into the folder they start in.
+``flow/flow_report.py`` runs the script and prints the figures of the ``flow`` bench from the
+flow's own reports. It fails when the flow fails or when a report, a section or a figure is
+missing. You run it with ``signoff sim signoff/orpine_mixer.toml flow``, or read the reports of the
+last run again with ``python3 flow/flow_report.py --reports-only``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - ``slow fast``
+     - the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, so that the flow
+       repairs and reports both
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - margin for hold repair
+   * - derate (``flow/constraint.sdc``)
+     - 0.95 early, 1.05 late
+     - on cells and nets, data and clock
+   * - clock (``flow/constraint.sdc``)
+     - 50 ns, 0.2 ns setup and 0.05 ns hold uncertainty
+     - the 20 MHz clock
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the library's fanout limit of 8 applies to the clock tree too
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - the hook reads the constraints again once the tree is built, so that the port delays count
+       from the mean clock arrival at the registers, and then repairs and legalises
+   * - ``MAKE_TRACKS``
+     - ``flow/make_tracks.tcl``
+     - Metal1 to Metal5 on the cells' pitches of 0.48 um across and 0.42 um up
+   * - ``FASTROUTE_TCL``
+     - ``flow/fastroute.tcl``
+     - a global routing layer adjustment of 0.3
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - no decap cells, which can break M1.b
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 30 %, 0.60
+     -
+   * - ``SYNTH_HDL_FRONTEND``
+     - ``slang``
+     - the same SystemVerilog front end as ``make logic-synth``
+
+The port budgets count from the mean clock arrival at the registers (``at_mean_arrival`` of
+``/opt/signoff/sdc.tcl``). Inputs are driven by ``sg13g2_buf_4`` and outputs load 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Budget
+     - Reason
+   * - ``cmp``
+     - input delay 0 to 30 ns
+     - the comparator decides on the falling clock edge, 25 ns into the cycle
+   * - ``en``, ``rst_n``, ``trim_load``, ``trim_in``
+     - input delay 0 to 30 ns
+     - synchronised, or held steady while they are read
+   * - ``trim``, ``trim_code``, ``mute``, ``cmp_en``, ``done``
+     - output delay 0 to 45 ns
+     - the DAC and the comparator settle in the high half of the clock, and the logic gets 5 ns
+       of it
+
+``cmp_clk`` carries a ``-combinational`` generated clock on its port, so that OpenSTA traces its
+latency through the gate and not through the enable's register. OpenSTA infers a clock gating
+check only where the gated clock reaches a register, and ``cmp_clk`` leaves through a port, so
+the gate would go unchecked. ``flow/clock_gate.tcl`` therefore finds the gate from the port,
+through the output buffer, and holds its enable input to its clock input with two data checks:
+the enable must settle 0.1 ns before the falling clock opens the gate and must not change until
+0.1 ns after the rising clock that closes it has arrived. Two multicycle paths put these checks
+on the right edges. OpenSTA warns that the enable pin is not a valid endpoint each time it reads
+them, but applies them, and both checks appear in the timing of the gate's pins.
+
+The density rules of the deck are left out (``densityRules=false``), because they judge the
+fill of a whole chip (global density and 800 by 800 um windows). signoff's own block DRC leaves
+them out too unless it is asked for them. With them, the platform's minimal deck marks each of
+the 15 density rules once (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2, and their
+fill rules), and nothing else.
+
+The figures below are from ``signoff sim signoff/orpine_mixer.toml flow --out /tmp/flow_check``
+(2026-12-25), with two threads on a machine shared with other runs. ``violations`` adds the
+detailed router's DRC violations, the nets that break the antenna rule and the KLayout DRC
+items. The cell count leaves out the filler cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast corners
+     - 4.26 ns (``trim[5]`` against its 45 ns output delay, at the slow corner)
+   * - Worst hold slack, slow and fast corners
+     - 0.10 ns (``trim_in`` into the ``trim_code`` register, at the fast corner)
+   * - Routing, antenna and DRC violations
+     - 0, 0, 0
+   * - Clock gate checks on ``cmp_clk``
+     - 23.39 ns setup (slow), 0.29 ns hold (fast)
+   * - Cells without fillers
+     - 230, of which 34 registers, 13 clock buffers and 43 timing repair buffers
+   * - Standard cell area
+     - 3622 um2, 36 % of the core
+   * - Run time
+     - 137 s wall, 155 s CPU, of which the KLayout deck took 54 s
+
+The clock gate figures were read from the final database in an OpenROAD session of its own. The
+routed netlist (``6_final.v``) also passed the logic testbench and the reset test in Icarus with
+the kit's cell models, run by hand (``failures = 0``, ``reset_unknowns = 0``).

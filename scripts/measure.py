@@ -179,8 +179,8 @@ def _fourier(t, y, freq):
     return np.sum(steps * phase * (y[:-1] * start_weight + y[1:] * end_weight))
 
 
-def tone_amplitude(t, y, freq, t0, t1):
-    """Peak amplitude of the tone at freq, by a coherent DFT over [t0, t1]."""
+def tone_phasor(t, y, freq, t0, t1):
+    """Complex amplitude p of the tone at freq, y = Re(p exp(j w (t - t0))), by a coherent DFT over [t0, t1]."""
     if not (math.isfinite(freq) and freq > 0):
         raise MeasureError(f"tone frequency {freq:g} Hz must be positive")
     window_t, window_y = _window(t, y, t0, t1)
@@ -197,7 +197,12 @@ def tone_amplitude(t, y, freq, t0, t1):
         raise MeasureError(f"time step of {largest_step:g} s in the window is too coarse for "
                            f"{freq:g} Hz (at most {1 / (POINTS_PER_PERIOD * freq):g} s)")
 
-    return 2 * abs(_fourier(window_t, window_y, freq)) / (t1 - t0)
+    return 2 * complex(_fourier(window_t, window_y, freq)) / (t1 - t0)
+
+
+def tone_amplitude(t, y, freq, t0, t1):
+    """Peak amplitude of the tone at freq, by a coherent DFT over [t0, t1]."""
+    return abs(tone_phasor(t, y, freq, t0, t1))
 
 
 def _decibels(ratio, what):

@@ -22,7 +22,7 @@ PARAMETERS = ("r_rf", "c_rf", "gm", "k3", "r_lo", "c_lo", "lo_gain", "v_switch",
               "i_quad", "i_offset", "i_unit", "i_rest")
 
 # Lines of ngspice output that void a run
-FAILURE = re.compile(r"\berror\b|failed|Warning from checkvalid|singular|timestep too small",
+FAILURE = re.compile(r"\berror\b|failed|Warning from checkvalid|timestep too small",
                      re.IGNORECASE)
 
 

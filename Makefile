@@ -13,6 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:/usr/local/bin:$(PATH)
 
 include logic/logic.mk
 include layout/layout.mk
+include model/model.mk
 include sweep/sweep.mk
 include crossings/crossings.mk
 

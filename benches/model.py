@@ -45,9 +45,13 @@ CODES = (0, 32, 63)
 MID_SCALE = 32
 
 # Conversion of the stimulus on both, one IF period after the start-up
+# The model runs at 2 ps, because its tanh switching turns within about 15 ps and a 10 ps step
+# read its gain 0.09 dB low at tt (1 ps reads 0.003 dB above 2 ps). The transistors keep the
+# conversion bench's 10 ps.
 CONVERSION_FROM = 50e-9
 CONVERSION_STOP = 150e-9
 CONVERSION_STEP = 10e-12
+MODEL_STEP = 2e-12
 
 LOGIC_INPUTS = """* logic inputs from 50 ohm, unmuted, comparator off
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1
@@ -414,7 +418,7 @@ def run(work, header, netlist, vdd):
     (work / "model_card.spice").write_text(model_sim.model_card(parameters))
     model_gain, model_supply = conversion(work, "model_conversion", MODEL_DECK.format(
         header=header, wrapper=model_sim.MODEL_WRAPPER, root=ROOT, osdi=osdi.name,
-        step=f"{CONVERSION_STEP:g}", stop=f"{CONVERSION_STOP:g}"))
+        step=f"{MODEL_STEP:g}", stop=f"{CONVERSION_STOP:g}"))
 
     # Run the transistors on the same stimulus
     transistor_gain, transistor_supply = conversion(work, "transistor_conversion", TRANSISTOR_DECK.format(

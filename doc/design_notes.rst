@@ -843,3 +843,257 @@ the RF, and as it is now. The specification's stretch limit is 14 dB.
 
 The estimate rises by 0.04 to 0.05 dB. The stretch row stays missed at tt and ff_hot, and it is
 met at ss_cold.
+
+Verilog-A model
+---------------
+
+``model/orpine_mixer.va`` describes the analog blocks between the pins in continuous time: a
+limited transconductor, a quad that switches as a smooth function of the LO at its bases, the
+loads with their pole, the trim DAC and the supply current. ``model/mixer_model.spice`` wraps it in
+a subcircuit named ``mixer_analog`` with the ports of the transistor netlist, so the conversion
+stimulus drives the model with the same sources and loads. The reference input and the comparator
+output only get a DC path there. OpenVAF compiles the model, and a testbench loads it with
+``pre_osdi orpine_mixer.osdi`` in its control section and instantiates it as an ``N`` device.
+
+Equations
+~~~~~~~~~
+
+The model computes, with every logic input read against half of ``vdd_logic``::
+
+   v_rf   = V(rf_p, rf_n)
+   v_lo   = lo_gain * V(lo_in_p, lo_in_n)
+   i_lim  = sqrt(gm^3 / (3 k3))
+   i_rf   = (1 - mute) i_lim tanh(gm v_rf / i_lim)        (gm v_rf - k3 v_rf^3 for small v_rf)
+   i_if   = i_rf tanh(v_lo / v_switch)
+   code   = trim0 + 2 trim1 + 4 trim2 + 8 trim3 + 16 trim4 + 32 trim5
+
+   sunk at if_p   i_quad + (i_if + i_offset)/2 + i_unit (code + (1 - mute)/2)
+   sunk at if_n   i_quad - (i_if + i_offset)/2 + i_unit (63 - code + mute/2)
+
+Each IF node has ``r_load`` to vcc and ``c_load`` to vss, each RF pin ``r_rf`` and ``c_rf`` to
+vss, each LO pin ``r_lo`` and ``c_lo`` to vss, and ``i_rest`` flows from vcc to vss beside the
+loads. The half step follows the mute as in the trim DAC, and the mute removes the RF current
+entirely.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``rf_p``, ``rf_n``
+     - in
+     - RF pins
+   * - ``lo_in_p``, ``lo_in_n``
+     - in
+     - LO pins, ahead of the LO buffer
+   * - ``if_p``, ``if_n``
+     - out
+     - IF nodes
+   * - ``mute``
+     - in, 1.2 V logic
+     - RF mute, which also steers the DAC half step
+   * - ``trim0`` to ``trim5``
+     - in, 1.2 V logic
+     - DAC code
+   * - ``vcc``, ``vdd_logic``, ``vss``
+     - supply
+     - analog supply, logic supply (threshold only, no current), ground
+
+Parameter extraction
+~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench of ``signoff/orpine_mixer.toml`` (``benches/model.py``) fits every parameter
+at the corner that it runs at. Three decks run through the corner's header and netlist, so the
+core is the extracted one, and none of them is the conversion itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Testbench
+     - Extraction
+   * - ``r_load``, ``c_load``
+     - analog blocks at code 32, no bench load, AC test current between the IF nodes from 1 to
+       40 MHz
+     - least-squares fit of one R and C per node
+   * - ``i_offset``, ``i_unit``, ``i_quad``
+     - the same blocks, DC points at codes 0, 32 and 63, mute low
+     - sink currents through ``r_load``, their difference fitted against 2 code - 62.5 and their mean
+   * - ``i_rest``
+     - the DC point at code 32
+     - supply current less the two load currents
+   * - ``gm``, ``v_switch``
+     - core and bias, IF nodes held at 0.68 vdd, quad bases held 4 to 150 mV either side of
+       ``vb_lo`` through 25 ohm, AC from the RF pins at 2.45 GHz
+     - differential collector current over pin voltage at each hold, fitted with
+       gm tanh(v/v_switch)
+   * - ``r_rf``, ``c_rf``
+     - the AC point at the largest hold
+     - pin current over pin voltage
+   * - ``k3``
+     - the held core with two tones at 2.45 and 2.50 GHz, -25 dBm each, 21 ns transient
+     - IM3 at 2.40 GHz over the fundamental gives the limit voltage v_lim of the tanh, and
+       k3 = gm / (3 v_lim^2)
+   * - ``lo_gain``, ``r_lo``, ``c_lo``
+     - LO buffer into the core, the stimulus' LO, 4.1 ns transient
+     - fundamentals over two LO periods after eight: base over pin amplitude, pin current over
+       pin voltage
+
+The limit is fitted at the two-tone row's level alone. Between -25 and -19 dBm a tone the
+degenerated pair's IM3 grew by 13.2 dB at tt, faster than any tanh, so a fit over both levels
+missed either one by 9%. The IF load sweep stops at 40 MHz because the rsil loads are
+distributed, and the IF conductance rises by 9% at 100 MHz.
+
+The bench then compiles the model in its run folder, runs the conversion stimulus on it with a
+2 ps step and on the transistors with the conversion bench's 10 ps step, and reads both gains
+over 50 to 150 ns as the ``conversion`` post script does. The model's tanh switching turns within
+about 15 ps, so a 10 ps step read its gain 0.09 dB low at tt, while 1 ps reads 0.003 dB above
+2 ps. The transistors at 5 ps read 0.003 dB below 10 ps. The bench prints ``gain_db`` (model),
+``transistor_gain_db``, ``gain_error_db`` (the magnitude of their difference) and every fitted
+parameter. It fails on any ngspice error, an unread or non-finite figure, or a fit that misses
+its data (3% rms for the quad sweep and the load, 5% for the two-tone limit).
+
+Results
+~~~~~~~
+
+The figures below come from ``make model`` (2026-12-25), which runs ``signoff sim
+signoff/orpine_mixer.toml model --corner CORNER`` for the three corners side by side. The core was
+extracted from ``build/layout/core.gds`` in these runs, with the other blocks schematic, although
+signoff labels the rows "on the schematic". You can repeat one corner with the virtual environment
+on the path, since the bench imports scipy::
+
+   PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/orpine_mixer.toml model --corner tt
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain (dB)
+     - Transistor gain (dB)
+     - Model minus transistors (dB)
+     - Bench time (s)
+   * - tt
+     - 9.92
+     - 9.38
+     - +0.54
+     - 88
+   * - ss_cold
+     - 10.41
+     - 9.90
+     - +0.51
+     - 105
+   * - ff_hot
+     - 9.51
+     - 8.99
+     - +0.51
+     - 95
+
+The bench time is the CPU time of one ngspice thread a deck, with the three corners running
+together on eight cores. The transistor conversion takes about 80 s of it, the block decks 13 s
+and the model 2 s. The transistor gains equal those of the ``conversion`` bench. The ``model_gain``
+row (at least 8 dB) and the ``model_agreement`` row (at most 1 dB) are met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gm (mS)
+     - 4.58
+     - 5.26
+     - 4.33
+   * - k3 (mA/V^3)
+     - 10.5
+     - 15.5
+     - 8.86
+   * - v_switch (mV)
+     - 53.7
+     - 41.5
+     - 64.4
+   * - lo_gain
+     - 0.771
+     - 0.771
+     - 0.771
+   * - r_load (ohm)
+     - 1273
+     - 1147
+     - 1303
+   * - c_load (fF)
+     - 1157
+     - 1293
+     - 1031
+   * - i_quad (mA)
+     - 0.604
+     - 0.586
+     - 0.618
+   * - i_unit (uA)
+     - 0.828
+     - 0.852
+     - 0.808
+   * - i_rest (mA)
+     - 6.67
+     - 6.55
+     - 6.81
+   * - r_rf (ohm), c_rf (fF)
+     - 1321, 257
+     - 1441, 255
+     - 1222, 259
+   * - r_lo (ohm), c_lo (fF)
+     - 5307, 40.2
+     - 6411, 42.8
+     - 4277, 37.1
+
+``v_switch`` stays within 5% of 2 V_T at each corner's temperature. The systematic offset
+``i_offset`` is under 15 nA. On the conversion stimulus the model draws 8.42, 8.23 and 8.63 mA
+from the supply against 8.38, 8.19 and 8.59 mA for the transistors.
+
+The model reads 0.5 dB high at every corner because its quad is quasi-static. The fitted switching
+slope holds the RF response of each held LO state, and the LO at the bases is a clean sine (its
+third harmonic is 0.8% at tt), so the quasi-static conversion factor of the real waveform equals
+that of the sine. A scratch deck at tt that drove the quad from the LO buffer with a 40 MHz RF
+tone read its LO sidebands 3% above the quasi-static figure, so the LO's own speed is not what the
+model misses. What remains is the 2.45 GHz current at the quad emitters through each switching
+instant, where the emitter node's time constant is of the order of the 15 ps transition.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/emitter_width.patch`` draws the emitter resistors 1 um wide in ``circuit/gm.spice``
+and ``layout/core.py``, so R_E doubles. The block decks see the lower transconductance and the fit
+follows it, so the agreement row alone stays met. On a patched copy of the tree, after ``make
+layout``, ``signoff sim signoff/orpine_mixer.toml model --corner tt`` read 5.14 dB on the
+model and 4.58 dB on the transistors (0.56 dB apart), so the ``model_gain`` row
+fails.
+
+Records
+~~~~~~~
+
+``make model`` also runs the ``noise`` bench at each corner and then ``scripts/model_records.py``
+on each fitted model. It writes these files under ``model/records/``, each headed by the command
+and the corner that it comes from:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``fit_CORNER.csv``
+     - the model card in SI units and every figure that the bench printed
+   * - ``two_tone_CORNER.csv``
+     - IF spectrum at each whole MHz from 1 to 40 MHz, tones at 2.450 and 2.451 GHz at -25 dBm
+       each, LO at -9.49 dBm, 50 to 1050 ns
+   * - ``lo_sweep_CORNER.csv``
+     - gain, IIP3 (the worse of IM3 at 9 and 12 MHz) and the LPTV noise estimate for LO powers
+       from -21.5 to -1.5 dBm in 2 dB steps
+   * - ``failures.csv``
+     - corners whose records could not be made
+
+The noise column takes the ``noise`` bench's inputs at the corner and replaces the LO amplitude at
+the quad bases by the model's, so at the stimulus' LO power it equals the ``noise`` bench's
+estimate. The model's IM3 comes from the pair alone, because its quad is linear in the RF current,
+so its IIP3 does not move with LO power. The model leaves out the mute depth, LO and RF
+feedthrough, the offset that the LO makes at the IF, noise, and the supply and temperature within
+a corner, since it is fitted again at each corner.

@@ -1072,8 +1072,9 @@ Records
 ~~~~~~~
 
 ``make model`` also runs the ``noise`` bench at each corner and then ``scripts/model_records.py``
-on each fitted model. It writes these files under ``model/records/``, each headed by the command
-and the corner that it comes from:
+on each fitted model, and it took 6 minutes on eight cores. It writes these files under
+``model/records/``, each headed by comment lines (``#``) that name the command and the corner that
+it comes from:
 
 .. list-table::
    :header-rows: 1

@@ -137,6 +137,7 @@ Other targets, run outside CI:
 | `make corners` | conversion, two-tone (also 6 dB lower, for the IM3 slope) and the whole circuit at every corner, then the mismatch run of the trim search, and a table of gain, IIP3 and offsets |
 | `make crossings` | the short benches of each block at the five crossings of `crossings/crossings.toml` (`CROSSING_VIEW=schematic` for the core's netlist) |
 | `make sweep-quad` | the quad sweep, 4 to 9 instances a transistor, on the schematic at tt |
+| `make model` | fits the Verilog-A model at every corner (`model` bench), runs the noise bench, and records the model's two-tone spectra and LO-power sweeps under `model/records/` |
 | `make layout` | draws `build/layout/core.gds` |
 | `make extract` | DRC, LVS and extraction of the core, then its conversion bench at tt |
 | `make layout-plot` | redraws `doc/core_layout.png` |

@@ -38,6 +38,8 @@ def display_path(path):
 
 def limit_of(record, row_name, bound):
     limits = {row[bound] for row in record.rows if row["row"] == row_name}
+    if not limits:
+        raise RecordError(f"{record.path}: no figures of {row_name}")
     if len(limits) != 1 or not next(iter(limits)):
         raise RecordError(f"{record.path}: no single {bound} limit for {row_name}")
     return float(next(iter(limits)))

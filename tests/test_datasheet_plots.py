@@ -207,3 +207,10 @@ def test_two_drawn_points_fail_the_quad_plot(tmp_path):
 def test_unknown_plot_name_is_refused():
     with pytest.raises(SystemExit):
         datasheet_plots.main(["spectrum"])
+
+
+def test_run_without_mismatch_figures_fails_the_offset_plot(tmp_path):
+    rows = [row for row in signoff_rows() if "mismatch" not in row["row"]]
+    path = write_record(tmp_path / "signoff.csv", "x", RUN, {"run": RUN}, COLUMNS, rows)
+    with pytest.raises(RecordError, match="no figures of offset_trimmed_mismatch"):
+        datasheet_plots.offset_series(read_record(path, COLUMNS))

@@ -1,0 +1,481 @@
+orpine-mixer datasheet
+======================
+
+orpine-mixer is a double-balanced Gilbert-cell downconversion mixer on IHP SG13G2. It converts a
+2.45 GHz RF input with a 2.44 GHz LO to a 10 MHz IF, and it trims its own differential IF offset
+at power-up with a 6-bit successive-approximation loop. It runs from a 3.0 to 3.6 V analog supply
+and a 1.2 V logic supply, from -40 to 85 C.
+
+The RF input enters a transconductor (an npn pair with emitter degeneration and a tail nmos)
+through series mute switches at the pins, with a shunt mute switch across the pair's bases. The
+pair drives a switching quad of npn13G2 devices, and the quad's collectors are the IF outputs,
+each with its rsil load to ``vcc``. An emitter-follower LO buffer AC-couples the LO inputs to the
+quad bases. A bias block turns the 50 uA reference into the bias of every block, with replicas
+that make the quad and pair bases follow the IF drop. A current-steering trim DAC and a clocked
+comparator sit on the IF nodes. The calibration logic runs from the 1.2 V supply, mutes the RF
+input, searches the DAC code on the comparator's decisions and then holds the code.
+
+The core (transconductor with its mute, quad, loads and tail) is drawn, and every figure below
+that names the extracted core comes from its netlist extracted from that drawing. The LO buffer,
+bias, trim DAC and comparator are simulated as schematics.
+
+.. image:: core_layout.png
+   :width: 50%
+
+The drawn core is 163.5 by 172.2 um.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Name
+     - Direction
+     - Domain
+     - Description
+   * - ``vcc``
+     - supply
+     - analog
+     - Analog supply, 3.0 to 3.6 V
+   * - ``vdd_logic``
+     - supply
+     - logic
+     - Logic supply, 1.2 V
+   * - ``vss``
+     - supply
+     - both
+     - Ground of both supplies and the substrate
+   * - ``rf_p``, ``rf_n``
+     - input
+     - analog
+     - Differential RF input. Each pin sits at 0 V through its series mute switch and a 3 kohm
+       return to ``vss``, and the pair's bases are AC-coupled behind them.
+   * - ``lo_in_p``, ``lo_in_n``
+     - input
+     - analog
+     - Differential LO input, AC-coupled to the LO buffer's follower bases
+   * - ``if_p``, ``if_n``
+     - output
+     - analog
+     - Differential IF output, the quad collectors with their loads to ``vcc``
+   * - ``iref``
+     - input
+     - analog
+     - Reference current, 50 uA into the pin, sunk by a diode-connected nmos
+   * - ``clk``
+     - input
+     - logic
+     - Calibration clock, 20 MHz
+   * - ``rst_n``
+     - input
+     - logic
+     - Reset, active low, asserted at once and released on a clock edge
+   * - ``en``
+     - input
+     - logic
+     - Calibration enable. A rising edge starts a calibration.
+   * - ``done``
+     - output
+     - logic
+     - High once a calibration has ended and its code is in use
+   * - ``trim_load``
+     - input
+     - logic
+     - Loads ``trim_in[5:0]`` in place of the search, for production test
+   * - ``trim_in[5:0]``
+     - input
+     - logic
+     - Code loaded by ``trim_load``
+   * - ``trim_code[5:0]``
+     - output
+     - logic
+     - Read-back of the trim code in use
+
+Every logic pin passes through a kit stdcell buffer (``sg13g2_buf_1``) on ``vdd_logic``. The
+ports ``trim_load``, ``trim_in[5:0]`` and ``trim_code[5:0]`` come with the override and read-back
+ports of the calibration logic, and the top-level netlist of this tree does not carry them yet.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Value
+   * - Analog supply ``vcc``
+     - 3.0 to 3.6 V, 3.3 V typical
+   * - Logic supply ``vdd_logic``
+     - 1.2 V, simulated from 1.08 V (with ss devices) to 1.32 V (with ff devices)
+   * - Temperature
+     - -40 to 85 C
+   * - RF input
+     - 2.45 GHz from a 100 ohm differential source
+   * - LO drive
+     - 2.44 GHz, 300 mV peak differential from 100 ohm
+   * - IF load
+     - 10 kohm in parallel with 2 pF from each IF pin to ``vss``
+   * - Reference current
+     - 50 uA into ``iref``
+   * - Calibration clock
+     - 20 MHz with 25 ns high and 25 ns low
+   * - Carrier at the RF pins during calibration
+     - up to -30 dBm, the level at which the offset after calibration is verified
+
+The specification's corners pair the process with the supply and temperature as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - rsil, cmim, npn
+     - ``vcc`` (V)
+     - ``vdd_logic`` (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+   * - ss_cold
+     - ss
+     - wcs
+     - 3.0
+     - 1.08
+     - -40
+   * - ff_hot
+     - ff
+     - bcs
+     - 3.6
+     - 1.32
+     - 85
+
+Five crossings outside these pairings were run once on the extracted core with the short benches
+of each block (Crossings, section Results).
+
+Results
+-------
+
+The figures below come from the CI run of 2026-12-25 on a clean clone of commit 0be8d8d
+(``.ci/run``, which runs ``signoff run`` on the models configuration and on the drawn core's own
+configuration), recorded in ``doc/records/signoff_orpine_mixer.csv`` and
+``doc/records/signoff_core.csv``. Every bench of that run simulates the core extracted from its
+drawing, with the LO buffer, bias, trim DAC and comparator as schematics. signoff labels the
+models configuration's figures "on the schematic" although its core is extracted. No figure
+comes from the model. The Vce row runs each corner at 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - Conversion gain (dB), extracted core
+     - at least 8
+     - 9.38
+     - 9.90
+     - 8.99
+     - met
+   * - Conversion gain of the drawn core's own configuration (dB), extracted core
+     - at least 8
+     - 9.38
+     - 9.90
+     - 8.99
+     - met
+   * - Conversion gain, stretch goal (dB), extracted core
+     - at least 10
+     - 9.38
+     - 9.90
+     - 8.99
+     - missed (stretch)
+   * - IIP3 (dBm), extracted core
+     - at least -8
+     - -0.76
+     - -2.15
+     - -0.45
+     - met
+   * - Whole circuit gain after calibration (dB), extracted core
+     - at least 8
+     - 9.42
+     - 9.96
+     - 9.02
+     - met
+   * - Offset before trim, whole circuit (mV), extracted core
+     - printed
+     - 1.40
+     - 1.32
+     - 1.40
+     - printed
+   * - Offset after calibration, whole circuit, -30 dBm carrier present (mV), extracted core
+     - at most 6
+     - 0.47
+     - 0.45
+     - 0.47
+     - met
+   * - Offset before trim, 12 mismatch samples a corner (mV)
+     - printed
+     - not measured
+     - not measured
+     - not measured
+     - to come from the CI run
+   * - Offset after trim, 12 mismatch samples a corner (mV)
+     - at most 6
+     - not measured
+     - not measured
+     - not measured
+     - to come from the CI run
+   * - Calibration time after an enable at the end of the supply ramp (us), extracted core
+     - at most 1.5
+     - 0.562
+     - 0.563
+     - 0.562
+     - met
+   * - Supply to IF gain, worst of 20 mismatch samples (dB), extracted core
+     - at most -30
+     - -39.3
+     - -39.0
+     - -39.5
+     - met
+   * - Highest npn Vce at 3.6 V, calibration included (V), extracted core
+     - at most 1.5
+     - 1.06
+     - 1.37
+     - 0.88
+     - met
+   * - Supply current at 3.3 V and 27 C (mA), extracted core
+     - at most 10
+     - 8.38
+     -
+     -
+     - met
+   * - SSB noise figure, LPTV estimate (dB), extracted core
+     - at most 14 (stretch)
+     - 14.46
+     - 13.75
+     - 14.79
+     - missed at tt and ff_hot (stretch)
+   * - LO buffer overshoot at the quad bases (%), extracted core
+     - at most 20
+     - 5.20
+     - 5.23
+     - 5.79
+     - met
+   * - IF left by a -30 dBm carrier with the mute on (mV), extracted core
+     - at most 0.87 (project's own row)
+     - 0.254
+     - 0.296
+     - 0.257
+     - met
+   * - Logic bench failures and unknown outputs after reset (Icarus)
+     - 0
+     - 0, 0
+     -
+     -
+     - met
+   * - Tie distance, N+ outside a well (um), drawn core
+     - at most 20
+     - 12.0
+     -
+     -
+     - met
+   * - Wide-metal space, least margin over the rule (um), drawn core
+     - at least 0
+     - 0.265
+     -
+     -
+     - met
+   * - Model gain against the transistors (dB)
+     - at most 1
+     - to come from the CI run
+     - to come from the CI run
+     - to come from the CI run
+     - to come from the CI run
+   * - Setup and hold slack of the routed logic (ns), routing and DRC violations
+     - at least 0, at least 0, 0
+     - to come from the CI run
+     -
+     -
+     - to come from the CI run
+
+The offset rows under mismatch have no figure from this run. The trim search failed to converge
+in ngspice in 15 of its 36 samples (DC or transient solution failed at samples 1 to 4 and 6 to 11
+of ss_cold and at samples 2, 4, 5, 8 and 9 of ff_hot), and signoff records no value for a row
+with a failed sample. The models configuration therefore ended SIGNOFF FAIL, while the drawn
+core's configuration passed. The model and the OpenROAD flow of the logic are not built yet, so
+their rows were not run. The tie-distance and wide-metal rows read the drawn GDS, which is the
+same at every corner.
+
+The five crossings of the specification's ranges were run once outside CI with ``make
+crossings`` on 2026-12-24, on the extracted core with the other blocks as schematics, and are
+recorded in ``doc/records/crossings.csv``. Offsets and supply rejection are the worst of three
+mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - cold_bcs
+     - hot_wcs
+     - cold_3v6_bcs
+   * - Conversion gain (dB)
+     - 9.99
+     - 8.86
+     - 9.51
+     - 9.03
+     - 9.62
+   * - IIP3 (dBm)
+     - -1.88
+     - -0.63
+     - -4.36
+     - 1.94
+     - -4.18
+   * - IF with the mute on (mV)
+     - 0.319
+     - 0.252
+     - 0.553
+     - 0.184
+     - 0.616
+   * - Offset after trim, worst sample (mV)
+     - 0.32
+     - 1.48
+     - 0.44
+     - 1.02
+     - 1.02
+   * - Supply to IF gain, worst sample (dB)
+     - -42.8
+     - -40.5
+     - -42.7
+     - -35.7
+     - -43.7
+
+Every row is met at every crossing. The lowest gain is at ff_hot_3v0 and the lowest IIP3 at
+cold_bcs (Crossings, section Results).
+
+Calibration
+-----------
+
+You start a calibration with a rising edge on ``en`` while ``rst_n`` is high. The logic then
+mutes the RF input, so that a carrier present at the RF pins does not enter the trim, sets the
+code to mid-scale (32), waits one clock cycle for the IF to settle and searches the code one bit a
+clock cycle, most significant bit first. The comparator decides in the low half of each clock
+cycle. After the last bit the code is held, the mute is released and ``done`` rises. You can then
+read the code in use on ``trim_code[5:0]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Rising clock edge
+     - Logic
+     - Comparator in the low half after it
+   * - start
+     - mute on, comparator enabled, code at mid-scale
+     - idle
+   * - start + 1
+     - search begins
+     - decides bit 5
+   * - start + 2 to start + 6
+     - bit 5 to bit 1 kept or cleared, next trial bit set
+     - decides bit 4 to bit 0
+   * - start + 7
+     - bit 0 kept or cleared, ``done`` rises, mute off, comparator disabled
+     - idle
+
+``en`` and the reset release are synchronised to ``clk``, so the start edge is the third rising
+edge after ``en`` rises, or the fifth after reset is released with ``en`` already high. ``done``
+rises on the 10th rising edge after a late ``en`` and on the 12th after an enable at the end of
+the supply ramp, which at 20 MHz is 0.46 and 0.56 us. The specification allows 1.5 us.
+
+You can raise ``en`` as soon as the supplies and the reference have ramped. The bias of the trim
+DAC settles within about 150 ns of the ramp, and an enable at the end of the ramp and one 250 ns
+later end on the same code. The supply current settles later, in about 0.3 us, but the
+differential offset that the search trims settles before the first decision.
+
+One code step moves the differential IF offset by about 1.8 mV, and the code spans 63 steps
+around mid-scale. A half step is held on ``if_n`` while the RF input is muted and moves to
+``if_p`` after, so the residue that the sign-only search leaves is centred on zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Event
+     - Effect
+   * - ``rst_n`` low
+     - Code at mid-scale, mute off, ``done`` low, at once
+   * - ``en`` falls after ``done``
+     - Code and ``done`` are held
+   * - ``en`` falls during a search
+     - On the third rising edge after ``en`` falls, the mute is released and the last completed
+       code (mid-scale if none) is restored. ``done`` stays low.
+   * - ``en`` rises again
+     - A new calibration starts
+   * - ``trim_load`` asserted
+     - ``trim_in[5:0]`` is loaded in place of the search. How ``done`` and the mute behave
+       around a load is to come with the override ports of the calibration logic.
+
+Note that the comparator's clock halves are 25 ns, where the Trim DAC and comparator notes
+(section Comparator) ask for at least 50 ns each. At ss_cold the comparator then carries about
+0.2% of the previous input into the next decision. That is far below one code step, but it can
+end the search one code away (Design notes, section Calibration timing). A slower clock
+lengthens the calibration in proportion.
+
+Curves
+------
+
+Every plot below is drawn by ``make datasheet-plots`` from the committed records under
+``doc/records`` alone, and its last line names the record and the run that made its figures.
+
+Gain and IIP3 at the corners of the specification and at the five crossings, extracted core:
+
+.. image:: plots/gain_iip3.png
+
+The plot of the IF offset before and after trim under mismatch, every sample at every corner
+with the 6 mV limit after trim, is to come from the CI run. The record of the CI run of
+2026-12-25 holds no mismatch offsets (section Results), and ``make datasheet-plots`` fails on it
+rather than draw a part of the samples.
+
+The quad sweep that sized the quad, on the schematic at tt. The drawn quad has six instances a
+transistor, and eight or more draw more than the 10 mA that the specification allows at tt
+(Design notes, section Quad size):
+
+.. image:: plots/quad_sweep.png
+
+The model's two-tone spectrum (tones at 2.450 and 2.451 GHz, -25 dBm each) and its gain, IIP3 and
+noise estimate against LO power are to come from the model's records, which ``make model`` will
+write. No figure of the model is shown here yet.
+
+Records and plots
+-----------------
+
+The figures of this datasheet are kept as generated records, each of which names on its first
+line the command that wrote it and the run that it comes from. You redraw the plots after a new
+run as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - What it does
+   * - ``make record-signoff SIGNOFF_RUN="the CI run of ..."``
+     - Records the ``spec/values.csv`` of every configuration of a finished ``signoff run`` (under
+       ``build/signoff``, or ``SIGNOFF_OUT``) as ``doc/records/signoff_CONFIG.csv``, with the limits
+       of its spec rows
+   * - ``make records``
+     - Transcribes the quad sweep table of the design notes and the crossing table of the
+       crossings note
+   * - ``make datasheet-plots``
+     - Draws the plots under ``doc/plots`` from the records, and fails on a missing or garbled
+       record, the model's included

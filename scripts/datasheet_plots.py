@@ -305,20 +305,26 @@ def main(argv=None):
     if unknown:
         parser.error(f"no plot named {', '.join(unknown)}")
 
-    try:
-        if {"corners", "offsets"} & set(chosen):
-            signoff = read_record(args.records / "signoff_orpine_mixer.csv", SIGNOFF_COLUMNS)
-        if "corners" in chosen:
-            draw_corners(signoff, read_record(args.records / "crossings.csv"), args.out / "gain_iip3.png")
-        if "offsets" in chosen:
-            draw_offsets(signoff, args.out / "offsets.png")
-        if "quad" in chosen:
-            draw_quad(read_record(args.records / "quad_sweep.csv"), args.out / "quad_sweep.png")
-        if "model" in chosen:
-            draw_model(args.model_records / f"two_tone_{MODEL_CORNER}.csv",
-                       args.model_records / f"lo_sweep_{MODEL_CORNER}.csv", args.out / "model.png")
-    except RecordError as error:
-        print(f"datasheet_plots: {error}", file=sys.stderr)
+    signoff = args.records / "signoff_orpine_mixer.csv"
+    jobs = {
+        "corners": lambda: draw_corners(read_record(signoff, SIGNOFF_COLUMNS),
+                                        read_record(args.records / "crossings.csv"), args.out / "gain_iip3.png"),
+        "offsets": lambda: draw_offsets(read_record(signoff, SIGNOFF_COLUMNS), args.out / "offsets.png"),
+        "quad": lambda: draw_quad(read_record(args.records / "quad_sweep.csv"), args.out / "quad_sweep.png"),
+        "model": lambda: draw_model(args.model_records / f"two_tone_{MODEL_CORNER}.csv",
+                                    args.model_records / f"lo_sweep_{MODEL_CORNER}.csv", args.out / "model.png"),
+    }
+
+    # Draw every plot that its records allow, then fail if any could not be drawn
+    failed = []
+    for name in chosen:
+        try:
+            jobs[name]()
+        except RecordError as error:
+            print(f"datasheet_plots: {name}: {error}", file=sys.stderr)
+            failed.append(name)
+    if failed:
+        print(f"datasheet_plots: not drawn: {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -214,3 +214,12 @@ def test_run_without_mismatch_figures_fails_the_offset_plot(tmp_path):
     path = write_record(tmp_path / "signoff.csv", "x", RUN, {"run": RUN}, COLUMNS, rows)
     with pytest.raises(RecordError, match="no figures of offset_trimmed_mismatch"):
         datasheet_plots.offset_series(read_record(path, COLUMNS))
+
+
+def test_other_plots_are_drawn_when_one_record_is_missing(records, tmp_path, capsys):
+    out = tmp_path / "plots"
+    status = datasheet_plots.main(["--records", str(records), "--model-records", str(tmp_path / "absent"),
+                                   "--out", str(out)])
+    assert status == 1
+    assert sorted(path.name for path in out.iterdir()) == ["gain_iip3.png", "offsets.png", "quad_sweep.png"]
+    assert "not drawn: model" in capsys.readouterr().err

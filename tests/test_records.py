@@ -247,4 +247,8 @@ def test_committed_records_read_back():
     for name in ("quad_sweep.csv", "crossings.csv"):
         record = read_record(ROOT / "doc" / "records" / name)
         assert record.command == "python3 scripts/record_tables.py"
-        assert record.run.endswith("of 2026-12-24")
+        assert record.run.startswith("make ") and record.notes["view"]
+    for name in ("signoff_orpine_mixer.csv", "signoff_core.csv"):
+        record = read_record(ROOT / "doc" / "records" / name, record_figures.COLUMNS)
+        assert record.command.startswith("python3 scripts/record_figures.py")
+        assert record.run and record.notes["view"]

@@ -16,6 +16,7 @@ include layout/layout.mk
 include model/model.mk
 include sweep/sweep.mk
 include crossings/crossings.mk
+include doc/doc.mk
 
 .PHONY: all setup typical corners test pytest signoff pending clean
 

@@ -137,7 +137,7 @@ def quad_series(quad):
 
 
 def read_model_record(path, columns):
-    """Comment lines, then a CSV table of numbers with the columns given."""
+    """Comment lines, then a CSV table of numbers that holds at least the columns given."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such model record; run make model first")
@@ -148,16 +148,18 @@ def read_model_record(path, columns):
     if not comments or "generated" not in comments[0].lower():
         raise RecordError(f"{path}: the first line does not say how the record was generated")
     table = list(csv.reader(lines))
-    if not table or table[0] != columns:
+    if not table or not set(columns) <= set(table[0]):
         found = ",".join(table[0]) if table else "nothing"
         raise RecordError(f"{path}: columns {found}, expected {','.join(columns)}")
     if len(table) < 3:
         raise RecordError(f"{path}: fewer than two points")
+    header = table[0]
     data = {name: [] for name in columns}
     for number, cells in enumerate(table[1:], start=len(comments) + 2):
-        if len(cells) != len(columns):
-            raise RecordError(f"{path}, line {number}: {len(cells)} fields, expected {len(columns)}")
-        for name, cell in zip(columns, cells):
+        if len(cells) != len(header):
+            raise RecordError(f"{path}, line {number}: {len(cells)} fields, expected {len(header)}")
+        for name in columns:
+            cell = cells[header.index(name)]
             try:
                 value = float(cell)
             except ValueError:

@@ -34,26 +34,26 @@ every bench simulates it extracted. The LO buffer, bias, trim DAC and comparator
 ## Results
 
 Figures from the CI run of `.ci/run` on a clean clone of this tree (`signoff run` of
-`signoff/orpine_mixer.toml` and `signoff/core.toml`, 2026-12-24). Every bench simulates the core
-extracted from its drawing, with the LO buffer, bias, trim DAC and comparator as schematics.
-ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C; the Vce row runs each corner
-at 3.6 V. Under mismatch the figure is the worst sample.
+`signoff/orpine_mixer.toml` and `signoff/core.toml`, 2026-12-25, 1332 s). Every bench simulates
+the core extracted from its drawing, with the LO buffer, bias, trim DAC and comparator as
+schematics. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C; the Vce row runs
+each corner at 3.6 V. Under mismatch the figure is the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Conversion gain (`conversion`), extracted core | at least 8 dB | 9.38 | 9.90 | 8.99 | met |
 | Conversion gain of the drawn core alone (`core_gain`, `signoff/core.toml`) | at least 8 dB | 9.38 | 9.90 | 8.99 | met |
 | Conversion gain, stretch | at least 10 dB | 9.38 | 9.90 | 8.99 | missed (stretch) |
-| IIP3 (`two_tone`) | at least -8 dBm | -0.75 | -2.15 | -0.44 | met |
-| Whole circuit gain after calibration (`whole`) | at least 8 dB | 9.41 | 9.96 | 9.01 | met |
+| IIP3 (`two_tone`) | at least -8 dBm | -0.76 | -2.15 | -0.45 | met |
+| Whole circuit gain after calibration (`whole`) | at least 8 dB | 9.42 | 9.96 | 9.02 | met |
 | Offset before trim, whole circuit | printed | 1.40 mV | 1.32 mV | 1.40 mV | printed |
-| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.48 | 0.44 | 0.48 | met |
+| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.47 | 0.45 | 0.47 | met |
 | Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 11.26 mV | up to 20.91 mV | up to 4.42 mV | printed |
-| Offset after trim, 12 samples a corner | at most 6 mV | 1.80 | 1.68 | 2.06 | met |
+| Offset after trim, 12 samples a corner | at most 6 mV | 1.80 | 1.69 | 2.06 | met |
 | IF left by the carrier with the mute on (`mute`, own row) | at most 0.87 mV | 0.25 | 0.30 | 0.26 | met |
 | Calibration time, enable at the end of the supply ramp | at most 1.5 us | 0.562 | 0.563 | 0.562 | met |
-| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -41.7 | -40.9 | -42.0 | met |
-| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 0.97 | 1.38 | 0.88 | met |
+| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -39.3 | -39.0 | -39.5 | met |
+| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 1.06 | 1.37 | 0.88 | met |
 | Supply current at 3.3 V, 27 C | at most 10 mA | 8.38 | | | met |
 | SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 14.46 | 13.75 | 14.79 | missed (stretch) |
 | LO buffer overshoot (`lo_step`) | at most 20 % | 5.20 | 5.23 | 5.79 | met |
@@ -69,22 +69,16 @@ CROSSING_VIEW=schematic`, 2026-12-24), so extraction takes 0.02 to 0.21 dB. The 
 `doc/crossings.rst` add five corners outside CI, where the worst extracted gain is 8.86 dB and the
 worst IIP3 -4.36 dBm.
 
-The `whole` rows come from `signoff sim signoff/orpine_mixer.toml whole --corner CORNER` on the
-same tree with the calibration that decides one bit a clock cycle (2026-12-24), not from the CI
-run, which read 9.42, 9.96 and 9.02 dB, 0.47, 0.43 and 0.47 mV after trim and 1.012, 1.013 and
-1.012 us with two cycles a bit. The other `whole` figures read the same. signoff labels these
-runs "on the schematic", but the core is extracted from its drawing as in CI.
-
-The whole bench also prints the power-up settling time, from the end of the supply ramp until the
-supply current stays within 1% of its final value: 0.69, 0.76 and 0.61 us at tt, ss_cold and
-ff_hot. The calibration ends 0.56 us after the ramp, before the supply current has settled, so the
-bench reads the supply current over the last IF period before a second reset at 1.28 us and fails
-the run unless it has settled there. The offset before trim is read after that reset.
+The calibration decides one bit a clock cycle and ends 0.56 us after an enable at the end of the
+supply ramp. The whole bench also prints the power-up settling time, from the end of the supply
+ramp until the supply current stays within 1% of its final value: 0.31, 0.33 and 0.28 us at tt,
+ss_cold and ff_hot. It reads the supply current over the last IF period before a second reset
+and fails the run unless the current has settled there, and it reads the offset before trim
+after that reset.
 
 The offset rows under mismatch take 12 fixed-seed samples at each corner, and the supply
-rejection 20. The extracted netlist numbers its devices differently from the schematic, so the
-same seeds draw different mismatch than in the first cut. The model and the OpenROAD flow of the
-logic are not built yet, so no figure here comes from the model; see `signoff/pending`.
+rejection 20. The model and the OpenROAD flow of the logic are not built yet, so no figure here
+comes from the model; see `signoff/pending`.
 
 ## CPU time of each bench
 
@@ -93,26 +87,23 @@ with every core loaded, which is its CPU time to within the load.
 
 | Bench | Runs in `signoff run` | Seconds a run | What one run is |
 |---|---|---|---|
-| `conversion` | 3, and 3 more in `signoff/core.toml` | 283 to 374 | 150 ns transient, 10 ps steps, KLU, and the DC point |
-| `mute` | 3 | 216 to 317 | the conversion stimulus, 150 ns, with the mute held on |
-| `two_tone` | 3 | 472 to 561 | 250 ns transient with two RF tones, 5 ps steps |
-| `whole` | 6 (each corner at its supply and at 3.6 V) | to be timed | 0.895 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion until the supply current has settled, then a second reset for the offset before trim |
-| `trim_search` | 36 (12 samples a corner) | 75 to 133 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
+| `conversion` | 3, and 3 more in `signoff/core.toml` | 125 to 149 | 150 ns transient, 10 ps steps, KLU, and the DC point |
+| `mute` | 3 | 69 to 80 | the conversion stimulus, 150 ns, with the mute held on |
+| `two_tone` | 3 | 311 to 321 | 250 ns transient with two RF tones, 5 ps steps |
+| `whole` | 6 (each corner at its supply and at 3.6 V) | 348 to 606 | 0.895 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion until the supply current has settled, then a second reset for the offset before trim |
+| `trim_search` | 36 (12 samples a corner) | 62 to 211 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
 | `psrr` | 60 (20 samples a corner) | 1 to 4 | AC at the DC point |
-| `noise` | 3 | 49 to 92 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
-| `lo_step` | 3 | 21 to 31 | 10 ps differential LO step |
+| `noise` | 3 | 35 to 67 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
+| `lo_step` | 3 | 13 to 15 | 10 ps differential LO step |
 | `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
-| `layout_rules` | 3 | a few | tie distance and wide-metal spaces on the drawn GDS |
+| `layout_rules` | 3 | 35 to 37 | tie distance and wide-metal spaces on the drawn GDS |
 
-The `whole` row comes from the `signoff sim` runs named under the results, three at a time on the
-same 8 cores beside other simulations. With the earlier logic and without the KLU solver, the CI
-run took 724 to 1318 s a run.
-
-The CI run took 36 minutes of wall time (2180 s), and a second CI run of the same tree with only
-these documents changed took 32 minutes (1904 s) and gave the same figures. The models configuration's spec check took
-1960 s and its fault 188 s, and the core's configuration ran beside it. `whole` is slowest at
-ss_cold (1318 s). Its three runs at 3.6 V start only after the 36 trim-search samples and the 60
-supply-rejection samples, 1092 s into the check, and they end it.
+The CI run took 22 minutes of wall time (1332 s), against 32 to 36 minutes before the cuts of
+the design notes (sections Shorter benches and the KLU solver, and Calibration timing). The
+models configuration's spec check took 1202 s and its fault 89 s, and the core's configuration
+ran beside it. The three `whole` runs at 3.6 V start only after the 36 trim-search samples and
+the 60 supply-rejection samples, about 13 minutes into the check, and they end it. Other work on
+the machine shared the cores for part of the run.
 
 ## The two commands
 

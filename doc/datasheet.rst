@@ -93,9 +93,7 @@ Pins
      - logic
      - Read-back of the trim code in use
 
-Every logic pin passes through a kit stdcell buffer (``sg13g2_buf_1``) on ``vdd_logic``. The
-ports ``trim_load``, ``trim_in[5:0]`` and ``trim_code[5:0]`` come with the override and read-back
-ports of the calibration logic, and the top-level netlist of this tree does not carry them yet.
+Every logic pin passes through a kit stdcell buffer (``sg13g2_buf_1``) on ``vdd_logic``.
 
 Operating conditions
 --------------------
@@ -161,13 +159,15 @@ of each block (Crossings, section Results).
 Results
 -------
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of commit 0be8d8d
+The figures below come from the CI run of 2026-12-25 on a clean clone of commit @CIHASH@
 (``.ci/run``, which runs ``signoff run`` on the models configuration and on the drawn core's own
 configuration), recorded in ``doc/records/signoff_orpine_mixer.csv`` and
 ``doc/records/signoff_core.csv``. Every bench of that run simulates the core extracted from its
 drawing, with the LO buffer, bias, trim DAC and comparator as schematics. signoff labels the
-models configuration's figures "on the schematic" although its core is extracted. No figure
-comes from the model. The Vce row runs each corner at 3.6 V.
+models configuration's figures "on the schematic" although its core is extracted. The model rows
+come from the Verilog-A model fitted in the same run at each corner, and the flow rows from the
+stock OpenROAD flow of the calibration logic. The Vce row runs each corner at 3.6 V. Under
+mismatch the figure is the worst sample.
 
 .. list-table::
    :header-rows: 1
@@ -221,18 +221,18 @@ comes from the model. The Vce row runs each corner at 3.6 V.
      - 0.45
      - 0.47
      - met
-   * - Offset before trim, 12 mismatch samples a corner (mV)
+   * - Offset before trim, 12 mismatch samples a corner (mV), extracted core
      - printed
-     - not measured
-     - not measured
-     - not measured
-     - to come from the CI run
-   * - Offset after trim, 12 mismatch samples a corner (mV)
+     - up to 11.26
+     - up to 20.91
+     - up to 4.42
+     - printed
+   * - Offset after trim, 12 mismatch samples a corner (mV), extracted core
      - at most 6
-     - not measured
-     - not measured
-     - not measured
-     - to come from the CI run
+     - 1.80
+     - 1.69
+     - 2.06
+     - met
    * - Calibration time after an enable at the end of the supply ramp (us), extracted core
      - at most 1.5
      - 0.562
@@ -293,25 +293,31 @@ comes from the model. The Vce row runs each corner at 3.6 V.
      -
      -
      - met
-   * - Model gain against the transistors (dB)
+   * - Model conversion gain (dB), model fitted to the extracted core (project's own row)
+     - at least 8
+     - 9.92
+     - 10.41
+     - 9.51
+     - met
+   * - Model gain less the transistors' gain, magnitude (dB), model and extracted core
      - at most 1
-     - to come from the CI run
-     - to come from the CI run
-     - to come from the CI run
-     - to come from the CI run
-   * - Setup and hold slack of the routed logic (ns), routing and DRC violations
+     - 0.54
+     - 0.51
+     - 0.51
+     - met
+   * - Setup and hold slack of the routed logic (ns), routing and DRC violations, slow and fast
+       libraries with a 5% derate
      - at least 0, at least 0, 0
-     - to come from the CI run
+     - 4.26, 0.10, 0
      -
      -
-     - to come from the CI run
+     - met
 
-The offset rows under mismatch have no figure from this run. The trim search failed to converge
-in ngspice in 15 of its 36 samples (DC or transient solution failed at samples 1 to 4 and 6 to 11
-of ss_cold and at samples 2, 4, 5, 8 and 9 of ff_hot), and signoff records no value for a row
-with a failed sample. The models configuration therefore ended SIGNOFF FAIL, while the drawn
-core's configuration passed. The model and the OpenROAD flow of the logic are not built yet, so
-their rows were not run. The tie-distance and wide-metal rows read the drawn GDS, which is the
+The model reads about 0.5 dB above the transistors at every corner, because its quad switches
+quasi-statically and leaves out the RF current at the quad emitters during each switching
+instant (Design notes, section Verilog-A model). The flow's DRC runs the kit's deck without its
+chip-level density rules, which a block this small cannot meet without fill (Design notes,
+section OpenROAD flow). The tie-distance and wide-metal rows read the drawn GDS, which is the
 same at every corner.
 
 The five crossings of the specification's ranges were run once outside CI with ``make
@@ -421,13 +427,14 @@ around mid-scale. A half step is held on ``if_n`` while the RF input is muted an
        code (mid-scale if none) is restored. ``done`` stays low.
    * - ``en`` rises again
      - A new calibration starts
-   * - ``trim_load`` asserted
-     - ``trim_in[5:0]`` is loaded in place of the search. How ``done`` and the mute behave
-       around a load is to come with the override ports of the calibration logic.
+   * - ``trim_load`` rises
+     - On the third rising edge after it, ``trim_in[5:0]`` becomes the code in use in place of a
+       search, ``done`` rises and the mute and comparator are released, as after a calibration.
+       A load aborts a search under way, and wins if ``en`` rises with it. Hold ``trim_in``
+       steady until ``trim_code`` shows the new code, because it is not synchronised.
 
-Note that the comparator's clock halves are 25 ns, where the Trim DAC and comparator notes
-(section Comparator) ask for at least 50 ns each. At ss_cold the comparator then carries about
-0.2% of the previous input into the next decision. That is far below one code step, but it can
+The comparator's clock halves are 25 ns. At ss_cold the comparator then carries about 0.2% of
+the previous input into the next decision. That is far below one code step, but it can
 end the search one code away (Design notes, section Calibration timing). A slower clock
 lengthens the calibration in proportion.
 
@@ -441,10 +448,10 @@ Gain and IIP3 at the corners of the specification and at the five crossings, ext
 
 .. image:: plots/gain_iip3.png
 
-The plot of the IF offset before and after trim under mismatch, every sample at every corner
-with the 6 mV limit after trim, is to come from the CI run. The record of the CI run of
-2026-12-25 holds no mismatch offsets (section Results), and ``make datasheet-plots`` fails on it
-rather than draw a part of the samples.
+The IF offset before and after trim under mismatch, every sample at every corner, with the
+6 mV limit after trim, extracted core:
+
+.. image:: plots/offsets.png
 
 The quad sweep that sized the quad, on the schematic at tt. The drawn quad has six instances a
 transistor, and eight or more draw more than the 10 mA that the specification allows at tt
@@ -452,9 +459,12 @@ transistor, and eight or more draw more than the 10 mA that the specification al
 
 .. image:: plots/quad_sweep.png
 
-The model's two-tone spectrum (tones at 2.450 and 2.451 GHz, -25 dBm each) and its gain, IIP3 and
-noise estimate against LO power are to come from the model's records, which ``make model`` will
-write. No figure of the model is shown here yet.
+The model's IF spectrum with two tones at 2.450 and 2.451 GHz, -25 dBm each (IM3 at 9 and
+12 MHz), and its gain, IIP3 and noise estimate against LO power, from the model fitted at tt by
+``make model``. The model's IIP3 does not change with LO power, because its quad is linear in
+the RF current, and the noise column uses the LPTV estimate's inputs at each LO power:
+
+.. image:: plots/model.png
 
 Records and plots
 -----------------

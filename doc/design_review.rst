@@ -150,8 +150,11 @@ table gives its fix and the run that covers it.
      - A circuit slip that the block benches see is followed by the model's fit, so a fault aimed
        at ``model_agreement`` is never caught.
      - serious
-     - The model gets a gain row of its own, and the model fault is aimed at it.
-     - Comes with the model, listed on ``signoff/pending``.
+     - The model gets a gain row of its own (``model_gain``, ``model.gain_db`` at least 8 dB at
+       every corner), and the model fault is aimed at it: the emitter resistors drawn at half
+       their width, in the netlist and the drawing alike. The model then reads 5.14 dB and the
+       transistors 4.58 dB at tt, so ``model_agreement`` still holds and ``model_gain`` fails.
+     - The ``emitter_width`` fault of ``signoff/orpine_mixer.toml`` in every CI run.
    * - U4
      - Sizing, crossings and CI runs left too little time for the layout.
      - serious

@@ -115,8 +115,9 @@ make test        # installs, builds from source, runs pytest, then signoff run o
 ```
 
 Both need ngspice with d_cosim, Icarus Verilog 13 (in /usr/local/bin, ahead of the system's 12),
-Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`. The
-Python packages (numpy, pytest, klayout) go into a virtual environment under `build/venv`.
+Yosys, OpenVAF, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, the IHP SG13G2 kit
+under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`. The Python packages (numpy,
+scipy, pytest, klayout, matplotlib) go into a virtual environment under `build/venv`.
 The core is drawn with `$PYTHON_EXE` where it is set, or else with that environment's klayout.
 `.ci/run` installs make and python3-venv where they are missing, checks for the rest and calls
 `make test`.
@@ -132,6 +133,10 @@ Other targets, run outside CI:
 | `make layout` | draws `build/layout/core.gds` |
 | `make extract` | DRC, LVS and extraction of the core, then its conversion bench at tt |
 | `make layout-plot` | redraws `doc/core_layout.png` |
+| `make record-signoff SIGNOFF_RUN="..."` | records the figures of a finished `signoff run` under `doc/records/` |
+| `make records` | records the quad sweep and crossing tables of the documents under `doc/records/` |
+| `make datasheet-plots` | draws the datasheet's plots under `doc/plots/` from the records alone |
+| `make logic-check`, `make logic-demo` | the logic bench and reset test in Icarus, and a short d_cosim run of the logic in ngspice |
 
 ## Sign-off
 
@@ -145,6 +150,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 - `circuit/`: one block a file (`gm`, `quad`, `core`, `lo_buffer`, `bias`, `trim_dac`,
   `comparator`) and the two top levels.
 - `logic/`: `cal_sar.sv`, its d_cosim wrapper `cal_cosim.sv`, the logic bench and reset test.
+- `flow/`: the stock OpenROAD flow of `cal_sar` on the ihp-sg13g2 platform and the `flow` bench's
+  report reader.
+- `model/`: the Verilog-A model `orpine_mixer.va`, its wrapper in place of the analog blocks,
+  `make model` and its records.
 - `benches/`: one ngspice deck or command for each transistor row, and their post scripts.
 - `scripts/`: the measurements (coherent tone amplitude, gain, IIP3, offset, calibration time,
   the LPTV noise estimate), tested under `tests/`.
@@ -154,5 +163,6 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
   (`core.toml`, with the tie-distance and wide-metal rules of `scripts/layout_rules.py`), the
   locked limits and the pending list.
 - `tests/faults/`: the planted faults, each a patch applied to a copy by `signoff run`.
-- `doc/`: the design review table, the design notes, the crossing table and the trim DAC and
-  comparator notes.
+- `doc/`: the datasheet, the design review table, the design notes, the crossing table, the trim
+  DAC and comparator notes, the records of figures (`doc/records/`) and the datasheet's plots
+  (`doc/plots/`).

@@ -141,7 +141,7 @@ xcore rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail 0 vdd_logic vcc 0 core
 vif_p if_p 0 dc {{0.68*vdd}}
 vif_n if_n 0 dc {{0.68*vdd}}
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * quad sweep: base voltage and transconductance at each hold
 {hold_points}

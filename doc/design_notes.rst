@@ -1172,6 +1172,16 @@ about 15 ps, so a 10 ps step read its gain 0.09 dB low at tt, while 1 ps reads 0
 parameter. It fails on any ngspice error, an unread or non-finite figure, or a fit that misses
 its data (3% rms for the quad sweep and the load, 5% for the two-tone limit).
 
+The held transconductor deck runs on ngspice's default sparse solver, while the other decks name
+``klu``. In the CI run of 2026-12-25 on a clean clone of a9ee4f1, the planted ``emitter_width``
+fault (R_E doubled) left the ``model`` bench without a figure at ff_hot: its operating point at
+the largest hold (150 mV a side) failed under KLU, after gmin and source stepping, and the
+fault was not counted as caught. The sparse solver finds that point, and the deck takes 12 s
+either way. A copy of the faulted tree then read 4.84 dB of model gain at ff_hot (missed, as the
+fault should), and the unfaulted tree read 9.509 dB model and 8.995 dB transistor gain there,
+the figures of ``make model`` below (``signoff sim signoff/orpine_mixer.toml model --corner
+ff_hot``, both runs).
+
 Results
 ~~~~~~~
 

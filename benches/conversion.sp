@@ -14,7 +14,7 @@ rmute 0 mute 50
 * emitter resistor replica at the drop it sees, for the tail current
 * Take the current from net voltages, because extraction renumbers the tail device. Keep it equal to xre_p of gm.spice.
 vre_ref re_ref 0 0.09
-xre_ref re_ref 0 0 rsil w=2u l=42u
+xre_ref re_ref 0 0 rsil w=2u l=37.8u
 
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1
@@ -26,7 +26,7 @@ xcje4 0 cje_b cje_e 0 npn13G2 Nx=10
 xcje5 0 cje_b cje_e 0 npn13G2 Nx=10
 xcje6 0 cje_b cje_e 0 npn13G2 Nx=10
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * measure Cje at the LO frequency
 ac lin 1 2.44g 2.44g

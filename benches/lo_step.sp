@@ -38,7 +38,7 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(xdut.lo_p) v(xdut.lo_n)
 tran 0.5p 2.3n 0 0.5p

@@ -94,7 +94,7 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * differential impedance of the IF nodes at mid-scale
 ac {load_points}
@@ -192,7 +192,7 @@ rif_n if_n 0 10k
 cif_p if_p 0 2p
 cif_n if_n 0 2p
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(lo_src_p) v(lo_in_p) v(lo_in_n) v(lo_p) v(lo_n)
 tran {lo_step} {lo_stop} 0 {lo_step}
@@ -213,7 +213,7 @@ TRANSISTOR_DECK = """transistor conversion, 2.45 GHz RF at -30 dBm to 10 MHz IF
 .include {root}/benches/conversion_stimulus.spice
 rmute 0 mute 50
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) i(vcc)
 tran {step} {stop} 0 {step}

@@ -70,7 +70,7 @@ xdut vcc vdd_logic 0 rf_p rf_n lo_in_p lo_in_n if_p if_n iref clk rst_n en done
 + trim_code0 trim_code1 trim_code2 trim_code3 trim_code4 trim_code5 orpine_mixer
 
 * No interp: with a maximum step above the print step, ngspice wrote garbled waveforms.
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 * Restore the default trtol, which ngspice lowers to 1 in any deck with XSPICE devices.
 set xtrtol=7

@@ -19,8 +19,8 @@ xcd_ef vb_ef vss cap_cmim w=36.5u l=36.5u
 * load replica for the quad base dc
 * Two load units in series carry half of one IF node's current, and 20 kohm stands for the
 * half of the 10 kohm user load, so vb_lo copies the IF dc across rsil corners and supply.
-xrr_1 vcc rep_mid vss rsil w=1u l=180.8u
-xrr_2 rep_mid vb_lo vss rsil w=1u l=180.8u
+xrr_1 vcc rep_mid vss rsil w=1u l=195.3u
+xrr_2 rep_mid vb_lo vss rsil w=1u l=195.3u
 xrallow vb_lo vss vss rppd w=0.5u l=38.6u
 xcd_lo vb_lo vss cap_cmim w=36.5u l=36.5u
 

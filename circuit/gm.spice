@@ -31,9 +31,10 @@ xsh base_p mute_hv base_n vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p p
 xq_p out_p base_p e_p vss npn13G2 Nx=10
 xq_n out_n base_n e_n vss npn13G2 Nx=10
 
-* emitter degeneration, 150 ohm rsil, ratio-matched to the loads
-xre_p e_p tail vss rsil w=2u l=42u
-xre_n e_n tail vss rsil w=2u l=42u
+* emitter degeneration, 135 ohm rsil, ratio-matched to the loads
+* 125 ohm met 10 dB as well but left 1.6 dB of IIP3 margin at cold_bcs; 150 ohm gave 9.0 dB at ff_hot.
+xre_p e_p tail vss rsil w=2u l=37.8u
+xre_n e_n tail vss rsil w=2u l=37.8u
 
 * mute level shifter, 1.2 V logic to vcc
 * The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and

@@ -121,6 +121,9 @@ on-resistance, and the two crossings read 0.553 mV and 0.616 mV (Crossings, sect
 Gain margin
 -----------
 
+This section records the design with R_E at 150 ohm and the loads at 1.25 kohm. The section
+Stretch gain below changed both, and its tables hold the figures of the design as it stands.
+
 The extracted core must hold the specification's 8 dB at every corner, and the drawn core reads
 up to 0.23 dB below its netlists (hot_wcs). The schematic is therefore held to a working target of at
 least 9 dB of gain and at least -6 dBm of IIP3 at the three corners and at each crossing of the
@@ -161,7 +164,8 @@ gain by only 0.13 dB between ff_hot_3v0 and ff_hot. The lowest IIP3 is
 at cold_bcs (-5.11 dBm), and cold_3v6_bcs reads 0.12 dB higher.
 
 Both targets hold with the sizes as drawn, 0.07 dB above 9 dB and 0.89 dB above -6 dBm, so no
-attempt is recorded. The gain-setting sizes (R_E, R_L, I_Q, the quad) are those of the first cut. The record of the design as it stands:
+attempt is recorded. The gain-setting sizes (R_E, R_L, I_Q, the quad) were those of the first cut. The record of
+that design:
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +774,8 @@ The table gives three samples a corner from ``signoff sim signoff/orpine_mixer.t
 Shorter benches and the KLU solver
 ----------------------------------
 
-Every transient bench now names ``klu`` on its ``.options`` line. On the extracted core at tt,
+The transient benches named ``klu`` on their ``.options`` line for a time (see the end of this
+section for why they no longer do). On the extracted core at tt,
 KLU gave the same figures as ngspice's default sparse solver to six digits in conversion (gain
 9.37509 dB), two_tone (IIP3 -0.75881 dBm), trim_search (two samples, every printed figure) and a
 whole 1.335 us ``whole`` run (gain 9.41712 dB, 0.46954 mV after trim), and took 7 to 25% less
@@ -791,6 +796,16 @@ only 12% of the points. ``perf`` on a 120 ns run at tt put about a third of the 
 PSP103 evaluation of the MOS devices. A copy of the deck with the comparator's 128 preamplifier
 instances cut to 16 (a cost probe, since the pair needs its 64 draws a side for matching) ran a
 fifth faster.
+
+KLU did not always find the operating point that the sparse solver finds. With R_E at 135 ohm and
+the loads at 1.35 kohm (section Stretch gain), the conversion deck on the schematic core at
+hot_wcs stopped with "Transient op failed, timestep too small" after gmin and source stepping,
+and the same deck without ``klu`` ran to the end. The model bench's held transconductor deck
+failed the same way at ff_hot with R_E doubled (section Verilog-A model). Then the two-tone
+deck on the extracted core at cold_bcs failed in the same way. A bench that cannot find its
+operating point at a corner that the specification allows is of no use there, so every bench and
+every deck of the model bench runs on ngspice's default sparse solver again, and the time that
+KLU saved is given back (the README's table of CPU time is from a run without it).
 
 Trim DAC and comparator in the noise estimate
 ---------------------------------------------
@@ -1172,15 +1187,16 @@ about 15 ps, so a 10 ps step read its gain 0.09 dB low at tt, while 1 ps reads 0
 parameter. It fails on any ngspice error, an unread or non-finite figure, or a fit that misses
 its data (3% rms for the quad sweep and the load, 5% for the two-tone limit).
 
-The held transconductor deck runs on ngspice's default sparse solver, while the other decks name
-``klu``. In the CI run of 2026-12-25 on a clean clone of a9ee4f1, the planted ``emitter_width``
+The bench's decks run on ngspice's default sparse solver. In the CI run of 2026-12-25 on a clean clone of a9ee4f1, the planted ``emitter_width``
 fault (R_E doubled) left the ``model`` bench without a figure at ff_hot: its operating point at
 the largest hold (150 mV a side) failed under KLU, after gmin and source stepping, and the
 fault was not counted as caught. The sparse solver finds that point, and the deck takes 12 s
 either way. A copy of the faulted tree then read 4.84 dB of model gain at ff_hot (missed, as the
 fault should), and the unfaulted tree read 9.509 dB model and 8.995 dB transistor gain there,
-the figures of ``make model`` below (``signoff sim signoff/orpine_mixer.toml model --corner
-ff_hot``, both runs).
+the figures of ``make model`` with R_E at 150 ohm and the loads at 1.25 kohm (``signoff sim
+signoff/orpine_mixer.toml model --corner ff_hot``, both runs). The other decks of the bench went
+back to the sparse solver as well, for the reason of the section Shorter benches and the KLU
+solver.
 
 Results
 ~~~~~~~

@@ -27,8 +27,9 @@ run that covers it. No limit was eased.
      - The IIP3 budget left out the quad's own IM3 and the rsil crossing (0.68 times nominal
        at bcs and -40 C), where the pair alone gave -7.5 dBm.
      - serious
-     - Both terms budgeted, R_E of 150 ohm, a large IF drop kept safe by replica biasing.
-       A 200 ohm shunt termination is the reserve.
+     - Both terms budgeted, R_E of 150 ohm (135 ohm since the stretch gain change of the design
+       notes, with -5.89 dBm at cold_bcs on the schematic), a large IF drop kept safe by
+       replica biasing. A 200 ohm shunt termination is the reserve.
      - ``two_tone`` at every corner. The rsil crossings are runs outside CI.
    * - R3
      - Base biases were a fixed current times an absolute resistor. With rsil at the fast,
@@ -48,8 +49,9 @@ run that covers it. No limit was eased.
      - The CPU time of the whole bench and of CI was understated.
      - serious
      - The whole bench is cut to 0.895 us: the logic decides one bit a clock cycle, and the
-       follower sinks' bias settles in about 0.3 us. Every transient deck uses KLU, and the
-       conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
+       follower sinks' bias settles in about 0.3 us. The transient decks ran on KLU until it
+       lost operating points at the crossings (design notes, Shorter benches and the KLU
+       solver), and the conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
        The trim search runs the LO only in its two offset transients. The CPU time of each
        bench is recorded in the README.
      - CPU time in the README's results.

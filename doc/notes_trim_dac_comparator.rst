@@ -30,8 +30,8 @@ width, so bit k sees the same spread as 2^k separate unit cells, and the netlist
 three times faster than one with 63 separate cells, which the first cut had.
 
 When ``trimK`` is high, the 2^k cells of bit k pull on ``if_p``. When it is low, they pull on
-``if_n``. The differential offset that the DAC adds is therefore about (63 - 2 code) x 0.8 mV,
-and one code step moves it by 1.6 mV. The half-unit cell (two unit sources in series) sits on
+``if_n``. The differential offset that the DAC adds is therefore about (63 - 2 code) x 0.87 mV,
+and one code step moves it by 1.74 mV (1.35 kohm loads). The half-unit cell (two unit sources in series) sits on
 ``if_n`` while ``mute`` is high and moves to ``if_p`` when ``mute`` falls. This shifts the
 residue by half a step after the search, so the sign-only search rounds instead of truncating.
 
@@ -160,7 +160,9 @@ Results
 -------
 
 Trim search at tt, 12 mismatch samples, schematic, from the CI run of ``signoff run
-signoff/orpine_mixer.toml`` on a clean clone (sample standard deviation):
+signoff/orpine_mixer.toml`` on a clean clone (sample standard deviation), made with the loads
+at 1.25 kohm, before the change of the design notes (section Stretch gain), which makes the
+step about 7% larger:
 
 .. list-table:: Trim search at tt
    :header-rows: 1

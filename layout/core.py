@@ -12,10 +12,10 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # Sizes, as in the core's netlists
 QUAD_COUNT = 6
 NPN_NX = 10
-LOAD_LENGTH = 180.8
+LOAD_LENGTH = 195.3
 LOAD_WIDTH = 1.0
 LOAD_SEGMENTS = 5
-RE_LENGTH = 42.0
+RE_LENGTH = 37.8
 RE_WIDTH = 2.0
 TAIL_WIDTH = 240.0
 TAIL_LENGTH = 1.0

@@ -117,32 +117,35 @@ specification, and the supply current limit holds at tt alone.
 Results
 -------
 
-The table below is from ``make crossings`` on 2026-12-24, on the extracted core with the LO
-buffer, bias, trim DAC and comparator as schematics, after the shunt mute switch was widened (see
-below). Each run was made once. Offsets and supply rejection are the worst of seeds 1 to 3. Note
-that signoff sim prints these rows as met or missed "on the schematic" although each run's
+The table below is from ``make crossings`` on 2026-12-25, on the extracted core with the LO
+buffer, bias, trim DAC and comparator as schematics, with R_E at 135 ohm and the loads at
+1.35 kohm (design notes, section Stretch gain) and every bench on ngspice's default sparse solver.
+The runs went seven at a time (``make -j7`` on the runs' own targets, then
+``crossings/crossings_table.py``), since the KLU solver had stopped the first try at
+cold_bcs. Each run was made once. Offsets and supply rejection are the worst of seeds 1 to 3.
+Note that signoff sim prints these rows as met or missed "on the schematic" although each run's
 ``cells.spice`` holds the core as extracted by Magic, with its wiring capacitance.
 
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
 Figure                                Limit                          ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs Worst Met
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
-Conversion gain (dB)                  at least 8                     9.99        8.86       9.51     9.03    9.62         8.86  yes
+Conversion gain (dB)                  at least 8                     11.22       10.01      10.70    10.17   10.82        10.01 yes
 Highest npn Vce (V)                   at most 1.5 at 3.6 V           1.019       0.878      1.014    0.881   1.015        1.019 yes
-Supply current (mA)                   at most 10 at tt, printed here 8.56        8.21       8.26     8.09    8.65
-Tail drain, lowest (V)                at least 0.35 (design)         1.162       0.725      0.817    0.457   1.361        0.457 yes
-Quad Vbc, highest (V)                 at most 0.3 (design)           0.210       0.152      0.147    0.174   0.161        0.210 yes
-Follower current, lowest (mA)         above 0 (design)               1.13        1.39       1.08     1.36    1.18         1.08  yes
-IIP3 (dBm)                            at least -8                    -1.88       -0.63      -4.36    1.94    -4.18        -4.36 yes
-IF with the mute on (mV)              at most 0.87                   0.319       0.252      0.553    0.184   0.616        0.616 yes
+Supply current (mA)                   at most 10 at tt, printed here 8.56        8.21       8.27     8.07    8.66
+Tail drain, lowest (V)                at least 0.35 (design)         1.100       0.661      0.769    0.383   1.309        0.383 yes
+Quad Vbc, highest (V)                 at most 0.3 (design)           0.215       0.152      0.149    0.164   0.165        0.215 yes
+Follower current, lowest (mA)         above 0 (design)               1.13        1.39       1.08     1.37    1.17         1.08  yes
+IIP3 (dBm)                            at least -8                    -2.85       -1.59      -5.22    0.73    -5.03        -5.22 yes
+IF with the mute on (mV)              at most 0.87                   0.303       0.256      0.497    0.192   0.540        0.540 yes
 LO buffer overshoot (%)               at most 20                     5.68        5.34       7.42     3.22    7.90         7.90  yes
-Offset before trim, worst sample (mV) printed                        20.15       2.63       13.93    6.56    13.37
-Offset after trim, worst sample (mV)  at most 6                      0.32        1.48       0.44     1.02    1.02         1.48  yes
-Supply to IF gain, worst sample (dB)  at most -30                    -42.8       -40.5      -42.7    -35.7   -43.7        -35.7 yes
+Offset before trim, worst sample (mV) printed                        8.31        3.16       5.83     3.78    5.59
+Offset after trim, worst sample (mV)  at most 6                      1.14        0.81       0.92     1.24    0.79         1.24  yes
+Supply to IF gain, worst sample (dB)  at most -30                    -48.9       -47.2      -49.2    -42.5   -49.9        -42.5 yes
 ===================================== ============================== =========== ========== ======== ======= ============ ===== ===
 
 The gain of each crossing, extracted from the run above and schematic from ``make crossings
-CROSSING_VIEW=schematic`` (the same date, the runs of the Gain margin section of the design
-notes):
+CROSSING_VIEW=schematic`` (the same date and design, the runs of the section Stretch gain of the
+design notes):
 
 .. list-table::
    :header-rows: 1
@@ -152,34 +155,38 @@ notes):
      - Extracted (dB)
      - Extraction (dB)
    * - ``ss_cold_3v6``
-     - 10.04
-     - 9.99
-     - -0.05
+     - 11.28
+     - 11.22
+     - -0.06
    * - ``ff_hot_3v0``
-     - 9.07
-     - 8.86
-     - -0.21
+     - 10.24
+     - 10.01
+     - -0.23
    * - ``cold_bcs``
-     - 9.52
-     - 9.51
-     - -0.01
-   * - ``hot_wcs``
-     - 9.27
-     - 9.03
-     - -0.24
-   * - ``cold_3v6_bcs``
-     - 9.64
-     - 9.62
+     - 10.72
+     - 10.70
      - -0.02
+   * - ``hot_wcs``
+     - 10.43
+     - 10.17
+     - -0.26
+   * - ``cold_3v6_bcs``
+     - 10.85
+     - 10.82
+     - -0.03
 
 Every block works at every crossing, and every row is met. The lowest gain is at ``ff_hot_3v0``
-(8.86 dB extracted), and the Gain margin section of the design notes explains it. The tail drain
-is lowest at ``hot_wcs`` (0.457 V), where the IF drop is largest. The offsets before trim and the
-supply rejection under mismatch moved from the first table run (worst 5.05 mV and -43.7 dB) to
-20.15 mV and -35.7 dB, because the wider shunt switch renumbers the devices of the extracted
-netlist, so the same seeds draw different mismatch. On the schematic, where the order holds, the
-supply rejection at ``hot_wcs`` reads -46.19 dB over six samples with either switch
-(``signoff sim crossings/crossings.toml psrr --corner hot_wcs --samples 6 --schematic``).
+(10.01 dB extracted), so the stretch goal of 10 dB holds at the crossings too, by 0.01 dB there.
+The Gain margin section of the design notes explains why that crossing is lowest. The tail drain is
+lowest at ``hot_wcs`` (0.383 V), where the IF drop is largest, and the lowest IIP3 is at
+``cold_bcs`` (-5.22 dBm). The offsets before trim and the supply rejection under mismatch differ
+from the earlier tables because the extracted netlist changes with each drawing, so the same seeds
+draw different mismatch.
+
+With R_E at 150 ohm and the loads at 1.25 kohm, the run of 2026-12-24 read a lowest gain of
+8.86 dB (ff_hot_3v0), a lowest IIP3 of -4.36 dBm (cold_bcs), a tail drain of 0.457 V (hot_wcs),
+0.616 mV of IF with the mute on (cold_3v6_bcs), 1.48 mV after trim and -35.7 dB of supply
+rejection at worst.
 
 Mute depth with bcs passives at -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -193,6 +200,6 @@ on-resistance. The extracted netlist has 3.39 fF from ``rf_p`` to the switch's f
 does not have (0.224 mV at ``cold_3v6_bcs`` with ``--schematic``).
 
 The shunt switch ``xsh`` is now 40 um in four fingers in place of 20 um in two, in the netlist and
-the drawing. The two crossings read 0.553 mV and 0.616 mV in the table above, and the schematic
-gain drops by 0.03 dB. The new drawing passes DRC and LVS (``signoff run signoff/core.toml --only
+the drawing. The two crossings then read 0.553 mV and 0.616 mV (run of 2026-12-24), and 0.497 and 0.540 mV
+in the table above, and the schematic gain drops by 0.03 dB. The new drawing passes DRC and LVS (``signoff run signoff/core.toml --only
 drc,lvs``), and the CI run signs off the core's own gain on it.

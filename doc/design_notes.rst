@@ -74,39 +74,55 @@ off. The gain, the LPTV ratio, the follower floor and the supply current come fr
 ``conversion`` deck, the IIP3 from ``two_tone`` and the noise figure from the LPTV estimate of the
 ``noise`` deck, each rewritten for the point's instance count.
 
-The table below is from ``make sweep-quad`` of 2026-12-24 (schematic, tt, 3.3 V, 27 C, 15.5 minutes
-on three cores).
+The table below is from ``make sweep-quad`` of 2026-12-25 (schematic, tt, 3.3 V, 27 C, 6 minutes
+on six cores, with ``make -j6`` on the sweep's own targets), with R_E at 135 ohm and the loads at
+1.35 kohm (section Stretch gain). The sweep of 2026-12-24, with 150 ohm and 1.25 kohm, read 1.2 to
+1.4 dB less gain, 0.9 to 1.4 dB more IIP3 and about 0.5 dB more noise figure at every point,
+with ratios 1% lower and the same follower floor and supply current, and it chose the same six instances.
 
 ========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
 Instances Emitter length (um) Sink (mA) Gain (dB) IIP3 (dBm) NF est. (dB) Ratio Cje (fF) V_LO (mV) I_Q (mA) Follower min (mA) Quad Vbc max (V) Supply (mA)
 ========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-        4                38.4      1.75      9.71      -1.95        13.97 0.558     90.1     241.6    0.599             0.746            0.158        6.51
-        5                48.0      2.15      9.54      -1.60        14.10 0.680    112.6     235.8    0.599             0.980            0.154        7.38
-        6                57.6      2.60      9.39      -1.12        14.25 0.796    135.1     230.2    0.599             1.281            0.151        8.36
-        7                67.2      3.05      9.28      -0.70        14.41 0.907    157.7     224.7    0.599             1.597            0.148        9.34
-        8                76.8      3.45      9.19      -0.41        14.60 1.011    180.2     219.3    0.599             1.886            0.146       10.21
-        9                86.4      3.90      9.12      -0.23        14.88 1.112    202.7     214.3    0.599             2.235            0.143       11.19
+        4                38.4      1.75     11.07      -2.89        13.48 0.565     90.1     243.5    0.596             0.750            0.162        6.51
+        5                48.0      2.15     10.88      -2.84        13.60 0.688    112.6     237.5    0.596             0.979            0.158        7.38
+        6                57.6      2.60     10.71      -2.47        13.73 0.806    135.1     231.8    0.596             1.274            0.155        8.36
+        7                67.2      3.05     10.58      -2.05        13.88 0.917    157.7     226.2    0.596             1.587            0.152        9.34
+        8                76.8      3.45     10.47      -1.69        14.06 1.023    180.2     220.8    0.596             1.875            0.149       10.21
+        9                86.4      3.90     10.38      -1.44        14.33 1.124    202.7     215.7    0.596             2.223            0.146       11.19
 ========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
 
 A ratio of one needs eight instances, and eight and nine draw more than the 10 mA that the
 specification allows at 3.3 V and 27 C, so only four to seven are open. Over that range the noise
 estimate shows no minimum. It holds the capacitance terms at their low-frequency values below a
 ratio of one (Hull, section 7.2), so it only follows the conversion gain, which falls by 0.1 to
-0.17 dB an instance as the larger Cje loads the quad emitters and pulls V_LO down. The IIP3 rises by
-0.3 to 0.5 dB an instance over the same range.
+0.19 dB an instance as the larger Cje loads the quad emitters and pulls V_LO down. The IIP3 rises by
+up to 0.4 dB an instance over the same range.
 
-Six instances are kept. Seven would cost 0.11 dB of gain and 0.16 dB of estimated noise figure and
+Six instances are kept. Seven would cost 0.13 dB of gain and 0.15 dB of estimated noise figure and
 leave 0.66 mA below the supply limit, for 0.42 dB of IIP3 that is not needed at tt. Five would gain
-0.15 dB of gain, but the IIP3 is lowest at the cold rsil crossing, which read -4.71 dBm with six
+0.17 dB of gain, but the IIP3 is lowest at the cold rsil crossing, which read -4.71 dBm with six
 instances before the core was drawn (``signoff sim crossings/crossings.toml two_tone --corner
 cold_bcs``, schematic with the estimated wire loads), and any later gain margin would be bought
 with IIP3. With the 40 um shunt mute switch the same crossing reads -5.11 dBm on the schematic without wire
-loads and -4.36 dBm on the extracted core (Crossings, section Results). Five would also drop the follower
+loads and -4.36 dBm on the extracted core with R_E at 150 ohm, and -5.89 and -5.22 dBm with
+135 ohm (Crossings, section Results). Five would also drop the follower
 floor to 0.98 mA and raise the quad's offset sigma by a factor of 1.1. The drawn quad keeps its
 six instances.
 
 Note that the ``noise`` deck counts six instances when it reads the quad's Cje and base
 resistance. The sweep substitutes the point's count into its own copy.
+
+Quad sweep stopped by the drawn core
+------------------------------------
+
+``make sweep-quad`` failed on 2026-12-25 before any point ran, twice. Once the core had its
+``layout`` key in the models configuration, ``signoff sim`` handed the sweep the extracted core,
+which holds no ``quad`` subcircuit for the sweep to rescale ("no complete subcircuit quad in the
+netlist"). And the noise deck had come to set its quad count in ``.param quad_instances=6``, so
+the sweep's substitution of ``1/(6*@q`` found nothing and the sweep refused the deck, as it should.
+The sweep now runs ``signoff sim`` with ``--schematic``, which is what it records, and substitutes
+the parameter. It had not run since the drawing, so the sweep table of 2026-12-24 was the last
+that it made until then.
 
 Mute depth missed at the cold crossings with bcs passives
 ---------------------------------------------------------
@@ -209,6 +225,81 @@ and IIP3 expressions of the architecture's budget, 10% less R_E would give about
 ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs, which was not simulated. A larger I_Q lowers
 r_e as well, but its extra IF drop lowers the tail drain, and hot_wcs has only 0.11 V over the
 0.35 V bound.
+
+Stretch gain
+------------
+
+The specification's stretch rows ask for 10 dB of conversion gain at the worst corner and an SSB
+noise figure of at most 14 dB. With R_E at 150 ohm and the loads at 1.25 kohm, the CI run of
+2026-12-25 on a clean clone of a9ee4f1 read 8.99 dB of extracted gain at ff_hot and 14.46 and
+14.79 dB of noise figure at tt and ff_hot. The section Gain margin names a shorter R_E as the
+lever that moves neither the supply current nor the DC ladder, and a longer R_L raises the gain
+without cost in IIP3, since the pair sets the intercept, but lowers the whole DC ladder with the
+IF drop, and the tail drain at hot_wcs had 0.11 V over its 0.35 V bound. Two attempts were run,
+each on the schematic with ``signoff sim crossings/crossings.toml BENCH --corner CORNER
+--schematic`` (the runs of ``make crossings CROSSING_VIEW=schematic``) on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - R_E, R_L
+     - Lowest gain, schematic
+     - Lowest IIP3, schematic
+     - Noise figure, schematic, tt / ff_hot
+     - Outcome
+   * - before
+     - 150 ohm, 1.25 kohm
+     - 9.07 dB at ff_hot_3v0, 9.20 dB at ff_hot
+     - -5.11 dBm at cold_bcs
+     - 14.18 / 14.47 dB
+     - the design of the section Gain margin
+   * - 1
+     - 125 ohm (l = 35 um), 1.25 kohm
+     - 10.14 dB at ff_hot_3v0, 10.29 dB at ff_hot
+     - -6.41 dBm at cold_bcs, -6.29 dBm at cold_3v6_bcs
+     - 13.46 / 13.77 dB
+     - gain met, IIP3 below the -6 dBm working target at two crossings
+   * - 2
+     - 135 ohm (l = 37.8 um), 1.35 kohm (l = 195.3 um)
+     - 10.24 dB at ff_hot_3v0, 10.38 dB at ff_hot
+     - -5.89 dBm at cold_bcs
+     - 13.73 / 14.03 dB
+     - kept
+
+In attempt 1 the noise figures come from a second run with the noise bench's emitter resistor
+replica set to the new R_E, since the bench reads the pair current I_Q through that replica. The
+replica in the conversion and noise benches now names the same length as ``xre_p``. The loads'
+replica in the bias block (``xrr_1``, ``xrr_2``) follows R_L, so that the quad bases and the
+transconductor track the deeper IF drop, and the drawing's constants (``RE_LENGTH``,
+``LOAD_LENGTH`` in ``layout/core.py``) follow the netlists. The drawn core passes DRC and LVS
+(``signoff run signoff/core.toml --only drc,lvs,pex``) and is 163.5 by 170.9 um.
+
+Attempt 2 keeps every working target of the section Gain margin and moves the lowest gain 1.2 dB
+up. The schematic figures of the design as it stands (same runs):
+
+============ ========= ========== =========== =============== ============== ============
+Corner       Gain (dB) IIP3 (dBm) Supply (mA) Highest Vce (V) Tail drain (V) Quad Vbc (V)
+============ ========= ========== =========== =============== ============== ============
+tt               10.72      -2.47        8.36           0.948          0.836        0.155
+ss_cold          11.16      -3.76        8.18           1.017          0.567        0.161
+ff_hot           10.38      -1.85        8.58           0.880          1.176        0.144
+ss_cold_3v6      11.28      -3.62        8.56           1.019          1.100        0.194
+ff_hot_3v0       10.24      -2.07        8.21           0.878          0.660        0.125
+cold_bcs         10.72      -5.89        8.27           1.014          0.769        0.128
+hot_wcs          10.43       0.37        8.08           0.881          0.383        0.140
+cold_3v6_bcs     10.85      -5.76        8.66           1.016          1.309        0.142
+============ ========= ========== =========== =============== ============== ============
+
+The tail drain at hot_wcs fell from 0.457 to 0.383 V, 0.03 V over the 0.35 V bound of the DC
+ladder, which is why R_L did not grow further. The extracted core reads @EXTRACTED_GAINS@
+
+The noise figure moved 0.45 dB down at both corners but still misses 14 dB: the extracted core
+reads @EXTRACTED_NOISE@ The noise bench splits the output noise into the static states of the
+quad (69% at tt), the quad's transition shot noise (16%), the base resistance of the quad (6%) and
+the source (8%). Attempt 1, with less R_E, read 0.3 dB less on the schematic and would still miss
+at ff_hot once extraction adds its 0.3 dB. The stretch noise row stays missed, and
+``signoff/pending`` carries it with these figures.
 
 Layout
 ------
@@ -1201,7 +1292,8 @@ solver.
 Results
 ~~~~~~~
 
-The figures below come from ``make model`` (2026-12-25), which runs ``signoff sim
+The figures below come from ``make model`` (2026-12-25, with R_E at 135 ohm and the loads at
+1.35 kohm, every deck on the sparse solver), which runs ``signoff sim
 signoff/orpine_mixer.toml model --corner CORNER`` for the three corners side by side. The core was
 extracted from ``build/layout/core.gds`` in these runs, with the other blocks schematic, although
 signoff labels the rows "on the schematic". You can repeat one corner with the virtual environment
@@ -1218,24 +1310,24 @@ on the path, since the bench imports scipy::
      - Model minus transistors (dB)
      - Bench time (s)
    * - tt
-     - 9.92
-     - 9.38
-     - +0.54
-     - 88
+     - 11.09
+     - 10.57
+     - +0.53
+     - 115
    * - ss_cold
-     - 10.41
-     - 9.90
-     - +0.51
-     - 105
+     - 11.61
+     - 11.12
+     - +0.50
+     - 139
    * - ff_hot
-     - 9.51
-     - 8.99
+     - 10.67
+     - 10.16
      - +0.51
-     - 95
+     - 117
 
 The bench time is the CPU time of one ngspice thread a deck, with the three corners running
-together on eight cores. The transistor conversion takes about 80 s of it, the block decks 13 s
-and the model 2 s. The transistor gains equal those of the ``conversion`` bench. The ``model_gain``
+together on eight cores beside seven crossing runs. The transistor conversion takes most of it,
+the block decks about 15 s and the model 2 s. The transistor gains equal those of the ``conversion`` bench. The ``model_gain``
 row (at least 8 dB) and the ``model_agreement`` row (at most 1 dB) are met at every corner.
 
 .. list-table::
@@ -1246,15 +1338,15 @@ row (at least 8 dB) and the ``model_agreement`` row (at most 1 dB) are met at ev
      - ss_cold
      - ff_hot
    * - gm (mS)
-     - 4.58
-     - 5.26
-     - 4.33
+     - 4.93
+     - 5.67
+     - 4.65
    * - k3 (mA/V^3)
-     - 10.5
-     - 15.5
-     - 8.86
+     - 13.9
+     - 20.9
+     - 11.6
    * - v_switch (mV)
-     - 53.7
+     - 53.6
      - 41.5
      - 64.4
    * - lo_gain
@@ -1262,37 +1354,37 @@ row (at least 8 dB) and the ``model_agreement`` row (at most 1 dB) are met at ev
      - 0.771
      - 0.771
    * - r_load (ohm)
-     - 1273
-     - 1147
-     - 1303
+     - 1370
+     - 1235
+     - 1402
    * - c_load (fF)
-     - 1157
-     - 1293
-     - 1031
+     - 1151
+     - 1288
+     - 1023
    * - i_quad (mA)
-     - 0.604
-     - 0.586
-     - 0.618
+     - 0.601
+     - 0.583
+     - 0.616
    * - i_unit (uA)
      - 0.828
-     - 0.852
+     - 0.853
      - 0.808
    * - i_rest (mA)
-     - 6.67
-     - 6.55
-     - 6.81
+     - 6.66
+     - 6.54
+     - 6.80
    * - r_rf (ohm), c_rf (fF)
-     - 1321, 257
-     - 1441, 255
-     - 1222, 259
+     - 1314, 257
+     - 1433, 256
+     - 1217, 260
    * - r_lo (ohm), c_lo (fF)
-     - 5307, 40.2
-     - 6411, 42.8
-     - 4277, 37.1
+     - 5306, 40.2
+     - 6409, 42.8
+     - 4276, 37.1
 
 ``v_switch`` stays within 5% of 2 V_T at each corner's temperature. The systematic offset
-``i_offset`` is under 15 nA. On the conversion stimulus the model draws 8.42, 8.23 and 8.63 mA
-from the supply against 8.38, 8.19 and 8.59 mA for the transistors.
+``i_offset`` is under 15 nA. On the conversion stimulus the model draws 8.40, 8.21 and 8.61 mA
+from the supply against 8.36, 8.17 and 8.57 mA for the transistors.
 
 The model reads 0.5 dB high at every corner because its quad is quasi-static. The fitted switching
 slope holds the RF response of each held LO state, and the LO at the bases is a clean sine (its
@@ -1310,7 +1402,8 @@ and ``layout/core.py``, so R_E doubles. The block decks see the lower transcondu
 follows it, so the agreement row alone stays met. On a patched copy of the tree, after ``make
 layout``, ``signoff sim signoff/orpine_mixer.toml model --corner tt`` read 5.14 dB on the
 model and 4.58 dB on the transistors (0.56 dB apart), so the ``model_gain`` row
-fails.
+fails. That run doubled the former 150 ohm; the patch now doubles 135 ohm, and the CI run's
+fault check is the record of it.
 
 Records
 ~~~~~~~

@@ -246,9 +246,10 @@ def run_point(work, header, netlist, count):
 
     # Noise estimate at the switched states
     noise_deck = bench_deck(ROOT / "benches/noise.sp", header, cells, count,
-                            substitutions=((f"1/({NOISE_DECK_COUNT}*@q", f"1/({count}*@q"),))
-    if f"1/({count}*@q" not in noise_deck:
-        raise SweepError("the noise deck no longer divides the quad base resistance by its instance count")
+                            substitutions=((f".param quad_instances={NOISE_DECK_COUNT}",
+                                            f".param quad_instances={count}"),))
+    if f".param quad_instances={count}\n" not in noise_deck:
+        raise SweepError("the noise deck no longer sets its quad instance count in .param quad_instances")
     run_ngspice(work, "noise.sp", noise_deck)
     figures["nf_ssb_db"] = noise_estimate(work)
 

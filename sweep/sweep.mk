@@ -19,5 +19,5 @@ sweep-quad:
 # Keep the log of a failed point apart, so that the next run retries it
 $(SWEEP_BUILD)/quad_%.log: $(SWEEP_INPUTS)
 	@echo "== quad sweep, $* instances"
-	$(SIGNOFF) sim sweep/quad.toml quad_$* --corner tt > $@.partial 2>&1 || { tail -20 $@.partial; exit 1; }
+	$(SIGNOFF) sim sweep/quad.toml quad_$* --corner tt --schematic > $@.partial 2>&1 || { tail -20 $@.partial; exit 1; }
 	mv $@.partial $@

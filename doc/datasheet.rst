@@ -159,7 +159,7 @@ of each block (Crossings, section Results).
 Results
 -------
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of commit @CIHASH@
+The figures below come from the CI run of 2026-12-25 on a clean clone of commit e5bc771
 (``.ci/run``, which runs ``signoff run`` on the models configuration and on the drawn core's own
 configuration), recorded in ``doc/records/signoff_orpine_mixer.csv`` and
 ``doc/records/signoff_core.csv``. Every bench of that run simulates the core extracted from its
@@ -181,57 +181,57 @@ mismatch the figure is the worst sample.
      - Status
    * - Conversion gain (dB), extracted core
      - at least 8
-     - 9.38
-     - 9.90
-     - 8.99
+     - 10.57
+     - 11.12
+     - 10.16
      - met
    * - Conversion gain of the drawn core's own configuration (dB), extracted core
      - at least 8
-     - 9.38
-     - 9.90
-     - 8.99
+     - 10.57
+     - 11.12
+     - 10.16
      - met
    * - Conversion gain, stretch goal (dB), extracted core
      - at least 10
-     - 9.38
-     - 9.90
-     - 8.99
-     - missed (stretch)
+     - 10.57
+     - 11.12
+     - 10.16
+     - met (stretch)
    * - IIP3 (dBm), extracted core
      - at least -8
-     - -0.76
-     - -2.15
-     - -0.45
+     - -1.78
+     - -3.12
+     - -1.41
      - met
    * - Whole circuit gain after calibration (dB), extracted core
      - at least 8
-     - 9.42
-     - 9.96
-     - 9.02
+     - 10.61
+     - 11.17
+     - 10.18
      - met
    * - Offset before trim, whole circuit (mV), extracted core
      - printed
-     - 1.40
-     - 1.32
-     - 1.40
+     - 1.50
+     - 1.41
+     - 1.49
      - printed
    * - Offset after calibration, whole circuit, -30 dBm carrier present (mV), extracted core
      - at most 6
+     - 0.51
      - 0.47
-     - 0.45
-     - 0.47
+     - 0.50
      - met
    * - Offset before trim, 12 mismatch samples a corner (mV), extracted core
      - printed
-     - up to 11.26
-     - up to 20.91
-     - up to 4.42
+     - up to 5.97
+     - up to 10.17
+     - up to 4.45
      - printed
    * - Offset after trim, 12 mismatch samples a corner (mV), extracted core
      - at most 6
-     - 1.80
-     - 1.69
-     - 2.06
+     - 1.76
+     - 1.30
+     - 1.51
      - met
    * - Calibration time after an enable at the end of the supply ramp (us), extracted core
      - at most 1.5
@@ -241,39 +241,39 @@ mismatch the figure is the worst sample.
      - met
    * - Supply to IF gain, worst of 20 mismatch samples (dB), extracted core
      - at most -30
-     - -39.3
-     - -39.0
-     - -39.5
+     - -39.2
+     - -38.7
+     - -39.4
      - met
    * - Highest npn Vce at 3.6 V, calibration included (V), extracted core
      - at most 1.5
-     - 1.06
+     - 1.05
      - 1.37
      - 0.88
      - met
    * - Supply current at 3.3 V and 27 C (mA), extracted core
      - at most 10
-     - 8.38
+     - 8.36
      -
      -
      - met
    * - SSB noise figure, LPTV estimate (dB), extracted core
      - at most 14 (stretch)
-     - 14.46
-     - 13.75
-     - 14.79
+     - 14.01
+     - 13.31
+     - 14.34
      - missed at tt and ff_hot (stretch)
    * - LO buffer overshoot at the quad bases (%), extracted core
      - at most 20
-     - 5.20
+     - 5.21
      - 5.23
      - 5.79
      - met
    * - IF left by a -30 dBm carrier with the mute on (mV), extracted core
      - at most 0.87 (project's own row)
      - 0.254
-     - 0.296
-     - 0.257
+     - 0.285
+     - 0.260
      - met
    * - Logic bench failures and unknown outputs after reset (Icarus)
      - 0
@@ -295,14 +295,14 @@ mismatch the figure is the worst sample.
      - met
    * - Model conversion gain (dB), model fitted to the extracted core (project's own row)
      - at least 8
-     - 9.92
-     - 10.41
-     - 9.51
+     - 11.09
+     - 11.61
+     - 10.67
      - met
    * - Model gain less the transistors' gain, magnitude (dB), model and extracted core
      - at most 1
-     - 0.54
-     - 0.51
+     - 0.53
+     - 0.50
      - 0.51
      - met
    * - Setup and hold slack of the routed logic (ns), routing and DRC violations, slow and fast
@@ -321,7 +321,7 @@ section OpenROAD flow). The tie-distance and wide-metal rows read the drawn GDS,
 same at every corner.
 
 The five crossings of the specification's ranges were run once outside CI with ``make
-crossings`` on 2026-12-24, on the extracted core with the other blocks as schematics, and are
+crossings`` on 2026-12-25, on the extracted core with the other blocks as schematics, and are
 recorded in ``doc/records/crossings.csv``. Offsets and supply rejection are the worst of three
 mismatch samples.
 
@@ -335,35 +335,35 @@ mismatch samples.
      - hot_wcs
      - cold_3v6_bcs
    * - Conversion gain (dB)
-     - 9.99
-     - 8.86
-     - 9.51
-     - 9.03
-     - 9.62
+     - 11.22
+     - 10.01
+     - 10.70
+     - 10.17
+     - 10.82
    * - IIP3 (dBm)
-     - -1.88
-     - -0.63
-     - -4.36
-     - 1.94
-     - -4.18
+     - -2.85
+     - -1.59
+     - -5.22
+     - 0.73
+     - -5.03
    * - IF with the mute on (mV)
-     - 0.319
-     - 0.252
-     - 0.553
-     - 0.184
-     - 0.616
+     - 0.303
+     - 0.256
+     - 0.497
+     - 0.192
+     - 0.540
    * - Offset after trim, worst sample (mV)
-     - 0.32
-     - 1.48
-     - 0.44
-     - 1.02
-     - 1.02
+     - 1.14
+     - 0.81
+     - 0.92
+     - 1.24
+     - 0.79
    * - Supply to IF gain, worst sample (dB)
-     - -42.8
-     - -40.5
-     - -42.7
-     - -35.7
-     - -43.7
+     - -48.9
+     - -47.2
+     - -49.2
+     - -42.5
+     - -49.9
 
 Every row is met at every crossing. The lowest gain is at ff_hot_3v0 and the lowest IIP3 at
 cold_bcs (Crossings, section Results).
@@ -408,7 +408,8 @@ DAC settles within about 150 ns of the ramp, and an enable at the end of the ram
 later end on the same code. The supply current settles later, in about 0.3 us, but the
 differential offset that the search trims settles before the first decision.
 
-One code step moves the differential IF offset by about 1.8 mV, and the code spans 63 steps
+One code step moves the differential IF offset by 1.84 to 2.10 mV over the corners and the
+mismatch samples of the CI run above, and the code spans 63 steps
 around mid-scale. A half step is held on ``if_n`` while the RF input is muted and moves to
 ``if_p`` after, so the residue that the sign-only search leaves is centred on zero.
 

@@ -219,7 +219,7 @@ specification's row also covers calibration, where the comparator preamplifier i
 ``whole`` bench judges that at every corner.
 
 Note that the 0.07 dB of margin is smaller than the 0.21 dB that extraction takes at ff_hot_3v0,
-so the extracted core reads 8.86 dB there (Crossings, section Results). If the margin must grow,
+so the extracted core read 8.86 dB there (Crossings, section Results, the run of 2026-12-24). If the margin must grow,
 a shorter R_E is the lever that moves neither the supply current nor the DC ladder. By the gain
 and IIP3 expressions of the architecture's budget, 10% less R_E would give about 0.6 dB of gain at
 ff_hot_3v0 and cost up to 1 dB of IIP3 at cold_bcs, which was not simulated. A larger I_Q lowers
@@ -292,10 +292,13 @@ cold_3v6_bcs     10.85      -5.76        8.66           1.016          1.309    
 ============ ========= ========== =========== =============== ============== ============
 
 The tail drain at hot_wcs fell from 0.457 to 0.383 V, 0.03 V over the 0.35 V bound of the DC
-ladder, which is why R_L did not grow further. The extracted core reads @EXTRACTED_GAINS@
+ladder, which is why R_L did not grow further. The extracted core reads 10.57, 11.12 and
+10.16 dB at tt, ss_cold and ff_hot in the CI run of 2026-12-25 on a clean clone of e5bc771, with
+-1.78, -3.12 and -1.41 dBm of IIP3, and 10.01 dB at ff_hot_3v0, its lowest crossing (Crossings,
+section Results). Every other row of that run is met as well.
 
 The noise figure moved 0.45 dB down at both corners but still misses 14 dB: the extracted core
-reads @EXTRACTED_NOISE@ The noise bench splits the output noise into the static states of the
+reads 14.01, 13.31 and 14.34 dB at tt, ss_cold and ff_hot in the same CI run. The noise bench splits the output noise into the static states of the
 quad (69% at tt), the quad's transition shot noise (16%), the base resistance of the quad (6%) and
 the source (8%). Attempt 1, with less R_E, read 0.3 dB less on the schematic and would still miss
 at ff_hot once extraction adds its 0.3 dB. The stretch noise row stays missed, and
@@ -433,6 +436,10 @@ CROSSING_VIEW=schematic`` of the same date. Both have the 40 um shunt mute switc
      - 8.99
      - 9.20
      - at least 8
+
+With R_E at 135 ohm and the loads at 1.35 kohm (section Stretch gain), the CI run of 2026-12-25
+on a clean clone of e5bc771 reads 10.57, 11.12 and 10.16 dB extracted against 10.72, 11.16 and
+10.38 dB on the schematic (``make crossings CROSSING_VIEW=schematic`` of the same date).
 
 The same CI run reads 609 fF of wiring capacitance on the drawing with the wider shunt switch.
 

@@ -304,6 +304,38 @@ the source (8%). Attempt 1, with less R_E, read 0.3 dB less on the schematic and
 at ff_hot once extraction adds its 0.3 dB. The stretch noise row stays missed, and
 ``signoff/pending`` carries it with these figures.
 
+Corner table and the IM3 slope
+------------------------------
+
+``make corners`` runs conversion, two-tone at two tone powers and whole at every corner side by
+side, then the 12-sample trim search, and ``scripts/corners_report.py`` prints the table below.
+The two-tone bench runs at -25 dBm a tone, where the IIP3 row reads it, and 6 dB lower. The IM3
+slope is the change of the IM3 product over the change of the tone power, and the intercept
+extrapolated from -25 dBm holds where it is near 3. The table is from the run of 2026-12-25, with
+R_E at 135 ohm and the loads at 1.35 kohm, the core extracted and the other blocks schematic:
+
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+Corner  Gain dB IIP3 dBm IIP3, 6 dB less IM3 slope Offset before trim mV after trim mV Worst sample before trim mV      Worst sample after trim mV
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+tt        10.56    -1.78           -1.42      3.11                  1.50          0.51                             5.97                           1.76
+ss_cold   11.12    -3.12           -3.00      3.02                  1.41          0.47                            10.17                           1.30
+ff_hot    10.16    -1.41           -0.40      3.33                  1.49          0.50                             4.45                           1.51
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+
+The slope is 3.0 to 3.3, and the intercept read 6 dB lower is 0.1 to 1.0 dB higher, so the
+row's figure at -25 dBm is the lower of the two. The figures are those of the CI run of
+2026-12-25 on e5bc771 to within the rounding of the last digit (10.565 dB at tt prints as 10.56
+here and 10.57 in the README).
+
+The report first failed on this run twice. signoff sim prints at most 30 figures of a run and
+ends the line with "and N more", which the conversion bench reaches since it prints the Vce and
+ladder figures, and it sums up the samples of a mismatch run in one line of spreads
+(``name=lowest..highest(sigma s)``) rather than a line a sample, which the report's test logs
+had assumed. The report now drops the count and leaves those figures missing (a figure that it
+needs and cannot find still fails it), and reads a spread as its two ends, which bound every
+sample, so the worst magnitude is the larger end. The column of samples then says that it comes
+from the spread.
+
 Layout
 ------
 

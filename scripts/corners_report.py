@@ -12,9 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scripts import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)(?: sample (?P<sample>\d+))?: "
-                  r"(?P<figures>\w+=.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
+LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)"
+                  r"(?: sample (?P<sample>\d+)| (?P<mismatch>mismatch))?: (?P<figures>\w+=.*)$")
+FIGURE = re.compile(r"^(\w+)=(\S+\(sigma \S+\)|\S+)$")
+# signoff sim sums up the samples of a mismatch run as name=lowest..highest(sigma s)
+SPREAD = re.compile(r"^(?P<low>[^.]\S*?)\.\.(?P<high>\S+?)\(sigma (?P<sigma>\S+)\)$")
+# signoff sim prints the first 30 figures of a run and counts the rest as "and N more"
+MORE = re.compile(r" and (?P<count>\d+) more$")
 
 
 class ReportError(Exception):
@@ -29,24 +33,34 @@ def parse_log(text):
             continue
         changes = dict(item.split("=", 1) for item in match["changes"].split())
         figures = {}
-        for item in match["figures"].split(", "):
+        # A figure left out this way is missing to pick() below, which fails on it
+        listed = MORE.sub("", match["figures"])
+        for item in listed.split(", "):
             figure = FIGURE.match(item.strip())
             if not figure:
                 raise ReportError(f"unreadable figure '{item}' in: {line.strip()}")
+            spread = SPREAD.match(figure[2]) if match["mismatch"] else None
+            if match["mismatch"] and not spread:
+                raise ReportError(f"unreadable spread '{figure[2]}' in: {line.strip()}")
             try:
-                figures[figure[1]] = float(figure[2])
+                # A spread stands for its two ends, which bound every sample
+                figures[figure[1]] = ((float(spread["low"]), float(spread["high"])) if spread
+                                      else float(figure[2]))
             except ValueError as error:
                 raise ReportError(f"unreadable number '{figure[2]}' in: {line.strip()}") from error
         runs.append({"bench": match["bench"], "corner": match["corner"], "changes": changes,
-                     "sample": int(match["sample"]) if match["sample"] else None, "figures": figures})
+                     "sample": int(match["sample"]) if match["sample"] else None,
+                     "mismatch": bool(match["mismatch"]), "figures": figures})
     return runs
 
 
 def pick(runs, bench, corner, figure, **changes):
-    values = [run["figures"][figure] for run in runs
-              if run["bench"] == bench and run["corner"] == corner
-              and run["changes"] == changes
-              and figure in run["figures"]]
+    values = []
+    for run in runs:
+        if (run["bench"] == bench and run["corner"] == corner and run["changes"] == changes
+                and figure in run["figures"]):
+            value = run["figures"][figure]
+            values += list(value) if isinstance(value, tuple) else [value]
     if not values:
         where = " ".join([corner, *(f"{key}={value}" for key, value in changes.items())])
         raise ReportError(f"no {bench}.{figure} at {where}")
@@ -101,7 +115,9 @@ def corner_table(runs, pin_dbm):
                                              pick(runs, "trim_search", corner, "offset_untrimmed_mv"))
         row["search_trimmed_max_mv"] = max(abs(value) for value in
                                            pick(runs, "trim_search", corner, "offset_trimmed_mv"))
-        row["samples"] = len(pick(runs, "trim_search", corner, "offset_trimmed_mv"))
+        summed = any(run["mismatch"] for run in runs if run["bench"] == "trim_search" and run["corner"] == corner)
+        row["samples"] = ("the spread of the samples" if summed
+                          else f"{len(pick(runs, 'trim_search', corner, 'offset_trimmed_mv'))} samples")
         table[corner] = row
     return table
 
@@ -138,7 +154,7 @@ def main(argv=None):
         print(f"| {corner} | {row['gain_db']:.2f} | {row['iip3_dbm']:.2f} | {row['iip3_low_dbm']:.2f} "
               f"| {row['im3_slope']:.2f} | {row['whole_untrimmed_mv']:.2f} | {row['whole_trimmed_mv']:.2f} "
               f"| {row['search_untrimmed_max_mv']:.2f} | {row['search_trimmed_max_mv']:.2f} "
-              f"({row['samples']} samples) |")
+              f"({row['samples']}) |")
     return 0
 
 

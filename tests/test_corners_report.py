@@ -56,6 +56,31 @@ def test_garbled_number_fails():
         corners_report.parse_log("conversion tt: gain_db=9.3.9")
 
 
+def test_figures_that_signoff_left_out_are_counted_not_read():
+    runs = corners_report.parse_log("conversion tt: vce_max_v=0.95, gain_db=10.565 and 5 more")
+    assert runs[0]["figures"] == {"vce_max_v": 0.95, "gain_db": 10.565}
+    with pytest.raises(corners_report.ReportError, match="no conversion.if_amplitude_mv"):
+        corners_report.one(runs, "conversion", "tt", "if_amplitude_mv")
+
+
+def test_a_count_that_is_not_at_the_end_fails():
+    with pytest.raises(corners_report.ReportError):
+        corners_report.parse_log("conversion tt: gain_db=10.565 and 5 more, vce_max_v=0.95")
+
+
+def test_mismatch_spread_gives_the_worst_magnitude_in_both_orders():
+    for line, worst in (("trim_search tt mismatch: offset_trimmed_mv=-2.5..1.25(sigma 0.8)", 2.5),
+                        ("trim_search tt mismatch: offset_trimmed_mv=-1.25..2.5(sigma 0.8)", 2.5)):
+        runs = corners_report.parse_log(line)
+        assert max(abs(value) for value in
+                   corners_report.pick(runs, "trim_search", "tt", "offset_trimmed_mv")) == worst
+
+
+def test_garbled_spread_fails():
+    with pytest.raises(corners_report.ReportError):
+        corners_report.parse_log("trim_search tt mismatch: offset_trimmed_mv=-2.5..(sigma 0.8)")
+
+
 def test_lower_power_that_did_not_take_fails(tmp_path):
     for name in ("conversion", "two_tone", "whole", "trim_search"):
         shutil.copy(CASES / f"{name}.log", tmp_path)

@@ -22,7 +22,7 @@ bias, trim DAC and comparator are simulated as schematics.
 .. image:: core_layout.png
    :width: 50%
 
-The drawn core is 163.5 by 172.2 um.
+The drawn core is 163.5 by 170.9 um.
 
 Pins
 ----

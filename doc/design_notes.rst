@@ -344,7 +344,7 @@ Layout
 
 The core is drawn by ``layout/core.py``, a klayout.db script that places the kit's PCells one at a
 time and wires them with plain shapes. ``make layout`` writes ``build/layout/core.gds`` (top cell
-``core``, 163.5 by 172.2 um), ``make extract`` runs DRC, LVS and extraction on it and then the
+``core``, 163.5 by 170.9 um with R_E at 135 ohm and the loads at 1.35 kohm), ``make extract`` runs DRC, LVS and extraction on it and then the
 conversion bench at tt on the extracted core, and ``make layout-plot`` redraws the plot above from
 the GDS. The sizes are named constants at the top of the script. A change of the quad count, the
 load length or the R_E length is a one-line edit, and the drawing follows it. Drawn at 5 and at 9
@@ -414,7 +414,8 @@ drc,lvs,pex`` and ``signoff extract signoff/core.toml core``).
    * - LVS, Magic and netgen
      - match
    * - Area
-     - 28160 um2
+     - 28160 um2 (27947 um2 with R_E at 135 ohm and the loads at 1.35 kohm, CI run of
+       2026-12-25 on e5bc771, DRC 0 errors and LVS match)
    * - Wiring capacitance
      - 606 fF (609 fF with the 40 um shunt switch)
 

@@ -1,16 +1,20 @@
-# Core layout targets
+# Layout targets
 
 # The kit's KLayout Python, or else the virtual environment's klayout package
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CORE_CONFIG := signoff/core.toml
-CORE_GDS := build/layout/core.gds
+
+# Every block with a drawing script under layout/, each drawn to build/layout/BLOCK.gds
+LAYOUT_HELPERS := layout/draw.py layout/plot.py
+BLOCK_SCRIPTS := $(filter-out $(LAYOUT_HELPERS),$(wildcard layout/*.py))
+BLOCK_GDS := $(patsubst layout/%.py,build/layout/%.gds,$(BLOCK_SCRIPTS))
 
 .PHONY: layout extract layout-plot
 
-layout: $(CORE_GDS)
+layout: $(BLOCK_GDS)
 
-$(CORE_GDS): layout/core.py | $(VENV)/installed
-	$(KLAYOUT_PYTHON) layout/core.py
+build/layout/%.gds: layout/%.py layout/draw.py | $(VENV)/installed
+	$(KLAYOUT_PYTHON) $< $@
 
 # DRC and LVS, the extracted netlist, then the extracted core's gain at tt
 extract: layout
@@ -18,8 +22,11 @@ extract: layout
 	$(SIGNOFF) extract $(CORE_CONFIG) core
 	$(SIGNOFF) sim $(CORE_CONFIG) conversion --corner tt
 
+# One small plot a drawn block, doc/BLOCK_layout.png
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py
+	for gds in $(BLOCK_GDS); do \
+	  $(KLAYOUT_PYTHON) layout/plot.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
-# The core's configuration signs off the drawn GDS, so draw it before any sign-off run
+# Every drawn block's configuration signs off its GDS, so draw them before any sign-off run
 signoff: layout

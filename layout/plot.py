@@ -1,12 +1,14 @@
-# Core layout plot
+# Layout plot
 
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/core.gds"
-OUTPUT = "doc/core_layout.png"
+GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
+WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+HEIGHT = int(sys.argv[4]) if len(sys.argv) > 4 else 950
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Show the layers that tell the floorplan, and hide implants and markers
@@ -29,5 +31,5 @@ while not layers.at_end():
     layers.next()
 
 view.zoom_fit()
-view.save_image_with_options(OUTPUT, 900, 950, 0, 0, 0, view.box(), False)
+view.save_image_with_options(OUTPUT, WIDTH, HEIGHT, 0, 0, 0, view.box(), False)
 print(f"wrote {OUTPUT}")

@@ -74,6 +74,9 @@ rlog_n holdg_n log_n 25
 xcore_g rfg_p rfg_n log_p log_n ifg_p ifg_n vb_rf_g vb_tail_g 0 vdd_logic vcc 0 core
 vifg_p ifg_p 0 dc {0.68*vdd}
 vifg_n ifg_n 0 dc {0.68*vdd}
+* differential current into the held nodes, 1 V per mA: the noise injected ahead of the switches
+hsenseg_p senseg senseg_mid vifg_p 1k
+hsenseg_n senseg_mid 0 vifg_n -1k
 
 * the LO buffer into a core, for the LO amplitude at the quad bases
 xbias_l iref_l vcc 0 vb_tail_l vb_rf_l vb_lo_l vb_ef_l vb_dac_l vb_dacc_l vb_cmp_l vb_cmpc_l bias
@@ -137,6 +140,9 @@ set in_a = "$&value"
 ac lin 1 2.45g 2.45g
 let value = mag(i(vifg_p)-i(vifg_n))
 set gm_a = "$&value"
+noise v(senseg) vrfg lin 1 2.45g 2.45g
+let value = inoise_spectrum^2
+set inj_a = "$&value"
 
 * state B
 alterparam state=-1
@@ -147,6 +153,9 @@ set in_b = "$&value"
 ac lin 1 2.45g 2.45g
 let value = mag(i(vifg_p)-i(vifg_n))
 set gm_b = "$&value"
+noise v(senseg) vrfg lin 1 2.45g 2.45g
+let value = inoise_spectrum^2
+set inj_b = "$&value"
 
 * one side's IF load at 10 MHz
 alter vrf acmag=0
@@ -186,7 +195,9 @@ let gain_b = $gm_b*$z_load
 let moved = ($if_extra - $rf_extra)*$z_load^2
 let onoise_a = $in_a*gain_a^2 + moved
 let onoise_b = $in_b*gain_b^2 + moved
-echo "onoise_a onoise_b gain_a gain_b i_q v_lo f_lo cje rb temp_c z_load" > noise.txt
-echo "$&onoise_a $&onoise_b $&gain_a $&gain_b $i_q $&v_lo 2.44e9 $cje $rb $temp_c $z_load" >> noise.txt
+let inject_a = $inj_a*gain_a^2
+let inject_b = $inj_b*gain_b^2
+echo "onoise_a onoise_b inject_a inject_b gain_a gain_b i_q v_lo f_lo cje rb temp_c z_load" > noise.txt
+echo "$&onoise_a $&onoise_b $&inject_a $&inject_b $&gain_a $&gain_b $i_q $&v_lo 2.44e9 $cje $rb $temp_c $z_load" >> noise.txt
 .endc
 .end

@@ -28,7 +28,7 @@ def main():
     result = lptv_noise.estimate(values)
     measure.print_figures({name: result[name] for name in (
         "nf_ssb_db", "ratio", "share_source_pct", "share_static_pct", "share_shot_pct",
-        "share_rb_pct")})
+        "share_rb_pct", "f3")})
 
 
 if __name__ == "__main__":

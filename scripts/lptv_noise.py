@@ -10,8 +10,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 PAIRS = 2
-NOISE_COLUMNS = ("onoise_a", "onoise_b", "gain_a", "gain_b", "i_q", "v_lo", "f_lo",
-                 "cje", "rb", "temp_c", "z_load")
+NOISE_COLUMNS = ("onoise_a", "onoise_b", "inject_a", "inject_b", "gain_a", "gain_b", "i_q",
+                 "v_lo", "f_lo", "cje", "rb", "temp_c", "z_load")
 
 
 def thermal_voltage(temp_c):
@@ -47,6 +47,22 @@ def switching_averages(b):
     f2 = float(np.mean(sech**4))
     a_ic = float(np.mean(np.tanh(argument) * np.sin(phase)))
     return f1, f2, a_ic
+
+
+def injected_weight(b):
+    """f3, the LO-period mean of tanh^2 of (b/2)sin(wt).
+
+    It weights the noise injected ahead of the switching pairs, which the pairs pass as they
+    pass the signal (Hull, section 7.3, equation 7b, and chapter 9, equation 2). It is one for
+    a hard-switched pair and b^2/8 for a small LO.
+    """
+    if not (math.isfinite(b) and b > 0):
+        raise MeasureError(f"normalized LO amplitude {b:g} must be positive")
+    samples = max(4096, int(64 * b))
+    if samples > 2**21:
+        raise MeasureError(f"LO amplitude of {b:g} V_T is out of range")
+    phase = 2 * math.pi * (np.arange(samples) + 0.5) / samples
+    return float(np.mean(np.tanh(b / 2 * np.sin(phase)) ** 2))
 
 
 def cje_ratio(f_lo, cje, v_lo, i_q):
@@ -91,7 +107,7 @@ def _check_inputs(values):
     for name in ("i_q", "v_lo", "f_lo", "z_load"):
         if values[name] <= 0:
             raise MeasureError(f"{name} must be positive, not {values[name]:g}")
-    for name in ("onoise_a", "onoise_b", "cje", "rb"):
+    for name in ("onoise_a", "onoise_b", "inject_a", "inject_b", "cje", "rb"):
         if values[name] < 0:
             raise MeasureError(f"{name} must not be negative, not {values[name]:g}")
     for name in ("gain_a", "gain_b"):
@@ -106,6 +122,8 @@ def estimate(values, r_source=100.0):
 
     values holds the noise file's columns:
     onoise_a, onoise_b  output noise density at the IF in each state, V^2/Hz
+    inject_a, inject_b  the part of it injected ahead of the switches (the source and the
+                        transconductor), through the same gain, V^2/Hz
     gain_a, gain_b      static voltage gain from the source EMF to the IF in each state
     i_q                 tail current of one quad pair, A
     v_lo                differential LO amplitude at the quad bases, V peak
@@ -120,8 +138,10 @@ def estimate(values, r_source=100.0):
     the static gain times the switching efficiency. The source's own share of
     each static density is taken out and counted again at the signal and image
     bands only, so that a noiseless mixer gives 3 dB (Hull, chapter 9, with the
-    image band added). Noise is referred to a source at the bench temperature,
-    as the bench's own source resistor is.
+    image band added). The transconductor's share is weighted by f3, as the
+    switching pairs pass it, and the rest of the static density (the loads and
+    whatever else sits on the IF nodes) by one. Noise is referred to a source at
+    the bench temperature, as the bench's own source resistor is.
     """
     _check_inputs(values)
     thermal = thermal_voltage(values["temp_c"])
@@ -133,16 +153,22 @@ def estimate(values, r_source=100.0):
     conversion_gain = static_gain * a_ic
     reference = source_density * conversion_gain**2
 
-    # Take the source out of each static density and average the rest
+    # Take the source out of each static density, weight the injected rest by f3
+    weight = injected_weight(values["v_lo"] / thermal)
     static_terms = []
     for state in ("a", "b"):
         onoise = values[f"onoise_{state}"]
+        inject = values[f"inject_{state}"]
         from_source = source_density * values[f"gain_{state}"] ** 2
-        if onoise < from_source * (1 - 1e-6):
-            raise MeasureError(f"onoise_{state} of {onoise:g} V^2/Hz is below the source's own "
+        if inject < from_source * (1 - 1e-6):
+            raise MeasureError(f"inject_{state} of {inject:g} V^2/Hz is below the source's own "
                                f"{from_source:g} V^2/Hz through gain_{state}: the gain must be "
                                "referred to the source EMF and the density given in V^2/Hz")
-        static_terms.append(max(onoise - from_source, 0.0))
+        if onoise < inject * (1 - 1e-6):
+            raise MeasureError(f"onoise_{state} of {onoise:g} V^2/Hz is below its injected part "
+                               f"inject_{state} of {inject:g} V^2/Hz")
+        injected = max(inject - from_source, 0.0)
+        static_terms.append(weight * injected + max(onoise - inject, 0.0))
     static = sum(static_terms) / 2
 
     # Add the quad's transitions and the source at signal and image
@@ -161,4 +187,5 @@ def estimate(values, r_source=100.0):
         "share_shot_pct": 100 * shot / total,
         "share_rb_pct": 100 * base / total,
         "conversion_gain": conversion_gain,
+        "f3": weight,
     }

@@ -72,9 +72,10 @@ def test_noise(run_post):
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert set(figures) == {"nf_ssb_db", "ratio", "share_source_pct", "share_static_pct",
-                            "share_shot_pct", "share_rb_pct"}
+                            "share_shot_pct", "share_rb_pct", "f3"}
     assert figures["nf_ssb_db"] == pytest.approx(15.2255536, abs=1e-4)
     assert figures["ratio"] == pytest.approx(0.1149823, rel=1e-6)
+    assert figures["f3"] == pytest.approx(0.8655796, abs=1e-6)
     shares = [figures[name] for name in figures if name.startswith("share_")]
     assert sum(shares) == pytest.approx(100.0, abs=1e-6)
 

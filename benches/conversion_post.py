@@ -25,7 +25,7 @@ def main():
     parser.add_argument("--t1", required=True, type=measure.si_argument, help="window end, s")
     parser.add_argument("--f-if", required=True, type=measure.si_argument, help="IF, Hz")
     parser.add_argument("--f-rf", required=True, type=measure.si_argument, help="RF, Hz")
-    parser.add_argument("--f-lo", type=measure.si_argument, help="LO, Hz (with --op-file)")
+    parser.add_argument("--f-lo", type=measure.si_argument, help="LO, Hz, for the LO left at the IF")
     parser.add_argument("--op-file", help="file with cje and i_q, for the quad sizing ratio")
     args = parser.parse_args()
 
@@ -43,6 +43,11 @@ def main():
         "if_amplitude_mv": 1e3 * if_amplitude,
         "rf_amplitude_mv": 1e3 * rf_amplitude,
     }
+
+    # Measure the LO left at the IF pins
+    if args.f_lo is not None:
+        lo_at_if = measure.tone_amplitude(columns["time"], columns["vif"], args.f_lo, args.t0, args.t1)
+        figures["lo_at_if_uv"] = 1e6 * lo_at_if
 
     # Compute the quad sizing ratio from the LO at the quad bases
     if args.op_file is not None:

@@ -17,10 +17,19 @@ xrf_ef ref_mid vb_ef vss rppd w=0.5u l=9.65u
 xcd_ef vb_ef vss cap_cmim w=36.5u l=36.5u
 
 * load replica for the quad base dc
-* Two load units in series carry half of one IF node's current, and 20 kohm stands for the
-* half of the 10 kohm user load, so vb_lo copies the IF dc across rsil corners and supply.
-xrr_1 vcc rep_mid vss rsil w=1u l=195.3u
-xrr_2 rep_mid vb_lo vss rsil w=1u l=195.3u
+* Two loads in series, ten segments as the loads are drawn, carry half of one IF node's current,
+* and 20 kohm stands for the half of the 10 kohm user load, so vb_lo copies the IF dc across rsil
+* corners and supply.
+xrr_1 vcc rep_1 vss rsil w=1u l=39.06u
+xrr_2 rep_1 rep_2 vss rsil w=1u l=39.06u
+xrr_3 rep_2 rep_3 vss rsil w=1u l=39.06u
+xrr_4 rep_3 rep_4 vss rsil w=1u l=39.06u
+xrr_5 rep_4 rep_mid vss rsil w=1u l=39.06u
+xrr_6 rep_mid rep_6 vss rsil w=1u l=39.06u
+xrr_7 rep_6 rep_7 vss rsil w=1u l=39.06u
+xrr_8 rep_7 rep_8 vss rsil w=1u l=39.06u
+xrr_9 rep_8 rep_9 vss rsil w=1u l=39.06u
+xrr_10 rep_9 vb_lo vss rsil w=1u l=39.06u
 xrallow vb_lo vss vss rppd w=0.5u l=38.6u
 xcd_lo vb_lo vss cap_cmim w=36.5u l=36.5u
 

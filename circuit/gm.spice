@@ -22,19 +22,23 @@ xcc_n sw_n base_n cap_cmim w=36.5u l=36.5u
 xrb_p vb_rf base_p vss rppd w=0.5u l=10u
 xrb_n vb_rf base_n vss rppd w=0.5u l=10u
 
-* shunt mute switch across the bases
-* 40 um, because the drawn series switch leaves about 3.4 fF of wiring across itself, and at the
-* cold crossings with bcs passives 20 um let 1.1 mV of a -30 dBm carrier through to the IF.
-xsh base_p mute_hv base_n vss sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* shunt mute switch across the bases, two series halves of 80 um
+* 40 um in all, because the drawn series switch leaves about 3.4 fF of wiring across itself, and at
+* the cold crossings with bcs passives 20 um let 1.1 mV of a -30 dBm carrier through to the IF.
+* The halves are mirror images, so each base sees the same drain junction and wiring.
+xsh_p base_p mute_hv sh_mid vss sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u
+xsh_n base_n mute_hv sh_mid vss sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83u
 
 * pair, one Nx=10 each at 0.6 mA, far below the fT peak (over 5 mA)
 xq_p out_p base_p e_p vss npn13G2 Nx=10
 xq_n out_n base_n e_n vss npn13G2 Nx=10
 
-* emitter degeneration, 135 ohm rsil, ratio-matched to the loads
+* emitter degeneration, 135 ohm: two load segments in parallel a side, ratio-matched to the loads
 * 125 ohm met 10 dB as well but left 1.6 dB of IIP3 margin at cold_bcs; 150 ohm gave 9.0 dB at ff_hot.
-xre_p e_p tail vss rsil w=2u l=37.8u
-xre_n e_n tail vss rsil w=2u l=37.8u
+xre_p1 e_p tail vss rsil w=1u l=39.06u
+xre_p2 e_p tail vss rsil w=1u l=39.06u
+xre_n1 e_n tail vss rsil w=1u l=39.06u
+xre_n2 e_n tail vss rsil w=1u l=39.06u
 
 * mute level shifter, 1.2 V logic to vcc
 * The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and

@@ -1,11 +1,19 @@
 * switching quad
 .subckt quad in_p in_n lo_p lo_n if_p if_n vcc vss
 
-* loads, 195.3 um of 1 um rsil = 1.35 kohm, ratio-matched to the emitter resistors
+* loads, five 39.06 um segments of 1 um rsil = 1.35 kohm, the unit of the emitter resistors
 * 1.35 kohm and 135 ohm of R_E hold 10 dB of gain at ff_hot, drawn, with IIP3 above -6 dBm at
 * every crossing; the tail keeps 0.38 V of drain at hot_wcs, where this drop is largest.
-xrl_p vcc if_p vss rsil w=1u l=195.3u
-xrl_n vcc if_n vss rsil w=1u l=195.3u
+xrl_p1 vcc load_p1 vss rsil w=1u l=39.06u
+xrl_p2 load_p1 load_p2 vss rsil w=1u l=39.06u
+xrl_p3 load_p2 load_p3 vss rsil w=1u l=39.06u
+xrl_p4 load_p3 load_p4 vss rsil w=1u l=39.06u
+xrl_p5 load_p4 if_p vss rsil w=1u l=39.06u
+xrl_n1 vcc load_n1 vss rsil w=1u l=39.06u
+xrl_n2 load_n1 load_n2 vss rsil w=1u l=39.06u
+xrl_n3 load_n2 load_n3 vss rsil w=1u l=39.06u
+xrl_n4 load_n3 load_n4 vss rsil w=1u l=39.06u
+xrl_n5 load_n4 if_n vss rsil w=1u l=39.06u
 
 * pair on in_p: lo_p side
 * Six Nx=10 instances a transistor put 2*pi*2.44G*Cje*V_LO/I_Q near one (136 fF zero-bias Cje).

@@ -57,6 +57,17 @@ def test_conversion(run_post, run_dir):
     assert figures["rf_amplitude_mv"] == pytest.approx(9.5, rel=1e-3)
 
 
+def test_conversion_lo_at_if(run_post, run_dir):
+    # 70 mV of LO feedthrough in the IF wave, read at the LO and nowhere else
+    result = run_post("conversion_post.py", CONVERSION + ["--f-lo", "2.44g"], run_dir)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["lo_at_if_uv"] == pytest.approx(70000.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(30 / 9.5), abs=0.01)
+    shifted = run_post("conversion_post.py", CONVERSION + ["--f-lo", "2.43g"], run_dir)
+    assert parse_figures(shifted.stdout)["lo_at_if_uv"] < 1000.0
+
+
 def test_two_tone(run_post, run_dir):
     result = run_post("two_tone_post.py", TWO_TONE, run_dir)
     assert result.returncode == 0, result.stderr

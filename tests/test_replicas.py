@@ -7,22 +7,45 @@ from conftest import ROOT
 RSIL = re.compile(r"^(x\w+) (\w+) (\w+) (\w+) rsil (w=\S+ l=\S+)\s*$", re.MULTILINE)
 
 
-def rsil_sizes(path):
-    return {match[1]: match[5] for match in RSIL.finditer((ROOT / path).read_text())}
+def rsil_devices(path):
+    return {match[1]: (match[2], match[3], match[5]) for match in RSIL.finditer((ROOT / path).read_text())}
 
 
-def test_bench_emitter_replicas_match_the_emitter_resistor():
+def test_emitter_resistors_are_two_load_segments_a_side():
+    # R_E is drawn from the loads' unit, two in parallel a side.
+    devices = rsil_devices("circuit/gm.spice")
+    unit = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
+    sides = {"e_p": [], "e_n": []}
+    for name, (top, bottom, size) in devices.items():
+        if name.startswith("xre_"):
+            assert bottom == "tail" and size == unit, name
+            sides[top].append(name)
+    print(f"R_E units: {sides}")
+    assert len(sides["e_p"]) == 2 and len(sides["e_n"]) == 2
+
+
+def test_bench_emitter_replicas_match_one_side_of_r_e():
     # The benches read the tail current through a copy of R_E; a stale copy misreads I_Q.
-    size = rsil_sizes("circuit/gm.spice")["xre_p"]
-    assert rsil_sizes("circuit/gm.spice")["xre_n"] == size
+    unit = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
     for bench in ("benches/conversion.sp", "benches/noise.sp"):
-        assert rsil_sizes(bench)["xre_ref"] == size, bench
+        replicas = [device for name, device in rsil_devices(bench).items() if name.startswith("xre_ref")]
+        assert len(replicas) == 2, bench
+        assert all(device == ("re_ref", "0", unit) for device in replicas), bench
 
 
-def test_bias_load_replica_matches_the_loads():
-    # vb_lo copies the IF dc only while each replica unit is one load.
-    size = rsil_sizes("circuit/quad.spice")["xrl_p"]
-    bias = rsil_sizes("circuit/bias.spice")
-    assert rsil_sizes("circuit/quad.spice")["xrl_n"] == size
-    assert bias["xrr_1"] == size and bias["xrr_2"] == size
+def test_loads_are_five_segments_in_series():
+    devices = rsil_devices("circuit/quad.spice")
+    unit = devices["xrl_p1"][2]
+    for side in ("p", "n"):
+        chain = [devices[f"xrl_{side}{index}"] for index in range(1, 6)]
+        assert chain[0][0] == "vcc" and chain[-1][1] == f"if_{side}"
+        assert all(chain[index][1] == chain[index + 1][0] for index in range(4))
+        assert all(size == unit for _, _, size in chain)
 
+
+def test_bias_load_replica_is_two_loads_of_segments():
+    # vb_lo copies the IF dc only while each replica unit is one load segment.
+    unit = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
+    replica = [device for name, device in rsil_devices("circuit/bias.spice").items() if name.startswith("xrr_")]
+    assert len(replica) == 10
+    assert all(size == unit for _, _, size in replica)

@@ -14,8 +14,8 @@ rmute 0 mute 50
 * emitter resistor replica at the drop it sees, for the tail current
 * Take the current from net voltages, because extraction renumbers the tail device. Keep it equal to one side of R_E in gm.spice.
 vre_ref re_ref 0 0.09
-xre_ref1 re_ref 0 0 rsil w=1u l=39.06u
-xre_ref2 re_ref 0 0 rsil w=1u l=39.06u
+xre_ref1 re_ref 0 0 rsil w=1u l=37.8u
+xre_ref2 re_ref 0 0 rsil w=1u l=37.8u
 
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1

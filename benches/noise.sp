@@ -100,8 +100,8 @@ cifl_n ifl_n 0 2p
 * emitter resistor replica at the drop it sees, for the tail current
 * Take the current from net voltages, because extraction renumbers the tail device. Keep it equal to one side of R_E in gm.spice.
 vre_ref re_ref 0 0.09
-xre_ref1 re_ref 0 0 rsil w=1u l=39.06u
-xre_ref2 re_ref 0 0 rsil w=1u l=39.06u
+xre_ref1 re_ref 0 0 rsil w=1u l=37.8u
+xre_ref2 re_ref 0 0 rsil w=1u l=37.8u
 
 * one quad instance at its share of the on-state pair current, for the base resistance
 * A bench copy stays schematic, where the quad's own devices are renumbered by extraction.

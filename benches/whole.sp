@@ -102,7 +102,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.txt vif vrf en done isupply vsupply dac_code trim_code
 
-* highest npn Vce after the ramp, every collector-emitter pair of the circuit
+* highest npn Vce over the whole run, the supply ramp included, every collector-emitter pair
 let vce_q1 = v(if_p)-v(xdut.xanalog.xcore.quad_in_p)
 let vce_q2 = v(if_n)-v(xdut.xanalog.xcore.quad_in_p)
 let vce_q3 = v(if_n)-v(xdut.xanalog.xcore.quad_in_n)
@@ -125,6 +125,6 @@ let vce_all = vce_all + (vce_fn-vce_all+abs(vce_fn-vce_all))/2
 let vce_all = vce_all + (vce_rep-vce_all+abs(vce_rep-vce_all))/2
 let vce_all = vce_all + (vce_cp-vce_all+abs(vce_cp-vce_all))/2
 let vce_all = vce_all + (vce_cn-vce_all+abs(vce_cn-vce_all))/2
-meas tran vce_max_v max vce_all from=100n
+meas tran vce_max_v max vce_all
 .endc
 .end

@@ -33,12 +33,12 @@ xsh_n base_n mute_hv sh_mid vss sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2
 xq_p out_p base_p e_p vss npn13G2 Nx=10
 xq_n out_n base_n e_n vss npn13G2 Nx=10
 
-* emitter degeneration, 135 ohm: two load segments in parallel a side, ratio-matched to the loads
+* emitter degeneration, 136 ohm: two 1 um strips in parallel a side, the loads' width and heads
 * 125 ohm met 10 dB as well but left 1.6 dB of IIP3 margin at cold_bcs; 150 ohm gave 9.0 dB at ff_hot.
-xre_p1 e_p tail vss rsil w=1u l=39.06u
-xre_p2 e_p tail vss rsil w=1u l=39.06u
-xre_n1 e_n tail vss rsil w=1u l=39.06u
-xre_n2 e_n tail vss rsil w=1u l=39.06u
+xre_p1 e_p tail vss rsil w=1u l=37.8u
+xre_p2 e_p tail vss rsil w=1u l=37.8u
+xre_n1 e_n tail vss rsil w=1u l=37.8u
+xre_n2 e_n tail vss rsil w=1u l=37.8u
 
 * mute level shifter, 1.2 V logic to vcc
 * The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and

@@ -1,7 +1,7 @@
 * switching quad
 .subckt quad in_p in_n lo_p lo_n if_p if_n vcc vss
 
-* loads, five 39.06 um segments of 1 um rsil = 1.35 kohm, the unit of the emitter resistors
+* loads, five 39.06 um segments of 1 um rsil = 1.35 kohm, the width of the emitter resistors
 * 1.35 kohm and 135 ohm of R_E hold 10 dB of gain at ff_hot, drawn, with IIP3 above -6 dBm at
 * every crossing; the tail keeps 0.38 V of drain at hot_wcs, where this drop is largest.
 xrl_p1 vcc load_p1 vss rsil w=1u l=39.06u

@@ -16,6 +16,7 @@ SEGMENT = 39.06
 SEGMENT_WIDTH = 1.0
 LOAD_SEGMENTS = 5
 RE_UNIT_WIDTH = 1.0
+RE_UNIT_LENGTH = 37.8
 TAIL_WIDTH = 240.0
 TAIL_LENGTH = 1.0
 TAIL_FINGERS = 24
@@ -62,7 +63,7 @@ BUS = 0.9
 LINE_PITCH = 2.0
 TAIL_Y = 4.0
 RE_Y = TAIL_Y + TAIL_WIDTH / TAIL_FINGERS + 3.0
-SHUNT_Y = RE_Y + SEGMENT + 3.0
+SHUNT_Y = RE_Y + RE_UNIT_LENGTH + 3.0
 GM_Y = SHUNT_Y + shunt_pins["box"].top + 2.0 - NPN_BOX.bottom
 SHIELD_LOW_Y = GM_Y + NPN_BOX.top + 1.7
 LO_P_Y = SHIELD_LOW_Y + LINE_PITCH
@@ -217,15 +218,16 @@ gm_inner = gm_origin - NPN_EMITTER.right
 for sign in (-1, 1):
     side_place(npn, sign, gm_origin, GM_Y)
 
-# Emitter resistors, each side two load segments in parallel
-# The four units are interdigitated p n n p between two dummies, so R_E is ratio-matched to the
-# loads' segments and its two sides share a centroid.
+# Emitter resistors, each side two 1 um strips in parallel
+# The strips have the loads' width and one pair of heads each, so R_L / R_E holds at 10.32 over
+# rsil's sheet and head spreads. They are interdigitated p n n p between two dummies, so the two
+# sides share a centroid.
 unit = d.pcell("rsil", w=SEGMENT_WIDTH * 1e-6, l=SEGMENT * 1e-6)
-re_unit = d.pcell("rsil", w=RE_UNIT_WIDTH * 1e-6, l=SEGMENT * 1e-6)
+re_unit = d.pcell("rsil", w=RE_UNIT_WIDTH * 1e-6, l=RE_UNIT_LENGTH * 1e-6)
 re_roles = ["dummy", "e_p", "e_n", "e_n", "e_p", "dummy"]
 re_x = [XC + (index - 2.5) * 2.0 for index in range(len(re_roles))]
 head_low = (RE_Y - 0.33, RE_Y - 0.07)
-head_high = (RE_Y + SEGMENT + 0.07, RE_Y + SEGMENT + 0.33)
+head_high = (RE_Y + RE_UNIT_LENGTH + 0.07, RE_Y + RE_UNIT_LENGTH + 0.33)
 for role, x in zip(re_roles, re_x):
     d.place(re_unit, x - RE_UNIT_WIDTH / 2, RE_Y)
     if role == "dummy":
@@ -238,7 +240,7 @@ for role, x in zip(re_roles, re_x):
 for sign in (-1, 1):
     x = re_x[0] if sign < 0 else re_x[-1]
     tie_x = x + sign * 1.6
-    d.tie(min(tie_x - 0.5, tie_x + 0.5), RE_Y - 0.33, max(tie_x - 0.5, tie_x + 0.5), RE_Y + SEGMENT + 0.33)
+    d.tie(min(tie_x - 0.5, tie_x + 0.5), RE_Y - 0.33, max(tie_x - 0.5, tie_x + 0.5), RE_Y + RE_UNIT_LENGTH + 0.33)
     for head in (head_low, head_high):
         d.rect("m1", min(x, tie_x), head[0], max(x, tie_x), head[1])
 

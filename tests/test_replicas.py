@@ -11,14 +11,20 @@ def rsil_devices(path):
     return {match[1]: (match[2], match[3], match[5]) for match in RSIL.finditer((ROOT / path).read_text())}
 
 
-def test_emitter_resistors_are_two_load_segments_a_side():
-    # R_E is drawn from the loads' unit, two in parallel a side.
+def width(size):
+    return size.split()[0]
+
+
+def test_emitter_resistors_are_two_strips_a_side():
+    # R_E is two strips of the loads' width in parallel a side, every strip alike.
     devices = rsil_devices("circuit/gm.spice")
-    unit = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
+    load = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
+    strip = devices["xre_p1"][2]
+    assert width(strip) == width(load)
     sides = {"e_p": [], "e_n": []}
     for name, (top, bottom, size) in devices.items():
         if name.startswith("xre_"):
-            assert bottom == "tail" and size == unit, name
+            assert bottom == "tail" and size == strip, name
             sides[top].append(name)
     print(f"R_E units: {sides}")
     assert len(sides["e_p"]) == 2 and len(sides["e_n"]) == 2
@@ -26,7 +32,7 @@ def test_emitter_resistors_are_two_load_segments_a_side():
 
 def test_bench_emitter_replicas_match_one_side_of_r_e():
     # The benches read the tail current through a copy of R_E; a stale copy misreads I_Q.
-    unit = rsil_devices("circuit/quad.spice")["xrl_p1"][2]
+    unit = rsil_devices("circuit/gm.spice")["xre_p1"][2]
     for bench in ("benches/conversion.sp", "benches/noise.sp"):
         replicas = [device for name, device in rsil_devices(bench).items() if name.startswith("xre_ref")]
         assert len(replicas) == 2, bench

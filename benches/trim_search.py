@@ -10,8 +10,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+# A gmin stepping that fails hands over to source stepping, so only the last resort counts
+FAILURE = re.compile(r"Warning from checkvalid|\berror\b|(?<!gmin stepping )failed|timestep too small|"
+                     r"Transient op started|aborted", re.IGNORECASE)
 EXPECTED = ("offset_lo_mv", "code", "offset_trimmed_signed_mv", "offset_untrimmed_signed_mv",
-            "comparator_offset_mv", "lsb_mv", "dnl_major_mv")
+            "comparator_offset_mv", "lsb_mv", "dnl_major_mv", "comparator_off_shift_mv")
 
 # LO transients, muted at mid-scale and then trimmed: step, start and end of the averaged window
 # The IF settles from the operating point with a time constant of about 4 ns, so 10 LO periods
@@ -79,6 +82,10 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
+* start the bias ladder and its replicas near their dc, which every corner keeps within 0.15 V
+.nodeset v(xdut.vb_lo)={{0.62*vdd+0.08}} v(xdut.xbias.rep_mid)={{0.81*vdd+0.04}}
+.nodeset v(xdut.xbias.rep_e)={{0.62*vdd-0.62}} v(xdut.vb_rf)={{0.62*vdd-0.38}}
+
 .options method=gear reltol=1e-4
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
@@ -87,6 +94,7 @@ cout cmp 0 5f
 save v(if_p) v(if_n) v(cmp)
 
 * core offset with the LO running, muted at mid-scale as during the search
+echo "analysis: offset with the LO"
 tran {lo_step} {lo_stop} 0 {lo_step}
 let vdiff = v(if_p)-v(if_n)
 meas tran lo_offset avg vdiff from={lo_from} to={lo_stop}
@@ -96,6 +104,7 @@ destroy all
 * DAC codes by op without the LO, muted, for the search and the major carry
 alterparam lo_on=0
 reset
+echo "analysis: mid-scale"
 op
 let value = v(if_p)-v(if_n)
 set ref32 = "$&value"
@@ -105,6 +114,7 @@ destroy all
 alterparam b5=1
 alterparam mute_on=0
 reset
+echo "analysis: mid-scale unmuted"
 op
 let value = v(if_p)-v(if_n)
 set unmuted32 = "$&value"
@@ -114,6 +124,7 @@ alterparam mute_on=1
 * bench current that nulls the IF without the LO, and the IF change per ampere
 alterparam inject={probe_current}
 reset
+echo "analysis: probe current"
 op
 let value = (v(if_p)-v(if_n)-($ref32))/{probe_current}
 set slope = "$&value"
@@ -137,6 +148,7 @@ while step lt {trip_steps}
   let middle = ($low+$high)/2
   alterparam inject=$&middle
   reset
+  echo "analysis: trip point step $&step"
   tran 0.1n {decision_stop} 0 0.2n
   let vdiff = v(if_p)-v(if_n)
   meas tran decision find v(cmp) at={decision_time}
@@ -167,6 +179,7 @@ while bit ge 1
   let trial = $code + bit
 {apply_trial}
   reset
+  echo "analysis: search trial $&trial"
   op
   let residue = v(if_p)-v(if_n) + $offset_lo - $ref32
   if residue gt $trip
@@ -176,12 +189,29 @@ while bit ge 1
   let bit = floor(bit/2)
 end
 
-* final transient at the chosen code, unmuted, LO running
+* IF at the chosen code with the comparator on and then off, muted, without the LO
 let code = $code
 {apply_code}
+alterparam cen=1
+reset
+echo "analysis: comparator on"
+op
+let value = v(if_p)-v(if_n)
+set comparator_on = "$&value"
+destroy all
+alterparam cen=0
+reset
+echo "analysis: comparator off"
+op
+let value = v(if_p)-v(if_n)
+set comparator_off = "$&value"
+destroy all
+
+* final transient at the chosen code, unmuted, LO running
 alterparam mute_on=0
 alterparam lo_on=1
 reset
+echo "analysis: trimmed offset"
 tran {lo_step} {lo_stop} 0 {lo_step}
 let vdiff = v(if_p)-v(if_n)
 meas tran trimmed avg vdiff from={lo_from} to={lo_stop}
@@ -201,6 +231,8 @@ echo "offset_untrimmed_signed_mv = $&offset_untrimmed_signed_mv"
 echo "comparator_offset_mv = $&comparator_offset_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "dnl_major_mv = $&dnl_major_mv"
+let comparator_off_shift_mv = 1e3*($comparator_off - $comparator_on)
+echo "comparator_off_shift_mv = $&comparator_off_shift_mv"
 .endc
 .end
 """
@@ -209,7 +241,8 @@ echo "dnl_major_mv = $&dnl_major_mv"
 def code_op(name, code):
     """Control lines that set a fixed DAC code, run the DC point and keep the IF differential."""
     lines = [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5, -1, -1)]
-    lines += ["reset", "op", "let value = v(if_p)-v(if_n)", f'set {name} = "$&value"', "destroy all"]
+    lines += ["reset", f'echo "analysis: {name}"', "op", "let value = v(if_p)-v(if_n)",
+              f'set {name} = "$&value"', "destroy all"]
     return "\n".join(lines)
 
 
@@ -248,19 +281,35 @@ def run_search(work, header, netlist, vdd_logic):
                                 decision_stop=f"{DECISION_TIME + 1e-9:g}"))
     write_spiceinit(work)
     print(f"running {deck}", file=sys.stderr)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True,
-                            timeout=1800)
-    (work / "trim_search.log").write_text(result.stdout + result.stderr)
+    # Line-buffer both streams into one, so each warning lands under the analysis that gave it
+    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=work,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
+    (work / "trim_search.log").write_text(result.stdout)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}, see {work / 'trim_search.log'}")
-    return parse_figures(result.stdout + result.stderr)
+    return parse_figures(result.stdout)
+
+
+def failed_analysis(text):
+    """The first analysis whose log holds a failure, with the line that shows it, or None.
+
+    A failed operating point goes on to a transient one that can settle anywhere, and every later
+    analysis starts from it, so the first failure voids the whole sample.
+    """
+    analysis = "set-up"
+    for line in text.splitlines():
+        if line.startswith("analysis: "):
+            analysis = line[len("analysis: "):].strip()
+        elif FAILURE.search(line):
+            return analysis, line.strip()
+    return None
 
 
 def parse_figures(text):
     """Read the report lines, failing on an error message or a missing or non-finite figure."""
-    for line in text.splitlines():
-        if line.startswith("Warning from checkvalid") or re.search(r"\berror\b", line, re.IGNORECASE) or "failed" in line:
-            raise RuntimeError(f"ngspice reported: {line.strip()}")
+    failure = failed_analysis(text)
+    if failure is not None:
+        raise RuntimeError(f"the analysis '{failure[0]}' failed: {failure[1]}")
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())

@@ -19,6 +19,7 @@ offset_untrimmed_signed_mv = 4.1
 comparator_offset_mv = 0.21
 lsb_mv = 1.87
 dnl_major_mv = -0.28
+comparator_off_shift_mv = 0.004
 """
 
 
@@ -26,7 +27,7 @@ def test_reads_every_figure():
     figures = trim_search.parse_figures(REPORT)
     assert figures == {"offset_lo_mv": 0.412, "code": 37, "offset_trimmed_signed_mv": -0.35,
                        "offset_untrimmed_signed_mv": 4.1, "comparator_offset_mv": 0.21,
-                       "lsb_mv": 1.87, "dnl_major_mv": -0.28}
+                       "lsb_mv": 1.87, "dnl_major_mv": -0.28, "comparator_off_shift_mv": 0.004}
 
 
 def test_missing_figure_fails():
@@ -70,3 +71,32 @@ def test_apply_vector_decodes_every_code():
         bits = [eval(expression.replace("floor", "math.floor"), {"math": math, "trial": code})
                 for _, expression in lets]
         assert bits == [(code >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def test_failed_operating_point_names_its_analysis():
+    # Every figure is printed, but the DC point at code 63 fell back to a transient one.
+    text = ("analysis: mid-scale\nanalysis: code63\nWarning: source stepping failed\n"
+            "Note: Transient op started\nanalysis: code0\n" + REPORT)
+    assert trim_search.failed_analysis(text) == ("code63", "Warning: source stepping failed")
+    with pytest.raises(RuntimeError, match="'code63' failed"):
+        trim_search.parse_figures(text)
+
+
+def test_first_of_two_failures_is_named():
+    text = ("analysis: probe current\nWarning: source stepping failed\n"
+            "analysis: trimmed offset\ndoAnalyses: TRAN:  Timestep too small\n" + REPORT)
+    assert trim_search.failed_analysis(text)[0] == "probe current"
+    reversed_order = ("analysis: trimmed offset\ndoAnalyses: TRAN:  Timestep too small\n"
+                      "analysis: probe current\nWarning: source stepping failed\n" + REPORT)
+    assert trim_search.failed_analysis(reversed_order)[0] == "trimmed offset"
+
+
+def test_gmin_stepping_that_recovers_is_no_failure():
+    text = ("analysis: code0\nNote: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+            "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+            "Note: True gmin stepping completed\n" + REPORT)
+    assert trim_search.failed_analysis(text) is None
+
+
+def test_clean_log_has_no_failure():
+    assert trim_search.failed_analysis("analysis: mid-scale\nanalysis: code31\n" + REPORT) is None

@@ -1,5 +1,5 @@
 * LO buffer
-.subckt lo_buffer lo_in_p lo_in_n lo_p lo_n vb_lo vb_ef vcc vss wires=1
+.subckt lo_buffer lo_in_p lo_in_n lo_p lo_n vb_lo vb_ef vcc vss
 
 * input coupling, 1 pF = 65 ohm at 2.44 GHz against a base input of several kohm
 xci_p lo_in_p fb_p cap_cmim w=25.8u l=25.8u
@@ -18,6 +18,7 @@ xqf_n2 vcc fb_n ef_n vss npn13G2 Nx=10
 
 * follower sinks, 52 units of the bias reference for 2.6 mA
 * Each must carry the Cje and Cbc current of the two quad transistors it turns off without cutting off.
+* Each is drawn as one upright column of its 52 fingers along the block's outer edge.
 xsk_p ef_p vb_ef vss vss sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
 xsk_n ef_n vb_ef vss vss sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
 
@@ -28,10 +29,4 @@ xcq_n ef_n lo_n cap_cmim w=44.7u l=44.7u
 * quad base dc from the load replica, 2 kohm
 xrq_p vb_lo lo_p vss rppd w=0.5u l=3.62u
 xrq_n vb_lo lo_n vss rppd w=0.5u l=3.62u
-
-* estimated wire loads
-cw_ef_p ef_p vss {wires*15f}
-cw_ef_n ef_n vss {wires*15f}
-cw_lo_p lo_p vss {wires*20f}
-cw_lo_n lo_n vss {wires*20f}
 .ends lo_buffer

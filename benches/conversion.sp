@@ -16,6 +16,25 @@ rmute 0 mute 50
 vre_ref re_ref 0 0.09
 xre_ref re_ref 0 0 rsil w=2u l=37.8u
 
+* follower current as the sink current plus the coupling cap's, from replicas at the same voltages
+* Take it from net voltages, because the drawn followers share their nets and extraction renames
+* them. Keep the replicas equal to xsk_p and xcq_p of lo_buffer.spice.
+esk_g sk_g 0 xdut.vb_ef 0 1
+esk_p skr_p 0 xdut.xlo.ef_p 0 1
+vsk_p skr_p skd_p 0
+xsk_p skd_p sk_g 0 0 sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
+esk_n skr_n 0 xdut.xlo.ef_n 0 1
+vsk_n skr_n skd_n 0
+xsk_n skd_n sk_g 0 0 sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
+ecq_tp cqt_p 0 xdut.xlo.ef_p 0 1
+ecq_bp cqb_p 0 xdut.lo_p 0 1
+vcq_p cqt_p cqr_p 0
+xcq_p cqr_p cqb_p cap_cmim w=44.7u l=44.7u
+ecq_tn cqt_n 0 xdut.xlo.ef_n 0 1
+ecq_bn cqb_n 0 xdut.lo_n 0 1
+vcq_n cqt_n cqr_n 0
+xcq_n cqr_n cqb_n cap_cmim w=44.7u l=44.7u
+
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1
 vcje_e cje_e 0 dc 0
@@ -36,9 +55,7 @@ let cje_f = cje
 * run the conversion
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad_in_p) v(xdut.xcore.quad_in_n)
 + v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref) i(vcc)
-+ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n)
-+ @q.xdut.xlo.xqf_p1.qnpn13g2[ie] @q.xdut.xlo.xqf_p2.qnpn13g2[ie]
-+ @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie]
++ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n) i(vsk_p) i(vsk_n) i(vcq_p) i(vcq_n)
 tran 10p 150n 0 10p
 
 * write the waveforms for the post script
@@ -50,8 +67,8 @@ set wr_vecnames
 wrdata conversion.txt vif vrf vlo
 
 * operating-point margins over the window
-let ief_p = -(@q.xdut.xlo.xqf_p1.qnpn13g2[ie] + @q.xdut.xlo.xqf_p2.qnpn13g2[ie])
-let ief_n = -(@q.xdut.xlo.xqf_n1.qnpn13g2[ie] + @q.xdut.xlo.xqf_n2.qnpn13g2[ie])
+let ief_p = i(vsk_p)+i(vcq_p)
+let ief_n = i(vsk_n)+i(vcq_n)
 let vbc_q1 = v(xdut.lo_p)-v(if_p)
 let vbc_q2 = v(xdut.lo_n)-v(if_n)
 let vbc_q3 = v(xdut.lo_p)-v(if_n)

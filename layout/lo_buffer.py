@@ -105,7 +105,7 @@ d.hline("m2", 0.3, WIDTH - 0.3, VB_EF_Y, 0.6)
 d.label("m2", "vb_ef", 0.5, VB_EF_Y)
 d.hline("m4", 0.3, WIDTH - 0.3, VCC_Y, 1.6)
 d.label("m4", "vcc", 0.5, VCC_Y)
-d.hline("m4", 0.3, XC + 3.5, VB_LO_Y, 0.6)
+d.hline("m4", 0.3, WIDTH - 0.3, VB_LO_Y, 0.6)
 d.label("m4", "vb_lo", 0.5, VB_LO_Y)
 
 for sign, side in ((-1, "p"), (1, "n")):

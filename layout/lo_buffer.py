@@ -49,7 +49,12 @@ RETURN_Y = 52.6
 LO_X = XC - 2.5
 TOP = OUTPUT_CAP_Y + OUTPUT_CAP_SIDE + 1.5
 BUS = 0.9
-COLLECTOR_BUS = 1.4
+
+# bus positions along each follower, from its emitter strip's left end
+# The stacks on the pins stay under 1 um wide, because their Metal2 lies 0.25 um from the wide
+# emitter strip and a longer run would come under the 0.24 um wide-line space.
+COLLECTOR_OFFSETS = (1.5, 6.5, 9.0, 11.5, 16.5)
+BASE_OFFSETS = (4.0, 14.0)
 
 
 def mirror_x(x, sign):
@@ -141,20 +146,19 @@ for sign, side in ((-1, "p"), (1, "n")):
         side_rect("m2", sign, emitter.left, emitter.bottom, emitter.right, emitter.top)
 
         # collector and base buses across both rows
-        for offset in (1.5, 6.5, 11.5, 16.5):
+        for offset in COLLECTOR_OFFSETS:
             x = NPN_X + NPN_EMITTER.left + offset
-            side_stack(sign, x - COLLECTOR_BUS / 2, y + NPN_COLLECTOR.bottom, x + COLLECTOR_BUS / 2,
-                       y + NPN_COLLECTOR.top, "m1", "m3")
-        for offset in (4.0, 14.0):
+            side_stack(sign, x - BUS / 2, y + NPN_COLLECTOR.bottom, x + BUS / 2, y + NPN_COLLECTOR.top,
+                       "m1", "m3")
+        for offset in BASE_OFFSETS:
             x = NPN_X + NPN_EMITTER.left + offset
             side_stack(sign, x - BUS / 2, y + NPN_BASE.bottom, x + BUS / 2, y + NPN_BASE.top, "m1", "m3")
 
-    for offset in (1.5, 6.5, 11.5, 16.5):
+    for offset in COLLECTOR_OFFSETS:
         x = NPN_X + NPN_EMITTER.left + offset
-        side_rect("m3", sign, x - COLLECTOR_BUS / 2, NPN_Y[0] + NPN_COLLECTOR.bottom, x + COLLECTOR_BUS / 2,
-                  VCC_Y + 0.8)
-        side_stack(sign, x - COLLECTOR_BUS / 2, VCC_Y - 0.8, x + COLLECTOR_BUS / 2, VCC_Y + 0.8, "m3", "m4")
-    base_xs = [NPN_X + NPN_EMITTER.left + offset for offset in (4.0, 14.0)]
+        side_rect("m3", sign, x - BUS / 2, NPN_Y[0] + NPN_COLLECTOR.bottom, x + BUS / 2, VCC_Y + 0.8)
+        side_stack(sign, x - BUS / 2, VCC_Y - 0.8, x + BUS / 2, VCC_Y + 0.8, "m3", "m4")
+    base_xs = [NPN_X + NPN_EMITTER.left + offset for offset in BASE_OFFSETS]
     for x in base_xs:
         side_rect("m3", sign, x - BUS / 2, FB_Y - 0.3, x + BUS / 2, NPN_Y[1] + NPN_BASE.top)
 

@@ -25,7 +25,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lo_buffer.gds"
 d = Drawing("lo_buffer")
 layout = d.layout
 
-# Floorplan: every x below is on the p side, left of the axis; the n side is its mirror image
+# Floorplan of the p side, which the n side mirrors about the axis at XC
 XC = 64.0
 WIDTH = 2 * XC
 TIE_X = 0.5
@@ -116,7 +116,7 @@ d.label("m4", "vb_lo", 0.5, VB_LO_Y)
 for sign, side in ((-1, "p"), (1, "n")):
     print(f"drawing the {side} side")
 
-    # Sink: the 52-finger device turned upright along the outer edge, source towards the edge
+    # Sink turned upright along the outer edge, its sources towards the edge
     trans = side_place(sink_cell, sign, SINK_X, SINK_BOTTOM + sink_pins["box"].right, rotation=3)
     sink = {name: p_side(box.transformed(trans), sign) for name, box in sink_pins.items()}
     column_bottom, column_top = sink["box"].bottom, sink["box"].top

@@ -16,24 +16,21 @@ rmute 0 mute 50
 vre_ref re_ref 0 0.09
 xre_ref re_ref 0 0 rsil w=2u l=37.8u
 
-* follower current as the sink current plus the coupling cap's, from replicas at the same voltages
-* Take it from net voltages, because the drawn followers share their nets and extraction renames
-* them. Keep the replicas equal to xsk_p and xcq_p of lo_buffer.spice.
-esk_g sk_g 0 xdut.vb_ef 0 1
-esk_p skr_p 0 xdut.xlo.ef_p 0 1
-vsk_p skr_p skd_p 0
-xsk_p skd_p sk_g 0 0 sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
-esk_n skr_n 0 xdut.xlo.ef_n 0 1
-vsk_n skr_n skd_n 0
-xsk_n skd_n sk_g 0 0 sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u
-ecq_tp cqt_p 0 xdut.xlo.ef_p 0 1
-ecq_bp cqb_p 0 xdut.lo_p 0 1
-vcq_p cqt_p cqr_p 0
-xcq_p cqr_p cqb_p cap_cmim w=44.7u l=44.7u
-ecq_tn cqt_n 0 xdut.xlo.ef_n 0 1
-ecq_bn cqb_n 0 xdut.lo_n 0 1
-vcq_n cqt_n cqr_n 0
-xcq_n cqr_n cqb_n cap_cmim w=44.7u l=44.7u
+* follower replicas at the followers' own terminal voltages, for the follower current
+* Take the current from net voltages, because the drawn followers share their nets and extraction
+* renames them. Keep the replicas equal to xqf_p1 to xqf_n2 of lo_buffer.spice. Each replica draws
+* its own mismatch, so the reading holds only without samples.
+efr_c fr_c 0 vcc 0 1
+efr_bp fr_b_p 0 xdut.xlo.fb_p 0 1
+efr_ep fr_ref_p 0 xdut.xlo.ef_p 0 1
+vfr_p fr_e_p fr_ref_p 0
+xfr_p1 fr_c fr_b_p fr_e_p 0 npn13G2 Nx=10
+xfr_p2 fr_c fr_b_p fr_e_p 0 npn13G2 Nx=10
+efr_bn fr_b_n 0 xdut.xlo.fb_n 0 1
+efr_en fr_ref_n 0 xdut.xlo.ef_n 0 1
+vfr_n fr_e_n fr_ref_n 0
+xfr_n1 fr_c fr_b_n fr_e_n 0 npn13G2 Nx=10
+xfr_n2 fr_c fr_b_n fr_e_n 0 npn13G2 Nx=10
 
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1
@@ -55,7 +52,7 @@ let cje_f = cje
 * run the conversion
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad_in_p) v(xdut.xcore.quad_in_n)
 + v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref) i(vcc)
-+ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n) i(vsk_p) i(vsk_n) i(vcq_p) i(vcq_n)
++ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n) i(vfr_p) i(vfr_n)
 tran 10p 150n 0 10p
 
 * write the waveforms for the post script
@@ -67,8 +64,8 @@ set wr_vecnames
 wrdata conversion.txt vif vrf vlo
 
 * operating-point margins over the window
-let ief_p = i(vsk_p)+i(vcq_p)
-let ief_n = i(vsk_n)+i(vcq_n)
+let ief_p = i(vfr_p)
+let ief_n = i(vfr_n)
 let vbc_q1 = v(xdut.lo_p)-v(if_p)
 let vbc_q2 = v(xdut.lo_n)-v(if_n)
 let vbc_q3 = v(xdut.lo_p)-v(if_n)

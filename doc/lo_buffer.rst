@@ -177,23 +177,25 @@ Follower current in the conversion bench
 ----------------------------------------
 
 The conversion bench prints ``follower_min_ma``, the lowest current of a side's two followers
-over the window. It reads the current as that of a bench replica of the sink, driven at the
-sink's gate and drain voltages, plus that of a replica of the output cap, driven at its two
-plate voltages, because the drawn followers share their nets and extraction renames them. At tt
-with the LO buffer schematic the replicas read 1.3115 mA against 1.3117 mA from the device
-probes that they replace (``signoff sim signoff/orpine_mixer.toml conversion --corner tt``,
-2026-12-25). The reading leaves out the current into the extracted wiring of ``ef_p`` and
-``ef_n``. At tt with the LO buffer extracted, a scratch copy of the bench with a replica of the
-p side's two followers, driven at their own terminal voltages, read a lowest current of
-1.337 mA against 1.286 mA from the sink and cap replicas, and the two readings differed by up
-to 0.2 mA within the window (2026-12-25).
+over the window. The drawn followers share their nets and extraction renames them, so the bench
+reads the current from a replica of each side's two followers, driven through voltage sources
+at the followers' own base, emitter and collector voltages. The replica carries the followers'
+whole emitter current, including what the extracted wiring of ``ef_p`` and ``ef_n`` draws, and it
+copies the followers' sizes but not their mismatch draw, so the figure holds only in runs
+without mismatch samples. At tt with the LO buffer schematic the replica read 1.3115 mA against
+1.3117 mA from the device probes that it replaces, and the two differed by at most 1.8 uA within
+the window (``signoff sim`` of the bench with both readings in a configuration that includes
+``signoff/core.toml``, 2026-12-25). With the LO buffer extracted, a replica of the sink and the
+output cap would have read 1.286 mA, 51 uA low, because it leaves out the current into the
+wiring of ``ef``.
 
 In the models configuration
 ---------------------------
 
 ``signoff/orpine_mixer.toml`` simulates the LO buffer extracted. Each bench below ran at tt
 with ``signoff sim signoff/orpine_mixer.toml BENCH --corner tt`` on 2026-12-25, first with the
-LO buffer schematic and then with its layout key, and the core extracted in both.
+LO buffer schematic and then with its layout key, and the core extracted in both. The
+conversion figures with the LO buffer schematic come from the agreement run above.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +206,7 @@ LO buffer schematic and then with its layout key, and the core extracted in both
      - LO buffer extracted
      - Row
    * - ``conversion.gain_db``
-     - 10.568
+     - 10.567
      - 10.566
      - at least 8 dB
    * - ``conversion.v_lo_mv``
@@ -213,7 +215,7 @@ LO buffer schematic and then with its layout key, and the core extracted in both
      - printed
    * - ``conversion.follower_min_ma``
      - 1.3115
-     - 1.2861
+     - 1.3369
      - printed
    * - ``lo_step.overshoot_pct``
      - 5.423

@@ -28,21 +28,25 @@ def test_bias_load_replica_matches_the_loads():
 
 
 
-def device_sizes(path, model):
-    """Sizes of every instance of one kit device, keyed by instance name."""
-    pattern = re.compile(rf"^(x\w+)((?: \S+)+?) {model} (.+?)\s*$", re.MULTILINE)
-    return {match[1]: match[3] for match in pattern.finditer((ROOT / path).read_text())}
+
+NPN = re.compile(r"^(x\w+) (\S+) (\S+) (\S+) (\S+) npn13G2 (.+?)\s*$", re.MULTILINE)
 
 
-def test_bench_follower_replicas_match_the_lo_buffer():
-    # The conversion bench reads the follower current through copies of the sink and the coupling cap.
-    sinks = device_sizes("circuit/lo_buffer.spice", "sg13_hv_nmos")
-    caps = device_sizes("circuit/lo_buffer.spice", "cap_cmim")
-    bench_sinks = device_sizes("benches/conversion.sp", "sg13_hv_nmos")
-    bench_caps = device_sizes("benches/conversion.sp", "cap_cmim")
-    print(f"sinks {sinks}, coupling caps {caps['xcq_p']}")
-    assert sinks["xsk_p"] == sinks["xsk_n"]
-    assert caps["xcq_p"] == caps["xcq_n"]
+def npn_instances(path):
+    """Emitter net and size of every npn13G2 instance, keyed by instance name."""
+    return {match[1]: (match[4], match[6]) for match in NPN.finditer((ROOT / path).read_text())}
+
+
+def test_bench_follower_replicas_match_the_followers():
+    # The conversion bench reads the follower current through copies of the followers; a stale
+    # copy misreads it.
+    followers = npn_instances("circuit/lo_buffer.spice")
+    replicas = npn_instances("benches/conversion.sp")
+    print(f"followers {followers}")
     for side in ("p", "n"):
-        assert bench_sinks[f"xsk_{side}"] == sinks[f"xsk_{side}"]
-        assert bench_caps[f"xcq_{side}"] == caps[f"xcq_{side}"]
+        sizes = [followers[f"xqf_{side}{index}"][1] for index in (1, 2)]
+        copies = [replicas[f"xfr_{side}{index}"][1] for index in (1, 2)]
+        assert sorted(name for name in followers if name.startswith(f"xqf_{side}")) == \
+            [f"xqf_{side}1", f"xqf_{side}2"]
+        assert copies == sizes, side
+        assert len({replicas[f"xfr_{side}{index}"][0] for index in (1, 2)}) == 1, side

@@ -17,6 +17,22 @@ vre_ref re_ref 0 0.09
 xre_ref1 re_ref 0 0 rsil w=1u l=37.8u
 xre_ref2 re_ref 0 0 rsil w=1u l=37.8u
 
+* follower replicas at the followers' own terminal voltages, for the follower current
+* Take the current from net voltages, because the drawn followers share their nets and extraction
+* renames them. Keep the replicas equal to xqf_p1 to xqf_n2 of lo_buffer.spice. Each replica draws
+* its own mismatch, so the reading holds only without samples.
+efr_c fr_c 0 vcc 0 1
+efr_bp fr_b_p 0 xdut.xlo.fb_p 0 1
+efr_ep fr_ref_p 0 xdut.xlo.ef_p 0 1
+vfr_p fr_e_p fr_ref_p 0
+xfr_p1 fr_c fr_b_p fr_e_p 0 npn13G2 Nx=10
+xfr_p2 fr_c fr_b_p fr_e_p 0 npn13G2 Nx=10
+efr_bn fr_b_n 0 xdut.xlo.fb_n 0 1
+efr_en fr_ref_n 0 xdut.xlo.ef_n 0 1
+vfr_n fr_e_n fr_ref_n 0
+xfr_n1 fr_c fr_b_n fr_e_n 0 npn13G2 Nx=10
+xfr_n2 fr_c fr_b_n fr_e_n 0 npn13G2 Nx=10
+
 * zero-bias Cje of one quad transistor (six Nx=10), for the sizing ratio
 vcje_b cje_b 0 dc 0 ac 1
 vcje_e cje_e 0 dc 0
@@ -37,9 +53,7 @@ let cje_f = cje
 * run the conversion
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.quad_in_p) v(xdut.xcore.quad_in_n)
 + v(xdut.xcore.base_p) v(xdut.xcore.base_n) v(xdut.xcore.e_p) v(xdut.xcore.e_n) v(xdut.xcore.tail) i(vre_ref) i(vcc)
-+ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n)
-+ @q.xdut.xlo.xqf_p1.qnpn13g2[ie] @q.xdut.xlo.xqf_p2.qnpn13g2[ie]
-+ @q.xdut.xlo.xqf_n1.qnpn13g2[ie] @q.xdut.xlo.xqf_n2.qnpn13g2[ie]
++ v(vcc) v(xdut.xlo.ef_p) v(xdut.xlo.ef_n) i(vfr_p) i(vfr_n)
 tran 10p 150n 0 10p
 
 * write the waveforms for the post script
@@ -51,8 +65,8 @@ set wr_vecnames
 wrdata conversion.txt vif vrf vlo
 
 * operating-point margins over the window
-let ief_p = -(@q.xdut.xlo.xqf_p1.qnpn13g2[ie] + @q.xdut.xlo.xqf_p2.qnpn13g2[ie])
-let ief_n = -(@q.xdut.xlo.xqf_n1.qnpn13g2[ie] + @q.xdut.xlo.xqf_n2.qnpn13g2[ie])
+let ief_p = i(vfr_p)
+let ief_n = i(vfr_n)
 let vbc_q1 = v(xdut.lo_p)-v(if_p)
 let vbc_q2 = v(xdut.lo_n)-v(if_n)
 let vbc_q3 = v(xdut.lo_p)-v(if_n)

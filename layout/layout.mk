@@ -30,3 +30,18 @@ layout-plot: layout
 
 # Every drawn block's configuration signs off its GDS, so draw them before any sign-off run
 signoff: layout
+
+# The analog top reads every block's GDS
+build/layout/mixer_analog.gds: $(filter-out build/layout/mixer_analog.gds,$(BLOCK_GDS))
+
+# The analog top's LVS netlist: mixer_analog and every block under it in one file
+TOP_NETLIST := build/netlist/mixer_analog.spice
+TOP_SOURCES := circuit/gm.spice circuit/quad.spice circuit/core.spice circuit/lo_buffer.spice \
+	circuit/bias.spice circuit/trim_dac.spice circuit/comparator.spice circuit/mixer_analog.spice
+
+$(TOP_NETLIST): $(TOP_SOURCES)
+	mkdir -p $(@D)
+	{ echo "* mixer_analog with every block under it, made by make from circuit/*.spice"; \
+	  sed '/^\.include/d' $(TOP_SOURCES); } > $@
+
+layout: $(TOP_NETLIST)

@@ -55,3 +55,26 @@ def test_bias_load_replica_is_two_loads_of_segments():
     replica = [device for name, device in rsil_devices("circuit/bias.spice").items() if name.startswith("xrr_")]
     assert len(replica) == 10
     assert all(size == unit for _, _, size in replica)
+
+
+NPN = re.compile(r"^(x\w+) (\S+) (\S+) (\S+) (\S+) npn13G2 (.+?)\s*$", re.MULTILINE)
+
+
+def npn_instances(path):
+    """Emitter net and size of every npn13G2 instance, keyed by instance name."""
+    return {match[1]: (match[4], match[6]) for match in NPN.finditer((ROOT / path).read_text())}
+
+
+def test_bench_follower_replicas_match_the_followers():
+    # The conversion bench reads the follower current through copies of the followers; a stale
+    # copy misreads it.
+    followers = npn_instances("circuit/lo_buffer.spice")
+    replicas = npn_instances("benches/conversion.sp")
+    print(f"followers {followers}")
+    for side in ("p", "n"):
+        sizes = [followers[f"xqf_{side}{index}"][1] for index in (1, 2)]
+        copies = [replicas[f"xfr_{side}{index}"][1] for index in (1, 2)]
+        assert sorted(name for name in followers if name.startswith(f"xqf_{side}")) == \
+            [f"xqf_{side}1", f"xqf_{side}2"]
+        assert copies == sizes, side
+        assert len({replicas[f"xfr_{side}{index}"][0] for index in (1, 2)}) == 1, side

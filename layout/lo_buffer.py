@@ -35,6 +35,7 @@ NPN_X = 18.97
 NPN_Y = (36.0, 43.11)
 VB_EF_Y = 2.7
 FB_Y = 31.5
+FOLLOWER_TIE_Y = 31.0
 VCC_Y = 49.6
 VB_LO_Y = 51.3
 EF_Y = 53.7
@@ -95,6 +96,7 @@ npn = d.pcell("npn13G2", Nx=NPN_NX)
 NPN_BASE, NPN_COLLECTOR = sorted((shape.dbbox() for shape in npn.shapes(layout.layer(8, 2)).each()),
                                  key=lambda box: box.bottom)
 NPN_EMITTER = npn.dbbox_per_layer(layout.layer(10, 0))
+NPN_BOX = npn.dbbox()
 sink_cell, sink_pins = d.mos("nmosHV", SINK_WIDTH, SINK_LENGTH, SINK_FINGERS)
 input_cap = d.pcell("cmim", w=INPUT_CAP_SIDE * 1e-6, l=INPUT_CAP_SIDE * 1e-6)
 output_cap = d.pcell("cmim", w=OUTPUT_CAP_SIDE * 1e-6, l=OUTPUT_CAP_SIDE * 1e-6)
@@ -137,6 +139,10 @@ for sign, side in ((-1, "p"), (1, "n")):
     gate = sink["g"]
     side_rect("m1", sign, gate.left, VB_EF_Y - 0.3, gate.right, gate.top)
     side_stack(sign, gate.center().x - 0.4, VB_EF_Y - 0.3, gate.center().x + 0.4, VB_EF_Y + 0.3, "m1", "m2")
+
+    # tie strip under the followers, within 12 um of their collector N+
+    x0, x1 = mirror_x(NPN_X + NPN_BOX.left, sign), mirror_x(NPN_X + NPN_BOX.right, sign)
+    d.tie(min(x0, x1), FOLLOWER_TIE_Y, max(x0, x1), FOLLOWER_TIE_Y + 0.9)
 
     # Followers: two rows, their emitter strips run out on Metal2 to the sink drain
     for y in NPN_Y:

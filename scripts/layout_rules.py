@@ -11,6 +11,8 @@ import klayout.db as db
 ACTIV = (1, 0)
 PSD = (14, 0)
 NSD_BLOCK = (7, 21)
+CONT = (6, 0)
+TRANS = (26, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
@@ -80,7 +82,8 @@ def tie_distance(layout, top, resolution_um=0.01):
     nwell = region(layout, top, NWELL)
     well_free = activ - nwell - region(layout, top, PWELL_BLOCK)
     n_active = well_free - psd - region(layout, top, NSD_BLOCK)
-    ties = well_free & psd
+    # A tie is contacted P+ outside a well; an npn13G2's own P+ sits under its TRANS marker
+    ties = ((well_free & psd) - region(layout, top, TRANS)).interacting(region(layout, top, CONT))
     if n_active.is_empty():
         raise LayoutError("no N+ active outside a well: wrong layer map or an empty cell")
     if ties.is_empty():

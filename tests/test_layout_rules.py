@@ -22,12 +22,13 @@ def nmos_and_tie(gap):
     # 2 um square N+ active, a 2 um square tie to its right at the given gap
     return [(layout_rules.ACTIV, (0, 0, 2, 2)),
             (layout_rules.ACTIV, (2 + gap, 0, 4 + gap, 2)),
-            (layout_rules.PSD, (2 + gap - 0.2, -0.2, 4 + gap + 0.2, 2.2))]
+            (layout_rules.PSD, (2 + gap - 0.2, -0.2, 4 + gap + 0.2, 2.2)),
+            (layout_rules.CONT, (2.9 + gap, 0.9, 3.1 + gap, 1.1))]
 
 
 def two_lines(spec, width, space, run, extra=()):
     return [(layout_rules.ACTIV, (0, -40, 2, -38)), (layout_rules.ACTIV, (3, -40, 5, -38)),
-            (layout_rules.PSD, (2.8, -40.2, 5.2, -37.8)),
+            (layout_rules.PSD, (2.8, -40.2, 5.2, -37.8)), (layout_rules.CONT, (3.9, -39.1, 4.1, -38.9)),
             (spec, (0, 0, run, width)), (spec, (0, width + space, run, 2 * width + space)),
             *extra]
 
@@ -50,7 +51,8 @@ def test_tie_distance_takes_the_worst_of_two_devices(tmp_path):
     # two N+ squares at unequal distances, listed in both orders
     close = [(layout_rules.ACTIV, (10, 0, 12, 2))]
     remote = [(layout_rules.ACTIV, (-30, 0, -28, 2))]
-    tie = [(layout_rules.ACTIV, (20, 0, 22, 2)), (layout_rules.PSD, (19.8, -0.2, 22.2, 2.2))]
+    tie = [(layout_rules.ACTIV, (20, 0, 22, 2)), (layout_rules.PSD, (19.8, -0.2, 22.2, 2.2)),
+           (layout_rules.CONT, (20.9, 0.9, 21.1, 1.1))]
     one = figures(draw(tmp_path / "one.gds", close + remote + tie))
     two = figures(draw(tmp_path / "two.gds", tie + remote + close))
     assert one["tie_distance_um"] == pytest.approx(50.0, abs=0.05)
@@ -60,9 +62,22 @@ def test_tie_distance_takes_the_worst_of_two_devices(tmp_path):
 def test_tie_distance_is_euclidean_on_the_diagonal(tmp_path):
     # far N+ corner at (-2, -2), near tie corner at (3, 4): hypot(5, 6), not 6 or 11
     boxes = [(layout_rules.ACTIV, (-2, -2, 0, 0)), (layout_rules.ACTIV, (3, 4, 5, 6)),
-             (layout_rules.PSD, (2.8, 3.8, 5.2, 6.2))]
+             (layout_rules.PSD, (2.8, 3.8, 5.2, 6.2)), (layout_rules.CONT, (3.9, 4.9, 4.1, 5.1))]
     values = figures(draw(tmp_path / "diagonal.gds", boxes))
     assert values["tie_distance_um"] == pytest.approx((5 ** 2 + 6 ** 2) ** 0.5, abs=0.05)
+
+
+def test_uncontacted_or_transistor_p_plus_is_no_tie(tmp_path):
+    # P+ 3 um from the N+ square, once without a contact and once under an npn's TRANS marker;
+    # neither ties the substrate, so the real tie 25 um away sets the figure.
+    near = [(layout_rules.ACTIV, (5, 0, 7, 2)), (layout_rules.PSD, (4.8, -0.2, 7.2, 2.2))]
+    marked = near + [(layout_rules.CONT, (5.9, 0.9, 6.1, 1.1)), (layout_rules.TRANS, (4.5, -0.5, 7.5, 2.5))]
+    for name, extra in (("bare", near), ("marked", marked)):
+        values = figures(draw(tmp_path / f"{name}.gds", nmos_and_tie(25.0) + extra))
+        assert values["tie_distance_um"] == pytest.approx(27.0, abs=0.05), name
+    contacted = near + [(layout_rules.CONT, (5.9, 0.9, 6.1, 1.1))]
+    assert figures(draw(tmp_path / "contacted.gds", nmos_and_tie(25.0) + contacted))["tie_distance_um"] \
+        == pytest.approx(5.0, abs=0.05)
 
 
 def test_n_active_in_a_well_is_not_counted(tmp_path):

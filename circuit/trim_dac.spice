@@ -27,9 +27,9 @@ Xinvh half_p mute vdd_drv vss sg13g2_inv_1
 Xbufh half_n half_p vdd_drv vss sg13g2_inv_1
 
 * Place the binary-weighted bits
-* Bit k is one set of devices with 2^k unit fingers. The kit draws MOS mismatch as
-* sigma/sqrt(w*l) over the total width, so bit k sees the spread of 2^k independent unit cells;
-* one draw per bit costs a third of the simulation time of 63 separate cells.
+* Bit k has 2^k unit sources, each a separate instance for its own cell of the drawn array
+* (column c, row r from the bottom left), so the kit draws mismatch per drawn unit. Every bit's
+* units sit point-symmetric about the array's centre.
 Xbit0 if_p if_n sel0_p sel0_n vb_dac vb_dacc vss trim_dac_bit0
 Xbit1 if_p if_n sel1_p sel1_n vb_dac vb_dacc vss trim_dac_bit1
 Xbit2 if_p if_n sel2_p sel2_n vb_dac vb_dacc vss trim_dac_bit2
@@ -42,10 +42,10 @@ Xhalf if_p if_n half_p half_n vb_dac vb_dacc vss trim_dac_half
 
 .ends trim_dac
 
-* Bit 0, 1 unit finger
+* Bit 0, 1 unit source
 .subckt trim_dac_bit0 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c2r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -54,10 +54,11 @@ Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends trim_dac_bit0
 
-* Bit 1, 2 unit fingers
+* Bit 1, 2 unit sources
 .subckt trim_dac_bit1 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c1r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
@@ -66,10 +67,13 @@ Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 .ends trim_dac_bit1
 
-* Bit 2, 4 unit fingers
+* Bit 2, 4 unit sources
 .subckt trim_dac_bit2 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c2r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r5 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r7 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
@@ -78,10 +82,17 @@ Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 .ends trim_dac_bit2
 
-* Bit 3, 8 unit fingers
+* Bit 3, 8 unit sources
 .subckt trim_dac_bit3 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=8u l=10u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c0r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r3 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
@@ -90,10 +101,25 @@ Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
 .ends trim_dac_bit3
 
-* Bit 4, 16 unit fingers
+* Bit 4, 16 unit sources
 .subckt trim_dac_bit4 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c1r0 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r0 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r2 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r2 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r3 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r3 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r5 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r7 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
@@ -102,23 +128,60 @@ Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p 
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 .ends trim_dac_bit4
 
-* Bit 5, 32 unit fingers
+* Bit 5, 32 unit sources
 .subckt trim_dac_bit5 out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* 1/10 um a finger sets 0.73 uA with about 1% sigma a unit
-Xsrc tail vb_dac vss vss sg13_hv_nmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+* 1/10 um a unit sets 0.73 uA with about 1% sigma
+Xsrc_c0r0 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r0 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r0 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r2 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r2 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r2 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r3 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r3 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r5 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r5 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r7 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r7 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c1r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c3r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c0r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c2r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_c4r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The pair and cascodes are two rows of 16 fingers, as long as bit 4's, each row with its own
+* cascode node as drawn.
 * minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=16u l=0.13u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
-Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=16u l=0.13u ng=32 as=5.44p ad=5.44p ps=53.76u pd=53.76u
+Xsw_p_a casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+Xsw_n_a casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+Xsw_p_b casc_p_b sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+Xsw_n_b casc_n_b sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
 * hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=32u l=1u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
-Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=32u l=1u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+Xcas_p_a out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+Xcas_n_a out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+Xcas_p_b out_p vb_dacc casc_p_b vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+Xcas_n_b out_n vb_dacc casc_n_b vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 .ends trim_dac_bit5
 
 * Half-step cell
 .subckt trim_dac_half out_p out_n sel_p sel_n vb_dac vb_dacc vss
-* two unit sources in series carry half the unit current
-Xsrc_lo mid vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xsrc_hi tail vb_dac mid vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* two unit sources in series carry half the unit current, drawn either side of bit 0
+Xsrc_lo_c2r5 mid vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsrc_hi_c2r7 tail vb_dac mid vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -167,3 +167,21 @@ class Drawing:
         self.layout.write(path)
         box = self.top.dbbox()
         print(f"wrote {path}: {box.width():.1f} x {box.height():.1f} um")
+
+
+STDCELL_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+
+
+def standard_cell(drawing, name):
+    """A kit standard cell copied, under its own name, from the kit's GDS into the drawing."""
+    cell = drawing.layout.cell(name)
+    if cell is not None:
+        return cell
+    library = db.Layout()
+    library.read(STDCELL_GDS)
+    source = library.cell(name)
+    if source is None:
+        raise RuntimeError(f"standard cell {name} not found in {STDCELL_GDS}")
+    cell = drawing.layout.create_cell(name)
+    cell.copy_tree(source)
+    return cell

@@ -93,10 +93,6 @@ d = Drawing("trim_dac")
 layout = d.layout
 
 
-def mirror_x(x):
-    return 2 * XC - x
-
-
 def vstack(low, high, x, y, width, height):
     d.stack(box_at(x - width / 2, y - height / 2, x + width / 2, y + height / 2), low, high)
 
@@ -108,7 +104,6 @@ unit = d.pcell("nmosHV", w=UNIT_WIDTH * 1e-6, l=UNIT_LENGTH * 1e-6, ng=1)
 strips = [box for box in d.m1_boxes(unit) if abs(box.height() - UNIT_WIDTH) < 1e-6]
 SOURCE_STRIP, DRAIN_STRIP = strips[0], strips[-1]
 UNIT_GATE = unit.dbbox_per_layer(layout.layer(5, 0))
-UNIT_ACTIVE = unit.dbbox_per_layer(layout.layer(1, 0))
 GATE_CENTRE = UNIT_GATE.center().x
 GATE_RAIL = (10.9, 11.15)
 TIE_RAIL = (-1.6, -0.6)
@@ -138,6 +133,7 @@ def unit_cell(name, gate_to, source_to_rail):
     return cell
 
 
+# The upper half of the half-step cell has its source on the middle node, not on the tie rail.
 unit_normal = unit_cell("unit", "rail", True)
 unit_upper = unit_cell("unit_upper", "rail", False)
 unit_dummy = unit_cell("unit_dummy", "tie", True)

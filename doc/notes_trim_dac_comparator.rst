@@ -22,12 +22,13 @@ Trim DAC
 --------
 
 The DAC steers 63 unit currents of 0.73 uA and one half-unit current between ``if_p`` and
-``if_n``. Bit k is one set of devices with 2^k unit fingers: a long sg13_hv nmos source
-(1/10 um a finger, gate ``vb_dac``), an sg13_lv nmos steering pair, and one sg13_hv nmos cascode
-per side (gate ``vb_dacc``). The cascodes take the whole IF swing, so no lv device sees more than
-1.2 V. The kit draws MOS threshold and mobility mismatch as sigma/sqrt(w l) over the total
-width, so bit k sees the same spread as 2^k separate unit cells, and the netlist simulates about
-three times faster than one with 63 separate cells, which the first cut had.
+``if_n``. Bit k has 2^k unit sources (long sg13_hv nmos, 1/10 um, gate ``vb_dac``) on one tail,
+an sg13_lv nmos steering pair with 2^k fingers, and one sg13_hv nmos cascode of 2^k fingers per
+side (gate ``vb_dacc``). The cascodes take the whole IF swing, so no lv device sees more than
+1.2 V. Since the DAC is drawn, each unit source is an instance of its own, one for each cell of
+the drawn array, so the kit draws its mismatch for each drawn unit (Trim DAC, section Sizing).
+An earlier netlist held each bit's sources as one device of 2^k fingers, which has the same
+spread, because the kit draws MOS threshold and mobility mismatch as sigma/sqrt(w l).
 
 When ``trimK`` is high, the 2^k cells of bit k pull on ``if_p``. When it is low, they pull on
 ``if_n``. The differential offset that the DAC adds is therefore about (63 - 2 code) x 0.87 mV,
@@ -222,8 +223,9 @@ Design problems met
   The drivers run from a 50 ns RC.
 - An unbiased preamplifier lets its collectors rise to ``vcc``. The preamplifier stays biased,
   and ``en`` gates the latch alone.
-- The first cut held 63 separate unit cells, and a trim search took about 6 minutes a sample.
-  Bit k is now one device set of 2^k fingers, with the same mismatch spread.
+- The first cut held 63 separate unit cells (source, pair and cascodes each), and a trim search
+  took about 6 minutes a sample. Only the unit sources are separate instances now, and a sample
+  takes about 100 s of CPU at tt with the DAC schematic and 250 s with it extracted.
 
 Not covered
 -----------

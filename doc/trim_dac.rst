@@ -1,0 +1,299 @@
+Trim DAC
+========
+
+The trim DAC holds the IF offset correction that the calibration search finds. It steers 63
+unit currents of 0.73 uA, and one half-unit current, between ``if_p`` and ``if_n``, where they
+flow in the core's loads. Bit k has 2^k units. When ``trimK`` is high its units pull on ``if_p``,
+and when it is low on ``if_n``, so the DAC adds a differential offset of (63 - 2 code)
+times half a step, about ±63 mV, in steps of 1.9 to 2.0 mV at tt. The half-unit cell sits
+on ``if_n`` while ``mute`` is high and moves to ``if_p`` when the search ends, so the sign-only
+search rounds instead of truncating. The block is ``circuit/trim_dac.spice`` and is drawn by
+``layout/trim_dac.py``. Its bias comes from the bias block and its load is the core.
+
+Each unit is a long sg13_hv nmos source with its gate on ``vb_dac``. The units of one bit share
+a tail node, which an sg13_lv nmos pair steers to one of two sg13_hv cascodes (gate ``vb_dacc``),
+whose drains are the IF nodes. The cascodes take the whole IF swing, so no lv device sees more
+than the logic supply. Kit inverters (sg13g2_inv_1) drive the steering gates, two a bit, from a
+filtered copy of ``vdd_logic``.
+
+Sizing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 54
+
+   * - Device
+     - Size
+     - Reason
+   * - Unit source
+     - W/L = 1/10 um, one instance a unit
+     - 0.73 uA from ``vb_dac`` with about 1% sigma a unit. The long channel keeps the output
+       resistance high, so the unit current holds as the IF moves.
+   * - Half-step cell
+     - two unit sources in series
+     - half the unit current from the same unit geometry, so it tracks the units
+   * - Steering pair
+     - 0.5/0.13 um a finger, one finger a unit
+     - minimum length for little gate charge; 0.5 um a finger keeps the tail above 0.45 V at
+       ss_cold
+   * - Cascodes
+     - 1/1 um a finger, one finger a unit
+     - keep the IF nodes off the lv pair with little IF capacitance
+   * - Bit 5 pair and cascodes
+     - two rows of 16 fingers, each with its own cascode node
+     - the rows are as long as bit 4's, which keeps the block 90 um wide
+   * - Supply filter
+     - rppd 0.5 x 48 um (25 kohm), cmim 36.5 um square (2 pF)
+     - a 50 ns RC, so ripple on ``vdd_logic`` does not reach the IF through the channel charge of
+       the on switches, and the gates are still up within 150 ns of power-up
+   * - Drivers
+     - sg13g2_inv_1, two a bit
+     - the first inverter drives the n-side switch, the second the p-side switch
+
+The netlist has one instance for each drawn unit source, named by its cell of the array (for
+example ``Xsrc_c2r6``, column 2, row 6, is bit 0). The kit draws MOS mismatch for each instance,
+so every drawn unit gets its own draw in the schematic as in the extracted netlist.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 50
+
+   * - Port
+     - Direction
+     - Edge
+     - Description
+   * - ``if_p``, ``if_n``
+     - output
+     - bottom and top
+     - IF nodes, current sinks through the cascodes; Metal5 lines through the block at 20 um
+       either side of its axis, labelled at the bottom edge
+   * - ``trim0`` to ``trim5``
+     - input
+     - top
+     - code, ``trim5`` is the MSB, 1 pulls on ``if_p`` (Metal4)
+   * - ``mute``
+     - input
+     - top
+     - 1 puts the half step on ``if_n`` (during the search), 0 on ``if_p`` (Metal4)
+   * - ``vdd_logic``
+     - supply
+     - top
+     - logic supply into the filter (Metal1, on the axis)
+   * - ``vb_dac``, ``vb_dacc``
+     - input
+     - left
+     - unit source gate (Metal2) and cascode gate (Metal4)
+   * - ``vss``
+     - supply
+     - bottom
+     - tie row and rail (Metal1 to Metal3), labelled at its left end
+   * - ``vcc``
+     - supply
+     - bottom
+     - Metal4 rail across the block for the blocks around it, with no connection inside
+
+Drawing and matching
+--------------------
+
+.. image:: trim_dac_layout.png
+   :width: 600
+
+The block is 90.0 by 130.1 um and is placed centred above the core, whose IF pins it meets at
+its bottom edge. From the bottom it holds the ``vss``, ``vcc`` and ``vb_dac`` rails, the source
+array, the tail buses, the steering rows, the drivers, and the supply filter under its
+capacitor. The IF lines run straight from the bottom edge to the top edge on Metal5, so the
+comparator above can meet them at the top edge.
+
+The 65 unit sources form one array of five columns and 13 rows, with a dummy unit at both ends
+of every column (gate, source and drain on ``vss``). Each column has a tie rail on one side,
+which carries its units' sources, and a gate rail on the other. Every bit maps onto itself when the array is turned by
+180 degrees about the centre cell, so each bit's centroid is the array's centre:
+
+.. code-block:: text
+
+   row 12   5 4 5 4 5
+   row 11   3 5 2 5 3
+   row 10   5 4 5 4 5
+   row  9   4 5 3 5 4
+   row  8   5 3 5 1 5
+   row  7   4 5 h 5 2
+   row  6   5 4 0 4 5
+   row  5   2 5 l 5 4
+   row  4   5 1 5 3 5
+   row  3   4 5 3 5 4
+   row  2   5 4 5 4 5
+   row  1   3 5 2 5 3
+   row  0   5 4 5 4 5
+
+Bit 5 fills a checkerboard, bit 0 takes the centre cell, and the two series halves of the
+half-step cell (``l`` and ``h``) sit either side of it. The other bits were placed by an exhaustive
+search over the remaining cell pairs that keeps the second moments of each bit's positions
+nearest to its share of the array's, so a quadratic gradient largely cancels too. The two columns right of the axis are mirror
+images of the two on its left, so the array is its own mirror image except for the bit
+assignment. Each unit's drain reaches its bit's track on Metal3 over the gates of its column,
+and the tracks join on one Metal2 bus a bit above the array. The centre column's tracks go on up
+as the risers to the steering rows, so bit 0 and the half step need no bus. Grounded Metal4
+strips lie under both IF lines over the array, so neither IF line sees a tail track.
+
+The steering rows sit directly above the array, one for each bit and two for bit 5. Each row
+is drawn once for the p side and placed again mirrored for the n side, so ``if_p`` and ``if_n``
+see the same devices and wiring: the cascode lies under its IF line, the switch inside it with a
+short cascode node, and the tail runs from the switch to the axis, where the riser lands. The
+cascode gates reach a ``vb_dacc`` line at each end of the rows. Ties run along the rows above
+and below.
+
+The drivers are two abutting groups of seven inverters either side of the axis, the p-side
+group mirrored. The first inverter of bit k sits k places from the axis on the n side, its second
+at the mirror position on the p side, and each output drops straight to its row on Metal3. The
+first output reaches the second input on a Metal2 track below the drivers, the inner bits on the
+tracks nearest the drivers, so no rising input crosses a track. The half step runs the other
+way, from ``mute`` on the p side. The rppd lies on the axis under the capacitor, whose Metal5
+bottom plate is ``vss`` and sits between the two IF lines at the same distance from each.
+
+Extracted capacitance of the pairs, from the netlist of ``signoff run signoff/trim_dac.toml``
+(2026-12-25, extracted layout):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Pair
+     - p (fF)
+     - n (fF)
+     - Mismatch (%)
+     - Between them (fF)
+   * - ``if_p``, ``if_n``
+     - 29.63
+     - 29.62
+     - 0.04
+     - 0.000
+   * - cascode nodes, bits 0 to 4 and the half step
+     - 1.07 to 8.02
+     - 1.07 to 8.02
+     - 0.00
+     - 0.000
+   * - steering gates, bits 0 to 5
+     - 3.59 to 9.65
+     - 6.81 to 19.03
+     - 62 to 85
+     - 0.14 to 0.19
+
+The steering gates differ by design: the n-side line also carries the track to the second
+inverter and its input. The IF lines couple most to ``vss`` (14.7 fF each) and ``vb_dacc``
+(6.7 fF each), the same on both sides.
+
+Settling row
+------------
+
+The block's own row, ``dac_settling`` in ``signoff/trim_dac.toml``, bounds the settling of the
+differential IF after the major-carry code change (011111 to 100000) to within half a step of its
+final value at 20 ns, because the search decides one bit every 50 ns. The bench
+``benches/trim_dac_settling.sp`` loads the DAC with the rest of the analog top (the core's loads,
+the 10 kohm and 2 pF user loads, the idle comparator), with the RF and LO sources idle behind
+50 ohm so the quad sits balanced, and drives the trim bits from the logic supply through 50 ohm
+with 1 ns edges. It starts at the DC point of code 011111, changes to 100000 at 5 ns and to
+100001 at 60 ns, and runs to 120 ns. ``benches/trim_dac_settling_post.py`` takes each code's
+final value as the mean of its last 5 ns (refused if the IF still moves there by more than 2% of
+a step), the step from the last two codes, and the settling time from the start of the carry
+edge until the IF last leaves half a step of its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Settling time (ns), at most 20
+     - 1.96
+     - 2.08
+     - 4.55
+     - ``signoff run signoff/trim_dac.toml``, 2026-12-25, extracted layout
+   * - Step, code 32 to 33 (mV)
+     - 1.99
+     - 1.87
+     - 1.98
+     - the same run
+   * - Carry step, code 31 to 32 (mV)
+     - 1.99
+     - 1.87
+     - 1.99
+     - the same run
+   * - Settling time (ns)
+     - 1.54
+     - 1.42
+     - 5.65
+     - ``signoff sim signoff/trim_dac.toml dac_settling --schematic``, 2026-12-25, schematic
+
+The same run met the own layout rules: the farthest N+ active is 12.3 um from a tie (at most
+20 um), and the least wide-metal space margin is 0.05 um, between the capacitor's bottom plate and
+each IF line. The IF settles with the time constant of its loads, about 4 ns. At ff_hot the
+p-side bits let go before bit 5 takes over, so the IF first moves away from its final value,
+which makes that corner the slowest.
+
+In the whole mixer
+------------------
+
+The models configuration (``signoff/orpine_mixer.toml``) simulates the DAC extracted from its
+drawing through its ``[[cell]]`` layout key. Figures at tt, each run first with the DAC schematic
+and then extracted (``signoff sim signoff/orpine_mixer.toml BENCH --corner tt``, 2026-12-25, core
+extracted in both):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - DAC schematic
+     - DAC extracted
+     - Limit
+   * - Trim search, sample 1: offset before and after trim (mV)
+     - -1.65, 0.65
+     - -1.61, -1.60
+     - after at most 6
+   * - Trim search, sample 2: offset before and after trim (mV)
+     - 4.27, -1.70
+     - 4.14, 0.10
+     - after at most 6
+   * - Trim search: LSB (mV), samples 1 and 2
+     - 2.008, 1.956
+     - 2.013, 1.960
+     -
+   * - Trim search: DNL at the major carry (mV), samples 1 and 2
+     - 0.269, -0.033
+     - 0.190, 0.243
+     -
+   * - Trim search: comparator offset (mV), samples 1 and 2
+     - 0.058, -0.952
+     - -0.598, 0.734
+     -
+   * - Supply rejection, worst of 20 samples (dB)
+     - -41.28
+     - -41.26
+     - at most -30
+   * - Supply rejection from ``vdd_logic``, worst of 20 samples (dB)
+     - -80.8
+     - -76.2
+     -
+   * - SSB noise figure (dB)
+     - 13.741
+     - 13.741
+     - at most 14 (stretch)
+
+The trim search ran with ``--samples 2`` (seeds 1 and 2), since ``signoff sim`` refuses
+``--samples 1``. Extraction renumbers the devices, so the mismatch draws of every block after
+the DAC in the netlist differ between the two columns; the comparator offset moves for that
+reason and not from the drawing. The extracted DAC has 361 devices (one a finger) against 127 in
+the schematic, and one trim-search sample took 245 s of CPU against 104 s.
+
+Not covered
+-----------
+
+- The DAC step at the rsil crossings has no run of its own with the drawn DAC.
+- The settling row changes one code pair; the other decisions of the search move fewer units.

@@ -285,12 +285,34 @@ extracted in both):
      - 13.741
      - 13.741
      - at most 14 (stretch)
+   * - Conversion gain (dB)
+     - 10.360
+     - 10.358
+     - at least 8
+   * - Whole circuit: gain, offset before and after calibration (dB, mV, mV)
+     -
+     - 10.40, 0.69, 0.70
+     - gain at least 8, offset after at most 6
+   * - Whole circuit: calibration time (us), code, supply current (mA)
+     -
+     - 0.562, 32, 8.35
+     - at most 1.5 us, at most 10 mA
+   * - Whole circuit at 3.6 V: highest npn Vce (V)
+     -
+     - 1.017
+     - at most 1.5
 
 The trim search ran with ``--samples 2`` (seeds 1 and 2), since ``signoff sim`` refuses
-``--samples 1``. Extraction renumbers the devices, so the mismatch draws of every block after
-the DAC in the netlist differ between the two columns; the comparator offset moves for that
-reason and not from the drawing. The extracted DAC has 361 devices (one a finger) against 127 in
-the schematic, and one trim-search sample took 245 s of CPU against 104 s.
+``--samples 1``. The whole circuit ran once, with the DAC extracted. Extraction renumbers the
+devices, so the mismatch draws of every block after the DAC in the netlist differ between the
+two columns; the comparator offset moves for that reason and not from the drawing.
+
+The extracted DAC has 361 devices, one for each drawn finger, against 127 in the schematic,
+where each steering pair and cascode is one multi-finger instance. Its transients cost about
+twice as much: the conversion bench took 284 s against 138 s at tt, one trim-search sample
+245 s of CPU against 104 s, and the whole circuit about 19 minutes a run (two runs side by side
+with other jobs on the machine). The 256 fingers of the steering pairs and cascodes make most of
+that.
 
 Not covered
 -----------

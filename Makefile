@@ -46,7 +46,10 @@ typical: setup logic-cosim layout
 	exit $$status
 
 # The same benches at every corner, the two-tone also 6 dB lower for the IM3 slope, then the
-# fixed-seed mismatch run of the trim search
+# mismatch runs of the trim search and the supply rejection, on the sign-off's own seeds and on
+# a second seed, so that the sign-off does not hang on one draw
+SECOND_SEED ?= 9137
+
 corners: setup logic-cosim layout
 	mkdir -p build/corners
 	@status=0; \
@@ -55,6 +58,11 @@ corners: setup logic-cosim layout
 	$(SIGNOFF) sim $(CONFIG) whole > build/corners/whole.log 2>&1 & \
 	for job in 1 2 3; do wait -n || status=1; done; \
 	$(SIGNOFF) sim $(CONFIG) trim_search --samples 12 > build/corners/trim_search.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) trim_search --samples 12 --seed $(SECOND_SEED) \
+	  > build/corners/trim_search_seed.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) psrr --samples 20 > build/corners/psrr.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(CONFIG) psrr --samples 20 --seed $(SECOND_SEED) \
+	  > build/corners/psrr_seed.log 2>&1 || status=1; \
 	$(PYTHON) scripts/corners_report.py build/corners || status=1; \
 	exit $$status
 

@@ -122,6 +122,28 @@ def corner_table(runs, pin_dbm):
     return table
 
 
+# The mismatch runs on the sign-off's seeds and on a second seed, and the figure each is judged by
+SEED_RUNS = (("trim_search", "offset_trimmed_mv", "max"), ("psrr", "supply_gain_db", "max"))
+
+
+def seed_table(logs):
+    """Worst sample of each mismatch figure at each corner, on both seeds.
+
+    logs maps (bench, "own" or "second") to the text of that run's log. A figure that only
+    limits from above is worst at its highest value, which is also how a spread is bounded.
+    """
+    table = {}
+    for bench, figure, sense in SEED_RUNS:
+        for seed in ("own", "second"):
+            runs = parse_log(logs[(bench, seed)])
+            for corner in CORNERS:
+                values = pick(runs, bench, corner, figure)
+                table[(bench, seed, corner)] = measure.worst([abs(value) if sense == "max" and
+                                                              figure.endswith("_mv") else value
+                                                              for value in values], sense)
+    return table
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
@@ -147,6 +169,22 @@ def main(argv=None):
         print(f"corners_report: {error}", file=sys.stderr)
         return 1
 
+    # Worst samples of the mismatch runs on both seeds
+    logs = {}
+    for bench, _, _ in SEED_RUNS:
+        for seed, suffix in (("own", ""), ("second", "_seed")):
+            path = args.folder / f"{bench}{suffix}.log"
+            print(f"corners_report: reading {path}", file=sys.stderr)
+            if not path.is_file():
+                print(f"corners_report: {path} is missing", file=sys.stderr)
+                return 1
+            logs[(bench, seed)] = path.read_text()
+    try:
+        seeds = seed_table(logs)
+    except ReportError as error:
+        print(f"corners_report: {error}", file=sys.stderr)
+        return 1
+
     print("| Corner | Gain dB | IIP3 dBm | IIP3 6 dB lower | IM3 slope | Offset before trim mV "
           "| after trim mV | Worst of samples before | after |")
     print("|---|---|---|---|---|---|---|---|---|")
@@ -155,6 +193,14 @@ def main(argv=None):
               f"| {row['im3_slope']:.2f} | {row['whole_untrimmed_mv']:.2f} | {row['whole_trimmed_mv']:.2f} "
               f"| {row['search_untrimmed_max_mv']:.2f} | {row['search_trimmed_max_mv']:.2f} "
               f"({row['samples']}) |")
+    print()
+    print("| Corner | Offset after trim, worst sample mV, own seeds | second seed "
+          "| Supply rejection, worst sample dB, own seeds | second seed |")
+    print("|---|---|---|---|---|")
+    for corner in CORNERS:
+        print(f"| {corner} | {seeds[('trim_search', 'own', corner)]:.2f} "
+              f"| {seeds[('trim_search', 'second', corner)]:.2f} "
+              f"| {seeds[('psrr', 'own', corner)]:.1f} | {seeds[('psrr', 'second', corner)]:.1f} |")
     return 0
 
 

@@ -94,3 +94,32 @@ def test_report_prints_every_corner(capsys):
     out = capsys.readouterr().out
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert f"| {corner} |" in out
+
+
+def seed_logs(folder=CASES):
+    logs = {}
+    for bench in ("trim_search", "psrr"):
+        logs[(bench, "own")] = (folder / f"{bench}.log").read_text()
+        logs[(bench, "second")] = (folder / f"{bench}_seed.log").read_text()
+    return logs
+
+
+def test_seed_table_worst_samples_in_both_orders():
+    # psrr: the highest gain is the worst, read from a spread and from samples in either order
+    seeds = corners_report.seed_table(seed_logs())
+    print(f"seed table: {seeds}")
+    assert seeds[("psrr", "own", "tt")] == pytest.approx(-40.3)
+    assert seeds[("psrr", "second", "tt")] == pytest.approx(-41.0)
+    assert seeds[("psrr", "second", "ss_cold")] == pytest.approx(-39.9)
+    assert seeds[("psrr", "second", "ff_hot")] == pytest.approx(-44.0)
+    # trim search: the largest magnitude, whatever its sign
+    assert seeds[("trim_search", "own", "ss_cold")] == pytest.approx(3.25)
+    assert seeds[("trim_search", "second", "ss_cold")] == pytest.approx(4.5)
+    assert seeds[("trim_search", "second", "tt")] == pytest.approx(1.0)
+
+
+def test_seed_table_fails_on_a_missing_corner():
+    logs = seed_logs()
+    logs[("psrr", "second")] = "psrr tt sample 1: supply_gain_db=-47.5\n"
+    with pytest.raises(corners_report.ReportError, match="no psrr.supply_gain_db at ss_cold"):
+        corners_report.seed_table(logs)

@@ -27,6 +27,8 @@ xcq_p ef_p lo_p cap_cmim w=44.7u l=44.7u
 xcq_n ef_n lo_n cap_cmim w=44.7u l=44.7u
 
 * quad base dc from the load replica, 2 kohm
-xrq_p vb_lo lo_p vss rppd w=0.5u l=3.62u
-xrq_n vb_lo lo_n vss rppd w=0.5u l=3.62u
+* 2 um wide, because a mismatch of the two returns turns supply ripple on the quad bases into a
+* differential LO-port signal, which the pair currents' own mismatch passes to the IF.
+xrq_p vb_lo lo_p vss rppd w=2u l=14.48u
+xrq_n vb_lo lo_n vss rppd w=2u l=14.48u
 .ends lo_buffer

@@ -18,7 +18,8 @@ INPUT_CAP_SIDE = 25.8
 OUTPUT_CAP_SIDE = 44.7
 RPPD_WIDTH = 0.5
 BASE_LENGTH = 5.57
-RETURN_LENGTH = 3.62
+RETURN_WIDTH = 2.0
+RETURN_LENGTH = 14.48
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/lo_buffer.gds"
 
@@ -45,8 +46,8 @@ OUTPUT_CAP_X = XC - 1.5 - OUTPUT_CAP_SIDE
 OUTPUT_CAP_Y = 57.8
 BASE_RES_X = 41.0
 BASE_RES_Y = 33.8
-RETURN_X = XC - 3.25
-RETURN_Y = 52.6
+RETURN_X = 45.0
+RETURN_Y = 54.8
 LO_X = XC - 2.5
 TOP = OUTPUT_CAP_Y + OUTPUT_CAP_SIDE + 1.5
 BUS = 0.9
@@ -101,7 +102,7 @@ sink_cell, sink_pins = d.mos("nmosHV", SINK_WIDTH, SINK_LENGTH, SINK_FINGERS)
 input_cap = d.pcell("cmim", w=INPUT_CAP_SIDE * 1e-6, l=INPUT_CAP_SIDE * 1e-6)
 output_cap = d.pcell("cmim", w=OUTPUT_CAP_SIDE * 1e-6, l=OUTPUT_CAP_SIDE * 1e-6)
 base_resistor = d.pcell("rppd", w=RPPD_WIDTH * 1e-6, l=BASE_LENGTH * 1e-6)
-return_resistor = d.pcell("rppd", w=RPPD_WIDTH * 1e-6, l=RETURN_LENGTH * 1e-6)
+return_resistor = d.pcell("rppd", w=RETURN_WIDTH * 1e-6, l=RETURN_LENGTH * 1e-6)
 
 print(f"drawing the LO buffer: {WIDTH:.1f} um wide, p side left of the axis at {XC:.1f} um")
 
@@ -199,13 +200,17 @@ for sign, side in ((-1, "p"), (1, "n")):
     side_rect("m5", sign, LO_X - 1.0, OUTPUT_CAP_Y + OUTPUT_CAP_SIDE, LO_X + 1.0, TOP)
     d.label("m5", f"lo_{side}", mirror_x(LO_X, sign), TOP - 0.3)
 
-    # return resistor from vb_lo, its head up to the cap's bottom plate
-    side_place(return_resistor, sign, RETURN_X, RETURN_Y)
-    side_rect("m1", sign, RETURN_X + 0.02, VB_LO_Y - 0.3, RETURN_X + 0.48, RETURN_Y)
-    side_stack(sign, RETURN_X - 0.2, VB_LO_Y - 0.3, RETURN_X + 0.7, VB_LO_Y + 0.3, "m1", "m4")
-    head = RETURN_Y + RETURN_LENGTH
-    side_stack(sign, RETURN_X - 0.2, head + 0.07, RETURN_X + 0.7, head + 0.6, "m1", "m5")
-    side_rect("m5", sign, RETURN_X - 0.2, head + 0.07, RETURN_X + 0.7, OUTPUT_CAP_Y)
+    # return resistor lying along x under the output cap's edge, from vb_lo to the bottom plate
+    # It is 2 um wide, because the two sides' returns turn the supply's common mode on the LO
+    # caps into a differential LO at the quad bases, and a wider resistor matches four times better.
+    side_place(return_resistor, sign, RETURN_X, RETURN_Y, rotation=3)
+    head_x = RETURN_X - 0.28
+    side_rect("m1", sign, head_x - 0.15, VB_LO_Y - 0.3, head_x + 0.15, RETURN_Y - 0.02)
+    side_stack(sign, head_x - 0.45, VB_LO_Y - 0.3, head_x + 0.45, VB_LO_Y + 0.3, "m1", "m4")
+    head_x = RETURN_X + RETURN_LENGTH + 0.28
+    side_stack(sign, head_x - 0.15, RETURN_Y - RETURN_WIDTH + 0.2, head_x + 0.15, RETURN_Y - 0.2,
+               "m1", "m5")
+    side_rect("m5", sign, head_x - 0.45, RETURN_Y - RETURN_WIDTH + 0.2, head_x + 0.45, OUTPUT_CAP_Y + 1.0)
 
 # write
 d.write(OUTPUT)

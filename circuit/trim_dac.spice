@@ -46,10 +46,12 @@ Xhalf if_p if_n half_p half_n vb_dac vb_dacc vss trim_dac_half
 .subckt trim_dac_bit0 out_p out_n sel_p sel_n vb_dac vb_dacc vss
 * 1/10 um a unit sets 0.73 uA with about 1% sigma
 Xsrc_c2r6 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
 Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends trim_dac_bit0
@@ -59,12 +61,14 @@ Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps
 * 1/10 um a unit sets 0.73 uA with about 1% sigma
 Xsrc_c1r4 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c3r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=2u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends trim_dac_bit1
 
 * Bit 2, 4 unit sources
@@ -74,12 +78,14 @@ Xsrc_c2r1 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=
 Xsrc_c0r5 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c4r7 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c2r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=4u l=1u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends trim_dac_bit2
 
 * Bit 3, 8 unit sources
@@ -93,12 +99,14 @@ Xsrc_c1r8 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=
 Xsrc_c2r9 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c0r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c4r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
-Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=8u l=1u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends trim_dac_bit3
 
 * Bit 4, 16 unit sources
@@ -120,12 +128,14 @@ Xsrc_c1r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps
 Xsrc_c3r10 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c1r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c3r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 .ends trim_dac_bit4
 
 * Bit 5, 32 unit sources
@@ -163,18 +173,14 @@ Xsrc_c3r11 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps
 Xsrc_c0r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c2r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_c4r12 tail vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The pair and cascodes are two rows of 16 fingers, as long as bit 4's, each row with its own
-* cascode node as drawn.
-* minimum length, 0.5 um a finger keeps the tail above 0.45 V at ss_cold
-Xsw_p_a casc_p sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-Xsw_n_a casc_n sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-Xsw_p_b casc_p_b sel_p tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-Xsw_n_b casc_n_b sel_n tail vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-* hv cascodes keep the IF nodes off the lv pair, 1 um a finger for little IF capacitance
-Xcas_p_a out_p vb_dacc casc_p vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-Xcas_n_a out_n vb_dacc casc_n vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-Xcas_p_b out_p vb_dacc casc_p_b vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-Xcas_n_b out_n vb_dacc casc_n_b vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* two 8 um fingers, so the row is no longer than bit 4's
+Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+* hv cascodes keep the IF nodes off the lv pair
+* two 16 um fingers on one IF drain strip, so the row is no longer than bit 4's
+Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
+Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=32u l=1u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u
 .ends trim_dac_bit5
 
 * Half-step cell
@@ -182,8 +188,12 @@ Xcas_n_b out_n vb_dacc casc_n_b vss sg13_hv_nmos w=16u l=1u ng=16 as=5.44p ad=5.
 * two unit sources in series carry half the unit current, drawn either side of bit 0
 Xsrc_lo_c2r5 mid vb_dac vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsrc_hi_c2r7 tail vb_dac mid vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* steering pair, minimum length, 0.5 um a unit keeps the tail above 0.45 V at ss_cold
+* one finger, because the pair only steers and its matching does not set the step
 Xsw_p casc_p sel_p tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xsw_n casc_n sel_n tail vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hv cascodes keep the IF nodes off the lv pair
+* one finger, because the cascode only isolates and its matching does not set the step
 Xcas_p out_p vb_dacc casc_p vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xcas_n out_n vb_dacc casc_n vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends trim_dac_half

@@ -14,9 +14,9 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout/trim_dac.gds"
 # Sizes, as in the netlist
 UNIT_WIDTH = 1.0
 UNIT_LENGTH = 10.0
-SWITCH_FINGER = 0.5
+SWITCH_WIDTH = 0.5
 SWITCH_LENGTH = 0.13
-CASCODE_FINGER = 1.0
+CASCODE_WIDTH = 1.0
 CASCODE_LENGTH = 1.0
 RPPD_WIDTH = 0.5
 RPPD_LENGTH = 48.0
@@ -66,8 +66,21 @@ BUS_PITCH = 0.9
 BUS_BITS = ["5", "4", "3", "2", "1"]
 TIE_LOW_Y = BUS_Y0 + len(BUS_BITS) * BUS_PITCH + 0.5
 ROW_Y0 = TIE_LOW_Y + 2.5
+
+# Steering rows from the bottom, each bit's pair and cascodes with their finger count
+# The fingers lie along x, so a row is as tall as its cascode's fingers side by side. Bit 5 has two
+# fingers a device, which keeps its 32 um cascode within the half width, and every other device has
+# one.
+STEERING_ROWS = [("5", 2), ("4", 1), ("3", 1), ("2", 1), ("1", 1), ("0", 1), ("h", 1)]
+UNITS = {"h": 1, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32}
 ROW_STEP = 3.2
-TIE_HIGH_Y = ROW_Y0 + 7 * ROW_STEP + 2.7
+CASCODE_PITCH = 1.38
+ROW_Y = {}
+y = ROW_Y0
+for bit, count in STEERING_ROWS:
+    ROW_Y[bit] = y
+    y += ROW_STEP + CASCODE_PITCH * (count - 1)
+TIE_HIGH_Y = ROW_Y[STEERING_ROWS[-1][0]] + 2.7
 VB_DACC_Y = TIE_HIGH_Y + 1.8
 DRIVER_Y = VB_DACC_Y + 5.6
 CHANNEL_GAP = 0.9
@@ -83,10 +96,11 @@ SLOT_X0 = 1.14
 SLOT_PITCH = 1.2
 TRACK = 0.4
 
-# Steering rows from the bottom, each bit's pair and cascodes with their fingers
-STEERING_ROWS = [("5", 16), ("5", 16), ("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
+# Steering row geometry, in the row's own frame (p side left of the axis, cascode activ bottom at 0)
 CASCODE_INNER = 19.3
-SWITCH_GAP = 1.2
+SWITCH_X = -17.8
+LINK_X = (-19.1, -18.8)
+TAIL_Y = (-0.05, 0.3)
 VB_DACC_X = 42.45
 
 d = Drawing("trim_dac")
@@ -249,11 +263,10 @@ for bit in SLOTS:
         continue
     ys = track_reach.get((COLUMNS // 2, bit), [])
     start = min(ys) + 0.2 if ys else bus_y[bit] - 0.25
-    tails = [ROW_Y0 + index * ROW_STEP - 0.1 for index, (row_bit, _) in enumerate(STEERING_ROWS) if row_bit == bit]
+    tail = ROW_Y[bit] + sum(TAIL_Y) / 2
     x = centre.slot_x(bit)
-    d.vline("m3", x, start, max(tails) + 0.2, TRACK)
-    for y in tails:
-        vstack("m1", "m3", x, y, TRACK, 0.4)
+    d.vline("m3", x, start, tail + 0.2, TRACK)
+    vstack("m1", "m3", x, tail, TRACK, 0.4)
 
 print("drawing the steering rows")
 
@@ -270,59 +283,91 @@ def a_x(position):
 # Driver positions from the axis: bit k in position k, the half step in position 6
 POSITION = {"0": 0, "1": 1, "2": 2, "3": 3, "4": 4, "5": 5, "h": 6}
 
+
+def lying_mos(name, kind, width, length, fingers):
+    """A kit MOS PCell turned so that its fingers run along x from 0 to the finger width, with the
+    gate bar at the left end and the sources joined at the right end. Returns the cell and its
+    gate bar, source bar and drain strip (one or two fingers have one drain strip)."""
+    finger = width / fingers
+    device = d.pcell(kind, w=width * 1e-6, l=length * 1e-6, ng=fingers)
+    cell = layout.create_cell(f"trim_dac_{name}")
+    turn = db.DTrans(1, True, db.DVector(0, 0))
+    d.place(device, 0, 0, mirror=True, rotation=1, parent=cell)
+    strips = sorted((box.transformed(turn) for box in d.m1_boxes(device) if abs(box.height() - finger) < 1e-6),
+                    key=lambda box: box.bottom)
+    gates = sorted((shape.dbbox().transformed(turn) for shape in device.shapes(layout.layer(5, 0)).each()),
+                   key=lambda box: box.bottom)
+
+    # gate bar over the left finger ends
+    bottom = min(gates[0].bottom, gates[0].center().y - 0.25)
+    top = max(gates[-1].top, gates[-1].center().y + 0.25)
+    bar = d.rect("gatpoly", -0.5, bottom, -0.18, top, cell)
+    d.cuts("cont", 0.16, 0.2, 0.07, 0.07, bar, cell)
+    gate = d.rect("m1", -0.47, bottom, -0.21, top, cell)
+
+    # sources join beyond the right finger ends
+    sources, drains = strips[0::2], strips[1::2]
+    for box in sources:
+        d.rect("m1", finger, box.bottom, finger + 0.5, box.top, cell)
+    source = d.rect("m1", finger + 0.2, sources[0].bottom, finger + 0.5, sources[-1].top, cell)
+    if len(drains) != 1:
+        raise ValueError(f"{name}: {fingers} fingers give {len(drains)} drain strips, not one")
+    return cell, {"g": gate, "s": source, "d": drains[0]}
+
+
 # Steering rows, the p side drawn left of the axis in a cell of its own and the n side its mirror
 # image, so if_p and if_n see the same devices and wiring. Each row holds a bit's cascode (across
 # the IF line) and, inside it, its steering switch; the tails meet on the axis.
-row_cells = {}
-for index, (bit, fingers) in enumerate(STEERING_ROWS):
-    key = (bit, fingers)
-    if key not in row_cells:
-        cell = layout.create_cell(f"trim_dac_steer_{bit}_{fingers}")
-        cas_cell, cas = d.mos("nmosHV", CASCODE_FINGER * fingers, CASCODE_LENGTH, fingers)
-        sw_cell, sw = d.mos("nmos", SWITCH_FINGER * fingers, SWITCH_LENGTH, fingers)
-        cas_width = cas_cell.dbbox_per_layer(layout.layer(1, 0)).width()
-        cas_x = -CASCODE_INNER - cas_width
-        sw_x = -CASCODE_INNER + SWITCH_GAP
-        sw_y = (CASCODE_FINGER - SWITCH_FINGER) / 2
-        d.place(cas_cell, cas_x, 0, parent=cell)
-        d.place(sw_cell, sw_x, sw_y, parent=cell)
-        cas = {name: box.moved(db.DVector(cas_x, 0)) for name, box in cas.items()}
-        sw = {name: box.moved(db.DVector(sw_x, sw_y)) for name, box in sw.items()}
+row_geometry = {}
+for bit, fingers in STEERING_ROWS:
+    cell = layout.create_cell(f"trim_dac_steer_{bit}")
+    cascode_finger = CASCODE_WIDTH * UNITS[bit] / fingers
+    cas_cell, cas = lying_mos(f"cascode_{bit}", "nmosHV", CASCODE_WIDTH * UNITS[bit], CASCODE_LENGTH, fingers)
+    sw_cell, sw = lying_mos(f"switch_{bit}", "nmos", SWITCH_WIDTH * UNITS[bit], SWITCH_LENGTH, fingers)
+    cas_x = -CASCODE_INNER - cascode_finger
+    d.place(cas_cell, cas_x, 0, parent=cell)
+    d.place(sw_cell, SWITCH_X, 0, parent=cell)
+    cas = {name: box.moved(db.DVector(cas_x, 0)) for name, box in cas.items()}
+    sw = {name: box.moved(db.DVector(SWITCH_X, 0)) for name, box in sw.items()}
 
-        # switch drain to the cascode source through the gap
-        link = -CASCODE_INNER + 0.6
-        d.rect("m2", link - 0.2, sw["d"].bottom, sw["d"].right, sw["d"].top, cell)
-        d.stack(box_at(link - 0.15, sw["d"].bottom, link + 0.15, sw["d"].top), "m1", "m2", cell)
-        d.rect("m1", link - 0.15, cas["s"].bottom, link + 0.15, sw["d"].top, cell)
-        d.rect("m1", cas["s"].left, cas["s"].bottom, link + 0.15, cas["s"].top, cell)
+    # switch drain to the cascode source bar, up the link beside it
+    drain_y = sw["d"].center().y
+    pad = box_at(SWITCH_X + 0.05, drain_y - 0.145, SWITCH_X + 0.45, drain_y + 0.145)
+    d.stack(pad, "m1", "m2", cell)
+    d.stack(box_at(LINK_X[0], drain_y - 0.145, LINK_X[1], drain_y + 0.145), "m1", "m2", cell)
+    d.rect("m2", LINK_X[0], pad.bottom, pad.right, pad.top, cell)
+    d.rect("m1", LINK_X[0], min(cas["s"].bottom, pad.bottom), LINK_X[1], max(cas["s"].top, pad.top), cell)
 
-        # switch source along to the axis, where the mirror image meets it
-        d.rect("m1", sw["s"].left, sw["s"].bottom, 0.15, sw["s"].top, cell)
+    # switch source along to the axis, where the mirror image meets it
+    d.rect("m1", sw["s"].left, TAIL_Y[0], 0.15, TAIL_Y[1], cell)
 
-        # switch gate out to its driver line
-        x = -sel_x(POSITION[bit])
-        d.rect("m1", min(sw["g"].left, x - 0.3), sw["g"].bottom, max(sw["g"].right, x + 0.3), sw["g"].top, cell)
-        d.rect("m1", x - 0.3, sw["g"].bottom, x + 0.3, sw["g"].bottom + 0.6, cell)
-        d.stack(box_at(x - 0.2, sw["g"].bottom + 0.1, x + 0.2, sw["g"].bottom + 0.5), "m1", "m3", cell)
+    # switch gate down under the tail and along to its driver line
+    # Keep the gate line beside the source side and away from the cascode node. A steering edge
+    # coupled into the cascode nodes of bits 0 to 4 and not into bit 5's unbalanced the major
+    # carry, and the IF overshot its final value by 0.6 of a step.
+    x = -sel_x(POSITION[bit])
+    channel = TAIL_Y[0] - 0.3 - 0.4
+    d.rect("m1", sw["g"].left, channel, sw["g"].right, sw["g"].top, cell)
+    d.rect("m1", sw["g"].left, channel, max(sw["g"].right, x + 0.2), channel + 0.4, cell)
+    d.stack(box_at(x - 0.2, channel, x + 0.2, channel + 0.4), "m1", "m3", cell)
 
-        # cascode gate out to the vb_dacc line
-        d.rect("m1", -VB_DACC_X - 0.2, cas["g"].bottom, cas["g"].right, cas["g"].top, cell)
-        d.stack(box_at(-VB_DACC_X - 0.2, cas["g"].bottom, -VB_DACC_X + 0.2, cas["g"].top), "m1", "m2", cell)
+    # cascode gate out to the vb_dacc line
+    gate_y = cas["g"].center().y
+    d.rect("m1", -VB_DACC_X - 0.2, gate_y - 0.2, cas["g"].right, gate_y + 0.2, cell)
+    d.stack(box_at(-VB_DACC_X - 0.2, gate_y - 0.2, -VB_DACC_X + 0.2, gate_y + 0.2), "m1", "m2", cell)
 
-        # cascode drain up to the IF line
-        d.rect("m2", min(cas["d"].left, -IF_OFFSET - 0.3), cas["d"].bottom, max(cas["d"].right, -IF_OFFSET + 0.3),
-               cas["d"].top, cell)
-        d.stack(box_at(-IF_OFFSET - 0.3, cas["d"].bottom, -IF_OFFSET + 0.3, cas["d"].top), "m2", "m5", cell)
-        row_cells[key] = cell
+    # cascode drain up to the IF line where the line crosses it
+    drain_y = cas["d"].center().y
+    d.stack(box_at(-IF_OFFSET - 0.3, drain_y - 0.15, -IF_OFFSET + 0.3, drain_y + 0.15), "m1", "m5", cell)
+    row_geometry[bit] = {"channel": ROW_Y[bit] + channel, "vb_dacc": ROW_Y[bit] + gate_y}
 
-    y = ROW_Y0 + index * ROW_STEP
-    d.place(row_cells[key], XC, y)
-    d.place(row_cells[key], XC, y, mirror=True, rotation=2)
+    d.place(cell, XC, ROW_Y[bit])
+    d.place(cell, XC, ROW_Y[bit], mirror=True, rotation=2)
 
 # vb_dacc lines at the cascodes' outer ends, joined above the rows and out to the left edge
 for sign in (-1, 1):
     x = XC + sign * VB_DACC_X
-    d.vline("m2", x, ROW_Y0 + 1.1, VB_DACC_Y + 0.3, 0.3)
+    d.vline("m2", x, row_geometry[STEERING_ROWS[0][0]]["vb_dacc"] - 0.2, VB_DACC_Y + 0.3, 0.3)
     vstack("m2", "m4", x, VB_DACC_Y, 0.4, 0.6)
 d.hline("m4", 0.0, XC + VB_DACC_X + 0.2, VB_DACC_Y, 0.6)
 d.label("m4", "vb_dacc", 0.3, VB_DACC_Y)
@@ -346,8 +391,7 @@ for bit, position in POSITION.items():
     for sign in (-1, 1):
         x = XC + sign * sel_x(position)
         d.stack(box_at(x - 0.11, DRIVER_Y + 2.4, x + 0.11, DRIVER_Y + 3.1), "m1", "m3")
-        low = ROW_Y0 + min(i for i, (b, _) in enumerate(STEERING_ROWS) if b == bit) * ROW_STEP + 1.06
-        d.rect("m3", x - 0.11, low, x + 0.11, DRIVER_Y + 3.1)
+        d.rect("m3", x - 0.11, row_geometry[bit]["channel"], x + 0.11, DRIVER_Y + 3.1)
 
     # first output to the second input, on a channel track under the drivers
     # Inner positions take the tracks nearest the drivers, so no rising input crosses a track.

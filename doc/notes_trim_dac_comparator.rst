@@ -23,10 +23,11 @@ Trim DAC
 
 The DAC steers 63 unit currents of 0.73 uA and one half-unit current between ``if_p`` and
 ``if_n``. Bit k has 2^k unit sources (long sg13_hv nmos, 1/10 um, gate ``vb_dac``) on one tail,
-an sg13_lv nmos steering pair with 2^k fingers, and one sg13_hv nmos cascode of 2^k fingers per
-side (gate ``vb_dacc``). The cascodes take the whole IF swing, so no lv device sees more than
-1.2 V. Since the DAC is drawn, each unit source is an instance of its own, one for each cell of
-the drawn array, so the kit draws its mismatch for each drawn unit (Trim DAC, section Sizing).
+an sg13_lv nmos steering pair of 2^k times 0.5 um, and one sg13_hv nmos cascode of 2^k times 1 um
+per side (gate ``vb_dacc``), with the fingers of the drawing (Trim DAC, section Sizing). The
+cascodes take the whole IF swing, so no lv device sees more than 1.2 V. Since the DAC is drawn,
+each unit source is an instance of its own, one for each cell of the drawn array, so the kit
+draws its mismatch for each drawn unit (Trim DAC, section Sizing).
 An earlier netlist held each bit's sources as one device of 2^k fingers, which has the same
 spread, because the kit draws MOS threshold and mobility mismatch as sigma/sqrt(w l).
 

@@ -34,15 +34,17 @@ Sizing
      - two unit sources in series
      - half the unit current from the same unit geometry, so it tracks the units
    * - Steering pair
-     - 0.5/0.13 um a finger, one finger a unit
-     - minimum length for little gate charge; 0.5 um a finger keeps the tail above 0.45 V at
-       ss_cold
+     - W/L = 0.5/0.13 um a unit, one finger (two for bit 5)
+     - minimum length for little gate charge, and 0.5 um of width a unit keeps the tail above
+       0.45 V at ss_cold. The pair only steers and its matching does not set the step, so it
+       needs no finger a unit.
    * - Cascodes
-     - 1/1 um a finger, one finger a unit
-     - keep the IF nodes off the lv pair with little IF capacitance
+     - W/L = 1/1 um a unit, one finger (two for bit 5)
+     - keep the IF nodes off the lv pair. They only isolate, so one finger is enough.
    * - Bit 5 pair and cascodes
-     - two rows of 16 fingers, each with its own cascode node
-     - the rows are as long as bit 4's, which keeps the block 90 um wide
+     - two fingers each, 8 um (pair) and 16 um (cascode)
+     - the row is no longer than bit 4's, which keeps the block 90 um wide. The cascode's two
+       fingers share their drain strip on the IF node.
    * - Supply filter
      - rppd 0.5 x 48 um (25 kohm), cmim 36.5 um square (2 pF)
      - a 50 ns RC, so ripple on ``vdd_logic`` does not reach the IF through the channel charge of
@@ -53,7 +55,10 @@ Sizing
 
 The netlist has one instance for each drawn unit source, named by its cell of the array (for
 example ``Xsrc_c2r6``, column 2, row 6, is bit 0). The kit draws MOS mismatch for each instance,
-so every drawn unit gets its own draw in the schematic as in the extracted netlist.
+so every drawn unit gets its own draw in the schematic as in the extracted netlist. Each steering
+switch and cascode is one instance with its drawn finger count, and its junction areas and
+perimeters are those of the extracted netlist, summed for each terminal, so the schematic
+simulates what is drawn.
 
 Ports
 -----
@@ -102,7 +107,7 @@ Drawing and matching
 .. image:: trim_dac_layout.png
    :width: 600
 
-The block is 90.0 by 130.1 um and is placed centred above the core, whose IF pins it meets at
+The block is 90.0 by 128.2 um and is placed centred above the core, whose IF pins it meets at
 its bottom edge. From the bottom it holds the ``vss``, ``vcc`` and ``vb_dac`` rails, the source
 array, the tail buses, the steering rows, the drivers, and the supply filter under its
 capacitor. The IF lines run straight from the bottom edge to the top edge on Metal5, so the
@@ -139,12 +144,21 @@ and the tracks join on one Metal2 bus a bit above the array. The centre column's
 as the risers to the steering rows, so bit 0 and the half step need no bus. Grounded Metal4
 strips lie under both IF lines over the array, so neither IF line sees a tail track.
 
-The steering rows sit directly above the array, one for each bit and two for bit 5. Each row
-is drawn once for the p side and placed again mirrored for the n side, so ``if_p`` and ``if_n``
-see the same devices and wiring: the cascode lies under its IF line, the switch inside it with a
-short cascode node, and the tail runs from the switch to the axis, where the riser lands. The
-cascode gates reach a ``vb_dacc`` line at each end of the rows. Ties run along the rows above
-and below.
+The steering rows sit directly above the array, one for each bit, bit 5 at the bottom and the
+half step at the top. The kit's PCells are turned so that their fingers run along the row, so a
+wide finger makes a long row and not a tall one. Each row is drawn once for the p side and placed
+again mirrored for the n side, so ``if_p`` and ``if_n`` see the same devices and wiring:
+
+- The cascode lies across its IF line, which lands on the cascode's drain strip through a via
+  stack. Its gate bar at the outer end reaches a ``vb_dacc`` line at each end of the rows.
+- The switch lies inside it. A short link joins the switch's drain to the cascode's source bar.
+- The switch's sources join at its inner end, and the tail runs on from there to the axis,
+  where the riser lands.
+- The switch's gate line runs under the row, beside the tail, to its driver line.
+
+The gate line must stay off the cascode node. A steering edge coupled into the cascode nodes of
+bits 0 to 4 and not into bit 5's upsets the balance of the major carry, and the IF overshoots its
+final value. Ties run along the rows above and below.
 
 The drivers are two abutting groups of seven inverters either side of the axis, the p-side
 group mirrored. The first inverter of bit k sits k places from the axis on the n side, its second
@@ -167,24 +181,29 @@ Extracted capacitance of the pairs, from the netlist of ``signoff run signoff/tr
      - Mismatch (%)
      - Between them (fF)
    * - ``if_p``, ``if_n``
-     - 29.63
-     - 29.62
-     - 0.04
+     - 19.84
+     - 19.82
+     - 0.06
      - 0.000
    * - cascode nodes, bits 0 to 4 and the half step
-     - 1.07 to 8.02
-     - 1.07 to 8.02
+     - 0.53 to 3.05
+     - 0.53 to 3.05
      - 0.00
      - 0.000
+   * - cascode nodes, bit 5
+     - 5.49
+     - 5.49
+     - 0.01
+     - 0.000
    * - steering gates, bits 0 to 5
-     - 3.59 to 9.65
-     - 6.81 to 19.03
-     - 62 to 85
+     - 4.75 to 5.22
+     - 7.98 to 14.59
+     - 51 to 95
      - 0.14 to 0.19
 
 The steering gates differ by design: the n-side line also carries the track to the second
-inverter and its input. The IF lines couple most to ``vss`` (14.7 fF each) and ``vb_dacc``
-(6.7 fF each), the same on both sides.
+inverter and its input. The IF lines couple most to ``vss`` (13.3 fF each) and ``vb_dacc``
+(2.5 fF each), the same on both sides.
 
 Settling row
 ------------
@@ -211,25 +230,30 @@ edge until the IF last leaves half a step of its final value.
      - ff_hot
      - Run
    * - Settling time (ns), at most 20
-     - 1.96
-     - 2.08
-     - 4.55
+     - 1.73
+     - 1.87
+     - 4.36
      - ``signoff run signoff/trim_dac.toml``, 2026-12-25, extracted layout
    * - Step, code 32 to 33 (mV)
-     - 1.99
+     - 2.00
      - 1.87
      - 1.98
      - the same run
    * - Carry step, code 31 to 32 (mV)
      - 1.99
-     - 1.87
+     - 1.89
      - 1.99
      - the same run
    * - Settling time (ns)
-     - 1.54
-     - 1.42
-     - 5.65
+     - 1.58
+     - 1.52
+     - 5.03
      - ``signoff sim signoff/trim_dac.toml dac_settling --schematic``, 2026-12-25, schematic
+   * - Settling time (ns), earlier drawing with one finger a unit
+     - 1.96
+     - 2.08
+     - 4.55
+     - ``signoff run signoff/trim_dac.toml``, 2026-12-25, extracted layout of that drawing
 
 The same run met the own layout rules: the farthest N+ active is 12.3 um from a tie (at most
 20 um), and the least wide-metal space margin is 0.05 um, between the capacitor's bottom plate and
@@ -237,85 +261,146 @@ each IF line. The IF settles with the time constant of its loads, about 4 ns. At
 p-side bits let go before bit 5 takes over, so the IF first moves away from its final value,
 which makes that corner the slowest.
 
+The wide fingers leave the DC point as it was. At code 011111 the IF nodes of the two drawings
+differ by at most 42 uV at any corner. The lowest tail at ss_cold is still bit 0's, at 0.462 V,
+and the wider switches hold the tails of bits 1 to 5 up to 48 mV higher there. At ff_hot, where
+the headroom is larger, they sit up to 22 mV lower (0.593 V). These figures come from an
+operating point of the settling testbench at each corner through ``signoff sim``, with each
+drawing extracted (2026-12-25, deck not kept in the tree).
+
 In the whole mixer
 ------------------
 
 The models configuration (``signoff/orpine_mixer.toml``) simulates the DAC extracted from its
-drawing through its ``[[cell]]`` layout key. Figures at tt, each run first with the DAC schematic
-and then extracted (``signoff sim signoff/orpine_mixer.toml BENCH --corner tt``, 2026-12-25, core
-extracted in both):
+drawing through its ``[[cell]]`` layout key. The figures below are at tt, from ``signoff sim
+signoff/orpine_mixer.toml conversion --corner tt`` and ``signoff sim signoff/orpine_mixer.toml
+trim_search --corner tt --samples 2`` (2026-12-25, core, LO buffer and DAC extracted). The earlier
+drawing, with one finger a unit in every pair and cascode, ran the same benches on the same day
+from a copy of the configuration whose ``trim_dac`` cell points at that drawing and its netlist.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
    * - Figure
-     - DAC schematic
-     - DAC extracted
+     - Earlier drawing
+     - Current drawing
      - Limit
+   * - Conversion gain (dB)
+     - 10.561
+     - 10.561
+     - at least 8
    * - Trim search, sample 1: offset before and after trim (mV)
-     - -1.65, 0.65
-     - -1.61, -1.60
+     - -4.15, 0.12
+     - -4.19, 0.15
      - after at most 6
    * - Trim search, sample 2: offset before and after trim (mV)
-     - 4.27, -1.70
-     - 4.14, 0.10
+     - 0.00, -0.07
+     - -0.05, -0.12
      - after at most 6
+   * - Trim search: code, samples 1 and 2
+     - 30, 32
+     - 30, 32
+     -
    * - Trim search: LSB (mV), samples 1 and 2
+     - 2.009, 1.953
      - 2.008, 1.956
-     - 2.013, 1.960
      -
    * - Trim search: DNL at the major carry (mV), samples 1 and 2
-     - 0.269, -0.033
-     - 0.190, 0.243
+     - 0.053, 0.051
+     - 0.155, 0.129
      -
    * - Trim search: comparator offset (mV), samples 1 and 2
-     - 0.058, -0.952
-     - -0.598, 0.734
+     - -0.641, 0.171
+     - 0.409, 0.686
      -
+
+With the DAC schematic the conversion gain is 10.563 dB (the same command and day, from a copy of
+the configuration without the ``trim_dac`` layout). The trim search ran with ``--samples 2``
+(seeds 1 and 2), since ``signoff sim`` refuses ``--samples 1``. Extraction renumbers the devices,
+so the mismatch draws of the DAC's units and of every block after the DAC in the netlist differ
+between the two drawings. The comparator offset and the DNL at the major carry move for that
+reason. Without mismatch the carry step and the ordinary step of the settling row differ by at
+most 0.02 mV at any corner. Note that ``signoff sim`` reads the trimmed offsets of both drawings,
+at most 0.15 mV, as too far under the 6 mV limit to be in mV, and so reports the row
+``offset_trimmed_mismatch`` as not measured for these runs.
+
+The supply rejection, noise and whole-circuit benches have not been run with the current
+drawing. With the earlier drawing extracted they gave these figures, in runs that predate the
+table above (``signoff sim signoff/orpine_mixer.toml BENCH --corner tt``, 2026-12-25, core
+extracted, conversion gain 10.358 dB at the time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 22 20
+
+   * - Figure
+     - Earlier drawing
+     - Limit
    * - Supply rejection, worst of 20 samples (dB)
-     - -41.28
      - -41.26
      - at most -30
    * - Supply rejection from ``vdd_logic``, worst of 20 samples (dB)
-     - -80.8
      - -76.2
      -
    * - SSB noise figure (dB)
      - 13.741
-     - 13.741
      - at most 14 (stretch)
-   * - Conversion gain (dB)
-     - 10.360
-     - 10.358
-     - at least 8
    * - Whole circuit: gain, offset before and after calibration (dB, mV, mV)
-     -
      - 10.40, 0.69, 0.70
      - gain at least 8, offset after at most 6
    * - Whole circuit: calibration time (us), code, supply current (mA)
-     -
      - 0.562, 32, 8.35
      - at most 1.5 us, at most 10 mA
    * - Whole circuit at 3.6 V: highest npn Vce (V)
-     -
      - 1.017
      - at most 1.5
 
-The trim search ran with ``--samples 2`` (seeds 1 and 2), since ``signoff sim`` refuses
-``--samples 1``. The whole circuit ran once, with the DAC extracted. Extraction renumbers the
-devices, so the mismatch draws of every block after the DAC in the netlist differ between the
-two columns; the comparator offset moves for that reason and not from the drawing.
+Simulation cost
+~~~~~~~~~~~~~~~
 
-The extracted DAC has 361 devices, one for each drawn finger, against 127 in the schematic,
-where each steering pair and cascode is one multi-finger instance. Its transients cost about
-twice as much: the conversion bench took 284 s against 138 s at tt, one trim-search sample
-245 s of CPU against 104 s, and the whole circuit about 19 minutes a run (two runs side by side
-with other jobs on the machine). The 256 fingers of the steering pairs and cascodes make most of
-that.
+The extracted DAC has 137 devices against 123 in the schematic. The difference is the ten
+dummies of the unit array, which LVS drops, and the second finger of each bit-5 device. The
+earlier drawing extracted to 361 devices, one for each drawn finger. Two runs side by side on the
+shared machine, each the conversion bench at tt with ``rusage all`` added in a copy of the deck
+(2026-12-25), gave these times:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - DAC in the conversion bench
+     - Circuit equations
+     - ngspice time (s)
+     - Run beside it
+   * - current drawing, extracted
+     - 4317
+     - 245
+     - earlier drawing
+   * - earlier drawing, extracted
+     - 5439
+     - 415
+     - current drawing
+   * - current drawing, extracted
+     - 4317
+     - 218
+     - DAC schematic
+   * - schematic
+     - 4226
+     - 228
+     - current drawing
+
+Every run took the same 15008 time points and 51500 iterations to within 0.02%, so the time
+follows the devices and equations alone. The current drawing costs what the schematic costs, and
+about 40% less than the earlier drawing. The trim search, its two samples side by side, took
+545 s of CPU in all with the current drawing and 772 s with the earlier one, for 4209 and 5331
+circuit equations (run one after the other with ``rusage all`` added to a copy of its deck,
+2026-12-25, other jobs on the machine). The plain runs behind the first table took 4 min 16 s
+(conversion) and 6 min 0 s (trim search) of wall time with the current drawing.
 
 Not covered
 -----------
 
 - The DAC step at the rsil crossings has no run of its own with the drawn DAC.
+- The supply rejection, noise and whole-circuit benches have no run with the current drawing.
 - The settling row changes one code pair; the other decisions of the search move fewer units.

@@ -72,14 +72,18 @@ test: setup logic-cosim layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration at once, because the core's own takes only a few cores
+# The models configuration in one lane and the blocks' own, one after another, in a second
+# Each run spreads its corners and samples over the cores, so two lanes keep them all busy
+# without seven runs' simulations competing for memory at once.
 signoff: logic-cosim
 	mkdir -p build
 	@status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
-	for config in $$configs; do \
-	  $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
-	done; \
-	for config in $$configs; do wait -n || status=1; done; \
+	blocks=$$(echo "$$configs" | grep -v '^$(CONFIG)$$'); \
+	$(SIGNOFF) run $(CONFIG) > build/signoff-$$(basename $(CONFIG) .toml).log 2>&1 & \
+	( lane=0; for config in $$blocks; do \
+	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || lane=1; \
+	  done; exit $$lane ) & \
+	for job in 1 2; do wait -n || status=1; done; \
 	for config in $$configs; do \
 	  echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status

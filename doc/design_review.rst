@@ -196,3 +196,55 @@ table gives its fix and the run that covers it.
      - ``make setup`` makes a virtual environment under ``build/venv`` and every bench and test
        runs its Python, and ``.ci/run`` installs ``python3-venv`` where it is missing.
      - ``.ci/run`` on a clean clone with an empty HOME.
+
+Third review
+------------
+
+The signed-off mixer was read again as a design review: the drawn core and its extraction, the
+planted faults, the model and its records, the documents against the records, and runs at further
+crossings and fresh mismatch seeds. Each case below held, and the table gives its fix and the run
+that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The drawn LO lines were unequal (70.95 and 24.25 um, 50.0 and 47.1 fF) and lo_n ran beside
+       if_p, so 29.4 uV of LO reached the IF pins at tt against 0.5 uV on the schematic.
+     - serious
+     - Both LO lines span the whole array below it, between grounded shields and far from the IF
+       lines, fed from the bottom edge on TopMetal1 over grounded Metal5. Extracted, lo_p and lo_n
+       carry 83.0 and 82.5 fF, and the LO at the IF pins reads 6.7 uV at tt.
+     - ``conversion`` prints ``lo_at_if_uv``; ``pairs`` of ``signoff/core.toml`` prints the pair
+       capacitances (Mixer core, section Extracted pair capacitance).
+   * - V2
+     - The shunt mute switch sat off the axis, and base_p and base_n carried 29.7 and 32.0 fF.
+     - serious
+     - Two series halves mirrored about the axis, each base on the drain of its own half, with
+       alike junctions in ``gm.spice``. Extracted: 32.06 and 31.94 fF, 0.38% apart.
+     - ``base_balance`` row of ``signoff/core.toml`` (at most 1%).
+   * - V3
+     - The quad's lo_p transistors always took the outer columns.
+     - serious
+     - Rows pair as mirror images about the array's centre, so each transistor's instances are
+       point-symmetric and sit in inner and outer columns. The script's comment says so.
+     - The drawing (Mixer core, section Drawing).
+   * - V4
+     - The core's LO pins were inside the array and its RF pins 163 um apart at opposite edges.
+     - serious
+     - RF and LO pins on the bottom edge, IF pins on the top edge, each pair symmetric about the
+       axis. The assembled top's LO routes are 14.0 um each.
+     - ``layout/mixer_analog.py`` prints the LO route lengths.
+   * - V5
+     - R_E was two 2 um strips against the loads' 1 um segments, and the comments claimed ratio
+       matching.
+     - serious
+     - R_E is two 1 um x 37.8 um strips a side, the loads' width and heads, interdigitated with
+       dummies; the bias block's load replica has the loads' ten segments.
+     - LVS, ``tests/test_replicas.py``, and the extracted gain.

@@ -23,8 +23,16 @@ Xpair_n7 col_n in_n emit vss comparator_npn8
 Xpair_n8 col_n in_n emit vss comparator_npn8
 
 * Bias the tail
-* four times the vb_cmp diode, 0.2 mA
-Xtail emit vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* twenty times the 1u/2u vb_cmp diode, 0.2 mA
+Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* Switch the tail with en
+* The switch sits on the drain side, so the tail's gate and source never move and vb_cmp, with its
+* 10 uA diode, sees no charge kicked back. 8/0.45 drops about 50 mV at ss_cold.
+Xtail_sw emit en_hv tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* Hold the emitters about a threshold below vcc while off. With no collector current the
+* collectors sit at vcc, and floating emitters would leave the pair near 1.6 V of Vce at 3.6 V.
+Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Load the collectors
 * 5 kohm carries 0.1 mA of pair and 0.1 mA of fold current
@@ -33,14 +41,30 @@ Xload_n vcc col_n vss comparator_load
 
 * Fold into the logic domain
 * W/L of 150 keeps 1/gm near 1 kohm, well below the collector load
-Xfold_p fold_p vb_cmpc col_p col_p sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-Xfold_n fold_n vb_cmpc col_n col_n sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+Xfold_p fold_d_p vb_cmpc col_p col_p sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+Xfold_n fold_d_n vb_cmpc col_n col_n sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* Switch the fold drains with en
+* The fold gates stay on vb_cmpc, so enabling moves no gate charge and the fold holds the
+* collectors within 0.1 V of their final level from the first nanosecond. That keeps the pair's
+* Vce down while the tail turns on. Off, the latch inputs fall to vss with their loads.
+Xfold_sw_p fold_p en_hv fold_d_p vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfold_sw_n fold_n en_hv fold_d_n vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 6.5 kohm puts the latch inputs near 0.65 V, wide for matching
 Xrfold_p fold_p vss vss rppd w=2u l=50u
 Xrfold_n fold_n vss vss rppd w=2u l=50u
 * 0.5 pF holds the kickback of the latch reset below 0.1 V
 Xcfold_p fold_p vss cap_cmim w=18.3u l=18.3u
 Xcfold_n fold_n vss cap_cmim w=18.3u l=18.3u
+
+* Shift en to vcc, as the mute level shifter does
+* The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and
+* the cross-coupled pmos are long.
+Xen_inv en_b en vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+Xen_invp en_b en vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+Xls_n1 en_hv_b en vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xls_n2 en_hv en_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xls_p1 en_hv_b en_hv vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xls_p2 en_hv en_hv_b vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Gate the clock
 Xclk clk_on clk en vdd_logic vss sg13g2_and2_1

@@ -447,13 +447,24 @@ print("drawing the latch")
 
 # StrongARM latch, mirrored about the axis: nmos row below, pmos row flipped above it
 # Every gate, drain and inner source rises or drops on Metal2 to a Metal3 track of its net; the
-# tracks below the nmos row carry the inner sources, those between the rows the rest.
+# tracks below the nmos row carry the inner sources, those between the rows the rest. clk_on
+# runs lowest, shielded from the latch nodes by the quiet fold tracks. The two latch nodes swap
+# tracks at the axis, so that each sees the same neighbours: a clock that couples more into one
+# of them than the other is an offset, and 1.5 fF of difference beat a 1 mV input.
 LN_Y = TOP_TIE_Y + 6.5
 G_Y = LN_Y + 15.6
+LATCH_NEAR, LATCH_FAR = LN_Y + 13.1, LN_Y + 14.3
 track_y = {"sa_x_p": TOP_TIE_Y + 2.0, "sa_tail": TOP_TIE_Y + 3.2, "sa_x_n": TOP_TIE_Y + 4.4,
-           "fold_n": LN_Y + 9.5, "fold_p": LN_Y + 10.7, "clk_on": LN_Y + 11.9,
-           "sa_p": LN_Y + 13.1, "sa_n": LN_Y + 14.3}
+           "clk_on": LN_Y + 9.5, "fold_n": LN_Y + 10.7, "fold_p": LN_Y + 11.9}
 tracks = {net: [] for net in track_y}
+tracks.update({"sa_p": [], "sa_n": []})
+
+
+def track_at(net, x):
+    """The track of a net at x: sa_p runs near on the left and far on the right, sa_n the reverse."""
+    if net in ("sa_p", "sa_n"):
+        return LATCH_NEAR if (net == "sa_p") == (x < XC) else LATCH_FAR
+    return track_y[net]
 
 
 def place_device(kind, size, x, y, right=False, flip=False):
@@ -468,7 +479,7 @@ def place_device(kind, size, x, y, right=False, flip=False):
 
 def riser(x, y_from, net, width=0.4):
     """Metal2 from y_from to the net's track, with the via to the track."""
-    y = track_y[net]
+    y = track_at(net, x)
     d.vline("m2", x, min(y_from, y - 0.3), max(y_from, y + 0.3), width)
     d.stack(box_at(x - width / 2, y - 0.3, x + width / 2, y + 0.3), "m2", "m3")
     tracks[net].append(x)
@@ -652,6 +663,10 @@ d.rect("m2", x_cell - 0.13, JOG_Y - 0.2, x_cell + 0.13, box.bottom + 0.6)
 d.rect("m2", x_down - 0.2, JOG_Y - 0.2, x_cell + 0.13, JOG_Y + 0.2)
 riser(x_down, JOG_Y, "clk_on")
 
+# a spur of clk_on mirrors that drop on the right, so that it passes both latch nodes alike
+d.rect("m2", mirror_x(x_cell) - 0.13, JOG_Y - 0.2, mirror_x(x_down) + 0.2, JOG_Y + 0.2)
+riser(mirror_x(x_down), JOG_Y, "clk_on")
+
 # rails: vss out to the left edge, vdd_logic joined to the latch rail
 d.rect("m1", 0.5, STD_Y - 0.22, ROW_LEFT, STD_Y + 0.22)
 d.rect("m1", 0.5, TOP_TIE_Y, 1.5, STD_Y + 0.22)
@@ -734,8 +749,21 @@ d.vline("m3", EN_HV_B_X, TRACK_BOTTOM, track_y["en_hv_b"] + 0.3, 0.6)
 
 # every track, from its first riser to its last
 for net, xs in tracks.items():
-    if xs:
+    if xs and net not in ("sa_p", "sa_n"):
         d.hline("m3", min(xs) - 0.3, max(xs) + 0.3, track_y[net], 0.6)
+
+# latch nodes: each half on its own track, sa_p crossing over on Metal4 and sa_n on Metal3
+CROSS = 1.0
+left = min(tracks["sa_p"])
+d.hline("m3", left - 0.3, XC - CROSS + 0.3, LATCH_NEAR, 0.6)
+d.stack(box_at(XC - CROSS - 0.3, LATCH_NEAR - 0.3, XC - CROSS + 0.3, LATCH_NEAR + 0.3), "m3", "m4")
+d.vline("m4", XC - CROSS, LATCH_NEAR - 0.3, LATCH_FAR + 0.3, 0.6)
+d.hline("m4", XC - CROSS - 0.3, XC + CROSS + 0.3, LATCH_FAR, 0.6)
+d.stack(box_at(XC + CROSS - 0.3, LATCH_FAR - 0.3, XC + CROSS + 0.3, LATCH_FAR + 0.3), "m3", "m4")
+d.hline("m3", XC + CROSS - 0.3, max(tracks["sa_p"]) + 0.3, LATCH_FAR, 0.6)
+d.hline("m3", min(tracks["sa_n"]) - 0.3, XC + 0.3, LATCH_FAR, 0.6)
+d.vline("m3", XC, LATCH_NEAR - 0.3, LATCH_FAR + 0.3, 0.6)
+d.hline("m3", XC - 0.3, max(tracks["sa_n"]) + 0.3, LATCH_NEAR, 0.6)
 
 # write
 d.write(OUTPUT)

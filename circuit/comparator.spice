@@ -27,12 +27,15 @@ Xpair_n8 col_n in_n emit vss comparator_npn8
 Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * Switch the tail with en
-* The switch sits on the drain side, so the tail's gate and source never move and vb_cmp, with its
-* 10 uA diode, sees no charge kicked back. 8/0.45 drops about 50 mV at ss_cold.
+* On the drain side the switch leaves the tail's gate and source where they are. Turning on still
+* lifts vb_cmp by about 25 mV through the tail's channel charge, and 3 to 5 mV of that is left at
+* the first decision, 75 ns later. 8/0.45 drops 56 to 88 mV.
 Xtail_sw emit en_hv tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* Hold the emitters about a threshold below vcc while off. With no collector current the
-* collectors sit at vcc, and floating emitters would leave the pair near 1.6 V of Vce at 3.6 V.
-Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Hold the emitters a threshold below vcc while off
+* With no collector current the collectors sit at vcc, and floating emitters would leave the pair
+* near 1.6 V of Vce at 3.6 V. 4 um lifts the emitters fast enough at disable to keep the pair
+* under 1.3 V while its collectors rise.
+Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Load the collectors
 * 5 kohm carries 0.1 mA of pair and 0.1 mA of fold current
@@ -43,10 +46,15 @@ Xload_n vcc col_n vss comparator_load
 * W/L of 150 keeps 1/gm near 1 kohm, well below the collector load
 Xfold_p fold_d_p vb_cmpc col_p col_p sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 Xfold_n fold_d_n vb_cmpc col_n col_n sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* Hold the fold gates against the kick of the fold drains at enable
+* The drains fall by about 2 V and pull vb_cmpc down through the folds' Cgd. 0.25 pF to vcc keeps
+* the pair's base-collector forward bias under 0.3 V for those few ns, and the bias block's string
+* still restores vb_cmpc to within 1 mV by the first decision.
+Xcd_cmpc vb_cmpc vcc cap_cmim w=12.9u l=12.9u
 * Switch the fold drains with en
-* The fold gates stay on vb_cmpc, so enabling moves no gate charge and the fold holds the
-* collectors within 0.1 V of their final level from the first nanosecond. That keeps the pair's
-* Vce down while the tail turns on. Off, the latch inputs fall to vss with their loads.
+* The fold gates stay on vb_cmpc, so the fold holds the collectors near their final level from the
+* start and the pair's Vce stays low while the tail turns on. Off, the latch inputs fall to vss
+* with their loads. 4/0.45 drops 44 mV in series with the fold's output current.
 Xfold_sw_p fold_p en_hv fold_d_p vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xfold_sw_n fold_n en_hv fold_d_n vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 6.5 kohm puts the latch inputs near 0.65 V, wide for matching

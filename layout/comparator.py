@@ -20,9 +20,10 @@ LOAD_WIDTH = 1.0
 FOLD_LOAD_LENGTH = 50.0
 FOLD_LOAD_WIDTH = 2.0
 FOLD_CAP_SIDE = 18.3
+GATE_CAP_SIDE = 12.9
 TAIL = (20.0, 2.0, 4)
 TAIL_SWITCH = (8.0, 0.45, 2)
-EMIT_HOLD = (1.0, 0.45, 1)
+EMIT_HOLD = (4.0, 0.45, 1)
 FOLD = (60.0, 0.4, 12)
 FOLD_SWITCH = (4.0, 0.45, 1)
 SHIFTER_NMOS = (4.0, 0.45, 1)
@@ -205,7 +206,7 @@ for net, x in (("in_p", XC - PIN_OFFSET), ("in_n", XC + PIN_OFFSET)):
 EN_HV_X = WIDTH - 6.0
 EN_HV_B_X = WIDTH - 4.4
 VCC_X = WIDTH - 2.4
-TRACK_BOTTOM = 9.0
+TRACK_BOTTOM = 5.0
 
 
 def to_track(pad, track_x, y, lower="m1"):
@@ -220,8 +221,8 @@ pad = gate_pad(switch["g"])
 to_track(pad, EN_HV_X, pad.top - 0.3)
 
 # Emitter hold, at the right end of the emit line
-HOLD_X = 123.5
-hold = d.place_mos("nmosHV", EMIT_HOLD[:2], HOLD_X, SWITCH_Y, EMIT_HOLD[2])
+HOLD_X, HOLD_Y = 123.5, 3.5
+hold = d.place_mos("nmosHV", EMIT_HOLD[:2], HOLD_X, HOLD_Y, EMIT_HOLD[2])
 pad = source_pad(hold["s"], hold["s"].center().x - 0.2)
 d.stack(pad, "m1", "m3")
 d.vline("m3", pad.center().x, pad.bottom, EMIT_Y + LINE / 2, RISER)
@@ -394,6 +395,16 @@ d.label("m4", "vcc", 0.3, VCC_Y)
 d.label("m4", "vcc", WIDTH - 0.3, VCC_Y)
 d.vline("m3", VCC_X, TRACK_BOTTOM, VCC_Y + 0.5, 1.0)
 
+# Fold gate capacitor in the free corner left of the loads, plate on the vcc rail
+gate_cap = d.pcell("cmim", w=GATE_CAP_SIDE * 1e-6, l=GATE_CAP_SIDE * 1e-6)
+GATE_CAP_X, GATE_CAP_Y = 2.6, VCC_Y - 2.5 - GATE_CAP_SIDE
+d.place(gate_cap, GATE_CAP_X, GATE_CAP_Y)
+d.rect("m5", GATE_CAP_X - 0.6, GATE_CAP_Y + GATE_CAP_SIDE, GATE_CAP_X + GATE_CAP_SIDE + 0.6, VCC_Y + 0.5)
+d.stack(box_at(GATE_CAP_X, VCC_Y - 0.5, GATE_CAP_X + GATE_CAP_SIDE, VCC_Y + 0.5), "m4", "m5")
+strap_x = GATE_CAP_X + GATE_CAP_SIDE / 2
+d.rect("tm1", strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, GATE_CAP_Y + 2.0)
+d.stack(box_at(strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, FOLD_GATE_Y + 1.0), "m4", "tm1")
+
 # vss rails down both edges, joining every tie row on Metal1
 TOP_TIE_Y = VCC_Y + 1.2
 d.tie(0.5, TOP_TIE_Y, WIDTH - 0.5, TOP_TIE_Y + 1.0)
@@ -447,15 +458,17 @@ print("drawing the latch")
 
 # StrongARM latch, mirrored about the axis: nmos row below, pmos row flipped above it
 # Every gate, drain and inner source rises or drops on Metal2 to a Metal3 track of its net; the
-# tracks below the nmos row carry the inner sources, those between the rows the rest. clk_on
-# runs lowest, shielded from the latch nodes by the quiet fold tracks. The two latch nodes swap
-# tracks at the axis, so that each sees the same neighbours: a clock that couples more into one
-# of them than the other is an offset, and 1.5 fF of difference beat a 1 mV input.
+# tracks below the nmos row carry the inner sources, sa_x_p and sa_x_n as mirror images on one
+# line, and those between the rows the rest. clk_on runs between the two fold tracks, which
+# both span it and so take equal kicks from it, and fold_p shields the latch nodes from it. The
+# two latch nodes swap tracks at the axis, so that each sees the same neighbours: a clock that
+# couples more into one of them than the other is an offset, and 1.5 fF of difference beat a
+# 1 mV input.
 LN_Y = TOP_TIE_Y + 6.5
 G_Y = LN_Y + 15.6
 LATCH_NEAR, LATCH_FAR = LN_Y + 13.1, LN_Y + 14.3
-track_y = {"sa_x_p": TOP_TIE_Y + 2.0, "sa_tail": TOP_TIE_Y + 3.2, "sa_x_n": TOP_TIE_Y + 4.4,
-           "clk_on": LN_Y + 9.5, "fold_n": LN_Y + 10.7, "fold_p": LN_Y + 11.9}
+track_y = {"sa_x_p": TOP_TIE_Y + 2.0, "sa_tail": TOP_TIE_Y + 3.2, "sa_x_n": TOP_TIE_Y + 2.0,
+           "fold_n": LN_Y + 9.5, "clk_on": LN_Y + 10.7, "fold_p": LN_Y + 11.9}
 tracks = {net: [] for net in track_y}
 tracks.update({"sa_p": [], "sa_n": []})
 
@@ -552,11 +565,13 @@ for x in (XC - 15.0, XC + 14.0):
     d.well_tie(x, RAIL_Y - 0.5, x + 1.0, RAIL_Y + 0.5)
 d.rect("nwell", XC - 15.5, G_Y - 0.9, XC + 15.5, RAIL_Y + 1.0)
 
-# fold outputs across to the input gates on their tracks, from the channels
+# fold outputs across to the input gates on their tracks, from the channels, and on past them
+# as far as clk_on reaches
 for suffix in ("p", "n"):
     x = channel_x[suffix]
     d.vline("m3", x, CAP_Y + FOLD_CAP_SIDE / 2, track_y[f"fold_{suffix}"] + 0.3, RISER)
     tracks[f"fold_{suffix}"].append(x)
+    tracks[f"fold_{suffix}"].append(mirror_x(min(tracks["clk_on"])) if suffix == "p" else min(tracks["clk_on"]))
 
 print("drawing the clock gate, the buffers, the hold latch and the level shifter")
 

@@ -22,6 +22,26 @@ Xpair_n6 col_n in_n emit vss comparator_npn8
 Xpair_n7 col_n in_n emit vss comparator_npn8
 Xpair_n8 col_n in_n emit vss comparator_npn8
 
+* Dummies at the array ends, eight a side, with every terminal on vcc
+* Shorted to vss, the extracted dummies stalled the noise bench's operating point, where the
+* extraction leaves their self-heating on.
+Xdummy1 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy2 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy3 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy4 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy5 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy6 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy7 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy8 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy9 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy10 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy11 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy12 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy13 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy14 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy15 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+Xdummy16 vcc vcc vcc vss npn13G2 Nx=1 selft=0
+
 * Bias the tail
 * twenty times the 1u/2u vb_cmp diode, 0.2 mA
 Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -33,9 +53,9 @@ Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u
 Xtail_sw emit en_hv tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * Hold the emitters a threshold below vcc while off
 * With no collector current the collectors sit at vcc, and floating emitters would leave the pair
-* near 1.6 V of Vce at 3.6 V. 4 um lifts the emitters fast enough at disable to keep the pair
-* under 1.3 V while its collectors rise.
-Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* near 1.6 V of Vce at 3.6 V. 16 um lifts the emitters and their 0.2 pF of drawn wiring before the
+* fold lets the collectors go at disable.
+Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Load the collectors
 * 5 kohm carries 0.1 mA of pair and 0.1 mA of fold current
@@ -55,8 +75,15 @@ Xcd_cmpc vb_cmpc vcc cap_cmim w=12.9u l=12.9u
 * The fold gates stay on vb_cmpc, so the fold holds the collectors near their final level from the
 * start and the pair's Vce stays low while the tail turns on. Off, the latch inputs fall to vss
 * with their loads. 4/0.45 drops 44 mV in series with the fold's output current.
-Xfold_sw_p fold_p en_hv fold_d_p vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xfold_sw_n fold_n en_hv fold_d_n vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfold_sw_p fold_p fold_on fold_d_p vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfold_sw_n fold_n fold_on fold_d_n vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Drive them from en_hv_b, which the level shifter pulls down hard and lets up slowly, while the
+* tail follows en_hv, which rises slowly and falls hard. The fold then turns on before the tail
+* and off after it, and holds the collectors down while the emitters rise at disable. The long
+* nmos puts the inverter's threshold high, so the fold lets go only once en_hv_b has risen far
+* enough to turn the emitter hold on.
+Xfold_on_p fold_on en_hv_b vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xfold_on_n fold_on en_hv_b vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 6.5 kohm puts the latch inputs near 0.65 V, wide for matching
 Xrfold_p fold_p vss vss rppd w=2u l=50u
 Xrfold_n fold_n vss vss rppd w=2u l=50u

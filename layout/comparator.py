@@ -23,9 +23,11 @@ FOLD_CAP_SIDE = 18.3
 GATE_CAP_SIDE = 12.9
 TAIL = (20.0, 2.0, 4)
 TAIL_SWITCH = (8.0, 0.45, 2)
-EMIT_HOLD = (4.0, 0.45, 1)
+EMIT_HOLD = (16.0, 0.45, 4)
 FOLD = (60.0, 0.4, 12)
 FOLD_SWITCH = (4.0, 0.45, 1)
+FOLD_ON_NMOS = (1.0, 4.0, 1)
+FOLD_ON_PMOS = (2.0, 0.45, 1)
 SHIFTER_NMOS = (4.0, 0.45, 1)
 SHIFTER_PMOS = (0.5, 1.0, 1)
 INVERTER_NMOS = (0.74, 0.13, 1)
@@ -81,7 +83,7 @@ def line_stack(x, y, lower="m3", upper="m4", width=BUS):
 # Preamplifier array, common centroid
 # Columns alternate ABBA between the in_p side (A) and the in_n side (B), eight rows each, so
 # that both sides' centroids sit on the array centre in x and y. The right half is the mirror
-# image of the left, buses included. A dummy column stands at each end.
+# image of the left, buses included. A dummy column stands at each end, on vcc.
 print(f"drawing the preamplifier: {PAIR_COLUMNS} columns of {PAIR_ROWS}, two dummy columns")
 row_y = [ARRAY_Y - NPN_BOX.bottom + row * PITCH_Y + (TIE_GAP if row >= PAIR_ROWS // 2 else 0)
          for row in range(PAIR_ROWS)]
@@ -92,6 +94,8 @@ d.tie(ARRAY_LEFT - 2.0, tie_rows[0], ARRAY_LEFT - 1.0, tie_rows[-1] + 1.0)
 d.tie(ARRAY_RIGHT + 1.0, tie_rows[0], ARRAY_RIGHT + 2.0, tie_rows[-1] + 1.0)
 
 line_x = {"col_p": [], "col_n": [], "in_p": [], "in_n": [], "emit": []}
+DUMMY_Y = ARRAY_TOP + 2.2
+dummy_x = []
 for column in range(COLUMNS):
     cx = ARRAY_LEFT + (column + 0.5) * PITCH_X
     left = cx < XC
@@ -117,11 +121,11 @@ for column in range(COLUMNS):
     top_pad = row_y[-1] + COLLECTOR.top + 0.25
     bottom_pad = row_y[0] + BASE.bottom - 0.25
     if dummy:
-        # a dummy's three buses meet at every tie row, on vss
+        # a dummy's three buses meet on Metal4 above the array, which takes them to vcc
         for x in (col_x, cx, base_x):
-            d.vline("m3", x, tie_rows[0], tie_rows[-1] + 1.0, BUS)
-            for y in tie_rows:
-                d.stack(box_at(x - BUS / 2, y + 0.1, x + BUS / 2, y + 0.9), "m1", "m3")
+            d.vline("m3", x, bottom_pad, DUMMY_Y + 0.3, BUS)
+            d.stack(box_at(x - BUS / 2, DUMMY_Y - 0.3, x + BUS / 2, DUMMY_Y + 0.3), "m3", "m4")
+        dummy_x.append((min(col_x, base_x), max(col_x, base_x)))
         continue
 
     # buses out to the collection lines, collectors up and bases and emitters down
@@ -295,8 +299,47 @@ for sign, suffix in ((-1, "p"), (1, "n")):
 # vb_cmpc across both gates, en_hv across both switches from its track
 d.hline("m4", 0.0, XC + (XC - fold_x) - 0.3, FOLD_GATE_Y, 0.4)
 d.label("m4", "vb_cmpc", 0.3, FOLD_GATE_Y)
-d.hline("m4", en_left, EN_HV_X + 0.3, EN_LINE_Y, 0.6)
-d.stack(box_at(EN_HV_X - 0.3, EN_LINE_Y - 0.3, EN_HV_X + 0.3, EN_LINE_Y + 0.3), "m3", "m4")
+
+# Fold switch driver: an inverter from en_hv_b beside the right-edge tracks, its output on the
+# Metal4 line across both switches
+INV_Y = FOLD_Y + 0.5
+fold_on_n = d.place_mos("nmosHV", FOLD_ON_NMOS[:2], 123.0, INV_Y, FOLD_ON_NMOS[2])
+INV_P_X = fold_on_n["box"].right + 2.2
+fold_on_p = d.place_mos("pmosHV", FOLD_ON_PMOS[:2], INV_P_X, INV_Y, FOLD_ON_PMOS[2])
+INV_TIE_X = fold_on_p["box"].right + 0.6
+d.rect("nwell", INV_P_X - 0.8, INV_Y - 0.9, INV_TIE_X + 1.8, INV_Y + 2.8)
+d.well_tie(INV_TIE_X, INV_Y + 0.5, INV_TIE_X + 1.0, INV_Y + 1.5)
+
+# input: both gates on Metal2 from the en_hv_b track
+INV_IN_Y = INV_Y + 3.5
+for pins in (fold_on_n, fold_on_p):
+    pad = gate_pad(pins["g"])
+    d.stack(pad, "m1", "m2")
+    d.vline("m2", pad.center().x, pad.bottom, INV_IN_Y + 0.3, 0.4)
+d.hline("m2", fold_on_n["g"].center().x - 0.2, EN_HV_B_X + 0.3, INV_IN_Y, 0.6)
+d.stack(box_at(EN_HV_B_X - 0.3, INV_IN_Y - 0.3, EN_HV_B_X + 0.3, INV_IN_Y + 0.3), "m2", "m3")
+
+# output: the drain straps joined, up to the switch line
+out_x = fold_on_p["d"].right + 0.4
+d.rect("m2", fold_on_n["d"].left, fold_on_n["d"].bottom, out_x + 0.3, fold_on_n["d"].top)
+d.rect("m2", fold_on_p["d"].left, fold_on_p["d"].bottom, out_x + 0.3, fold_on_p["d"].top)
+d.rect("m2", out_x - 0.3, fold_on_n["d"].bottom, out_x + 0.3, fold_on_n["d"].top)
+d.stack(box_at(out_x - 0.3, fold_on_n["d"].bottom, out_x + 0.3, fold_on_n["d"].top), "m2", "m4")
+d.vline("m4", out_x, fold_on_n["d"].bottom, EN_LINE_Y + 0.3, 0.6)
+d.hline("m4", en_left, out_x + 0.3, EN_LINE_Y, 0.6)
+
+# supplies: the nmos source to a tie and the vss rail, the pmos source and well to vcc
+source = fold_on_n["s"]
+d.tie(123.0, INV_Y - 2.6, 126.0, INV_Y - 1.6)
+d.rect("m1", source.left, INV_Y - 2.0, source.left + 0.3, source.top)
+d.rect("m1", 123.0, INV_Y - 2.5, WIDTH - 0.5, INV_Y - 1.7)
+source = fold_on_p["s"]
+tie_centre = INV_TIE_X + 0.5
+d.rect("m1", source.left, source.bottom, tie_centre, source.top)
+d.rect("m1", tie_centre - 0.3, source.bottom, tie_centre + 0.3, INV_Y + 1.0)
+d.stack(box_at(INV_TIE_X, INV_Y + 0.5, INV_TIE_X + 1.0, INV_Y + 1.5), "m1", "m2")
+d.hline("m2", INV_TIE_X, VCC_X + 0.3, INV_Y + 1.0, 0.6)
+d.stack(box_at(VCC_X - 0.3, INV_Y + 0.7, VCC_X + 0.3, INV_Y + 1.3), "m2", "m3")
 
 # Fold outputs out to the channels beside the loads
 CHANNEL = 52.0
@@ -404,6 +447,17 @@ d.stack(box_at(GATE_CAP_X, VCC_Y - 0.5, GATE_CAP_X + GATE_CAP_SIDE, VCC_Y + 0.5)
 strap_x = GATE_CAP_X + GATE_CAP_SIDE / 2
 d.rect("tm1", strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, GATE_CAP_Y + 2.0)
 d.stack(box_at(strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, FOLD_GATE_Y + 1.0), "m4", "tm1")
+
+# Dummy columns to vcc: the right one along Metal4 to the vcc track, the left one up the left
+# edge on Metal3 to the rail
+DUMMY_RISER_X = 5.0
+(left_from, left_to), (right_from, right_to) = dummy_x
+d.hline("m4", DUMMY_RISER_X - 0.3, left_to + BUS / 2, DUMMY_Y, 0.6)
+d.stack(box_at(DUMMY_RISER_X - 0.3, DUMMY_Y - 0.3, DUMMY_RISER_X + 0.3, DUMMY_Y + 0.3), "m3", "m4")
+d.vline("m3", DUMMY_RISER_X, DUMMY_Y - 0.3, VCC_Y + 0.5, RISER)
+d.stack(box_at(DUMMY_RISER_X - 0.3, VCC_Y - 0.5, DUMMY_RISER_X + 0.3, VCC_Y + 0.5), "m3", "m4")
+d.hline("m4", right_from - BUS / 2, VCC_X + 0.3, DUMMY_Y, 0.6)
+d.stack(box_at(VCC_X - 0.3, DUMMY_Y - 0.3, VCC_X + 0.3, DUMMY_Y + 0.3), "m3", "m4")
 
 # vss rails down both edges, joining every tie row on Metal1
 TOP_TIE_Y = VCC_Y + 1.2

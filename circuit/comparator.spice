@@ -22,26 +22,6 @@ Xpair_n6 col_n in_n emit vss comparator_npn8
 Xpair_n7 col_n in_n emit vss comparator_npn8
 Xpair_n8 col_n in_n emit vss comparator_npn8
 
-* Dummies at the array ends, eight a side, with every terminal on vcc
-* Shorted to vss, the extracted dummies stalled the noise bench's operating point, where the
-* extraction leaves their self-heating on.
-Xdummy1 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy2 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy3 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy4 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy5 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy6 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy7 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy8 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy9 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy10 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy11 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy12 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy13 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy14 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy15 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-Xdummy16 vcc vcc vcc vss npn13G2 Nx=1 selft=0
-
 * Bias the tail
 * twenty times the 1u/2u vb_cmp diode, 0.2 mA
 Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

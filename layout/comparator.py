@@ -83,7 +83,7 @@ def line_stack(x, y, lower="m3", upper="m4", width=BUS):
 # Preamplifier array, common centroid
 # Columns alternate ABBA between the in_p side (A) and the in_n side (B), eight rows each, so
 # that both sides' centroids sit on the array centre in x and y. The right half is the mirror
-# image of the left, buses included. A dummy column stands at each end, on vcc.
+# image of the left, buses included. A dummy column stands at each end, on vss.
 print(f"drawing the preamplifier: {PAIR_COLUMNS} columns of {PAIR_ROWS}, two dummy columns")
 row_y = [ARRAY_Y - NPN_BOX.bottom + row * PITCH_Y + (TIE_GAP if row >= PAIR_ROWS // 2 else 0)
          for row in range(PAIR_ROWS)]
@@ -94,8 +94,6 @@ d.tie(ARRAY_LEFT - 2.0, tie_rows[0], ARRAY_LEFT - 1.0, tie_rows[-1] + 1.0)
 d.tie(ARRAY_RIGHT + 1.0, tie_rows[0], ARRAY_RIGHT + 2.0, tie_rows[-1] + 1.0)
 
 line_x = {"col_p": [], "col_n": [], "in_p": [], "in_n": [], "emit": []}
-DUMMY_Y = ARRAY_TOP + 2.2
-dummy_x = []
 for column in range(COLUMNS):
     cx = ARRAY_LEFT + (column + 0.5) * PITCH_X
     left = cx < XC
@@ -121,11 +119,11 @@ for column in range(COLUMNS):
     top_pad = row_y[-1] + COLLECTOR.top + 0.25
     bottom_pad = row_y[0] + BASE.bottom - 0.25
     if dummy:
-        # a dummy's three buses meet on Metal4 above the array, which takes them to vcc
+        # a dummy's three buses meet at every tie row, on vss
         for x in (col_x, cx, base_x):
-            d.vline("m3", x, bottom_pad, DUMMY_Y + 0.3, BUS)
-            d.stack(box_at(x - BUS / 2, DUMMY_Y - 0.3, x + BUS / 2, DUMMY_Y + 0.3), "m3", "m4")
-        dummy_x.append((min(col_x, base_x), max(col_x, base_x)))
+            d.vline("m3", x, tie_rows[0], tie_rows[-1] + 1.0, BUS)
+            for y in tie_rows:
+                d.stack(box_at(x - BUS / 2, y + 0.1, x + BUS / 2, y + 0.9), "m1", "m3")
         continue
 
     # buses out to the collection lines, collectors up and bases and emitters down
@@ -447,17 +445,6 @@ d.stack(box_at(GATE_CAP_X, VCC_Y - 0.5, GATE_CAP_X + GATE_CAP_SIDE, VCC_Y + 0.5)
 strap_x = GATE_CAP_X + GATE_CAP_SIDE / 2
 d.rect("tm1", strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, GATE_CAP_Y + 2.0)
 d.stack(box_at(strap_x - 1.0, FOLD_GATE_Y - 1.0, strap_x + 1.0, FOLD_GATE_Y + 1.0), "m4", "tm1")
-
-# Dummy columns to vcc: the right one along Metal4 to the vcc track, the left one up the left
-# edge on Metal3 to the rail
-DUMMY_RISER_X = 5.0
-(left_from, left_to), (right_from, right_to) = dummy_x
-d.hline("m4", DUMMY_RISER_X - 0.3, left_to + BUS / 2, DUMMY_Y, 0.6)
-d.stack(box_at(DUMMY_RISER_X - 0.3, DUMMY_Y - 0.3, DUMMY_RISER_X + 0.3, DUMMY_Y + 0.3), "m3", "m4")
-d.vline("m3", DUMMY_RISER_X, DUMMY_Y - 0.3, VCC_Y + 0.5, RISER)
-d.stack(box_at(DUMMY_RISER_X - 0.3, VCC_Y - 0.5, DUMMY_RISER_X + 0.3, VCC_Y + 0.5), "m3", "m4")
-d.hline("m4", right_from - BUS / 2, VCC_X + 0.3, DUMMY_Y, 0.6)
-d.stack(box_at(VCC_X - 0.3, DUMMY_Y - 0.3, VCC_X + 0.3, DUMMY_Y + 0.3), "m3", "m4")
 
 # vss rails down both edges, joining every tie row on Metal1
 TOP_TIE_Y = VCC_Y + 1.2

@@ -23,8 +23,19 @@ Xpair_n7 col_n in_n emit vss comparator_npn8
 Xpair_n8 col_n in_n emit vss comparator_npn8
 
 * Bias the tail
-* four times the vb_cmp diode, 0.2 mA
-Xtail emit vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* twenty times the 1u/2u vb_cmp diode, 0.2 mA
+Xtail tail vb_cmp vss vss sg13_hv_nmos w=20u l=2u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* Switch the tail with en
+* On the drain side the switch leaves the tail's gate and source where they are. Turning on still
+* lifts vb_cmp by about 25 mV through the tail's channel charge, and 3 to 5 mV of that is left at
+* the first decision, 75 ns later. 8/0.45 drops 56 to 88 mV.
+Xtail_sw emit en_hv tail vss sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* Hold the emitters a threshold below vcc while off
+* With no collector current the collectors sit at vcc, and floating emitters would leave the pair
+* near 1.6 V of Vce at 3.6 V. 16 um lifts the emitters and their 0.2 pF of drawn wiring before the
+* fold lets the collectors go at disable.
+Xemit_hold vcc en_hv_b emit vss sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * Load the collectors
 * 5 kohm carries 0.1 mA of pair and 0.1 mA of fold current
@@ -33,14 +44,42 @@ Xload_n vcc col_n vss comparator_load
 
 * Fold into the logic domain
 * W/L of 150 keeps 1/gm near 1 kohm, well below the collector load
-Xfold_p fold_p vb_cmpc col_p col_p sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
-Xfold_n fold_n vb_cmpc col_n col_n sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+Xfold_p fold_d_p vb_cmpc col_p col_p sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+Xfold_n fold_d_n vb_cmpc col_n col_n sg13_hv_pmos w=60u l=0.4u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* Hold the fold gates against the kick of the fold drains at enable
+* The drains fall by about 2 V and pull vb_cmpc down through the folds' Cgd. 0.25 pF to vcc keeps
+* the pair's base-collector forward bias under 0.3 V for those few ns, and the bias block's string
+* still restores vb_cmpc to within 1 mV by the first decision.
+Xcd_cmpc vb_cmpc vcc cap_cmim w=12.9u l=12.9u
+* Switch the fold drains with en
+* The fold gates stay on vb_cmpc, so the fold holds the collectors near their final level from the
+* start and the pair's Vce stays low while the tail turns on. Off, the latch inputs fall to vss
+* with their loads. 4/0.45 drops 44 mV in series with the fold's output current.
+Xfold_sw_p fold_p fold_on fold_d_p vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xfold_sw_n fold_n fold_on fold_d_n vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Drive them from en_hv_b, which the level shifter pulls down hard and lets up slowly, while the
+* tail follows en_hv, which rises slowly and falls hard. The fold then turns on before the tail
+* and off after it, and holds the collectors down while the emitters rise at disable. The long
+* nmos puts the inverter's threshold high, so the fold lets go only once en_hv_b has risen far
+* enough to turn the emitter hold on.
+Xfold_on_p fold_on en_hv_b vcc vcc sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xfold_on_n fold_on en_hv_b vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 6.5 kohm puts the latch inputs near 0.65 V, wide for matching
 Xrfold_p fold_p vss vss rppd w=2u l=50u
 Xrfold_n fold_n vss vss rppd w=2u l=50u
 * 0.5 pF holds the kickback of the latch reset below 0.1 V
 Xcfold_p fold_p vss cap_cmim w=18.3u l=18.3u
 Xcfold_n fold_n vss cap_cmim w=18.3u l=18.3u
+
+* Shift en to vcc, as the mute level shifter does
+* The hv pull-downs see only vdd_logic of gate drive (1.08 V at ss_cold), so they are wide and
+* the cross-coupled pmos are long.
+Xen_inv en_b en vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+Xen_invp en_b en vdd_logic vdd_logic sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+Xls_n1 en_hv_b en vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xls_n2 en_hv en_b vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xls_p1 en_hv_b en_hv vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xls_p2 en_hv en_hv_b vcc vcc sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Gate the clock
 Xclk clk_on clk en vdd_logic vss sg13g2_and2_1

@@ -52,8 +52,20 @@ xrd_b vb_rf rep_e vss rppd w=0.5u l=6.05u
 xcd_rf vb_rf vcc cap_cmim w=44.7u l=44.7u
 
 * replica sink, 6.24 units for 312 uA: (0.6 mA + DAC share) / 2
-xmrep_c rep_e iref rep_s vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u
-xmrep rep_s ref_mid vss vss sg13_hv_nmos w=62.4u l=1u ng=6 as=15p ad=11.9p ps=86.1u pd=64.7u
+* Six 10.4/1 um instances, drawn in the reference's array three either side of the diode, so
+* that the copy shares the diode's centroid.
+xmrep_c1 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep_c2 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep_c3 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep_c4 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep_c5 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep_c6 rep_e iref rep_s vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep1 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep2 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep3 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep4 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep5 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
+xmrep6 rep_s ref_mid vss vss sg13_hv_nmos w=10.4u l=1u as=3.54p ad=3.54p ps=21.5u pd=21.5u
 
 * pmos mirror for the biases that need a sourced current, 50 uA reference
 xmps_c pref iref ps_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
@@ -68,22 +80,54 @@ xcd_cmp vb_cmp vss cap_cmim w=25.8u l=25.8u
 * DAC source gate, 32 DAC units at their 0.73 uA each
 * 23 uA charges the 3.3 pF of source gates and the decoupling about 150 ns after the ramp, so a
 * calibration enabled at the end of the ramp searches with the final step. Four units took 2 us.
-xmpo_dac vb_dac pref vcc vcc sg13_hv_pmos w=4.672u l=2u ng=8 as=0.99p ad=0.8p ps=9.39u pd=7.58u
-xmd_dac vb_dac vb_dac vss vss sg13_hv_nmos w=32u l=10u ng=32 as=10.88p ad=10.88p ps=85.76u pd=85.76u
+* Eight 0.58/2 um units, four either side of the pmos diode in its row. The kit's PCell draws
+* widths on a 10 nm grid, so 0.584 um became 0.58 um, 0.7% less current.
+xmpo_dac1 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac2 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac3 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac4 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac5 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac6 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac7 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+xmpo_dac8 vb_dac pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
+* eight rows of four 1/10 um fingers, the DAC's unit, since 32 fingers in one row overrun the block
+xmd_dac1 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac2 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac3 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac4 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac5 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac6 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac7 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmd_dac8 vb_dac vb_dac vss vss sg13_hv_nmos w=4u l=10u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 xcd_dac vb_dac vss cap_cmim w=25.8u l=25.8u
 
 * DAC cascode gate, two stacked diodes of four cascode units
-xmpo_dacc vb_dacc pref vcc vcc sg13_hv_pmos w=0.584u l=2u as=0.2p ad=0.2p ps=1.85u pd=1.85u
+* 0.58 um, the unit of the DAC source row it sits in
+xmpo_dacc vb_dacc pref vcc vcc sg13_hv_pmos w=0.58u l=2u as=0.2p ad=0.2p ps=1.84u pd=1.84u
 xmd_dacc_hi vb_dacc vb_dacc dacc_mid vss sg13_hv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 xmd_dacc_lo dacc_mid dacc_mid vss vss sg13_hv_nmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
-* comparator fold gate, a pmos diode hung from sixteen load units at 50 uA
+* comparator fold gate, a pmos diode hung from sixteen load segments at 50 uA
 * The string copies the preamplifier's load drop, so the fold devices keep their headroom
 * as rsil and the supply move.
-xrc_1 vcc cmpc_1 vss rsil w=1u l=724u
-xrc_2 cmpc_1 cmpc_2 vss rsil w=1u l=724u
-xrc_3 cmpc_2 cmpc_3 vss rsil w=1u l=724u
-xrc_4 cmpc_3 cmpc_src vss rsil w=1u l=724u
+* Sixteen 181 um segments, the comparator load's own unit, so that the string carries the
+* loads' heads as well as their length.
+xrc_1 vcc cmpc_1 vss rsil w=1u l=181u
+xrc_2 cmpc_1 cmpc_2 vss rsil w=1u l=181u
+xrc_3 cmpc_2 cmpc_3 vss rsil w=1u l=181u
+xrc_4 cmpc_3 cmpc_4 vss rsil w=1u l=181u
+xrc_5 cmpc_4 cmpc_5 vss rsil w=1u l=181u
+xrc_6 cmpc_5 cmpc_6 vss rsil w=1u l=181u
+xrc_7 cmpc_6 cmpc_7 vss rsil w=1u l=181u
+xrc_8 cmpc_7 cmpc_8 vss rsil w=1u l=181u
+xrc_9 cmpc_8 cmpc_9 vss rsil w=1u l=181u
+xrc_10 cmpc_9 cmpc_10 vss rsil w=1u l=181u
+xrc_11 cmpc_10 cmpc_11 vss rsil w=1u l=181u
+xrc_12 cmpc_11 cmpc_12 vss rsil w=1u l=181u
+xrc_13 cmpc_12 cmpc_13 vss rsil w=1u l=181u
+xrc_14 cmpc_13 cmpc_14 vss rsil w=1u l=181u
+xrc_15 cmpc_14 cmpc_15 vss rsil w=1u l=181u
+xrc_16 cmpc_15 cmpc_src vss rsil w=1u l=181u
 xmpd_cmpc vb_cmpc vb_cmpc cmpc_src cmpc_src sg13_hv_pmos w=30u l=0.4u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
 xms_cmpc_c vb_cmpc iref cmpc_mid vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xms_cmpc cmpc_mid ref_mid vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u

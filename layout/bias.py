@@ -87,8 +87,9 @@ STRING_Y = DIODE_Y + 6.0
 EF_FILTER_X = 44.0
 TAIL_FILTER_X = 46.5
 DIVIDER_X = (55.3, 58.3)
-PIN_Y = {"vb_ef": 22.0, "vb_lo": VB_LO_Y, "vb_tail": 100.0, "vb_rf": 143.0, "vb_dac": 181.0,
-         "vb_dacc": 195.0, "vb_cmp": 209.0, "vb_cmpc": 351.0}
+CAP_Y = {"vb_ef": 3.5, "vb_lo": 42.5, "vb_tail": 81.5, "vb_rf": 120.5, "vb_dac": 267.0, "vb_cmp": 306.5}
+PIN_Y = {"vb_ef": 22.0, "vb_lo": VB_LO_Y, "vb_tail": 100.0, "vb_rf": 143.0, "vb_dac": 279.9,
+         "vb_dacc": 299.5, "vb_cmp": 319.4}
 RISER_X = {"vb_ef": 44.25, "vb_tail": 65.0, "vb_rf": 57.0, "vb_dac": 53.5, "vb_dacc": 51.5,
            "vb_cmp": 49.5, "rep_e": 53.925}
 
@@ -240,6 +241,9 @@ for x in (ARRAY_X - 2.5, array_right + 1.0):
     d.tie(x, tie_low + 1.4, x + 1.0, CASCODE_TOP + 1.0)
     d.rect("m1", x + 0.25, tie_low + 0.5, x + 0.75, tie_low + 1.9)
 thick_oxide(array_left - 0.6, MIRROR_TOP - REPLICA_UNIT[0] - 1.0, array_right + 0.6, CASCODE_TOP + 0.9)
+
+# a tie row between the two rows too, joined to vss through the dummy columns
+d.tie(ARRAY_X, MIRROR_TOP + 1.0, array_right - 0.3, MIRROR_TOP + 1.8)
 
 columns = []
 for index, role in enumerate(ROLES):
@@ -537,19 +541,21 @@ d.stack(box_at(cmpc_x - 0.45, gate.bottom, cmpc_x + 0.45, gate.top), "m1", "m4")
 via("m2", "m4", cmpc_x, CMPC_Y, 0.4, 0.6)
 d.vline("m4", cmpc_x, CMPC_Y - 0.3, gate.top, BUS)
 d.rect("m1", gate.right - 0.3, gate.bottom, gate.right + 1.6, gate.top)
-d.stack(box_at(gate.right + 0.7, gate.bottom, gate.right + 1.6, gate.top), "m1", "m3")
-d.rect("m3", gate.right + 0.7, gate.bottom, WIDTH, gate.top)
-d.label("m3", "vb_cmpc", WIDTH - 0.3, gate.center().y)
+d.stack(box_at(gate.right + 0.7, gate.bottom, gate.right + 1.6, gate.top), "m1", "m4")
+d.rect("m4", gate.right + 0.7, gate.center().y - 0.3, WIDTH, gate.center().y + 0.3)
+d.label("m4", "vb_cmpc", WIDTH - 0.3, gate.center().y)
 
 print("drawing the decoupling caps")
 
 # Decoupling caps in the right column, each top plate out to its pin on TopMetal1
-# The bottom plates of the caps to vss run together on Metal5 down to the bottom tie row; the rf
-# cap's bottom plate is vcc.
-caps = [("vb_ef", CAP_FILTER, 3.5), ("vb_lo", CAP_FILTER, 42.5), ("vb_tail", CAP_FILTER, 81.5),
-        ("vb_rf", CAP_RF, 120.5), ("vb_dac", CAP_SMALL, 167.7), ("vb_cmp", CAP_SMALL, 196.5)]
+# The DAC and comparator caps stand high, so that their pins face the blocks above the core. The
+# bottom plates of the lower caps to vss run together on Metal5 down to the bottom tie row; the
+# rf cap's bottom plate is vcc.
+caps = [("vb_ef", CAP_FILTER), ("vb_lo", CAP_FILTER), ("vb_tail", CAP_FILTER), ("vb_rf", CAP_RF),
+        ("vb_dac", CAP_SMALL), ("vb_cmp", CAP_SMALL)]
 cells = {}
-for net, side, y in caps:
+for net, side in caps:
+    y = CAP_Y[net]
     if side not in cells:
         cells[side] = d.pcell("cmim", w=side * 1e-6, l=side * 1e-6)
     x = CAP_RIGHT - side
@@ -570,11 +576,15 @@ for net, side, y in caps:
 d.rect("m5", 59.3, 0.5, 60.3, 119.0)
 d.stack(box_at(59.3, 0.5, 60.3, 1.5), "m1", "m5")
 
-# the two small caps reach vss through a tie strip beside them, strapped to the string's tie
-d.tie(58.0, 168.0, 59.2, 222.0)
-for y0, y1 in ((168.5, 179.5), (210.5, 221.5)):
+# The two small caps reach vss through a tie strip beside them, strapped to the string's tie.
+# Its via stacks stop short of the pin lines that pass under the plates.
+bottom, top = CAP_Y["vb_dac"] - 1.0, CAP_Y["vb_cmp"] + CAP_SMALL + 1.0
+d.tie(58.0, bottom, 59.2, top)
+edges = [bottom + 0.5] + [y for net in ("vb_dac", "vb_dacc", "vb_cmp") for y in
+                          (PIN_Y[net] - 0.9, PIN_Y[net] + 0.9)] + [top - 0.5]
+for y0, y1 in zip(edges[0::2], edges[1::2]):
     d.stack(box_at(58.08, y0, 59.12, y1), "m1", "m5")
-d.rect("m1", string_x[-1] + 1.9, 168.3, 58.6, 168.9)
+d.rect("m1", string_x[-1] + 1.9, bottom + 0.3, 58.6, bottom + 0.9)
 
 # write
 d.write(OUTPUT)

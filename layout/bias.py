@@ -52,7 +52,7 @@ TGO = layout.layer(44, 0)
 # gate's string. The decoupling caps stand in a right column beside the output pins, which are
 # on the right edge in the order of the blocks that they feed, from vb_ef at the bottom to
 # vb_cmpc at the top. Vertical runs between the columns are on Metal4 and horizontal runs on
-# Metal3; Metal4 also carries each output under its cap to the pin.
+# Metal3, and each output reaches its pin under its cap.
 WIDTH = 104.0
 HEIGHT = 356.0
 BUS = 0.9
@@ -396,7 +396,6 @@ for index, role in enumerate(PMOS_ROLES):
         short_dummy(pins, PMOS_TOP)
 gates = [pins["g"] for _, pins in pmos[1:-1]]
 pmos_gate = d.rect("m1", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
-pmos_gate_y = pmos_gate.center().y
 
 # drains: the diode to the gate line, the others up to their Metal3 lines
 drain_line = {"dac": PMOS_TOP + 2.0, "dacc": PMOS_TOP + 3.2, "cmp": PMOS_TOP + 4.4}

@@ -137,10 +137,12 @@ Four changes came with the drawing. The replica sink is six 10.4/1 um units inst
 six-finger device, and the DAC gate diode is eight four-finger rows instead of one 32-finger
 device, with the same total width. The comparator fold string is sixteen 181 um segments, the
 comparator load's own unit, instead of four 724 um ones, so the schematic carries the heads of
-every drawn segment and ``vb_cmpc`` reads 5.4 mV lower at tt. The DAC source and cascode source
-units are 0.58 um wide instead of 0.584 um, because the kit's PCell draws widths on a 10 nm
-grid, which gives 0.7% less DAC current and lowers ``vb_dac`` by 1.3 mV at tt (note *DAC source
-unit off the PCell's width grid*). A pmos diode of five 2/2 um units was tried and dropped,
+every drawn segment and ``vb_cmpc`` reads 5.4 mV lower at tt on the schematic. The DAC source and
+cascode source units are 0.58 um wide instead of 0.584 um, because the kit's PCell draws widths
+on a 10 nm grid, which gives 0.7% less DAC current and lowers ``vb_dac`` by 1.3 mV at tt on the
+schematic (note *DAC source unit off the PCell's width grid*). These figures come from the
+schematic's operating point in a scratch testbench of ``mixer_analog`` and from the settling
+bench's final values, both run with ``signoff sim`` on 2026-12-25. A pmos diode of five 2/2 um units was tried and dropped,
 because it moved ``vb_dac`` by 8.5 mV and ``vb_cmp`` by 12 mV (note *Pmos diode in units moved
 the DAC and comparator gates*).
 

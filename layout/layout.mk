@@ -22,10 +22,11 @@ extract: layout
 	$(SIGNOFF) extract $(CORE_CONFIG) core
 	$(SIGNOFF) sim $(CORE_CONFIG) conversion --corner tt
 
-# One small plot a drawn block, doc/BLOCK_layout.png
+# One small plot a drawn block, doc/BLOCK_layout.png, and the assembled top's doc/mixer_layout.png
 layout-plot: layout
 	for gds in $(BLOCK_GDS); do \
-	  $(KLAYOUT_PYTHON) layout/plot.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	  name=$$(basename $$gds .gds); name=$${name/mixer_analog/mixer}; \
+	  $(KLAYOUT_PYTHON) layout/plot.py $$gds doc/$${name}_layout.png || exit 1; \
 	done
 
 # Every drawn block's configuration signs off its GDS, so draw them before any sign-off run

@@ -7,8 +7,7 @@ import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
-WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 900
-HEIGHT = int(sys.argv[4]) if len(sys.argv) > 4 else 950
+LONGEST = int(sys.argv[3]) if len(sys.argv) > 3 else 950
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # Show the layers that tell the floorplan, and hide implants and markers
@@ -30,6 +29,9 @@ while not layers.at_end():
     node.visible = (node.source_layer, node.source_datatype) in SHOWN
     layers.next()
 
-view.zoom_fit()
-view.save_image_with_options(OUTPUT, WIDTH, HEIGHT, 0, 0, 0, view.box(), False)
+# fit the image to the cell's own aspect
+box = view.cellview(0).cell.dbbox().enlarged(4.0, 4.0)
+scale = LONGEST / max(box.width(), box.height())
+width, height = round(box.width() * scale), round(box.height() * scale)
+view.save_image_with_options(OUTPUT, width, height, 0, 0, 0, box, False)
 print(f"wrote {OUTPUT}")

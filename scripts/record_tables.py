@@ -16,6 +16,7 @@ from quad_table import COLUMNS as QUAD_COLUMNS  # noqa: E402
 COMMAND = "python3 scripts/record_tables.py"
 HEADING_MARKS = set("=-~^\"'`#*+")
 STATED = re.compile(r"``(?P<command>[^`]+)`` (?:of|on) (?P<date>\d{4}-\d{2}-\d{2})")
+SWEEP_RUN = re.compile(r"^make sweep-quad of \d{4}-\d{2}-\d{2}$")
 QUANTITY = re.compile(r"^(?P<name>.+?) \((?P<unit>[^()]+)\)$")
 CROSSING_FIXED = ["Figure", "Limit"]
 CROSSING_TAIL = ["Worst", "Met"]
@@ -95,11 +96,11 @@ def number(text, what):
     return value
 
 
-def quad_record(notes_text, quad_netlist):
-    title = "Quad size"
-    lines = section(notes_text, title)
-    run, stated = stated_run(lines, title)
-    header, rows = simple_table(lines, title)
+def quad_record(table_text, quad_netlist, run):
+    title = "Quad sweep"
+    if not SWEEP_RUN.match(run):
+        raise RecordError(f"the quad sweep run {run!r} does not read 'make sweep-quad of YYYY-MM-DD'")
+    header, rows = simple_table(table_text.splitlines(), title)
 
     # Map the table's titles to the sweep's own figure names
     names = {heading: ("instances" if figure == "count" else figure) for heading, figure, _ in QUAD_COLUMNS}
@@ -119,10 +120,8 @@ def quad_record(notes_text, quad_netlist):
     if sum(row["drawn"] == "yes" for row in records) != 1:
         raise RecordError(f"section {title!r}: the quad netlist holds {drawn} instances a transistor, "
                           "which is not one point of the sweep")
-    view = "schematic" if "schematic" in stated else None
-    if view is None:
-        raise RecordError(f"section {title!r}: the run does not say that it is schematic")
-    return run, stated, view, columns, records
+    stated = f"The table is from {run}, which runs the schematic core at tt (3.3 V, 27 C), one point a count."
+    return run, stated, "schematic", columns, records
 
 
 def crossing_record(crossings_text):
@@ -160,20 +159,33 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", type=Path, default=ROOT, help="tree that holds doc/ and circuit/")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "records")
+    parser.add_argument("--quad-table", type=Path,
+                        help="table that make sweep-quad printed; records the quad sweep in place of the crossings")
+    parser.add_argument("--quad-run", help="the sweep's run, as 'make sweep-quad of YYYY-MM-DD'")
     args = parser.parse_args(argv)
 
-    jobs = (
-        ("quad_sweep.csv", "the Quad size table of the Design notes",
-         lambda: quad_record((args.root / "doc/design_notes.rst").read_text(),
-                             (args.root / "circuit/quad.spice").read_text())),
-        ("crossings.csv", "the Results table of Crossings",
-         lambda: crossing_record((args.root / "doc/crossings.rst").read_text())),
-    )
-    for name, source, build in jobs:
+    # Record the quad sweep from its own table, or else the crossing table of its document
+    if args.quad_table is not None:
+        if not args.quad_run:
+            print("record_tables: --quad-table needs --quad-run", file=sys.stderr)
+            return 1
+        command = f"{COMMAND} --quad-table {args.quad_table} --quad-run '{args.quad_run}'"
+        jobs = (
+            ("quad_sweep.csv", f"the quad sweep table of {args.quad_table}", command,
+             lambda: quad_record(args.quad_table.read_text(), (args.root / "circuit/quad.spice").read_text(),
+                                 args.quad_run)),
+        )
+    else:
+        jobs = (
+            ("crossings.csv", "the Results table of Crossings", COMMAND,
+             lambda: crossing_record((args.root / "doc/crossings.rst").read_text())),
+        )
+
+    for name, source, command, build in jobs:
         print(f"record_tables: reading {source}", file=sys.stderr)
         try:
             run, stated, view, columns, rows = build()
-            path = write_record(args.out / name, COMMAND, source,
+            path = write_record(args.out / name, command, source,
                                 {"run": run, "view": view, "stated": stated}, columns, rows)
         except (OSError, RecordError) as error:
             print(f"record_tables: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from scripts import record_figures, record_tables
 from scripts.records import RecordError, read_record, write_record
 
@@ -44,29 +44,8 @@ offset_untrimmed_mismatch,ss_cold sample 12,20.91,mV,layout
 mute_depth,tt,0.2537,mV,layout
 """
 
-NOTES = """Design notes
-============
-
-Quad size
----------
-
-The table below is from ``make sweep-quad`` of 2026-12-24 (schematic, tt, 3.3 V, 27 C, 15.5
-minutes on three cores).
-
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-Instances Emitter length (um) Sink (mA) Gain (dB) IIP3 (dBm) NF est. (dB) Ratio Cje (fF) V_LO (mV) I_Q (mA) Follower min (mA) Quad Vbc max (V) Supply (mA)
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-        4                38.4      1.75      9.71      -1.95        13.97 0.558     90.1     241.6    0.599             0.746            0.158        6.51
-        6                57.6      2.60      9.39      -1.12        14.25 0.796    135.1     230.2    0.599             1.281            0.151        8.36
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-
-Six instances are kept.
-
-Mute depth
-----------
-
-Nothing here.
-"""
+QUAD_TABLE = (CASES / "quad_table.txt").read_text()
+QUAD_RUN = "make sweep-quad of 2026-12-25"
 
 QUAD = "\n".join(f"xq1{suffix} if_p lo_p in_p vss npn13G2 Nx=10" for suffix in "abcdef") + "\n"
 
@@ -154,21 +133,49 @@ def test_missing_values_fail(tmp_path, config, capsys):
 
 
 def test_quad_table_gives_the_sweep_and_the_drawn_count():
-    run, stated, view, columns, rows = record_tables.quad_record(NOTES, QUAD)
-    assert run == "make sweep-quad of 2026-12-24"
-    assert stated.startswith("The table below is from make sweep-quad of 2026-12-24 (schematic")
+    print("quad sweep table of two points, six drawn")
+    run, stated, view, columns, rows = record_tables.quad_record(QUAD_TABLE, QUAD, QUAD_RUN)
+    assert run == "make sweep-quad of 2026-12-25"
+    assert stated.startswith("The table is from make sweep-quad of 2026-12-25") and "schematic" in stated
     assert view == "schematic"
     assert columns[0] == "instances" and columns[-1] == "drawn"
     assert [row["instances"] for row in rows] == ["4", "6"]
-    assert [row["gain_db"] for row in rows] == ["9.71", "9.39"]
-    assert [row["iip3_dbm"] for row in rows] == ["-1.95", "-1.12"]
-    assert [row["nf_ssb_db"] for row in rows] == ["13.97", "14.25"]
+    assert [row["gain_db"] for row in rows] == ["11.07", "10.71"]
+    assert [row["iip3_dbm"] for row in rows] == ["-2.89", "-2.47"]
+    assert [row["nf_ssb_db"] for row in rows] == ["13.48", "13.73"]
     assert [row["drawn"] for row in rows] == ["", "yes"]
 
 
 def test_quad_table_needs_the_drawn_count_among_its_points():
     with pytest.raises(RecordError, match="holds 5 instances"):
-        record_tables.quad_record(NOTES, "\n".join(QUAD.splitlines()[:5]) + "\n")
+        record_tables.quad_record(QUAD_TABLE, "\n".join(QUAD.splitlines()[:5]) + "\n", QUAD_RUN)
+
+
+@pytest.mark.parametrize("run", ["make sweep-quad", "a sweep of 2026-12-25", ""])
+def test_quad_run_must_name_the_sweep_and_its_date(run):
+    with pytest.raises(RecordError, match="does not read"):
+        record_tables.quad_record(QUAD_TABLE, QUAD, run)
+
+
+def test_quad_record_written_from_the_sweep_table(tmp_path):
+    print("record the quad sweep from its table file")
+    status = record_tables.main(["--quad-table", str(CASES / "quad_table.txt"), "--quad-run", QUAD_RUN,
+                                 "--out", str(tmp_path)])
+    assert status == 0
+    record = read_record(tmp_path / "quad_sweep.csv")
+    assert record.run == QUAD_RUN and record.notes["view"] == "schematic"
+    assert record.command.startswith("python3 scripts/record_tables.py --quad-table")
+    assert [row["drawn"] for row in record.rows] == ["", "yes"]
+    assert not (tmp_path / "crossings.csv").exists()
+
+
+def test_quad_record_fails_without_its_table_or_run(tmp_path, capsys):
+    assert record_tables.main(["--quad-table", str(tmp_path / "absent.txt"), "--quad-run", QUAD_RUN,
+                               "--out", str(tmp_path)]) == 1
+    assert "absent.txt" in capsys.readouterr().err
+    assert record_tables.main(["--quad-table", str(CASES / "quad_table.txt"), "--out", str(tmp_path)]) == 1
+    assert "needs --quad-run" in capsys.readouterr().err
+    assert not (tmp_path / "quad_sweep.csv").exists()
 
 
 def test_crossing_table_keeps_every_cell():
@@ -201,22 +208,20 @@ def test_garbled_crossing_table_fails(old, new, message):
 
 @pytest.mark.parametrize("old, new, message", [
     ("Sink (mA)", "Sinks(mA)", "columns"),
-    ("9.39", "9.3?", "not a number"),
-    ("========= =================== ========= ========= ========== ============ ===== ======== ========= "
-     "======== ================= ================ ===========\n\nSix", "\nSix", "found 2 rule lines"),
+    ("10.71", "10.7?", "not a number"),
+    ("8.36\n" + QUAD_TABLE.splitlines()[0], "8.36\n", "found 2 rule lines"),
 ])
 def test_garbled_quad_table_fails(old, new, message):
-    assert old in NOTES
+    assert old in QUAD_TABLE
     with pytest.raises(RecordError, match=message):
-        record_tables.quad_record(NOTES.replace(old, new), QUAD)
+        record_tables.quad_record(QUAD_TABLE.replace(old, new), QUAD, QUAD_RUN)
 
 
 def test_tables_of_this_tree_give_records(tmp_path):
     assert record_tables.main(["--out", str(tmp_path)]) == 0
-    quad = read_record(tmp_path / "quad_sweep.csv")
-    assert [row["instances"] for row in quad.rows if row["drawn"] == "yes"] == ["6"]
     crossings = read_record(tmp_path / "crossings.csv")
     assert "Conversion gain" in [row["figure"] for row in crossings.rows]
+    assert not (tmp_path / "quad_sweep.csv").exists()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -246,7 +251,7 @@ def test_record_refuses_a_backtick_in_its_command(tmp_path):
 def test_committed_records_read_back():
     for name in ("quad_sweep.csv", "crossings.csv"):
         record = read_record(ROOT / "doc" / "records" / name)
-        assert record.command == "python3 scripts/record_tables.py"
+        assert record.command.startswith("python3 scripts/record_tables.py")
         assert record.run.startswith("make ") and record.notes["view"]
     for name in ("signoff_orpine_mixer.csv", "signoff_core.csv"):
         record = read_record(ROOT / "doc" / "records" / name, record_figures.COLUMNS)

@@ -133,6 +133,13 @@ of the same 10/1 um unit in their own blocks.
      - A pmos diode at 50 uA hung from four comparator loads, so the fold devices keep their
        headroom as rsil and the supply move
 
+The short filters, the 9 kohm divider and the 32 DAC units all serve the power-up, where every
+bias must follow the supply ramp closely: a slow ``vb_rf`` or ``vb_tail`` drove the
+transconductor's Vce over the limit, and a slow ``vb_dac`` moved an early calibration by one code
+(notes *Bias: transconductor Vce over the limit after the supply ramp*, *Core: power-up kick
+through the RF coupling caps at ss_cold* and *Bias: calibration enabled at the end of the ramp
+ended one code away*).
+
 Four changes came with the drawing. The replica sink is six 10.4/1 um units instead of one
 six-finger device, and the DAC gate diode is eight four-finger rows instead of one 32-finger
 device, with the same total width. The comparator fold string is sixteen 181 um segments, the

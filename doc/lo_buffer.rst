@@ -185,9 +185,8 @@ copies the followers' sizes but not their mismatch draw, so the figure holds onl
 without mismatch samples. At tt with the LO buffer schematic the replica read 1.3115 mA against
 1.3117 mA from the device probes that it replaces, and the two differed by at most 1.8 uA within
 the window (``signoff sim`` of the bench with both readings in a configuration that includes
-``signoff/core.toml``, 2026-12-25). With the LO buffer extracted, a replica of the sink and the
-output cap would have read 1.286 mA, 51 uA low, because it leaves out the current into the
-wiring of ``ef``.
+``signoff/core.toml``, 2026-12-25). The device probes themselves find nothing in the extracted
+netlist (note *Follower current probes lost with the LO buffer extracted*).
 
 In the models configuration
 ---------------------------
@@ -239,4 +238,5 @@ signoff/lo_buffer.toml`` reports LVS failing on it, with the floating top plate 
 net of the layout.
 
 The models configuration's ``lo_coupling_cap`` fault shrinks the output caps in this drawing as
-well as in the netlist, because the extracted drawing is what its conversion bench simulates.
+well as in the netlist, because the extracted drawing is what its conversion bench simulates
+(note *LO coupling cap fault missed with the LO buffer extracted*).

@@ -14,7 +14,14 @@ Each unit is a long sg13_hv nmos source with its gate on ``vb_dac``. The units o
 a tail node, which an sg13_lv nmos pair steers to one of two sg13_hv cascodes (gate ``vb_dacc``),
 whose drains are the IF nodes. The cascodes take the whole IF swing, so no lv device sees more
 than the logic supply. Kit inverters (sg13g2_inv_1) drive the steering gates, two a bit, from a
-filtered copy of ``vdd_logic``.
+filtered copy of ``vdd_logic`` (note *Trim DAC: logic supply ripple at the IF*). The DAC draws
+its 46 uA from the IF nodes and nothing from ``vcc``.
+
+The step is twice the unit current times the IF node's resistance, R_L in parallel with the
+10 kohm user load. The unit current is a fixed ratio of the bias block's reference, so the step
+follows rsil through R_L, diluted by the fixed user load. In the CI run of 2026-12-25 on a clean
+clone of e5bc771 (DAC schematic), the ``trim_search`` bench read steps of 1.84 to 2.10 mV over the
+three corners and their 12 mismatch samples each.
 
 Sizing
 ------
@@ -58,7 +65,9 @@ example ``Xsrc_c2r6``, column 2, row 6, is bit 0). The kit draws MOS mismatch fo
 so every drawn unit gets its own draw in the schematic as in the extracted netlist. Each steering
 switch and cascode is one instance with its drawn finger count, and its junction areas and
 perimeters are those of the extracted netlist, summed for each terminal, so the schematic
-simulates what is drawn.
+simulates what is drawn. Steering pairs and cascodes are not split into units, because they do
+not set the step and each extra instance slows the trim search (note *Trim DAC: trim search
+slowed by 63 unit cells*).
 
 Ports
 -----
@@ -158,7 +167,7 @@ again mirrored for the n side, so ``if_p`` and ``if_n`` see the same devices and
 
 The gate line must stay off the cascode node. A steering edge coupled into the cascode nodes of
 bits 0 to 4 and not into bit 5's upsets the balance of the major carry, and the IF overshoots its
-final value. Ties run along the rows above and below.
+final value (note *Trim DAC: steering gate lines beside the cascode nodes*). Ties run along the rows above and below.
 
 The drivers are two abutting groups of seven inverters either side of the axis, the p-side
 group mirrored. The first inverter of bit k sits k places from the axis on the n side, its second
@@ -401,6 +410,7 @@ circuit equations (run one after the other with ``rusage all`` added to a copy o
 Not covered
 -----------
 
-- The DAC step at the rsil crossings has no run of its own with the drawn DAC.
+- The crossings run the trim search (Crossings, section Results), but their record keeps the
+  offsets alone, so the step at the rsil crossings is printed and not recorded.
 - The supply rejection, noise and whole-circuit benches have no run with the current drawing.
-- The settling row changes one code pair; the other decisions of the search move fewer units.
+- The settling row changes one code pair. The other decisions of the search move fewer units.

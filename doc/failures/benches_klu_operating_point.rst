@@ -1,0 +1,12 @@
+Benches: KLU lost operating points at the crossings
+===================================================
+
+The transient benches ran on ngspice's KLU solver for a time, which gave the same figures as the
+default sparse solver to six digits and took 7 to 25% less time. KLU then failed to find
+operating points that the sparse solver finds. With R_E at 135 ohm and the loads at 1.35 kohm,
+the conversion deck on the schematic core at hot_wcs stopped with "Transient op failed, timestep
+too small" after gmin and source stepping, the two-tone deck on the extracted core at cold_bcs
+failed the same way, and so did the model bench's held transconductor deck at ff_hot with the
+``emitter_width`` fault.
+
+Every bench runs on the default sparse solver again.

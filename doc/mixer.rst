@@ -1,0 +1,173 @@
+Mixer
+=====
+
+orpine-mixer is a double-balanced Gilbert-cell downconversion mixer for a 2.45 GHz RF input, a
+2.44 GHz LO and a 10 MHz IF, with a 6-bit trim of its differential IF offset. The RF input drives
+a degenerated npn pair, the LO buffer's emitter followers switch the quad above it, and the IF
+appears across rsil loads to ``vcc``. At power-up the calibration logic mutes the RF input, the
+comparator watches the two IF nodes, and a successive-approximation search sets the trim DAC,
+which then holds a differential current in the loads that cancels the offset. The bias block
+makes every bias voltage from one 50 uA reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Block
+     - Files
+     - Page
+   * - Core
+     - ``circuit/gm.spice``, ``quad.spice``, ``core.spice``, ``layout/core.py``
+     - Mixer core
+   * - LO buffer
+     - ``circuit/lo_buffer.spice``, ``layout/lo_buffer.py``
+     - LO buffer
+   * - Bias
+     - ``circuit/bias.spice``, ``layout/bias.py``
+     - Bias
+   * - Trim DAC
+     - ``circuit/trim_dac.spice``, ``layout/trim_dac.py``
+     - Trim DAC
+   * - Comparator
+     - ``circuit/comparator.spice``, ``layout/comparator.py``
+     - Comparator
+   * - Calibration logic
+     - ``logic/cal_sar.sv``, ``flow/``
+     - Calibration logic
+
+``circuit/mixer_analog.spice`` wires the analog blocks, and ``circuit/orpine_mixer.spice`` adds
+the logic through kit standard cell buffers and bridges.
+
+Supply current
+--------------
+
+The mixer draws 8.36 mA at 3.3 V and 27 C against the specification's 10 mA (``whole`` in the CI
+run of 2026-12-25 on a clean clone of e5bc771, record ``doc/records/signoff_orpine_mixer.csv``).
+The LO followers' sinks take 5.2 mA of it and the core's tail 1.2 mA. In that run the comparator
+still drew its 0.4 mA of tail and fold current after calibration. It now draws current only while
+``cmp_en`` is high (Comparator, section Enable).
+
+Offset trim
+-----------
+
+The search mutes the RF input, so that a carrier present at the RF pins does not enter the trim,
+and decides one bit a clock cycle (Calibration logic, section Calibration timing). The DAC's half
+step sits on ``if_n`` while ``mute`` is high and moves to ``if_p`` when the search ends, so the
+residue of the sign-only search is centred on zero.
+
+Two benches judge the trim:
+
+- ``whole`` runs the whole circuit with the logic through d_cosim. It ramps both supplies and the
+  reference over 100 ns, releases reset and raises ``en`` at the end of the ramp, and lets the
+  logic calibrate with a -30 dBm carrier at the RF pins. It reads the offset after trim and the
+  gain over one IF period from 50 ns after ``done``. Its second reset, 0.74 us after the enable,
+  puts the code back to mid-scale on the settled circuit and stops the carrier, and the offset
+  before trim is read over whole LO periods after it.
+- ``trim_search`` runs under mismatch, 12 samples a corner. It bisects the comparator's trip
+  point in 11 steps over 12 mV of IF either side of the balance computed from the operating point
+  and a 10 uA probe, runs the six-step search at the DC point with the LO's offset added, and then
+  a transient at the chosen code, unmuted with the LO running. Each LO transient starts its
+  average at 25 ns and takes 10 LO periods. It prints the comparator offset, the DAC step, the DNL
+  at the major carry and the offsets before and after trim.
+
+The figures below are from the CI run of 2026-12-25 on a clean clone of e5bc771 (record
+``doc/records/signoff_orpine_mixer.csv``), with the core extracted and the other blocks
+schematic. The mismatch rows give the worst of 12 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset before trim, ``whole`` (mV)
+     - printed
+     - 1.50
+     - 1.41
+     - 1.49
+   * - Offset after trim, ``whole`` (mV)
+     - at most 6
+     - 0.51
+     - 0.47
+     - 0.50
+   * - Calibration time, ``whole`` (us)
+     - at most 1.5
+     - 0.562
+     - 0.563
+     - 0.562
+   * - Offset before trim, ``trim_search``, worst sample (mV)
+     - printed
+     - 5.97
+     - 10.17
+     - 4.45
+   * - Offset after trim, ``trim_search``, worst sample (mV)
+     - at most 6
+     - 1.76
+     - 1.30
+     - 1.51
+
+Power-up
+--------
+
+You can raise ``en`` as soon as the supplies and the reference have ramped. ``vb_dac`` settles
+about 150 ns after the ramp (note *Bias: calibration enabled at the end of the ramp ended one code
+away*), and in runs of 2026-12-24 with R_E at 150 ohm an enable at the end of the ramp and one at
+350 ns ended on the same code at tt and ss_cold (``signoff sim signoff/orpine_mixer.toml whole
+--corner CORNER`` and ``--at t_enable=350n``, extracted core). The ``--at`` value reaches
+``t_enable`` and, through it, the second reset and the stop time.
+
+The ``whole`` bench also prints ``powerup_settling_us``, the time from the end of the ramp until
+the supply current, averaged over 10 LO periods, stays within 1% of its final value. The stretch
+from ``done`` to the trimmed window is left out of that test, because releasing the mute steps the
+supply current by up to 1% for about 20 ns. The supply current and its final value are read over
+the last IF period before the second reset, and the run fails unless that period differs from the
+one before it by less than 0.1% (note *Whole circuit: supply current read before it had
+settled*).
+
+The search ends before the supply current has settled, but the differential offset that it trims
+has settled by then.
+
+Benches
+-------
+
+Every bench runs on ngspice's default sparse solver (note *Benches: KLU lost operating points at
+the crossings*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
+and ``two_tone`` stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the
+conversion stimulus completes whole periods in 100 ns, and the IF settles with a time constant
+near 4 ns. The two-tone bench keeps a 5 ps step, because 10 ps moved the IIP3 by 0.07 dB.
+
+The ``whole`` bench runs 0.895 us with a maximum step of 20 ps. ngspice lowers its truncation
+tolerance to 1 in any deck with XSPICE devices, and the bench sets it back to 7 with ``xtrtol``.
+A longer step is the remaining lever on its run time, and it costs accuracy. At ss_cold the
+truncation error holds the step near 9 ps once the calibration starts. The bench writes the
+simulated points and not an interpolated grid (note *Whole circuit: garbled waveforms with a step
+above the print step*).
+
+Corners and the IM3 slope
+-------------------------
+
+``make corners`` runs conversion, two-tone at two tone powers and whole at every corner side by
+side, then the trim search under mismatch, and ``scripts/corners_report.py`` prints the table
+below. The two-tone bench runs at -25 dBm a tone, where the IIP3 row reads it, and 6 dB lower. The
+IM3 slope is the change of the IM3 product over the change of the tone power, and the intercept
+extrapolated from -25 dBm holds where it is near 3. The table is from the run of 2026-12-25,
+recorded with 39aba06, with the core extracted and the other blocks schematic. The worst sample
+columns are the ends of signoff's spread line of each mismatch run.
+
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+Corner  Gain dB IIP3 dBm IIP3, 6 dB less IM3 slope Offset before trim mV after trim mV Worst sample before trim mV      Worst sample after trim mV
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+tt        10.56    -1.78           -1.42      3.11                  1.50          0.51                             5.97                           1.76
+ss_cold   11.12    -3.12           -3.00      3.02                  1.41          0.47                            10.17                           1.30
+ff_hot    10.16    -1.41           -0.40      3.33                  1.49          0.50                             4.45                           1.51
+======= ======= ======== =============== ========= ===================== ============= ================================ ==============================
+
+The slope is 3.0 to 3.3, and the intercept read 6 dB lower is 0.1 to 1.0 dB higher, so the row's
+figure at -25 dBm is the lower of the two. The figures agree with the CI run to within the
+rounding of the last digit. ``make corners`` now also runs the trim search and the supply
+rejection on a second seed (``SECOND_SEED``, 9137 by default), and the report prints the worst
+sample of each seed.
+
+The five crossings of the specification's ranges are on their own page (Crossings).

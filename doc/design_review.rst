@@ -248,3 +248,98 @@ that covers it. No limit was eased.
      - R_E is two 1 um x 37.8 um strips a side, the loads' width and heads, interdigitated with
        dummies; the bias block's load replica has the loads' ten segments.
      - LVS, ``tests/test_replicas.py``, and the extracted gain.
+   * - V6
+     - The model's IIP3 stayed at -1.729 dBm over 20 dB of LO power, because its quad multiplied
+       ideally. k3 was fitted to one tone level, so its intercept misfit was 3e-14 and its 5%
+       guard could not trip. The LO path was fitted at the nominal LO only, and the sweep ran to
+       575 mV at the quad bases, where the followers would cut off. The records named no run.
+     - serious
+     - {{V6 fix}}
+     - ``make model`` and its records (Verilog-A model).
+   * - V7
+     - The crossing and quad sweep records were typed from the documents' tables by a
+       transcription script, and the README's schematic gains stood in no record.
+     - serious
+     - {{V7 fix}}
+     - {{V7 run}}
+   * - V8
+     - The crossing table retyped the limits and judged each row itself.
+     - serious
+     - {{V8 fix}}
+     - ``tests/test_crossings_table.py`` and the crossing table.
+   * - V9
+     - Figures of the review table, the trim notes and the fault patches stood without the run
+       that made them, and several no longer matched CI.
+     - moderate
+     - Each is restated with its run or removed. The design notes were split into one page a
+       block, and a figure is kept there only with its run.
+     - Reading.
+   * - V10
+     - The bias, trim DAC and comparator carried no wire loads, and the LO buffer's were ideal
+       capacitors behind a ``wires`` parameter that nothing set.
+     - moderate
+     - Every block is drawn and simulated extracted in the models configuration, and the
+       ``wires`` parameter and its capacitors are gone. Each block has its own configuration with
+       one dynamic row (Design review, W7).
+     - ``signoff/orpine_mixer.toml`` with every ``layout`` key, and the block configurations.
+   * - V11
+     - ``noise`` was not run at the crossings, and at a slow, hot, low-supply crossing its
+       operating point failed after 22 CPU minutes.
+     - serious
+     - {{V11 fix}}
+     - ``make crossings`` with ``noise``.
+   * - V12
+     - The worst of 20 supply-rejection samples was -38.7 dB in CI, 5 dB above the first cut,
+       and its path was not known.
+     - moderate
+     - {{V12 fix}}
+     - ``psrr`` prints ``path_core_db``, ``path_bias_db``, ``path_lo_buffer_db``,
+       ``path_trim_dac_db`` and ``path_comparator_db`` and the worst frequency.
+   * - V13
+     - ``whole`` read the highest Vce from 100 ns, and at ss_cold and 3.6 V it peaked at 97.9 ns.
+     - minor
+     - The window is the whole run, the supply ramp included.
+     - ``whole``, row ``vce_max``.
+   * - V14
+     - With seed 9137 a trim-search sample at ff_hot lost two DC points, went on, printed a
+       major-carry DNL of -42.9 mV and ended unmeasured.
+     - serious
+     - The bias ladder and its replicas have nodesets, the bench marks each analysis and stops at
+       the first that fails, and no value of a failed analysis is kept. ``make corners`` runs
+       ``trim_search`` and ``psrr`` on seed 9137 as well as on the sign-off's seeds.
+       {{V14 figures}}
+     - ``trim_search`` at every corner on both seeds (``make corners``).
+   * - V15
+     - The comparator's tail and fold drew 0.4 mA whatever ``en`` was, though the supply budget
+       has the comparator off after calibration.
+     - moderate
+     - Tail and fold follow ``en`` through a level shifter; the emitters are held and the fold
+       drains switched, so that the pair's Vce stays low at either edge. {{V15 figures}}
+     - ``whole`` (supply current) and ``trim_search`` (``comparator_off_shift_mv``).
+   * - V16
+     - The noise estimate weighted the noise injected ahead of the switches by one, where Hull's
+       output-noise expression weights it by f3, so it read about 0.4 dB high.
+     - moderate
+     - The injected share (source and transconductor, read on a copy of the core with its IF
+       held) is weighted by f3; the loads', DAC's and comparator's share keeps a weight of one.
+       f3 has known-answer tests (one for a hard switch, falling as the drive falls).
+       {{V16 figures}}
+     - ``noise`` and ``tests/test_lptv_noise.py``.
+   * - W6
+     - Drawing the LO buffer renames the followers' nets, so the conversion bench's device
+       probes of the follower currents would find no vector.
+     - moderate
+     - The follower current is read from net voltages through replicas at the followers' own
+       terminal voltages, as the tail's is.
+     - ``conversion`` (``follower_min_ma``) with the LO buffer extracted.
+   * - W7
+     - A DC row cannot move under a capacitance-only extraction, and the rows that routing moves
+       had never run on an assembled top.
+     - moderate
+     - Each block's own row is dynamic: the LO amplitude at the quad bases, the DAC's settling
+       after the major carry, the comparator's decision time, the bias block's power-up
+       settling. ``signoff/mixer_analog.toml`` extracts the whole top flat and carries the gain,
+       the mute depth and the supply rejection under mismatch. V12's cure is sought in the
+       supply paths, not in a cascoded tail, which does not fit the tail drain at the hot wcs
+       crossing.
+     - The block configurations and ``signoff/mixer_analog.toml``.

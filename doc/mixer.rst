@@ -38,6 +38,62 @@ makes every bias voltage from one 50 uA reference.
 ``circuit/mixer_analog.spice`` wires the analog blocks, and ``circuit/orpine_mixer.spice`` adds
 the logic through kit standard cell buffers and bridges.
 
+Analog top
+----------
+
+``layout/mixer_analog.py`` places the five drawn blocks as cells and wires the nets between them
+by hand. The LO buffer, core, trim DAC and comparator stand on one vertical axis, from the bottom
+edge, where the RF and LO inputs enter, to the top edge, where the IF, the comparator's output and
+the logic pins leave. The bias block stands at the left, and each of its outputs runs on its own
+Metal3 track in a channel beside the core to the left pin of the block that it feeds. vcc and vss
+are 4 um and 8 um Metal5 rails down the right edge, with a substrate tie under vss, and a vss line
+with its tie runs along the bottom edge under the bias block and the LO buffer.
+
+.. image:: mixer_layout.png
+   :width: 45%
+
+The routes that matching depends on are mirror images about the axis:
+
+- The LO buffer's Metal5 outputs lie under the core's LO pins, so each LO route is one TopMetal1
+  riser, 10.5 um long on both sides. TopMetal1 starts above the buffer's edge, clear of the
+  output caps' top plates.
+- The IF lines run straight up on Metal5 from the core through the trim DAC's own through-lines,
+  jog toward the axis to the comparator's inputs, and rise on TopMetal1 over the comparator to
+  the top edge.
+- rf_p and rf_n leave the core's bottom corners for the bottom edge on either side of the LO
+  buffer. Every line that crosses one of them has a counterpart that crosses the other (the LO
+  buffer's bias lines on the left, stubs of the vcc rail on the right).
+
+The top is 341.0 um x 650.1 um. DRC and LVS of ``signoff/mixer_analog.toml`` compare it with
+``mixer_analog`` and every block under it, and the whole top is extracted flat for its rows. The
+run of that configuration with ``signoff run signoff/mixer_analog.toml`` at 761ac1d
+(2026-12-25, extracted analog top) read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Conversion gain (at least 8 dB)
+     - {{top gain tt}}
+     - {{top gain ss}}
+     - {{top gain ff}}
+   * - IF with the mute on (at most 0.87 mV)
+     - {{top mute tt}}
+     - {{top mute ss}}
+     - {{top mute ff}}
+   * - Supply rejection, worst of 20 samples (at most -30 dB)
+     - {{top psrr tt}}
+     - {{top psrr ss}}
+     - {{top psrr ff}}
+   * - LO at the IF pins (printed, uV)
+     - {{top lo tt}}
+     - {{top lo ss}}
+     - {{top lo ff}}
+
 Supply current
 --------------
 

@@ -56,6 +56,13 @@ vsense_p ifh_src_p ifh_p 0
 vsense_n ifh_src_n ifh_n 0
 xdac_h ifh_p ifh_n trim0 trim1 trim2 trim3 trim4 trim5 0 vb_dac_h vb_dacc_h vdd_logic vcc 0 trim_dac
 xcmp_h ifh_p ifh_n cmp_clk cmp_en cmp_h vb_cmp_h vb_cmpc_h vcc vdd_logic 0 comparator
+
+* seed the comparators' preamplifier nodes as en low leaves them
+* The pair and its dummies sit at zero current there, and the extracted npn13G2 self-heats; from
+* scratch, gmin and source stepping then fail. The emitters sit a threshold under vcc on their
+* hold and the collectors at vcc.
+.nodeset v(xcmp_a.emit)={vdd-0.67} v(xcmp_h.emit)={vdd-0.67}
+.nodeset v(xcmp_a.col_p)={vdd} v(xcmp_a.col_n)={vdd} v(xcmp_h.col_p)={vdd} v(xcmp_h.col_n)={vdd}
 couth cmp_h 0 5f
 * differential current out of the held nodes, 1 V per mA
 hsense_p sense sense_mid vsense_p 1k

@@ -316,8 +316,8 @@ mismatch the figure is the worst sample.
 The model reads about 0.5 dB above the transistors at every corner, because its quad switches
 quasi-statically and leaves out the RF current at the quad emitters during each switching
 instant (Design notes, section Verilog-A model). The flow's DRC runs the kit's deck without its
-chip-level density rules, which a block this small cannot meet without fill (Design notes,
-section OpenROAD flow). The tie-distance and wide-metal rows read the drawn GDS, which is the
+chip-level density rules, which a block this small cannot meet without fill (Calibration
+logic, section Digital flow). The tie-distance and wide-metal rows read the drawn GDS, which is the
 same at every corner.
 
 The five crossings of the specification's ranges were run once outside CI with ``make
@@ -436,7 +436,7 @@ around mid-scale. A half step is held on ``if_n`` while the RF input is muted an
 
 The comparator's clock halves are 25 ns. At ss_cold the comparator then carries about 0.2% of
 the previous input into the next decision. That is far below one code step, but it can
-end the search one code away (Design notes, section Calibration timing). A slower clock
+end the search one code away (Comparator, section Latch). A slower clock
 lengthens the calibration in proportion.
 
 Curves
@@ -456,7 +456,7 @@ The IF offset before and after trim under mismatch, every sample at every corner
 
 The quad sweep that sized the quad, on the schematic at tt. The drawn quad has six instances a
 transistor, and eight or more draw more than the 10 mA that the specification allows at tt
-(Design notes, section Quad size):
+(Mixer core, section Quad size):
 
 .. image:: plots/quad_sweep.png
 

@@ -7,11 +7,12 @@ muted, the calibration logic searches, and a current-steering DAC holds the code
 3.0 to 3.6 V analog supply and a 1.2 V logic supply, from -40 to 85 C.
 
 Every analog block is a hand-written SPICE subcircuit of the kit's devices, and the logic is
-synthesisable SystemVerilog run in ngspice through d_cosim. The core (transconductor with its
-mute, switching quad, loads and tail) is drawn by `layout/core.py` with the kit's PCells, and
-every bench simulates it extracted. The LO buffer, bias, trim DAC and comparator stay schematic.
+synthesisable SystemVerilog run in ngspice through d_cosim. Every analog block (core, LO buffer,
+bias, trim DAC and comparator) is drawn by its own script under `layout/` with the kit's PCells,
+and every bench of the models configuration simulates all five extracted. `layout/mixer_analog.py`
+assembles the drawn blocks into the analog top, which its own configuration extracts whole.
 
-![Drawn core](doc/core_layout.png)
+![Assembled analog top](doc/mixer_layout.png)
 
 ## Block diagram
 
@@ -144,9 +145,9 @@ Other targets, run outside CI:
 | `make crossings` | the short benches of each block at the five crossings of `crossings/crossings.toml` (`CROSSING_VIEW=schematic` for the core's netlist) |
 | `make sweep-quad` | the quad sweep, 4 to 9 instances a transistor, on the schematic at tt |
 | `make model` | fits the Verilog-A model at every corner (`model` bench), runs the noise bench, and records the model's two-tone spectra and LO-power sweeps under `model/records/` |
-| `make layout` | draws `build/layout/core.gds` |
+| `make layout` | draws every block and the analog top under `build/layout/`, and writes the top's LVS netlist |
 | `make extract` | DRC, LVS and extraction of the core, then its conversion bench at tt |
-| `make layout-plot` | redraws `doc/core_layout.png` |
+| `make layout-plot` | redraws `doc/BLOCK_layout.png` for every block and `doc/mixer_layout.png` for the top |
 | `make record-signoff SIGNOFF_RUN="..."` | records the figures of a finished `signoff run` under `doc/records/` |
 | `make records` | records the quad sweep and crossing tables of the documents under `doc/records/` |
 | `make datasheet-plots` | draws the datasheet's plots under `doc/plots/` from the records alone |
@@ -171,12 +172,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 - `benches/`: one ngspice deck or command for each transistor row, and their post scripts.
 - `scripts/`: the measurements (coherent tone amplitude, gain, IIP3, offset, calibration time,
   the LPTV noise estimate), tested under `tests/`.
-- `layout/`: the drawing script of the core and its plot.
+- `layout/`: one drawing script a block, the analog top's, the drawing primitives that they share
+  (`draw.py`) and the plot.
 - `crossings/`, `sweep/`: the crossing corners and the quad sweep, with their table scripts.
-- `signoff/`: the models configuration (`orpine_mixer.toml`), the drawn core's own
-  (`core.toml`, with the tie-distance and wide-metal rules of `scripts/layout_rules.py`), the
-  locked limits and the pending list.
+- `signoff/`: the models configuration (`orpine_mixer.toml`), one configuration for each drawn
+  block with its own row (`core`, `lo_buffer`, `bias`, `trim_dac`, `comparator`), the analog
+  top's (`mixer_analog.toml`), each with the tie-distance and wide-metal rules of
+  `scripts/layout_rules.py`, the locked limits and the pending list.
 - `tests/faults/`: the planted faults, each a patch applied to a copy by `signoff run`.
-- `doc/`: the datasheet, the design review table, the design notes, the crossing table, the trim
-  DAC and comparator notes, the records of figures (`doc/records/`) and the datasheet's plots
-  (`doc/plots/`).
+- `doc/`: the datasheet, one page a block (`core`, `lo_buffer`, `bias`, `trim_dac`, `comparator`,
+  `logic`, `model`) and the mixer's own page (`mixer.rst`), the design review table, the crossing
+  table, the design failures as short notes (`doc/failures/`), the records of figures
+  (`doc/records/`) and the datasheet's plots (`doc/plots/`).

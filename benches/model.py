@@ -2,6 +2,7 @@
 """Mixer model fit and conversion check"""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -11,31 +12,32 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts import measure, model_fit, model_sim  # noqa: E402
+import numpy as np  # noqa: E402
+
+from scripts import lptv_noise, measure, model_fit, model_sim  # noqa: E402
 
 F_RF = 2.45e9
-F_LO = 2.44e9
+F_LO = model_sim.F_LO
+LO_FROM = model_sim.LO_FROM
+LO_STOP = model_sim.LO_STOP
 F_IF = 10e6
 
 # Quad sweep: LO hold on each base either side of vb_lo, through the followers' 25 ohm
 HOLDS = (0.004, 0.008, 0.012, 0.016, 0.024, 0.032, 0.048, 0.064, 0.096, 0.15)
 
 # Two tones at the held quad: 50 MHz apart, so IM3 lies near the RF as in the mixer, and a
-# 20 ns window holds whole periods of both tones and of IM3. EMF a side for -25 dBm a tone.
-# The limit is fitted at the two-tone row's level alone, because the degenerated pair's IM3 grew
-# 13.2 dB for 6 dB more drive at tt, faster than any tanh can follow.
+# 20 ns window holds whole periods of both tones and of IM3
+# The limit is fitted at the first two powers, and the third is the check.
 TONE_SECOND = 2.50e9
 TONE_IM3 = 2 * F_RF - TONE_SECOND
-TONE_EMF = (25.15e-3,)
+TONE_POWERS_DBM = (-28.0, -22.0, -25.0)
+TONE_FITTED = (0, 1)
 TONE_FROM = 1e-9
 TONE_STOP = 21e-9
 TONE_STEP = 5e-12
 
-# LO buffer into the core, two LO periods after eight of settling
-LO_EMF = 0.15
-LO_FROM = 8 / F_LO
-LO_STOP = 10 / F_LO
-LO_STEP = 5e-12
+# LO buffer into the core at three powers, two LO periods after eight of settling
+LO_FIT_OFFSETS_DB = (-6.0, 0.0, 2.0)
 
 # IF load sweep and DAC codes
 # The sweep stops at 40 MHz, because the rsil loads are distributed and the IF conductance rises
@@ -166,46 +168,6 @@ save v(rf_p) v(rf_n) i(vif_p) i(vif_n)
 .end
 """
 
-LO_DECK = """model fit, LO buffer into the core
-.include {header}
-.include {netlist}
-
-* supplies and reference
-vcc vcc 0 {{vdd}}
-vdl vdd_logic 0 {{vdd_logic}}
-iref vcc iref 50u
-xbias iref vcc 0 vb_tail vb_rf vb_lo vb_ef vb_dac vb_dacc vb_cmp vb_cmpc bias
-
-* LO as in the conversion stimulus, 100 ohm differential
-vlo_p lo_src_p 0 sin(0 {lo_emf} {f_lo} 0 0 0)
-vlo_n lo_src_n 0 sin(0 {lo_emf} {f_lo} 0 0 180)
-rlo_p lo_src_p lo_in_p 50
-rlo_n lo_src_n lo_in_n 50
-xlo lo_in_p lo_in_n lo_p lo_n vb_lo vb_ef vcc 0 lo_buffer
-
-* core with RF idle and the IF loads of the stimulus
-xcore rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail 0 vdd_logic vcc 0 core
-rrf_p rf_p 0 50
-rrf_n rf_n 0 50
-rif_p if_p 0 10k
-rif_n if_n 0 10k
-cif_p if_p 0 2p
-cif_n if_n 0 2p
-
-.options method=gear reltol=1e-4
-.control
-save v(lo_src_p) v(lo_in_p) v(lo_in_n) v(lo_p) v(lo_n)
-tran {lo_step} {lo_stop} 0 {lo_step}
-let vpin = v(lo_in_p)-v(lo_in_n)
-let ipin = (v(lo_src_p)-v(lo_in_p))/50
-let vbase = v(lo_p)-v(lo_n)
-set wr_singlescale
-set wr_vecnames
-wrdata model_lo.txt vpin ipin vbase
-.endc
-.end
-"""
-
 TRANSISTOR_DECK = """transistor conversion, 2.45 GHz RF at -30 dBm to 10 MHz IF
 .include {header}
 .include {netlist}
@@ -283,8 +245,9 @@ def hold_points():
 def tone_points():
     """Control lines that run the two-tone transient at each level and write its waveforms."""
     lines = []
-    for index, emf in enumerate(TONE_EMF):
-        lines += [f"alterparam atone={emf:g}", "reset",
+    for index, power in enumerate(TONE_POWERS_DBM):
+        emf = measure.emf_peak_for_power(power) / 2
+        lines += [f"alterparam atone={emf:.6g}", "reset",
                   f"tran {TONE_STEP:g} {TONE_STOP:g} 0 {TONE_STEP:g}",
                   "let vrf = v(rf_p)-v(rf_n)", "let iif = i(vif_p)-i(vif_n)",
                   f"wrdata model_tone{index}.txt vrf iif", "destroy all"]
@@ -338,7 +301,7 @@ def dc_parameters(figures, load, vdd):
 
 
 def fit_transconductor(work, header, netlist):
-    """Transconductance, switching voltage, third-order term and RF input of the core."""
+    """Quad sweep, RF input and the two-tone waveforms of the core with its quad held."""
     output = model_sim.run_ngspice(work, "model_gm.sp", TRANSCONDUCTOR_DECK.format(
         header=header, netlist=netlist, hold=HOLDS[-1], hold_n=-HOLDS[-1], f_rf=f"{F_RF:g}",
         f_second=f"{TONE_SECOND:g}", hold_points=hold_points(), tone_points=tone_points()))
@@ -346,53 +309,100 @@ def fit_transconductor(work, header, netlist):
     names += ["rf_v_re", "rf_v_im", "rf_i_re", "rf_i_im"]
     figures = model_fit.read_figures(output, names)
     tones = [measure.read_columns(work / f"model_tone{index}.txt", ("time", "vrf", "iif"))
-             for index in range(len(TONE_EMF))]
-    return transconductor_parameters(figures, tones)
+             for index in range(len(TONE_POWERS_DBM))]
+    return figures, tones
 
 
-def transconductor_parameters(figures, tones):
-    """Model parameters from the quad sweep, the RF input and the two-tone waveforms."""
+def switching_parameters(figures):
+    """Held-quad transconductance, switching voltage, held base voltage and RF input."""
     v_lo = [figures[f"hold{index}_v"] for index in range(len(HOLDS))]
     responses = [complex(figures[f"hold{index}_re"], figures[f"hold{index}_im"]) for index in range(len(HOLDS))]
-    gm, v_switch, switching_misfit = model_fit.fit_switching(v_lo, model_fit.signed_responses(responses))
+    gm_held, v_switch, switching_misfit = model_fit.fit_switching(v_lo, model_fit.signed_responses(responses))
 
     # Read the RF input at the switched state
     r_rf, c_rf = model_fit.shunt_element(complex(figures["rf_v_re"], figures["rf_v_im"]),
                                          complex(figures["rf_i_re"], figures["rf_i_im"]), F_RF)
+    parameters = {"v_switch": v_switch, "r_rf": r_rf, "c_rf": c_rf}
+    report = {"gm_held_ms": 1e3 * gm_held, "switching_misfit_pct": 100 * switching_misfit}
+    return parameters, report, gm_held, v_lo[-1]
 
-    # Fit the limit of the pair to IM3 against the fundamental
-    amplitudes = {"a1": [], "a2": [], "fundamental": [], "im3": []}
-    for waves in tones:
-        for key, column, freq in (("a1", "vrf", F_RF), ("a2", "vrf", TONE_SECOND),
-                                  ("fundamental", "iif", F_RF), ("im3", "iif", TONE_IM3)):
-            amplitudes[key].append(measure.tone_amplitude(waves["time"], waves[column], freq, TONE_FROM,
-                                                          TONE_STOP))
-    v_limit, intercept_misfit = model_fit.fit_intercept(amplitudes["a1"], amplitudes["a2"],
-                                                        amplitudes["fundamental"], amplitudes["im3"])
 
-    parameters = {"gm": gm, "v_switch": v_switch, "k3": gm / (3 * v_limit**2), "r_rf": r_rf, "c_rf": c_rf}
-    report = {"v_limit_mv": 1e3 * v_limit, "switching_misfit_pct": 100 * switching_misfit,
-              "intercept_misfit_pct": 100 * intercept_misfit}
+def limit_parameters(tones, gm_held, v_hold, quad):
+    """gm and k3 of the model's transconductor, from the held quad at each tone power.
+
+    The model's emitter node turns part of the RF current into charge, so its held response is
+    gm/(1 + j w c_e v_switch/(2 i_quad)), and gm is raised by that much over the held response.
+    """
+    tau = quad["c_e"] * quad["v_switch"] / (2 * quad["i_quad"])
+    gm = gm_held * abs(1 + 2j * math.pi * F_RF * tau)
+    held = dict(quad, v_hold=v_hold)
+
+    # Fit k3 at two powers and read the misfit at the third
+    ratios, waves = [], []
+    for tone in tones:
+        fundamental = measure.tone_amplitude(tone["time"], tone["iif"], F_RF, TONE_FROM, TONE_STOP)
+        im3 = measure.tone_amplitude(tone["time"], tone["iif"], TONE_IM3, TONE_FROM, TONE_STOP)
+        if fundamental <= 0:
+            raise measure.MeasureError("no fundamental in the held two-tone run")
+        ratios.append(im3 / fundamental)
+        waves.append((tone["time"], tone["vrf"]))
+    k3, misfits = model_fit.fit_k3(waves, ratios, gm, held, (F_RF, TONE_IM3), TONE_FROM, TONE_STOP, TONE_FITTED)
+    check = [index for index in range(len(TONE_POWERS_DBM)) if index not in TONE_FITTED]
+    worst_check = measure.worst([abs(misfits[index]) for index in check], "max")
+    worst_fit = measure.worst([abs(misfits[index]) for index in TONE_FITTED], "max")
+    if worst_check > model_fit.INTERCEPT_MISFIT:
+        raise measure.MeasureError(f"IM3 of the fitted k3 misses the transistors by {100 * worst_check:.3g}% "
+                                   f"at {TONE_POWERS_DBM[check[0]]:g} dBm a tone")
+
+    parameters = {"gm": gm, "k3": k3}
+    report = {"i_tail_ma": 1e3 * model_fit.tail_current(gm, k3, quad["v_t"]),
+              "intercept_misfit_pct": 100 * worst_check, "intercept_fit_misfit_pct": 100 * worst_fit}
+    for power, ratio in zip(TONE_POWERS_DBM, ratios):
+        report[f"held_im3_dbc_{-power:g}"] = 20 * math.log10(ratio)
     return parameters, report
 
 
-def fit_lo(work, header, netlist):
-    """Gain of the LO buffer to the quad bases and the input of the LO pins."""
-    model_sim.run_ngspice(work, "model_lo.sp", LO_DECK.format(
-        header=header, netlist=netlist, lo_emf=f"{LO_EMF:g}", f_lo=f"{F_LO:g}", lo_step=f"{LO_STEP:g}",
-        lo_stop=f"{LO_STOP + 2e-12:.6g}"))
-    return lo_parameters(measure.read_columns(work / "model_lo.txt", ("time", "vpin", "ipin", "vbase")))
+def fit_lo(work, header, netlist, i_quad, v_switch):
+    """LO path, LO pin input and emitter-node capacitance from the LO buffer into the core."""
+    waves = model_sim.run_lo(work, header, netlist, LO_FIT_OFFSETS_DB)
+    return lo_parameters(waves, i_quad, v_switch)
 
 
-def lo_parameters(waves):
-    """Model parameters from the LO pin voltage and current and the LO at the quad bases."""
-    phasors = {name: measure.tone_phasor(waves["time"], waves[name], F_LO, LO_FROM, LO_STOP)
-               for name in ("vpin", "ipin", "vbase")}
-    if abs(phasors["vpin"]) == 0:
-        raise measure.MeasureError("no LO at the LO pins")
-    r_lo, c_lo = model_fit.shunt_element(phasors["vpin"], phasors["ipin"], F_LO)
-    parameters = {"lo_gain": abs(phasors["vbase"]) / abs(phasors["vpin"]), "r_lo": r_lo, "c_lo": c_lo}
-    return parameters, {"lo_amplitude_mv": 1e3 * abs(phasors["vbase"])}
+def lo_parameters(waves, i_quad, v_switch):
+    """Model parameters from the LO pins, the quad bases and the emitters at each LO power."""
+    pins, bases, admittances, ripples, base_waves = [], [], [], [], []
+    followers = []
+    for wave in waves:
+        phasors = {name: measure.tone_phasor(wave["time"], wave[name], F_LO, LO_FROM, LO_STOP)
+                   for name in ("vpin", "ipin", "vbase")}
+        if abs(phasors["vpin"]) == 0:
+            raise measure.MeasureError("no LO at the LO pins")
+        followers.append(model_sim.follower_minimum(wave))
+        pins.append(abs(phasors["vpin"]))
+        bases.append(abs(phasors["vbase"]))
+        admittances.append(2 * phasors["ipin"] / phasors["vpin"])
+        ripples.append(measure.tone_amplitude(wave["time"], wave["vemitter"], 2 * F_LO, LO_FROM, LO_STOP))
+        base_waves.append((wave["time"], wave["vbase"]))
+
+    # Refuse an LO power at which a follower cuts off
+    lowest = measure.worst(followers, "min")
+    if lowest < model_sim.FOLLOWER_FLOOR:
+        raise measure.MeasureError(f"a follower falls to {1e3 * lowest:.3g} mA in the LO fit, under the "
+                                   f"{1e3 * model_sim.FOLLOWER_FLOOR:g} mA floor")
+
+    # Fit the path, the pins and the emitter nodes over the three powers
+    lo_gain, lo_limit, lo_misfit = model_fit.fit_lo_path(pins, bases)
+    admittance = complex(np.mean(admittances))
+    r_lo, c_lo = model_fit.shunt_element(2.0, admittance, F_LO)
+    c_e, ripple_misfit = model_fit.fit_emitter_capacitance(base_waves, ripples, i_quad, v_switch, F_LO,
+                                                           LO_FROM, LO_STOP)
+
+    parameters = {"lo_gain": lo_gain, "lo_limit": lo_limit, "r_lo": r_lo, "c_lo": c_lo, "c_e": c_e}
+    nominal = LO_FIT_OFFSETS_DB.index(0.0)
+    report = {"lo_amplitude_mv": 1e3 * bases[nominal], "lo_path_misfit_pct": 100 * lo_misfit,
+              "ripple_misfit_pct": 100 * ripple_misfit, "follower_min_ma": 1e3 * followers[nominal],
+              "follower_lowest_ma": 1e3 * lowest}
+    return parameters, report
 
 
 def conversion(work, name, text):
@@ -407,11 +417,19 @@ def conversion(work, name, text):
 
 def run(work, header, netlist, vdd):
     """Fit the model, run both conversions and return the figures to print."""
-    parameters, report = {}, {}
-    for fitted, printed in (fit_dc(work, header, netlist, vdd), fit_transconductor(work, header, netlist),
-                            fit_lo(work, header, netlist)):
-        parameters.update(fitted)
-        report.update(printed)
+    parameters, report = fit_dc(work, header, netlist, vdd)
+    figures, tones = fit_transconductor(work, header, netlist)
+    switching, printed, gm_held, v_hold = switching_parameters(figures)
+    parameters.update(switching)
+    report.update(printed)
+    lo, printed = fit_lo(work, header, netlist, parameters["i_quad"], parameters["v_switch"])
+    parameters.update(lo)
+    report.update(printed)
+    quad = {name: parameters[name] for name in ("i_quad", "v_switch", "c_e")}
+    quad["v_t"] = lptv_noise.thermal_voltage(model_sim.header_temperature(header))
+    limit, printed = limit_parameters(tones, gm_held, v_hold, quad)
+    parameters.update(limit)
+    report.update(printed)
 
     # Compile and run the fitted model
     osdi = model_sim.compile_model(work)
@@ -431,7 +449,8 @@ def run(work, header, netlist, vdd):
                "transistor_supply_current_ma": 1e3 * transistor_supply}
     figures.update({
         "gm_ms": 1e3 * parameters["gm"], "k3_ma_per_v3": 1e3 * parameters["k3"],
-        "v_switch_mv": 1e3 * parameters["v_switch"], "lo_gain": parameters["lo_gain"],
+        "v_switch_mv": 1e3 * parameters["v_switch"], "c_e_ff": 1e15 * parameters["c_e"],
+        "lo_gain": parameters["lo_gain"], "lo_limit_mv": 1e3 * parameters["lo_limit"],
         "r_rf_ohm": parameters["r_rf"], "c_rf_ff": 1e15 * parameters["c_rf"],
         "r_lo_ohm": parameters["r_lo"], "c_lo_ff": 1e15 * parameters["c_lo"],
         "r_load_ohm": parameters["r_load"], "c_load_ff": 1e15 * parameters["c_load"],

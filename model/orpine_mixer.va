@@ -16,22 +16,24 @@ module orpine_mixer(rf_p, rf_n, lo_in_p, lo_in_n, if_p, if_n, mute,
 
     // Transconductor, pin differential voltage to differential collector current
     parameter real gm = 4.5e-3 from (0:inf);
-    parameter real k3 = 0.1 from (0:inf);
+    parameter real k3 = 0.02 from (0:inf);
 
-    // LO input, each pin to vss, and the buffer's gain to the quad bases
+    // LO input, each pin to vss, and the buffer's gain and limit to the quad bases
     parameter real r_lo = 1e3 from (0:inf);
     parameter real c_lo = 1e-12 from [0:inf);
     parameter real lo_gain = 1.0 from (0:inf);
+    parameter real lo_limit = 1.0 from (0:inf);
 
-    // Quad, tanh(v_lo/v_switch) of the differential base voltage
+    // Quad: two exponential pairs that switch as tanh(v_lo/v_switch), c_e at each emitter node
     parameter real v_switch = 0.05 from (0:inf);
+    parameter real c_e = 0.3e-12 from [0:inf);
 
     // Loads, each IF node to vcc, and the capacitance that sets their pole
     parameter real r_load = 1.25e3 from (0:inf);
     parameter real c_load = 0.5e-12 from [0:inf);
 
-    // Static currents: quad share sunk at each IF node, differential offset, DAC unit, the rest
-    parameter real i_quad = 0.6e-3 from [0:inf);
+    // Static currents: one pair's share of the tail, differential offset, DAC unit, the rest
+    parameter real i_quad = 0.6e-3 from (0:inf);
     parameter real i_offset = 0.0;
     parameter real i_unit = 0.73e-6 from [0:inf);
     parameter real i_rest = 6e-3 from [0:inf);
@@ -39,7 +41,9 @@ module orpine_mixer(rf_p, rf_n, lo_in_p, lo_in_n, if_p, if_n, mute,
     // Logic inputs, switched at half of vdd_logic
     parameter real v_soft = 0.02 from (0:inf);
 
-    real i_limit, v_rf, v_lo, switching, enabled, i_pair, i_signal;
+    electrical e_a, e_b, share;
+
+    real i_tail, r_e, v_rf, v_lo, enabled, i_pair, v_pair, i_1, i_2, i_3, i_4;
     real threshold, code, steered, dac_p, dac_n;
 
     analog function real level;
@@ -57,17 +61,34 @@ module orpine_mixer(rf_p, rf_n, lo_in_p, lo_in_n, if_p, if_n, mute,
         I(lo_in_p, vss) <+ V(lo_in_p, vss)/r_lo + c_lo*ddt(V(lo_in_p, vss));
         I(lo_in_n, vss) <+ V(lo_in_n, vss)/r_lo + c_lo*ddt(V(lo_in_n, vss));
 
-        // Limited transconductor: i = gm*v - k3*v^3 for small v
-        i_limit = sqrt(gm*gm*gm/(3*k3));
+        // Degenerated pair (Hull, section 4.4), v_rf = r_e*i + 2*vt*atanh(i/i_tail), so that
+        // i = gm*v - k3*v^3 for small v
+        // Solve for V(share) = atanh(i/i_tail) rather than i, so that the current stays inside the
+        // tail at any drive and Newton sees a residual that only rises.
+        i_tail = pow(2*$vt*gm*gm*gm*gm/(3*k3), 1.0/3);
+        r_e = max(1/gm - 2*$vt/i_tail, 0);
+        v_rf = V(rf_p, rf_n);
+        I(share) <+ (r_e*i_tail*tanh(V(share)) + 2*$vt*V(share) - v_rf)/1e3;
         threshold = 0.5*V(vdd_logic, vss);
         enabled = 1 - level(V(mute, vss), threshold, v_soft);
-        v_rf = V(rf_p, rf_n);
-        i_pair = enabled*i_limit*tanh(gm*v_rf/i_limit);
+        i_pair = enabled*i_tail*tanh(V(share));
 
-        // Quad switching
-        v_lo = lo_gain*V(lo_in_p, lo_in_n);
-        switching = tanh(v_lo/v_switch);
-        i_signal = i_pair*switching;
+        // LO at the quad bases, limited as the followers run out of current (fitted over three LO powers)
+        v_lo = lo_limit*tanh(lo_gain*V(lo_in_p, lo_in_n)/lo_limit);
+
+        // Collector currents by the exponential law (Hull, section 6.2), e_a fed by if_p's side of
+        // the transconductor and e_b by if_n's. The devices are scaled so that i_quad flows at
+        // V(e) = 0 with no LO, so the emitter nodes sit near 0 V.
+        v_pair = 0.5*v_switch;
+        i_1 = 0.5*i_quad*limexp((0.5*v_lo - V(e_a))/v_pair);
+        i_2 = 0.5*i_quad*limexp((-0.5*v_lo - V(e_a))/v_pair);
+        i_3 = 0.5*i_quad*limexp((0.5*v_lo - V(e_b))/v_pair);
+        i_4 = 0.5*i_quad*limexp((-0.5*v_lo - V(e_b))/v_pair);
+
+        // Emitter nodes, where c_e tilts the collector current and gives the switches' own IM3
+        // (Hull, sections 6.5 and 8.1)
+        I(e_a) <+ c_e*ddt(V(e_a)) + i_quad + 0.5*i_pair - i_1 - i_2;
+        I(e_b) <+ c_e*ddt(V(e_b)) + i_quad - 0.5*i_pair - i_3 - i_4;
 
         // Trim DAC: the code's units to if_p, the rest to if_n, the half step by the mute
         code = level(V(trim0, vss), threshold, v_soft)
@@ -85,8 +106,8 @@ module orpine_mixer(rf_p, rf_n, lo_in_p, lo_in_n, if_p, if_n, mute,
         I(vcc, if_n) <+ V(vcc, if_n)/r_load;
         I(if_p, vss) <+ c_load*ddt(V(if_p, vss));
         I(if_n, vss) <+ c_load*ddt(V(if_n, vss));
-        I(if_p, vss) <+ i_quad + 0.5*(i_signal + i_offset) + dac_p;
-        I(if_n, vss) <+ i_quad - 0.5*(i_signal + i_offset) + dac_n;
+        I(if_p, vss) <+ i_1 + i_4 + 0.5*i_offset + dac_p;
+        I(if_n, vss) <+ i_2 + i_3 - 0.5*i_offset + dac_n;
 
         // Supply current other than the loads
         I(vcc, vss) <+ i_rest;

@@ -6,16 +6,21 @@ import re
 import numpy as np
 from scipy import optimize
 
-from scripts.measure import MeasureError
+from scripts.measure import MeasureError, tone_amplitude
 
 DAC_FULL_SCALE = 63
-TWO_TONE_GRID = 64
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 # Largest rms misfit of a fitted curve, relative to its largest point
 SWITCHING_MISFIT = 0.03
 LOAD_MISFIT = 0.03
 INTERCEPT_MISFIT = 0.05
+LO_PATH_MISFIT = 0.03
+RIPPLE_MISFIT = 0.10
+
+# Search ranges of the emitter-node capacitance and of the LO limit
+LARGEST_C_E = 5e-12
+LARGEST_LO_LIMIT = 100.0
 
 
 def read_figures(text, expected):
@@ -107,48 +112,202 @@ def fit_switching(v_lo, response):
     return float(gm), float(v_switch), misfit
 
 
-def two_tone_products(a1, a2, v_limit):
-    """Peak fundamental at f1 and IM3 at 2*f1-f2 of tanh((a1 cos + a2 cos)/v_limit), for a unit limit."""
-    phase = 2 * math.pi * np.arange(TWO_TONE_GRID) / TWO_TONE_GRID
-    first, second = np.meshgrid(phase, phase, indexing="ij")
-    output = np.tanh((a1 * np.cos(first) + a2 * np.cos(second)) / v_limit)
-    spectrum = np.fft.fft2(output) / TWO_TONE_GRID**2
-    return 2 * abs(spectrum[1, 0]), 2 * abs(spectrum[2, -1])
+def pair_current(time, v_lo, feed, i_quad, v_switch, c_e):
+    """Emitter voltage and collector current of one switching pair of the model.
 
-
-def fit_intercept(a1, a2, fundamental, im3):
-    """Limit voltage v_limit of a tanh transconductor from its two-tone IM3 against its fundamental.
-
-    a1 and a2 are the peak input amplitudes of the two tones, fundamental and im3 the output
-    amplitudes at f1 and 2*f1-f2. With gm the small-signal transconductance, the current limit
-    is gm*v_limit and k3 = gm/(3*v_limit^2).
+    The pair's two collector currents are i_quad/2 exp((+-v_lo/2 - v_e)/(v_switch/2)), and the
+    emitter node holds c_e and gives up the feed current. Integrated by the trapezoidal rule on
+    the given time points, from the quasi-static point at the first.
     """
-    a1 = _finite(a1, "first tone amplitudes")
-    a2 = _finite(a2, "second tone amplitudes")
-    fundamental = _finite(fundamental, "fundamentals")
-    im3 = _finite(im3, "IM3 amplitudes")
-    if not a1.shape == a2.shape == fundamental.shape == im3.shape:
-        raise MeasureError("every two-tone point needs both amplitudes, a fundamental and an IM3")
-    if np.any(a1 <= 0) or np.any(a2 <= 0) or np.any(fundamental <= 0) or np.any(im3 <= 0):
-        raise MeasureError("two-tone amplitudes must be positive")
-    ratio = im3 / fundamental
+    time = _finite(time, "times")
+    v_lo = np.broadcast_to(np.asarray(v_lo, dtype=float), time.shape)
+    feed = np.broadcast_to(np.asarray(feed, dtype=float), time.shape)
+    if not (np.all(np.isfinite(v_lo)) and np.all(np.isfinite(feed))):
+        raise MeasureError("LO or feed current holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time points must rise")
+    if not (i_quad > 0 and v_switch > 0 and c_e >= 0):
+        raise MeasureError("pair current, switching voltage and emitter capacitance must be positive")
+    if np.min(feed) <= 0:
+        raise MeasureError(f"the pair's feed current falls to {np.min(feed):g} A")
+    v_pair = v_switch / 2
+    drive = i_quad * np.cosh(v_lo / v_switch)
 
-    # Start from the third-order estimate, ratio = a1*a2/(4*v_limit^2)
-    start = float(np.mean(np.sqrt(a1 * a2 / (4 * ratio))))
+    # Step the emitter node, Newton on each step (the residual rises with the voltage)
+    v_e = np.empty(time.size)
+    v_e[0] = v_pair * math.log(drive[0] / feed[0])
+    if c_e == 0:
+        v_e = v_pair * np.log(drive / feed)
+        return v_e, drive * np.exp(-v_e / v_pair)
+    for n in range(1, time.size):
+        conductance = c_e / (time[n] - time[n - 1])
+        previous = drive[n - 1] * math.exp(-v_e[n - 1] / v_pair) - feed[n - 1]
+        voltage = v_e[n - 1]
+        for _ in range(100):
+            inflow = drive[n] * math.exp(-voltage / v_pair)
+            residual = conductance * (voltage - v_e[n - 1]) - 0.5 * (inflow - feed[n] + previous)
+            change = residual / (conductance + 0.5 * inflow / v_pair)
+            voltage -= change
+            if abs(change) < 1e-12:
+                break
+        else:
+            raise MeasureError(f"the emitter node did not settle at {time[n]:g} s")
+        v_e[n] = voltage
+    return v_e, drive * np.exp(-v_e / v_pair)
+
+
+def lo_fundamental(amplitude, lo_gain, lo_limit):
+    """Fundamental at the quad bases of lo_limit*tanh(lo_gain*v/lo_limit) for a sine of this amplitude."""
+    phase = 2 * math.pi * (np.arange(1024) + 0.5) / 1024
+    return float(2 * np.mean(lo_limit * np.tanh(lo_gain * amplitude * np.sin(phase) / lo_limit) * np.sin(phase)))
+
+
+def fit_lo_path(v_pin, v_base):
+    """lo_gain and lo_limit of the LO path from the LO amplitudes at the pins and the quad bases."""
+    v_pin = _finite(v_pin, "LO pin amplitudes")
+    v_base = _finite(v_base, "LO base amplitudes")
+    if v_pin.shape != v_base.shape or v_pin.size < 3:
+        raise MeasureError("the LO path fit needs three or more LO powers, each with both amplitudes")
+    if np.any(v_pin <= 0) or np.any(v_base <= 0):
+        raise MeasureError("LO amplitudes must be positive")
+    if len(set(v_pin)) < v_pin.size:
+        raise MeasureError("the LO path fit needs distinct LO powers")
+    gain_start = float(v_base[np.argmin(v_pin)] / np.min(v_pin))
 
     def residual(parameters):
-        model = np.array([np.divide(*two_tone_products(x, y, parameters[0])[::-1])
-                          for x, y in zip(a1, a2)])
-        return np.log(model / ratio)
+        gain, limit = np.exp(parameters)
+        return np.log([lo_fundamental(a, gain, limit) / b for a, b in zip(v_pin, v_base)])
 
-    result = optimize.least_squares(residual, (start,), bounds=((start / 10,), (start * 10,)),
+    result = optimize.least_squares(residual, (math.log(gain_start), math.log(10 * np.max(v_base))),
+                                    bounds=((-np.inf, math.log(1e-3)), (np.inf, math.log(LARGEST_LO_LIMIT))),
                                     xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not result.success:
-        raise MeasureError(f"intercept fit did not converge: {result.message}")
+        raise MeasureError(f"LO path fit did not converge: {result.message}")
     misfit = math.sqrt(np.mean(result.fun**2))
-    if misfit > INTERCEPT_MISFIT:
-        raise MeasureError(f"IM3 of the tanh fit misses the data by {100 * misfit:.2g}% rms")
-    return float(result.x[0]), misfit
+    if misfit > LO_PATH_MISFIT:
+        raise MeasureError(f"LO path fit misses the data by {100 * misfit:.2g}% rms")
+    lo_gain, lo_limit = np.exp(result.x)
+    return float(lo_gain), float(lo_limit), misfit
+
+
+def fit_emitter_capacitance(waves, ripples, i_quad, v_switch, freq, t0, t1):
+    """Emitter-node capacitance c_e from the LO ripple of the quad's emitters at several LO powers.
+
+    waves holds (time, v_lo) at the quad bases for each LO power and ripples the measured peak
+    amplitude of the emitter voltage at twice freq over [t0, t1]. Returns c_e and the rms misfit
+    of the ripple in proportion.
+    """
+    ripples = _finite(ripples, "emitter ripples")
+    if len(waves) != ripples.size or ripples.size < 2:
+        raise MeasureError("the emitter fit needs two or more LO powers, each with its ripple")
+    if np.any(ripples <= 0):
+        raise MeasureError("emitter ripples must be positive")
+
+    def model(c_e):
+        values = []
+        for time, v_lo in waves:
+            v_e, _ = pair_current(time, v_lo, i_quad, i_quad, v_switch, c_e)
+            values.append(tone_amplitude(time, v_e, 2 * freq, t0, t1))
+        return np.array(values)
+
+    def cost(c_e):
+        return float(np.sum(np.log(model(c_e) / ripples) ** 2))
+
+    # Bracket the least misfit on a coarse grid, then refine it
+    grid = np.concatenate(([0.0], np.geomspace(1e-15, LARGEST_C_E, 25)))
+    costs = [cost(c_e) for c_e in grid]
+    best = int(np.argmin(costs))
+    if best == len(grid) - 1:
+        raise MeasureError(f"the emitter ripple asks for more than {LARGEST_C_E * 1e12:g} pF")
+    low, high = grid[max(best - 1, 0)], grid[best + 1]
+    result = optimize.minimize_scalar(cost, bounds=(low, high), method="bounded",
+                                      options={"xatol": 1e-18})
+    c_e = float(result.x) if result.fun < costs[best] else float(grid[best])
+    misfit = math.sqrt(np.mean((model(c_e) / ripples - 1) ** 2))
+    if misfit > RIPPLE_MISFIT:
+        raise MeasureError(f"the emitter ripple of the fit misses the data by {100 * misfit:.2g}% rms")
+    return c_e, misfit
+
+
+def tail_current(gm, k3, v_t):
+    """Tail current of the degenerated pair whose small-signal terms are gm and k3."""
+    if not (gm > 0 and k3 > 0 and v_t > 0):
+        raise MeasureError("gm, k3 and the thermal voltage must be positive")
+    return (2 * v_t * gm**4 / (3 * k3)) ** (1 / 3)
+
+
+def pair_k3(gm, i_tail, v_t):
+    """Third-order term of the degenerated pair with this gm and tail current."""
+    return 2 * v_t * gm**4 / (3 * i_tail**3)
+
+
+def degenerated_pair(v_rf, gm, k3, v_t):
+    """Differential current of v_rf = r_e*i + 2*v_t*atanh(i/i_tail), solved for atanh(i/i_tail)."""
+    i_tail = tail_current(gm, k3, v_t)
+    r_e = max(1 / gm - 2 * v_t / i_tail, 0.0)
+    v_rf = np.asarray(v_rf, dtype=float)
+    share = np.arctanh(np.clip(gm * v_rf / i_tail, -0.9, 0.9))
+    for _ in range(100):
+        residual = r_e * i_tail * np.tanh(share) + 2 * v_t * share - v_rf
+        change = residual / (r_e * i_tail / np.cosh(share) ** 2 + 2 * v_t)
+        share = share - change
+        if np.max(np.abs(change)) < 1e-13:
+            break
+    else:
+        raise MeasureError("the transconductor's current did not settle")
+    return i_tail * np.tanh(share)
+
+
+def held_two_tone(time, v_rf, gm, k3, quad, freqs, t0, t1):
+    """Fundamental and IM3 of the model's differential IF current with the quad held.
+
+    quad holds i_quad, v_switch, c_e, the held base voltage v_hold and the transconductor's
+    thermal voltage v_t; freqs the fundamental and IM3 frequencies.
+    """
+    i_pair = degenerated_pair(v_rf, gm, k3, quad["v_t"])
+    currents = []
+    for sign in (1, -1):
+        _, collector = pair_current(time, quad["v_hold"], quad["i_quad"] + sign * i_pair / 2, quad["i_quad"],
+                                    quad["v_switch"], quad["c_e"])
+        currents.append(collector)
+    output = (currents[0] - currents[1]) * math.tanh(quad["v_hold"] / quad["v_switch"])
+    return tuple(tone_amplitude(time, output, freq, t0, t1) for freq in freqs)
+
+
+def fit_k3(tones, ratios, gm, quad, freqs, t0, t1, fitted):
+    """k3 of the degenerated pair from IM3 over the fundamental at the fitted tone levels.
+
+    tones holds (time, v_rf) of each level and ratios the transistors' IM3 over fundamental. The
+    model runs with its emitter nodes, so their own IM3 is not counted twice. Returns k3 and the
+    misfit of every level in proportion, the levels outside fitted being the check.
+    """
+    ratios = _finite(ratios, "IM3 ratios")
+    if len(tones) != ratios.size or len(set(fitted)) < 2 or len(fitted) >= ratios.size:
+        raise MeasureError("the k3 fit needs two fitted tone levels and one more to check")
+    if not all(0 <= index < ratios.size for index in fitted):
+        raise MeasureError("a fitted tone level is not among the levels")
+    if np.any(ratios <= 0):
+        raise MeasureError("IM3 ratios must be positive")
+    v_t = quad["v_t"]
+
+    def model(i_tail, index):
+        fundamental, im3 = held_two_tone(*tones[index], gm, pair_k3(gm, i_tail, v_t), quad, freqs, t0, t1)
+        return im3 / fundamental
+
+    # Search the tail current from a pair with no degeneration upward
+    smallest = 2 * v_t * gm * (1 + 1e-6)
+
+    def residual(parameters):
+        return np.array([math.log(model(math.exp(parameters[0]), index) / ratios[index]) for index in fitted])
+
+    result = optimize.least_squares(residual, (math.log(4 * smallest),),
+                                    bounds=((math.log(smallest),), (math.log(1000 * smallest),)),
+                                    xtol=1e-10, ftol=1e-10, gtol=1e-10)
+    if not result.success:
+        raise MeasureError(f"k3 fit did not converge: {result.message}")
+    i_tail = math.exp(result.x[0])
+    misfits = [model(i_tail, index) / ratios[index] - 1 for index in range(ratios.size)]
+    return pair_k3(gm, i_tail, v_t), misfits
 
 
 def fit_load(freq, impedance):

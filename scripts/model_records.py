@@ -2,17 +2,20 @@
 """Model records: two-tone spectra and LO-power sweeps"""
 
 import argparse
+import datetime
 import math
 import re
 import shutil
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import lptv_noise, measure, model_sim  # noqa: E402
+from scripts import lptv_noise, measure, model_fit, model_sim  # noqa: E402
 from scripts.measure import MeasureError  # noqa: E402
 
 ROOT = model_sim.ROOT
@@ -38,12 +41,23 @@ CONVERSION_STEP = 2e-12
 TONE_STEP = 5e-12
 
 # LO power steps around the stimulus' 300 mV peak differential EMF from 100 ohm
-LO_NOMINAL_EMF = 0.3
-LO_OFFSETS_DB = np.arange(-12, 9, 2)
+LO_NOMINAL_EMF = model_sim.LO_NOMINAL_EMF
+LO_OFFSETS_DB = tuple(float(offset) for offset in np.arange(-12, 9, 2))
+
+# Held-back check: an LO power and a tone power that the model bench's fit never used, tones
+# 5 MHz apart as in the two-tone bench, IM3 at 5 and 20 MHz
+HELD_LO_OFFSET_DB = -3.0
+HELD_TONE_DBM = -19.0
+HELD_SECOND = 2.455e9
+HELD_FROM = 50e-9
+HELD_STOP = 250e-9
+HELD_STEP = 5e-12
+HELD_BINS = {"fundamental_lower": 10e6, "fundamental_upper": 15e6, "im3_lower": 5e6, "im3_upper": 20e6}
 
 GENERATOR = "scripts/model_records.py"
+CORNER_JOBS = 2
 
-TWO_TONE_STIMULUS = """* two tones 1 MHz apart, -25 dBm available each from 100 ohm differential
+TWO_TONE_STIMULUS = """* two tones, each {power:g} dBm available from 100 ohm differential
 vcc vcc 0 {{vdd}}
 vdl vdd_logic 0 {{vdd_logic}}
 iref vcc iref 50u
@@ -95,15 +109,30 @@ set wr_vecnames
 """
 
 
-def lo_emf(offset_db):
-    """Peak EMF a side of the LO source for a power offset from the stimulus' LO."""
-    return LO_NOMINAL_EMF / 2 * 10 ** (offset_db / 20)
+TRANSISTOR_DECK = """transistor held-back check, {what}
+.include {header}
+.include {netlist}
+.include {root}/circuit/mixer_analog.spice
+{stimulus}
+rmute 0 mute 50
+
+.options method=gear reltol=1e-4
+.control
+save v(if_p) v(if_n) v(rf_p) v(rf_n)
+set wr_singlescale
+set wr_vecnames
+{points}
+.endc
+.end
+"""
+
+lo_emf = model_sim.lo_emf
 
 
-def sweep_points(prefix, step, stop):
+def sweep_points(prefix, step, stop, offsets):
     """Control lines that run the stimulus at each LO power and write the IF and RF waveforms."""
     lines = []
-    for index, offset in enumerate(LO_OFFSETS_DB):
+    for index, offset in enumerate(offsets):
         lines += [f"alterparam alo={lo_emf(offset):.6g}", "reset", f"tran {step:g} {stop:g} 0 {step:g}",
                   "let vif = v(if_p)-v(if_n)", "let vrf = v(rf_p)-v(rf_n)",
                   f"wrdata {prefix}{index}.txt vif vrf", "destroy all"]
@@ -114,7 +143,47 @@ def lo_amplitude(parameters, emf_differential):
     """Peak differential LO at the quad bases in the model for a differential source EMF."""
     admittance = 1 / parameters["r_lo"] + 2j * math.pi * F_LO * parameters["c_lo"]
     pins = emf_differential * (2 / admittance) / (2 / admittance + SOURCE_RESISTANCE)
-    return parameters["lo_gain"] * abs(pins)
+    return model_fit.lo_fundamental(abs(pins), parameters["lo_gain"], parameters["lo_limit"])
+
+
+def sweep_extent(followers, floor=model_sim.FOLLOWER_FLOOR):
+    """Number of LO powers, from the lowest, before the first whose follower current is under floor."""
+    followers = list(followers)
+    if not followers:
+        raise MeasureError("no follower currents")
+    for index, current in enumerate(followers):
+        if not math.isfinite(current):
+            raise MeasureError(f"follower current {current} at LO power {index}")
+        if current < floor:
+            if index == 0:
+                raise MeasureError(f"a follower falls to {1e3 * current:.3g} mA at the lowest LO power")
+            return index
+    return len(followers)
+
+
+def held_figures(time, vif, vrf, power_dbm):
+    """Gain from the first tone, and the IIP3 of each side and the worse of the two."""
+    amplitude = {name: measure.tone_amplitude(time, vif, freq, HELD_FROM, HELD_STOP)
+                 for name, freq in HELD_BINS.items()}
+    rf = measure.tone_amplitude(time, vrf, F_RF, HELD_FROM, HELD_STOP)
+    lower = measure.iip3_dbm(power_dbm, amplitude["fundamental_lower"], amplitude["im3_lower"])
+    upper = measure.iip3_dbm(power_dbm, amplitude["fundamental_upper"], amplitude["im3_upper"])
+    return {"gain_db": measure.gain_db(amplitude["fundamental_lower"], rf), "iip3_dbm": min(lower, upper),
+            "iip3_lower_dbm": lower, "iip3_upper_dbm": upper}
+
+
+def run_identity(root=ROOT):
+    """Commit of the tree (git describe --always --dirty) and the UTC date and time."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True,
+                                text=True, timeout=60)
+    except FileNotFoundError:
+        raise MeasureError("git is not installed") from None
+    commit = result.stdout.strip()
+    if result.returncode != 0 or not re.fullmatch(r"[\w.-]+", commit):
+        raise MeasureError(f"git describe failed: {result.stderr.strip() or commit!r}")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return commit, date
 
 
 def two_tone_figures(time, vif):
@@ -168,37 +237,61 @@ def read_noise_inputs(path):
     return {name: float(columns[name][0]) for name in lptv_noise.NOISE_COLUMNS}
 
 
+def held_back_check(work, header, netlist, osdi):
+    """Model and transistors on two tones at the held-back LO power and tone power."""
+    stimulus = TWO_TONE_STIMULUS.format(power=HELD_TONE_DBM, arf=measure.emf_peak_for_power(HELD_TONE_DBM) / 2,
+                                        f_rf=F_RF, f_second=HELD_SECOND, f_lo=F_LO)
+    results = {}
+    for name, deck, step in (("model", SWEEP_DECK, HELD_STEP), ("transistors", TRANSISTOR_DECK, HELD_STEP)):
+        print(f"held-back check on the {name}", file=sys.stderr)
+        model_sim.run_ngspice(work, f"held_{name}.sp", deck.format(
+            what=f"two tones at {HELD_TONE_DBM:g} dBm, LO {HELD_LO_OFFSET_DB:+g} dB", header=header,
+            wrapper=model_sim.MODEL_WRAPPER, netlist=netlist, root=ROOT, stimulus=stimulus, osdi=osdi,
+            points=sweep_points(f"held_{name}", step, HELD_STOP, (HELD_LO_OFFSET_DB,))))
+        waves = measure.read_columns(work / f"held_{name}0.txt", ("time", "vif", "vrf"))
+        results[name] = held_figures(waves["time"], waves["vif"], waves["vrf"], HELD_TONE_DBM)
+    return results
+
+
 def simulate_corner(corner, fit_folder, noise_folder, work):
     """Run the fitted model of a corner and return its records as (name, columns, rows, notes)."""
     card = find_one(fit_folder, "model_card.spice")
     header = find_one(fit_folder, "header.spice")
+    netlist = find_one(fit_folder, "cells.spice")
     parameters = model_sim.read_model_card(card)
     noise_inputs = read_noise_inputs(find_one(noise_folder, "noise.txt"))
     conditions = corner_conditions(header)
 
-    # Compile the model beside the fitted card and its header
+    # Compile the model beside the fitted card, its header and its netlist
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
     shutil.copy(card, work / "model_card.spice")
     shutil.copy(header, work / "header.spice")
+    shutil.copy(netlist, work / "cells.spice")
     osdi = model_sim.compile_model(work)
+
+    # Find the LO powers at which both followers conduct
+    print(f"{corner}: follower currents at {len(LO_OFFSETS_DB)} LO powers", file=sys.stderr)
+    followers = [model_sim.follower_minimum(waves) for waves in
+                 model_sim.run_lo(work, "header.spice", "cells.spice", LO_OFFSETS_DB, prefix="sweep_lo")]
+    offsets = LO_OFFSETS_DB[:sweep_extent(followers)]
 
     # Run the conversion stimulus and the two tones at each LO power
     conversion_stimulus = f".include {ROOT / 'benches' / 'conversion_stimulus.spice'}"
     model_sim.run_ngspice(work, "lo_conversion.sp", SWEEP_DECK.format(
         what="conversion", header="header.spice", wrapper=model_sim.MODEL_WRAPPER,
         stimulus=conversion_stimulus, osdi=osdi.name,
-        points=sweep_points("lo_conversion", CONVERSION_STEP, CONVERSION_STOP)))
-    tones = TWO_TONE_STIMULUS.format(arf=measure.emf_peak_for_power(TONE_POWER_DBM) / 2, f_rf=F_RF,
-                                     f_second=TONE_SECOND, f_lo=F_LO)
+        points=sweep_points("lo_conversion", CONVERSION_STEP, CONVERSION_STOP, offsets)))
+    tones = TWO_TONE_STIMULUS.format(power=TONE_POWER_DBM, arf=measure.emf_peak_for_power(TONE_POWER_DBM) / 2,
+                                     f_rf=F_RF, f_second=TONE_SECOND, f_lo=F_LO)
     model_sim.run_ngspice(work, "lo_two_tone.sp", SWEEP_DECK.format(
         what="two tones", header="header.spice", wrapper=model_sim.MODEL_WRAPPER, stimulus=tones,
-        osdi=osdi.name, points=sweep_points("lo_two_tone", TONE_STEP, TONE_STOP)))
+        osdi=osdi.name, points=sweep_points("lo_two_tone", TONE_STEP, TONE_STOP, offsets)))
 
     # Measure each LO power
     sweep_rows, spectrum_rows = [], []
-    for index, offset in enumerate(LO_OFFSETS_DB):
+    for index, offset in enumerate(offsets):
         emf = 2 * lo_emf(offset)
         waves = measure.read_columns(work / f"lo_conversion{index}.txt", ("time", "vif", "vrf"))
         gain = measure.gain_db(
@@ -212,14 +305,32 @@ def simulate_corner(corner, fit_folder, noise_folder, work):
         (work / f"lo_two_tone{index}.txt").unlink()
         v_lo = lo_amplitude(parameters, emf)
         noise = lptv_noise.estimate(dict(noise_inputs, v_lo=v_lo))
-        sweep_rows.append((measure.available_power_dbm(emf), 1e3 * v_lo, gain, iip3, lower, upper,
-                           noise["nf_ssb_db"]))
+        sweep_rows.append((measure.available_power_dbm(emf), 1e3 * v_lo, 1e3 * followers[index], gain, iip3,
+                           lower, upper, noise["nf_ssb_db"]))
         if offset == 0:
             spectrum_rows = [(f"{freq:.0f}", 20 * math.log10(value))
                              for freq, value in zip(SPECTRUM_BINS, spectrum)]
+    if not spectrum_rows:
+        raise MeasureError("the followers cut off below the stimulus' LO power")
+
+    # Hold the model against the transistors where the fit never looked
+    held = held_back_check(work, "header.spice", "cells.spice", osdi.name)
+    held_rows = [(name, held["model"][name], held["transistors"][name],
+                  held["model"][name] - held["transistors"][name]) for name in held["model"]]
+    for name, model, transistors, difference in held_rows:
+        print(f"{corner}: held-back {name}: model {model:.3f}, transistors {transistors:.3f}, "
+              f"difference {difference:+.3f}", file=sys.stderr)
 
     source = (f"Verilog-A model model/orpine_mixer.va fitted at {corner} ({conditions}) by the model bench of "
               f"signoff/orpine_mixer.toml from block benches on the extracted core")
+    held_power = measure.available_power_dbm(2 * lo_emf(HELD_LO_OFFSET_DB))
+    if len(offsets) < len(LO_OFFSETS_DB):
+        stop = (f"The sweep stops before {measure.available_power_dbm(2 * lo_emf(LO_OFFSETS_DB[len(offsets)])):.2f} dBm, "
+                f"where a follower of the transistor LO buffer falls to "
+                f"{1e3 * followers[len(offsets)]:.3g} mA, under the {1e3 * model_sim.FOLLOWER_FLOOR:g} mA floor")
+    else:
+        stop = (f"Both followers carry at least {1e3 * model_sim.FOLLOWER_FLOOR:g} mA at every LO power of the "
+                f"sweep")
     fitted = [(name, parameters[name]) for name in model_sim.PARAMETERS]
     fitted += sorted(bench_figures(find_one(fit_folder, "command.log")).items())
     return [
@@ -230,17 +341,25 @@ def simulate_corner(corner, fit_folder, noise_folder, work):
                   f"LO at {measure.available_power_dbm(LO_NOMINAL_EMF):.2f} dBm, 10 kohm and 2 pF a side, "
                   f"{TONE_FROM * 1e9:g} to {TONE_STOP * 1e9:g} ns, peak amplitude of the differential IF"]),
         (f"lo_sweep_{corner}",
-         ("lo_power_dbm", "v_lo_mv", "gain_db", "iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "nf_db"),
+         ("lo_power_dbm", "v_lo_mv", "follower_min_ma", "gain_db", "iip3_dbm", "iip3_lower_dbm",
+          "iip3_upper_dbm", "nf_db"),
          sweep_rows,
-         [source, "Gain on the conversion stimulus; IIP3 from the two tones 1 MHz apart, the worse of IM3 at "
-                  "9 and 12 MHz; noise figure from the LPTV estimate of the noise bench's inputs at the corner "
-                  "with the model's LO amplitude at the quad bases"]),
+         [source, "Gain on the conversion stimulus. IIP3 from the two tones 1 MHz apart, the worse of IM3 at "
+                  "9 and 12 MHz. Lowest follower current from the transistor LO buffer driving the core. Noise "
+                  "figure from the LPTV estimate of the noise bench's inputs at the corner with the model's LO "
+                  "amplitude at the quad bases", stop]),
+        (f"held_back_{corner}", ("figure", "model", "transistors", "model_minus_transistors"), held_rows,
+         [source, f"Model and transistors (extracted core) on tones at 2.450 and 2.455 GHz at {HELD_TONE_DBM:g} dBm "
+                  f"each, LO at {held_power:.2f} dBm, 10 kohm and 2 pF a side, {HELD_FROM * 1e9:g} to "
+                  f"{HELD_STOP * 1e9:g} ns. Gain of the 10 MHz tone, IIP3 from IM3 at 5 and 20 MHz. The model "
+                  f"bench's fit never used this LO power or tone power"]),
     ]
 
 
-def write_record(folder, name, columns, rows, notes, command):
+def write_record(folder, name, columns, rows, notes, command, identity):
     """Write a record with its comment lines, or with a failure line and no rows."""
-    lines = [f"# Generated by `{command}` ({GENERATOR}); do not edit"]
+    commit, date = identity
+    lines = [f"# Generated by `{command}` ({GENERATOR}) on {commit}, {date}; do not edit"]
     lines += [f"# {note}" for note in notes]
     lines.append(",".join(columns))
     for row in rows:
@@ -248,36 +367,55 @@ def write_record(folder, name, columns, rows, notes, command):
     (Path(folder) / f"{name}.csv").write_text("\n".join(lines) + "\n")
 
 
+def record_corner(corner, fit_folder, noise_folder, work):
+    """Records of one corner, or the reason that it has none."""
+    print(f"recording the model fitted at {corner}", file=sys.stderr)
+    try:
+        return simulate_corner(corner, fit_folder, noise_folder, Path(work) / corner), None
+    except MeasureError as error:
+        print(f"model_records: {corner}: {error}", file=sys.stderr)
+        return None, str(error).replace(",", ";")
+
+
 def main():
     parser = argparse.ArgumentParser(
-        description="Record two-tone spectra and LO-power sweeps of the fitted model.")
+        description="Record two-tone spectra, LO-power sweeps and the held-back check of the fitted model.")
     parser.add_argument("--corner", action="append", required=True, nargs=3,
                         metavar=("CORNER", "FIT_FOLDER", "NOISE_FOLDER"),
                         help="a corner with the signoff run folders of its model and noise benches")
     parser.add_argument("--work", required=True, help="folder for the model runs")
     parser.add_argument("--records", required=True, help="folder of the record files")
     parser.add_argument("--command", default="make model", help="command named in the records")
+    parser.add_argument("--jobs", type=int, default=CORNER_JOBS, help="corners run at once")
     args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
+    try:
+        identity = run_identity()
+    except MeasureError as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
     records = Path(args.records)
     records.mkdir(parents=True, exist_ok=True)
+
+    # Run the corners, two at a time, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        outcomes = list(pool.map(lambda entry: record_corner(*entry, args.work), args.corner))
+
     failures = []
-    for corner, fit_folder, noise_folder in args.corner:
-        print(f"recording the model fitted at {corner}", file=sys.stderr)
-        try:
-            written = simulate_corner(corner, fit_folder, noise_folder, Path(args.work) / corner)
-        except MeasureError as error:
-            print(f"model_records: {corner}: {error}", file=sys.stderr)
-            failures.append((corner, str(error).replace(",", ";")))
-            for name in (f"fit_{corner}", f"two_tone_{corner}", f"lo_sweep_{corner}"):
+    for (corner, _, _), (written, reason) in zip(args.corner, outcomes):
+        if written is None:
+            failures.append((corner, reason))
+            for name in (f"fit_{corner}", f"two_tone_{corner}", f"lo_sweep_{corner}", f"held_back_{corner}"):
                 write_record(records, name, ("failed",), [],
-                             [f"No data: the model fitted at {corner} could not be run"], args.command)
+                             [f"No data: the model fitted at {corner} could not be run"], args.command, identity)
             continue
         for name, columns, rows, notes in written:
-            write_record(records, name, columns, rows, notes, args.command)
+            write_record(records, name, columns, rows, notes, args.command, identity)
 
     write_record(records, "failures", ("corner", "reason"), failures,
-                 ["Corners whose records could not be made in the last run"], args.command)
+                 ["Corners whose records could not be made in the last run"], args.command, identity)
     return 1 if failures else 0
 
 

@@ -253,13 +253,25 @@ def held_back_check(work, header, netlist, osdi):
     return results
 
 
+def noise_inputs_of(noise_folder):
+    """The noise bench's LPTV inputs, or None and the reason that there are none."""
+    try:
+        return read_noise_inputs(find_one(noise_folder, "noise.txt")), None
+    except MeasureError as error:
+        return None, str(error)
+
+
 def simulate_corner(corner, fit_folder, noise_folder, work):
-    """Run the fitted model of a corner and return its records as (name, columns, rows, notes)."""
+    """Run the fitted model of a corner and return its records as (name, columns, rows, notes).
+
+    A corner whose noise bench gave no value still gets its records, with no noise column in its
+    LO sweep, and the reason comes back beside them so that the run fails.
+    """
     card = find_one(fit_folder, "model_card.spice")
     header = find_one(fit_folder, "header.spice")
     netlist = find_one(fit_folder, "cells.spice")
     parameters = model_sim.read_model_card(card)
-    noise_inputs = read_noise_inputs(find_one(noise_folder, "noise.txt"))
+    noise_inputs, noise_problem = noise_inputs_of(noise_folder)
     conditions = corner_conditions(header)
 
     # Compile the model beside the fitted card, its header and its netlist
@@ -304,9 +316,10 @@ def simulate_corner(corner, fit_folder, noise_folder, work):
         (work / f"lo_conversion{index}.txt").unlink()
         (work / f"lo_two_tone{index}.txt").unlink()
         v_lo = lo_amplitude(parameters, emf)
-        noise = lptv_noise.estimate(dict(noise_inputs, v_lo=v_lo))
-        sweep_rows.append((measure.available_power_dbm(emf), 1e3 * v_lo, 1e3 * followers[index], gain, iip3,
-                           lower, upper, noise["nf_ssb_db"]))
+        row = (measure.available_power_dbm(emf), 1e3 * v_lo, 1e3 * followers[index], gain, iip3, lower, upper)
+        if noise_inputs is not None:
+            row += (lptv_noise.estimate(dict(noise_inputs, v_lo=v_lo))["nf_ssb_db"],)
+        sweep_rows.append(row)
         if offset == 0:
             spectrum_rows = [(f"{freq:.0f}", 20 * math.log10(value))
                              for freq, value in zip(SPECTRUM_BINS, spectrum)]
@@ -333,27 +346,33 @@ def simulate_corner(corner, fit_folder, noise_folder, work):
                 f"sweep")
     fitted = [(name, parameters[name]) for name in model_sim.PARAMETERS]
     fitted += sorted(bench_figures(find_one(fit_folder, "command.log")).items())
-    return [
+    sweep_columns = ("lo_power_dbm", "v_lo_mv", "follower_min_ma", "gain_db", "iip3_dbm", "iip3_lower_dbm",
+                     "iip3_upper_dbm")
+    if noise_inputs is None:
+        noise_note = f"No noise column: the noise bench gave no inputs ({noise_problem})"
+    else:
+        sweep_columns += ("nf_db",)
+        noise_note = ("Noise figure from the LPTV estimate of the noise bench's inputs at the corner with the "
+                      "model's LO amplitude at the quad bases")
+    records = [
         (f"fit_{corner}", ("name", "value"), fitted,
          [source, "Model card parameters in SI units, then the figures that the model bench printed"]),
         (f"two_tone_{corner}", ("frequency_hz", "amplitude_dbv"), spectrum_rows,
          [source, f"IF spectrum, tones at 2.450 and 2.451 GHz at {TONE_POWER_DBM:g} dBm each from 100 ohm, "
                   f"LO at {measure.available_power_dbm(LO_NOMINAL_EMF):.2f} dBm, 10 kohm and 2 pF a side, "
                   f"{TONE_FROM * 1e9:g} to {TONE_STOP * 1e9:g} ns, peak amplitude of the differential IF"]),
-        (f"lo_sweep_{corner}",
-         ("lo_power_dbm", "v_lo_mv", "follower_min_ma", "gain_db", "iip3_dbm", "iip3_lower_dbm",
-          "iip3_upper_dbm", "nf_db"),
-         sweep_rows,
+        (f"lo_sweep_{corner}", sweep_columns, sweep_rows,
          [source, "Gain on the conversion stimulus. IIP3 from the two tones 1 MHz apart, the worse of IM3 at "
-                  "9 and 12 MHz. Lowest follower current from the transistor LO buffer driving the core. Noise "
-                  "figure from the LPTV estimate of the noise bench's inputs at the corner with the model's LO "
-                  "amplitude at the quad bases", stop]),
+                  "9 and 12 MHz. Lowest follower current from the transistor LO buffer driving the core",
+          noise_note, stop]),
         (f"held_back_{corner}", ("figure", "model", "transistors", "model_minus_transistors"), held_rows,
          [source, f"Model and transistors (extracted core) on tones at 2.450 and 2.455 GHz at {HELD_TONE_DBM:g} dBm "
                   f"each, LO at {held_power:.2f} dBm, 10 kohm and 2 pF a side, {HELD_FROM * 1e9:g} to "
                   f"{HELD_STOP * 1e9:g} ns. Gain of the 10 MHz tone, IIP3 from IM3 at 5 and 20 MHz. The model "
                   f"bench's fit never used this LO power or tone power"]),
     ]
+    problem = None if noise_problem is None else f"noise bench gave no inputs ({noise_problem})"
+    return records, problem
 
 
 def write_record(folder, name, columns, rows, notes, command, identity):
@@ -368,13 +387,17 @@ def write_record(folder, name, columns, rows, notes, command, identity):
 
 
 def record_corner(corner, fit_folder, noise_folder, work):
-    """Records of one corner, or the reason that it has none."""
+    """Records of one corner and the reason that they are short or missing, if they are."""
     print(f"recording the model fitted at {corner}", file=sys.stderr)
     try:
-        return simulate_corner(corner, fit_folder, noise_folder, Path(work) / corner), None
+        written, problem = simulate_corner(corner, fit_folder, noise_folder, Path(work) / corner)
     except MeasureError as error:
         print(f"model_records: {corner}: {error}", file=sys.stderr)
         return None, str(error).replace(",", ";")
+    if problem is not None:
+        print(f"model_records: {corner}: {problem}", file=sys.stderr)
+        problem = problem.replace(",", ";")
+    return written, problem
 
 
 def main():
@@ -405,8 +428,9 @@ def main():
 
     failures = []
     for (corner, _, _), (written, reason) in zip(args.corner, outcomes):
-        if written is None:
+        if reason is not None:
             failures.append((corner, reason))
+        if written is None:
             for name in (f"fit_{corner}", f"two_tone_{corner}", f"lo_sweep_{corner}", f"held_back_{corner}"):
                 write_record(records, name, ("failed",), [],
                              [f"No data: the model fitted at {corner} could not be run"], args.command, identity)
@@ -415,7 +439,8 @@ def main():
             write_record(records, name, columns, rows, notes, args.command, identity)
 
     write_record(records, "failures", ("corner", "reason"), failures,
-                 ["Corners whose records could not be made in the last run"], args.command, identity)
+                 ["Corners whose records could not be made, or were made without a column, in the last run"],
+                 args.command, identity)
     return 1 if failures else 0
 
 

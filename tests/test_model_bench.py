@@ -292,3 +292,15 @@ def test_corner_conditions(tmp_path):
     header.write_text("* tt\n.param vdd=3.3\n")
     with pytest.raises(MeasureError, match="no .param vdd or .temp"):
         model_records.corner_conditions(header)
+
+
+def test_noise_inputs_name_what_is_missing(tmp_path):
+    inputs, problem = model_records.noise_inputs_of(tmp_path)
+    assert inputs is None
+    assert "0 files named noise.txt" in problem
+    (tmp_path / "noise.txt").write_text((CASES / "noise_typical.txt").read_text())
+    inputs, problem = model_records.noise_inputs_of(tmp_path)
+    assert problem is None and inputs["v_lo"] > 0
+    (tmp_path / "noise.txt").write_text((CASES / "noise_two_rows.txt").read_text())
+    inputs, problem = model_records.noise_inputs_of(tmp_path)
+    assert inputs is None and "2 data rows" in problem

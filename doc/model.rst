@@ -236,7 +236,11 @@ the virtual environment on the path, since the bench imports scipy::
      - -53.9, -47.6, -41.2
 
 The ``model_gain`` row (at least 8 dB) and the ``model_agreement`` row (at most 1 dB) are met at
-every corner. A bench took 590 to 803 s of wall time here, one ngspice thread each, on a machine that other runs were loading. Its fit decks took 85 s at ss_cold, 217 s at ff_hot and 359 s at tt, most of it in the LO buffer at three powers, and the transistor conversion took the rest. Before the LO powers and tone powers were added, the bench took 537 s at tt on the same machine, 140 s of it in the fit (``signoff sim signoff/orpine_mixer.toml model --corner tt`` on f3590e2, 2026-12-25).
+every corner. A bench took 590 to 803 s of wall time here, one ngspice thread each, on a machine
+that other runs were loading. Its fit decks took 85 s at ss_cold, 217 s at ff_hot and 359 s at tt,
+most of it in the LO buffer at three powers, and the transistor conversion took the rest. Before
+the LO powers and tone powers were added, the bench took 537 s at tt on the same machine, 140 s of
+it in the fit (``signoff sim signoff/orpine_mixer.toml model --corner tt`` on f3590e2, 2026-12-25).
 
 Held-back check
 ---------------

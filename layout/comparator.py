@@ -83,7 +83,7 @@ def line_stack(x, y, lower="m3", upper="m4", width=BUS):
 # Preamplifier array, common centroid
 # Columns alternate ABBA between the in_p side (A) and the in_n side (B), eight rows each, so
 # that both sides' centroids sit on the array centre in x and y. The right half is the mirror
-# image of the left, buses included. A dummy column stands at each end, on vss.
+# image of the left, buses included. A dummy column of wiring on vss stands at each end.
 print(f"drawing the preamplifier: {PAIR_COLUMNS} columns of {PAIR_ROWS}, two dummy columns")
 row_y = [ARRAY_Y - NPN_BOX.bottom + row * PITCH_Y + (TIE_GAP if row >= PAIR_ROWS // 2 else 0)
          for row in range(PAIR_ROWS)]
@@ -104,7 +104,10 @@ for column in range(COLUMNS):
     suffix = "p" if position % 4 in (0, 3) else "n"
 
     for y in row_y:
-        d.place(npn, cx, y, mirror=not left, rotation=0 if left else 2)
+        # The dummy columns keep the wiring but hold no transistor: an extracted npn13G2 at zero
+        # current self-heats, and shorted on vss it stalled operating points.
+        if not dummy:
+            d.place(npn, cx, y, mirror=not left, rotation=0 if left else 2)
 
         # collector out to its bus on the outer side, base to the inner side, emitter straight up
         c = COLLECTOR.moved(db.DVector(cx, y))

@@ -61,3 +61,9 @@ Fix
    converges at every corner, and the noise figure reads 13.61, 13.01 and 13.86 dB at tt,
    ss_cold and ff_hot (``signoff sim signoff/orpine_mixer.toml noise --corner C`` on 477ea34
    with the nodesets, 2026-12-25).
+
+   The 16 dummy transistors at the ends of the preamplifier array, shorted on ``vss``, then
+   stalled the trim search's operating point with the comparator enabled (``trim_search``, seed
+   9137, ff_hot, sample 3, trip point step 4: singular matrix at a dummy's emitter, then every
+   stepping failed). The dummy columns keep their wiring on ``vss`` but hold no transistor, so no
+   npn13G2 in the comparator sits shorted at zero current.

@@ -11,6 +11,9 @@ CORNERS := tt ss_cold ff_hot
 # The virtual environment comes first, so that the benches' python3 has the packages.
 export PATH := $(CURDIR)/$(VENV)/bin:/usr/local/bin:$(PATH)
 
+# Whether two lists of words are the same
+same = $(and $(findstring $(strip $1),$(strip $2)),$(findstring $(strip $2),$(strip $1)))
+
 include logic/logic.mk
 include layout/layout.mk
 include model/model.mk

@@ -7,14 +7,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts import lptv_noise, measure  # noqa: E402
+from scripts import lptv_noise, measure, ngspice_log  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(
         description="SSB noise figure estimate from .noise at the quad's switched states.")
     parser.add_argument("--file", required=True, help="file in $SIGNOFF_DIR with one row of values")
+    parser.add_argument("--log", default="run.log", help="the deck's log in $SIGNOFF_DIR")
     args = parser.parse_args()
+
+    # Fail the run on any failed analysis, since the deck goes on from the last good plot
+    log = measure.signoff_file(args.log)
+    print(f"checking {log}", file=sys.stderr)
+    if not log.is_file():
+        raise measure.MeasureError(f"{log}: no such file")
+    try:
+        ngspice_log.check_log(log.read_text(errors="replace"), "done")
+    except ngspice_log.LogError as error:
+        raise measure.MeasureError(f"{log}: {error}") from None
 
     # Read the single row
     path = measure.signoff_file(args.file)

@@ -55,13 +55,21 @@ Running the crossings
 ---------------------
 
 ``make crossings`` runs every bench below at every crossing, three runs at a time with one ngspice
-thread each, and prints the table of the next section. Each run is
-``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` with its own ``--out`` folder under
-``build/crossings/VIEW/CROSSING/BENCH.run``, because signoff sim empties the folder that it writes.
-A failed run keeps its log as ``BENCH.log.partial`` and is tried again by the next make. The
-table is written by ``crossings/crossings_table.py`` from the ``name = value`` lines of each
-run's deck, post script or command. It fails on a missing run, a missing figure, a garbled number or a
-wrong count of samples.
+thread each. Each run is ``signoff sim crossings/crossings.toml BENCH --corner CROSSING`` with its
+own ``--out`` folder under ``build/crossings/VIEW/CROSSING/BENCH.run``, because signoff sim empties
+the folder that it writes. As a run starts, the commit of the tree (``git describe --always
+--dirty``) and the UTC date are written beside its log as ``BENCH.stamp``. A failed run keeps its
+log as ``BENCH.log.partial`` and is tried again by the next make. A run in which signoff misses a
+row is kept, because a missed row is a result here.
+
+``crossings/crossings_table.py`` then reads every run and writes the record
+``doc/records/crossings.csv``. Each verdict is the one that signoff printed on its own ``row NAME,
+met`` or ``row NAME, missed`` line, with the value, bound and worst sample given on that line, so
+no limit is kept in the project's scripts. The figures of ``conversion`` that no row judges are
+taken from the run's own ``name = value`` lines and marked as printed. The script fails on a
+missing run, stamp or row line, a row that was not measured, a row line that it cannot read, a
+garbled number or a wrong count of samples. Only the full set of extracted runs replaces the
+committed record, and any smaller set writes its record under the build folder.
 
 .. list-table::
    :header-rows: 1
@@ -73,14 +81,20 @@ wrong count of samples.
      - the five crossings
      - corners to run, any of the models configuration's corners too
    * - ``CROSSING_BENCHES``
-     - ``conversion two_tone mute lo_step trim_search psrr``
+     - ``conversion two_tone mute lo_step noise trim_search psrr``
      - benches to run
    * - ``CROSSING_SAMPLES``
      - 3
      - mismatch samples (seeds 1 to N) of ``trim_search`` and ``psrr``
    * - ``CROSSING_VIEW``
      - ``extracted``
-     - ``schematic`` adds ``--schematic``, which simulates the core from its netlists
+     - ``schematic`` adds ``--schematic``, which simulates every block from its netlist
+   * - ``CROSSING_JOBS``
+     - 3
+     - runs at a time
+   * - ``CROSSINGS_RECORD``
+     - ``doc/records/crossings.csv`` for the full extracted set
+     - the record to write
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +114,9 @@ wrong count of samples.
    * - ``lo_step``
      - LO buffer
      - overshoot at the quad bases
+   * - ``noise``
+     - core, with the trim DAC and comparator on the IF nodes
+     - SSB noise figure estimate
    * - ``trim_search``
      - trim DAC, comparator
      - offset before and after trim, worst of the samples
@@ -108,98 +125,51 @@ wrong count of samples.
      - supply to differential IF gain, worst of the samples
 
 The highest npn Vce is taken over the quad, the gm pair and the LO followers, from nets at the
-core's own level and the LO buffer's emitter nodes. The bias replicas are diodes and the comparator is
-off in this bench, so they are not included. The Vce limit is the specification's at 3.6 V, and at
-the 3.0 V crossings the figure is printed for comparison. The tail drain and quad Vbc bounds are
-those of the DC ladder in the orpine-mixer architecture (section Budgets), not limits of the
-specification, and the supply current limit holds at tt alone.
+core's own level and the LO buffer's emitter nodes. The specification's Vce limit is judged on
+``whole`` at 3.6 V in CI, so here the figure is printed. The configuration adds three rows of
+its own, which hold at the crossings alone: ``tail_drain`` and ``quad_vbc`` are the bounds of the
+DC ladder in the orpine-mixer architecture (section Budgets), and ``follower_current`` must stay
+above zero. The supply current limit holds at tt alone, so that figure is printed too.
+
+The noise deck holds the quad at each of its two switched states through 25 ohm. From scratch,
+the operating point of a held state can fail at ``hot_wcs``, where the rsil loads are largest
+and the transistors fast. The deck therefore gives the held states nodesets, and
+``benches/noise_post.py`` fails the run, with no figure, when the log shows any failed analysis.
 
 Results
 -------
 
-The table below is from ``make crossings`` on 2026-12-25, on the extracted core with the LO
-buffer, bias, trim DAC and comparator as schematics, with R_E at 135 ohm and the loads at
-1.35 kohm (design notes, section Stretch gain) and every bench on ngspice's default sparse solver.
-The runs went seven at a time (``make -j7`` on the runs' own targets, then
-``crossings/crossings_table.py``), since the KLU solver had stopped the first try at
-cold_bcs. Each run was made once. Offsets and supply rejection are the worst of seeds 1 to 3.
-Note that signoff sim prints these rows as met or missed "on the schematic" although each run's
-``cells.spice`` holds the core as extracted by Magic, with its wiring capacitance.
+RESULTS_TEXT
 
-===================================== ============================== =========== ========== ======== ======= ============ ===== ===
-Figure                                Limit                          ss_cold_3v6 ff_hot_3v0 cold_bcs hot_wcs cold_3v6_bcs Worst Met
-===================================== ============================== =========== ========== ======== ======= ============ ===== ===
-Conversion gain (dB)                  at least 8                     11.22       10.01      10.70    10.17   10.82        10.01 yes
-Highest npn Vce (V)                   at most 1.5 at 3.6 V           1.019       0.878      1.014    0.881   1.015        1.019 yes
-Supply current (mA)                   at most 10 at tt, printed here 8.56        8.21       8.27     8.07    8.66
-Tail drain, lowest (V)                at least 0.35 (design)         1.100       0.661      0.769    0.383   1.309        0.383 yes
-Quad Vbc, highest (V)                 at most 0.3 (design)           0.215       0.152      0.149    0.164   0.165        0.215 yes
-Follower current, lowest (mA)         above 0 (design)               1.13        1.39       1.08     1.37    1.17         1.08  yes
-IIP3 (dBm)                            at least -8                    -2.85       -1.59      -5.22    0.73    -5.03        -5.22 yes
-IF with the mute on (mV)              at most 0.87                   0.303       0.256      0.497    0.192   0.540        0.540 yes
-LO buffer overshoot (%)               at most 20                     5.68        5.34       7.42     3.22    7.90         7.90  yes
-Offset before trim, worst sample (mV) printed                        8.31        3.16       5.83     3.78    5.59
-Offset after trim, worst sample (mV)  at most 6                      1.14        0.81       0.92     1.24    0.79         1.24  yes
-Supply to IF gain, worst sample (dB)  at most -30                    -48.9       -47.2      -49.2    -42.5   -49.9        -42.5 yes
-===================================== ============================== =========== ========== ======== ======= ============ ===== ===
-
-The gain of each crossing, extracted from the run above and schematic from ``make crossings
-CROSSING_VIEW=schematic`` (the same date and design, the runs of the section Stretch gain of the
-design notes):
-
-.. list-table::
+.. csv-table:: Crossing runs, written by ``make crossings``
+   :file: records/crossings.csv
    :header-rows: 1
 
-   * - Crossing
-     - Schematic (dB)
-     - Extracted (dB)
-     - Extraction (dB)
-   * - ``ss_cold_3v6``
-     - 11.28
-     - 11.22
-     - -0.06
-   * - ``ff_hot_3v0``
-     - 10.24
-     - 10.01
-     - -0.23
-   * - ``cold_bcs``
-     - 10.72
-     - 10.70
-     - -0.02
-   * - ``hot_wcs``
-     - 10.43
-     - 10.17
-     - -0.26
-   * - ``cold_3v6_bcs``
-     - 10.85
-     - 10.82
-     - -0.03
+Schematic gain at the corners
+-----------------------------
 
-Every block works at every crossing, and every row is met. The lowest gain is at ``ff_hot_3v0``
-(10.01 dB extracted), so the stretch goal of 10 dB holds at the crossings too, by 0.01 dB there.
-The Gain margin section of the design notes explains why that crossing is lowest. The tail drain is
-lowest at ``hot_wcs`` (0.383 V), where the IF drop is largest, and the lowest IIP3 is at
-``cold_bcs`` (-5.22 dBm). The offsets before trim and the supply rejection under mismatch differ
-from the earlier tables because the extracted netlist changes with each drawing, so the same seeds
-draw different mismatch.
+``make schematic-gain`` runs ``conversion`` on the schematics (``--schematic``) at tt, ss_cold
+and ff_hot, through the same rules as the crossings but with the models configuration
+(``signoff/orpine_mixer.toml``), and writes ``doc/records/schematic_gain.csv``. Set against the
+signed-off figures, which are extracted, it gives the share of the gain that the drawings' wiring
+takes.
 
-With R_E at 150 ohm and the loads at 1.25 kohm, the run of 2026-12-24 read a lowest gain of
-8.86 dB (ff_hot_3v0), a lowest IIP3 of -4.36 dBm (cold_bcs), a tail drain of 0.457 V (hot_wcs),
-0.616 mV of IF with the mute on (cold_3v6_bcs), 1.48 mV after trim and -35.7 dB of supply
-rejection at worst.
+SCHEMATIC_TEXT
+
+.. csv-table:: Schematic conversion runs, written by ``make schematic-gain``
+   :file: records/schematic_gain.csv
+   :header-rows: 1
 
 Mute depth with bcs passives at -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The first table run missed the project's own ``mute_depth`` row (0.87 mV, 40 dB below the unmuted
-IF) at ``cold_bcs`` (0.981 mV) and ``cold_3v6_bcs`` (1.075 mV), on the extracted core alone. With
-the mute on, the carrier reaches the bases through the series switches, which are off, and the
-shunt switch across the bases turns what gets through into a differential voltage by its
+The first crossing run missed the project's own ``mute_depth`` row (0.87 mV, 40 dB below the
+unmuted IF) at ``cold_bcs`` (0.981 mV) and ``cold_3v6_bcs`` (1.075 mV), on the extracted core
+alone. With the mute on, the carrier reaches the bases through the series switches, which are off,
+and the shunt switch across the bases turns what gets through into a differential voltage by its
 on-resistance. The extracted netlist has 3.39 fF from ``rf_p`` to the switch's far side
 (``xgm_sw_p``), and the same on the n side, in parallel with each off switch, which the schematic
 does not have (0.224 mV at ``cold_3v6_bcs`` with ``--schematic``).
 
-The shunt switch ``xsh`` is now 40 um in four fingers in place of 20 um in two, in the netlist and
-the drawing. The two crossings then read 0.553 mV and 0.616 mV (run of 2026-12-24), and 0.497 and 0.540 mV
-in the table above, and the schematic gain drops by 0.03 dB. The new drawing passes DRC and LVS (``signoff run signoff/core.toml --only
-drc,lvs``), and the CI run signs off the core's own gain on it.
+The shunt switch ``xsh`` was widened to 40 um in four fingers in place of 20 um in two, in the
+netlist and the drawing. The two crossings then read 0.553 mV and 0.616 mV (run of 2026-12-24).

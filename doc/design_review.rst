@@ -144,18 +144,15 @@ table gives its fix and the run that covers it.
      - serious
      - ``whole`` enables at the end of the ramp and takes a coarser step, ``trim_search`` bisects
        around the computed null, and the README keeps the CPU time of each bench.
-     - The README's CPU table and the wall time of the CI run: 32 to 36 minutes on 8 cores with the
-       drawn core, its DRC, LVS and extraction and both faults, against 33 before them. The
-       25 minutes aimed at are not reached, because the three ``whole`` runs at 3.6 V start
-       after every mismatch sample and take 724 to 867 s.
+     - The README's CPU table, and the wall time of the CI run that the README's results name.
    * - U3
      - A circuit slip that the block benches see is followed by the model's fit, so a fault aimed
        at ``model_agreement`` is never caught.
      - serious
      - The model gets a gain row of its own (``model_gain``, ``model.gain_db`` at least 8 dB at
        every corner), and the model fault is aimed at it: the emitter resistors drawn at half
-       their width, in the netlist and the drawing alike. The model then reads 5.14 dB and the
-       transistors 4.58 dB at tt, so ``model_agreement`` still holds and ``model_gain`` fails.
+       their width, in the netlist and the drawing alike. The fit follows the transistors, so
+       the fault must be caught by ``model_gain``.
      - The ``emitter_width`` fault of ``signoff/orpine_mixer.toml`` in every CI run.
    * - U4
      - Sizing, crossings and CI runs left too little time for the layout.

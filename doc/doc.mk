@@ -5,11 +5,7 @@ SIGNOFF_OUT ?= build/signoff
 SIGNOFF_RUN ?=
 SIGNOFF_VIEW ?= core extracted from its drawing, LO buffer, bias, trim DAC and comparator schematic
 
-.PHONY: records record-signoff datasheet-plots
-
-# Transcribe the quad sweep and crossing tables of the documents
-records: setup
-	$(PYTHON) scripts/record_tables.py
+.PHONY: record-signoff datasheet-plots
 
 # Record the figures of a finished signoff run, one record a configuration
 # SIGNOFF_RUN names the run in every record and plot, so it must be given.

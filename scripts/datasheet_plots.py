@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts.record_figures import COLUMNS as SIGNOFF_COLUMNS  # noqa: E402
-from scripts.records import RecordError, read_record  # noqa: E402
+from scripts.records import RecordError, read_record, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MODEL_CORNER = "tt"
@@ -62,22 +62,35 @@ def corner_values(record, row_name):
     return [values[corner] for corner in CORNERS], unit
 
 
-def crossing_values(record, figure):
-    """Names of the crossings, the figure at each and its unit."""
-    rows = [row for row in record.rows if row["figure"] == figure]
-    if len(rows) != 1:
-        raise RecordError(f"{record.path}: {len(rows)} rows of {figure!r}, expected one")
-    crossings = record.columns[3:-2]
-    return crossings, [record.number(rows[0], name) for name in crossings], rows[0]["unit"]
+def crossing_values(record, row_name):
+    """Names of the crossings in the record's order, the row's value at each and its unit."""
+    values = {}
+    units = set()
+    for row in record.rows:
+        if row["row"] != row_name:
+            continue
+        if row["corner"] in values:
+            raise RecordError(f"{record.path}: {row_name} twice at {row['corner']}")
+        values[row["corner"]] = record.number(row, "value")
+        units.add(row["unit"])
+    if not values:
+        raise RecordError(f"{record.path}: no {row_name} at any crossing")
+    if len(units) != 1:
+        raise RecordError(f"{record.path}: {row_name} in {', '.join(sorted(units))}")
+    return list(values), list(values.values()), units.pop()
+
+
+def views_of(record):
+    return ", ".join(sorted({row["view"] for row in record.rows})) or "view not recorded"
 
 
 def corner_series(signoff, crossings):
     series = {}
-    for key, row_name, figure in (("gain", "gain", "Conversion gain"), ("iip3", "iip3", "IIP3")):
+    for key, row_name in (("gain", "gain"), ("iip3", "iip3")):
         corner_list, unit = corner_values(signoff, row_name)
-        names, crossing_list, crossing_unit = crossing_values(crossings, figure)
+        names, crossing_list, crossing_unit = crossing_values(crossings, row_name)
         if crossing_unit != unit:
-            raise RecordError(f"{crossings.path}: {figure} in {crossing_unit}, the signoff record has {unit}")
+            raise RecordError(f"{crossings.path}: {row_name} in {crossing_unit}, the signoff record has {unit}")
         series[key] = {
             "labels": list(CORNERS) + list(names),
             "values": np.array(corner_list + crossing_list),
@@ -218,7 +231,7 @@ def draw_corners(signoff, crossings, path):
         axis.legend(fontsize=7, loc="lower right", framealpha=1)
     provenance = (f"Drawn from the recorded figures of {display_path(signoff.path)} ({signoff.run}, "
                   f"{signoff.notes.get('view', 'view not recorded')}) and {display_path(crossings.path)} "
-                  f"({crossings.run}, {crossings.notes.get('view', 'view not recorded')}).")
+                  f"(make crossings at {crossings.run}, {views_of(crossings)}).")
     return finish(figure, provenance, path)
 
 
@@ -265,8 +278,8 @@ def draw_quad(quad, path):
         axis.tick_params(labelsize=7)
         axis.grid(color="0.9")
     axes[0].legend(fontsize=7, loc="best")
-    provenance = (f"Drawn from the recorded figures of {display_path(quad.path)} ({quad.run}, "
-                  f"{quad.notes.get('view', 'view not recorded')}, tt).")
+    provenance = (f"Drawn from the recorded figures of {display_path(quad.path)} (make sweep-quad at "
+                  f"{quad.run}, schematic, tt).")
     return finish(figure, provenance, path)
 
 
@@ -310,9 +323,9 @@ def main(argv=None):
     signoff = args.records / "signoff_orpine_mixer.csv"
     jobs = {
         "corners": lambda: draw_corners(read_record(signoff, SIGNOFF_COLUMNS),
-                                        read_record(args.records / "crossings.csv"), args.out / "gain_iip3.png"),
+                                        read_table(args.records / "crossings.csv"), args.out / "gain_iip3.png"),
         "offsets": lambda: draw_offsets(read_record(signoff, SIGNOFF_COLUMNS), args.out / "offsets.png"),
-        "quad": lambda: draw_quad(read_record(args.records / "quad_sweep.csv"), args.out / "quad_sweep.png"),
+        "quad": lambda: draw_quad(read_table(args.records / "quad_sweep.csv"), args.out / "quad_sweep.png"),
         "model": lambda: draw_model(args.model_records / f"two_tone_{MODEL_CORNER}.csv",
                                     args.model_records / f"lo_sweep_{MODEL_CORNER}.csv", args.out / "model.png"),
     }

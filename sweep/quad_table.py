@@ -7,6 +7,11 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts.records import RecordError, read_stamp, write_table  # noqa: E402
+
 # Column, figure, format
 COLUMNS = (
     ("Instances", "count", "{:.0f}"),
@@ -24,6 +29,8 @@ COLUMNS = (
     ("Supply (mA)", "supply_current_ma", "{:.2f}"),
 )
 RESULT_LINE = re.compile(r"^quad_(\d+) (\w+): (.*)$")
+RECORD_COLUMNS = [("instances" if figure == "count" else figure) for _, figure, _ in COLUMNS]
+RECORD_COLUMNS += ["drawn", "commit", "date"]
 
 
 class TableError(ValueError):
@@ -72,17 +79,49 @@ def format_table(points):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Table of the quad sweep from the logs of its points.")
-    parser.add_argument("folder", help="folder with quad_N.log for each point")
+def drawn_count(netlist):
+    """Instances of the first quad transistor in the quad's netlist."""
+    if not Path(netlist).is_file():
+        raise TableError(f"{netlist}: no such netlist")
+    count = len(re.findall(r"^xq1\w* ", Path(netlist).read_text(), flags=re.MULTILINE))
+    if count == 0:
+        raise TableError(f"{netlist}: no instance of the first quad transistor")
+    return count
+
+
+def record_rows(points, stamps, drawn):
+    """Record rows in the table's own format, the drawn point marked, each with its run's commit and date."""
+    if [point["count"] for point in points].count(drawn) != 1:
+        raise TableError(f"the quad is drawn with {drawn} instances a transistor, "
+                         "which is not one point of the sweep")
+    rows = []
+    for point, (commit, date) in zip(points, stamps):
+        row = {("instances" if figure == "count" else figure): style.format(point[figure])
+               for _, figure, style in COLUMNS}
+        row.update(drawn="yes" if point["count"] == drawn else "", commit=commit, date=date)
+        rows.append(row)
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Table and record of the quad sweep from its points' logs.")
+    parser.add_argument("folder", help="folder with quad_N.log and quad_N.stamp for each point")
     parser.add_argument("counts", nargs="+", type=int, help="instances a quad transistor, one a point")
-    args = parser.parse_args()
+    parser.add_argument("--record", type=Path, help="CSV record to write")
+    parser.add_argument("--quad", type=Path, default=ROOT / "circuit" / "quad.spice",
+                        help="the drawn quad's netlist")
+    args = parser.parse_args(argv)
     try:
         points = []
+        stamps = []
         for count in args.counts:
-            print(f"reading quad_{count}.log", file=sys.stderr)
+            print(f"quad_table: reading quad_{count}.log", file=sys.stderr)
             points.append(read_point(Path(args.folder) / f"quad_{count}.log", count))
-    except TableError as error:
+            stamps.append(read_stamp(Path(args.folder) / f"quad_{count}.stamp"))
+        if args.record:
+            write_table(args.record, RECORD_COLUMNS, record_rows(points, stamps, drawn_count(args.quad)))
+            print(f"quad_table: wrote {len(points)} points to {args.record}", file=sys.stderr)
+    except (TableError, RecordError) as error:
         print(f"quad_table: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(format_table(points))

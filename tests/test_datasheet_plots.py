@@ -5,7 +5,7 @@ import pytest
 
 from scripts import datasheet_plots
 from scripts.record_figures import COLUMNS
-from scripts.records import RecordError, read_record, write_record
+from scripts.records import RecordError, read_record, read_table, write_record, write_table
 
 RUN = "the CI run of a test"
 VIEW = "core extracted"
@@ -28,18 +28,22 @@ def signoff_rows(after=None):
     return rows
 
 
-CROSSING_COLUMNS = ["figure", "unit", "limit", "cold_bcs", "hot_wcs", "worst", "met"]
+CROSSING_COLUMNS = ["corner", "bench", "row", "figure", "value", "unit", "view", "commit", "date"]
+STAMP = {"commit": "3f2a9c1", "date": "2026-12-26"}
 CROSSING_ROWS = [
-    {"figure": "Conversion gain", "unit": "dB", "limit": "at least 8", "cold_bcs": "9.51", "hot_wcs": "9.03",
-     "worst": "9.03", "met": "yes"},
-    {"figure": "IIP3", "unit": "dBm", "limit": "at least -8", "cold_bcs": "-4.36", "hot_wcs": "1.94",
-     "worst": "-4.36", "met": "yes"},
+    {"corner": "cold_bcs", "bench": "conversion", "row": "gain", "value": "9.51", "unit": "dB", **STAMP},
+    {"corner": "cold_bcs", "bench": "conversion", "row": "", "figure": "tail_min_v", "value": "0.77",
+     "unit": "V", **STAMP},
+    {"corner": "cold_bcs", "bench": "two_tone", "row": "iip3", "value": "-4.36", "unit": "dBm", **STAMP},
+    {"corner": "hot_wcs", "bench": "conversion", "row": "gain", "value": "9.03", "unit": "dB", **STAMP},
+    {"corner": "hot_wcs", "bench": "two_tone", "row": "iip3", "value": "1.94", "unit": "dBm", **STAMP},
 ]
-QUAD_COLUMNS = ["instances", "gain_db", "iip3_dbm", "nf_ssb_db", "drawn"]
+CROSSING_ROWS = [dict(row, view=VIEW) for row in CROSSING_ROWS]
+QUAD_COLUMNS = ["instances", "gain_db", "iip3_dbm", "nf_ssb_db", "drawn", "commit", "date"]
 QUAD_ROWS = [
-    {"instances": "5", "gain_db": "9.54", "iip3_dbm": "-1.60", "nf_ssb_db": "14.10", "drawn": ""},
-    {"instances": "6", "gain_db": "9.39", "iip3_dbm": "-1.12", "nf_ssb_db": "14.25", "drawn": "yes"},
-    {"instances": "7", "gain_db": "9.28", "iip3_dbm": "-0.70", "nf_ssb_db": "14.41", "drawn": ""},
+    {"instances": "5", "gain_db": "9.54", "iip3_dbm": "-1.60", "nf_ssb_db": "14.10", "drawn": "", **STAMP},
+    {"instances": "6", "gain_db": "9.39", "iip3_dbm": "-1.12", "nf_ssb_db": "14.25", "drawn": "yes", **STAMP},
+    {"instances": "7", "gain_db": "9.28", "iip3_dbm": "-0.70", "nf_ssb_db": "14.41", "drawn": "", **STAMP},
 ]
 
 
@@ -49,10 +53,8 @@ def records(tmp_path):
     notes = {"run": RUN, "view": VIEW}
     write_record(folder / "signoff_orpine_mixer.csv", "python3 scripts/record_figures.py", RUN, notes,
                  COLUMNS, signoff_rows())
-    write_record(folder / "crossings.csv", "python3 scripts/record_tables.py", "a table",
-                 {"run": "make crossings of a day", "view": VIEW}, CROSSING_COLUMNS, CROSSING_ROWS)
-    write_record(folder / "quad_sweep.csv", "python3 scripts/record_tables.py", "a table",
-                 {"run": "make sweep-quad of a day", "view": "schematic"}, QUAD_COLUMNS, QUAD_ROWS)
+    write_table(folder / "crossings.csv", CROSSING_COLUMNS, CROSSING_ROWS)
+    write_table(folder / "quad_sweep.csv", QUAD_COLUMNS, QUAD_ROWS)
     return folder
 
 
@@ -71,7 +73,7 @@ def signoff_record(records):
 
 
 def test_corner_series_follows_the_records(records):
-    series = datasheet_plots.corner_series(signoff_record(records), read_record(records / "crossings.csv"))
+    series = datasheet_plots.corner_series(signoff_record(records), read_table(records / "crossings.csv"))
     assert series["gain"]["labels"] == ["tt", "ss_cold", "ff_hot", "cold_bcs", "hot_wcs"]
     np.testing.assert_allclose(series["gain"]["values"], [9.38, 9.90, 8.99, 9.51, 9.03])
     np.testing.assert_allclose(series["iip3"]["values"], [-0.75, -2.15, -0.44, -4.36, 1.94])
@@ -89,13 +91,13 @@ def test_drawn_corner_plot_carries_the_series(records, tmp_path, monkeypatch):
         return original(figure, provenance, path)
 
     monkeypatch.setattr(datasheet_plots, "finish", keep)
-    path = datasheet_plots.draw_corners(signoff_record(records), read_record(records / "crossings.csv"),
+    path = datasheet_plots.draw_corners(signoff_record(records), read_table(records / "crossings.csv"),
                                         tmp_path / "gain_iip3.png")
     gain = drawn["axes"][0].lines
     np.testing.assert_allclose(gain[0].get_ydata(), [9.38, 9.90, 8.99])
     np.testing.assert_allclose(gain[1].get_ydata(), [9.51, 9.03])
     np.testing.assert_allclose(drawn["axes"][1].lines[1].get_ydata(), [-4.36, 1.94])
-    assert RUN in drawn["provenance"] and "make crossings of a day" in drawn["provenance"]
+    assert RUN in drawn["provenance"] and "make crossings at 3f2a9c1 of 2026-12-26, core extracted" in drawn["provenance"]
     assert "Drawn from the recorded figures" in drawn["provenance"]
     assert path.stat().st_size > 10_000
 
@@ -121,7 +123,7 @@ def test_offset_worst_in_either_order(tmp_path, first, second, worst):
 
 
 def test_quad_series_marks_the_drawn_point(records):
-    series = datasheet_plots.quad_series(read_record(records / "quad_sweep.csv"))
+    series = datasheet_plots.quad_series(read_table(records / "quad_sweep.csv"))
     np.testing.assert_allclose(series["instances"], [5, 6, 7])
     np.testing.assert_allclose(series["iip3_dbm"], [-1.60, -1.12, -0.70])
     np.testing.assert_allclose(series["nf_ssb_db"], [14.10, 14.25, 14.41])
@@ -181,12 +183,12 @@ def test_missing_signoff_record_fails(records, tmp_path, capsys):
     (lambda rows: rows + [dict(rows[0])], "gain twice at tt"),
     (lambda rows: [dict(row, value="9.3x") if row["row"] == "gain" else row for row in rows], "not a number"),
     (lambda rows: [dict(row, min="") if row["row"] == "gain" else row for row in rows], "no single min"),
-    (lambda rows: [dict(row, unit="dBV") if row["row"] == "iip3" else row for row in rows], "IIP3 in dBm"),
+    (lambda rows: [dict(row, unit="dBV") if row["row"] == "iip3" else row for row in rows], "iip3 in dBm"),
 ])
 def test_garbled_signoff_record_fails_the_corner_plot(records, tmp_path, change, message):
     path = write_record(tmp_path / "signoff.csv", "x", RUN, {"run": RUN}, COLUMNS, change(signoff_rows()))
     with pytest.raises(RecordError, match=message):
-        datasheet_plots.corner_series(read_record(path, COLUMNS), read_record(records / "crossings.csv"))
+        datasheet_plots.corner_series(read_record(path, COLUMNS), read_table(records / "crossings.csv"))
 
 
 def test_unpaired_samples_fail_the_offset_plot(tmp_path):
@@ -199,9 +201,9 @@ def test_unpaired_samples_fail_the_offset_plot(tmp_path):
 
 def test_two_drawn_points_fail_the_quad_plot(tmp_path):
     rows = [dict(row, drawn="yes") for row in QUAD_ROWS]
-    path = write_record(tmp_path / "quad.csv", "x", "a table", {"run": "a run"}, QUAD_COLUMNS, rows)
+    path = write_table(tmp_path / "quad.csv", QUAD_COLUMNS, rows)
     with pytest.raises(RecordError, match="3 drawn points"):
-        datasheet_plots.quad_series(read_record(path))
+        datasheet_plots.quad_series(read_table(path))
 
 
 def test_unknown_plot_name_is_refused():

@@ -12,6 +12,7 @@ WINDOW = ["--t0", "100n", "--t1", "300n"]
 CONVERSION = ["--file", "conversion.txt", *WINDOW, "--f-if", "10meg", "--f-rf", "2.45g"]
 TWO_TONE = ["--file", "two_tone.txt", *WINDOW, "--pin-dbm", "-25", "--f-fund", "10meg",
             "--f-im3", "5meg"]
+NOISE_LOG = ["--log", "noise_clean.log"]
 
 
 def two_tone_wave(times, im3_amplitude):
@@ -79,7 +80,7 @@ def test_two_tone(run_post, run_dir):
 
 
 def test_noise(run_post):
-    result = run_post("noise_post.py", ["--file", "noise_typical.txt"], CASES)
+    result = run_post("noise_post.py", ["--file", "noise_typical.txt", *NOISE_LOG], CASES)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert set(figures) == {"nf_ssb_db", "ratio", "share_source_pct", "share_static_pct",
@@ -92,7 +93,7 @@ def test_noise(run_post):
 
 
 def test_noise_source_only_is_3db(run_post):
-    result = run_post("noise_post.py", ["--file", "noise_source_only.txt"], CASES)
+    result = run_post("noise_post.py", ["--file", "noise_source_only.txt", *NOISE_LOG], CASES)
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["nf_ssb_db"] == pytest.approx(3.0103, abs=1e-3)
 
@@ -112,7 +113,7 @@ def test_missing_file(run_post, tmp_path):
 def test_missing_column(run_post, run_dir):
     arguments = ["--file", "no_rf.txt", *CONVERSION[2:]]
     assert_fails(run_post("conversion_post.py", arguments, run_dir), "missing column vrf")
-    assert_fails(run_post("noise_post.py", ["--file", "noise_no_z_load.txt"], CASES),
+    assert_fails(run_post("noise_post.py", ["--file", "noise_no_z_load.txt", *NOISE_LOG], CASES),
                  "missing column z_load")
 
 
@@ -160,4 +161,13 @@ def test_im3_below_floor(run_post, run_dir):
     ("garbled_number.txt", "missing column"),
 ])
 def test_noise_bad_inputs(run_post, name, message):
-    assert_fails(run_post("noise_post.py", ["--file", name], CASES), message)
+    assert_fails(run_post("noise_post.py", ["--file", name, *NOISE_LOG], CASES), message)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("noise_failed_op.log", "the analysis 'operating point' failed: Warning: source stepping failed"),
+    ("noise_stopped.log", "stopped before 'done'"),
+    ("noise_absent.log", "no such file"),
+])
+def test_noise_fails_on_a_failed_analysis(run_post, log, message):
+    assert_fails(run_post("noise_post.py", ["--file", "noise_typical.txt", "--log", log], CASES), message)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "sweep"))
 
 import quad_point  # noqa: E402
 import quad_table  # noqa: E402
+from scripts.records import read_table  # noqa: E402
 
 SINK = "sg13_hv_nmos w=520u l=1u ng=52 as=102p ad=98.8p ps=560u pd=540u"
 
@@ -138,3 +139,42 @@ def test_table_refuses_bad_logs(tmp_path, text, message):
         log.write_text(text + "\n")
     with pytest.raises(quad_table.TableError, match=message):
         quad_table.read_point(log, 7)
+
+
+def write_points(folder, counts, stamp="3f2a9c1 2026-12-26"):
+    for count in counts:
+        (folder / f"quad_{count}.log").write_text(result_line(count, gain_db=12.0 - count / 4) + "\n")
+        (folder / f"quad_{count}.stamp").write_text(stamp + "\n")
+
+
+def test_record_marks_the_drawn_point(tmp_path):
+    write_points(tmp_path, (5, 6, 7))
+    quad = tmp_path / "quad.spice"
+    quad.write_text(netlist(count=6))
+    record = tmp_path / "quad_sweep.csv"
+    assert quad_table.main([str(tmp_path), "5", "6", "7", "--record", str(record), "--quad", str(quad)]) == 0
+    table = read_table(record, quad_table.RECORD_COLUMNS)
+    assert [(row["instances"], row["gain_db"], row["drawn"]) for row in table.rows] == [
+        ("5", "10.75", ""), ("6", "10.50", "yes"), ("7", "10.25", "")]
+    assert table.run == "3f2a9c1 of 2026-12-26"
+    assert table.columns[:3] == ["instances", "emitter_length_um", "sink_ma"]
+    assert table.columns[-3:] == ["drawn", "commit", "date"]
+
+
+@pytest.mark.parametrize("change, message", [
+    ("drawn 9", "drawn with 9 instances"),
+    ("no stamp", "no such stamp"),
+    ("no netlist", "no such netlist"),
+])
+def test_record_refuses_a_point_without_its_run(tmp_path, capsys, change, message):
+    write_points(tmp_path, (5, 6))
+    quad = tmp_path / "quad.spice"
+    quad.write_text(netlist(count=9 if change == "drawn 9" else 6))
+    if change == "no stamp":
+        (tmp_path / "quad_6.stamp").unlink()
+    if change == "no netlist":
+        quad.unlink()
+    record = tmp_path / "quad_sweep.csv"
+    assert quad_table.main([str(tmp_path), "5", "6", "--record", str(record), "--quad", str(quad)]) == 1
+    assert message in capsys.readouterr().err
+    assert not record.exists()

@@ -1,10 +1,10 @@
-"""Records of signoff figures and of the document tables"""
+"""Records of signoff figures and of the runs outside CI"""
 
 import pytest
 
 from conftest import ROOT
-from scripts import record_figures, record_tables
-from scripts.records import RecordError, read_record, write_record
+from scripts import record_figures, records
+from scripts.records import RecordError, read_record, read_stamp, read_table, write_record, write_table
 
 CONFIG = """
 include = "{limits}"
@@ -43,51 +43,6 @@ vce_max,ff_hot vdd=3.6,0.8795,V,layout
 offset_untrimmed_mismatch,ss_cold sample 12,20.91,mV,layout
 mute_depth,tt,0.2537,mV,layout
 """
-
-NOTES = """Design notes
-============
-
-Quad size
----------
-
-The table below is from ``make sweep-quad`` of 2026-12-24 (schematic, tt, 3.3 V, 27 C, 15.5
-minutes on three cores).
-
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-Instances Emitter length (um) Sink (mA) Gain (dB) IIP3 (dBm) NF est. (dB) Ratio Cje (fF) V_LO (mV) I_Q (mA) Follower min (mA) Quad Vbc max (V) Supply (mA)
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-        4                38.4      1.75      9.71      -1.95        13.97 0.558     90.1     241.6    0.599             0.746            0.158        6.51
-        6                57.6      2.60      9.39      -1.12        14.25 0.796    135.1     230.2    0.599             1.281            0.151        8.36
-========= =================== ========= ========= ========== ============ ===== ======== ========= ======== ================= ================ ===========
-
-Six instances are kept.
-
-Mute depth
-----------
-
-Nothing here.
-"""
-
-QUAD = "\n".join(f"xq1{suffix} if_p lo_p in_p vss npn13G2 Nx=10" for suffix in "abcdef") + "\n"
-
-CROSSINGS = """Crossings
-=========
-
-Results
--------
-
-The table below is from ``make crossings`` on 2026-12-24, on the extracted core with the LO
-buffer, bias, trim DAC and comparator as schematics.
-
-==================== ============ =========== ========== ===== ===
-Figure               Limit        ss_cold_3v6 ff_hot_3v0 Worst Met
-==================== ============ =========== ========== ===== ===
-Conversion gain (dB) at least 8   9.99        8.86       8.86  yes
-Supply current (mA)  printed      8.56        8.21
-IIP3 (dBm)           at least -8  -1.88       -0.63      -1.88 yes
-==================== ============ =========== ========== ===== ===
-"""
-
 
 @pytest.fixture
 def config(tmp_path):
@@ -153,72 +108,6 @@ def test_missing_values_fail(tmp_path, config, capsys):
     assert not (tmp_path / "signoff_mixer.csv").exists()
 
 
-def test_quad_table_gives_the_sweep_and_the_drawn_count():
-    run, stated, view, columns, rows = record_tables.quad_record(NOTES, QUAD)
-    assert run == "make sweep-quad of 2026-12-24"
-    assert stated.startswith("The table below is from make sweep-quad of 2026-12-24 (schematic")
-    assert view == "schematic"
-    assert columns[0] == "instances" and columns[-1] == "drawn"
-    assert [row["instances"] for row in rows] == ["4", "6"]
-    assert [row["gain_db"] for row in rows] == ["9.71", "9.39"]
-    assert [row["iip3_dbm"] for row in rows] == ["-1.95", "-1.12"]
-    assert [row["nf_ssb_db"] for row in rows] == ["13.97", "14.25"]
-    assert [row["drawn"] for row in rows] == ["", "yes"]
-
-
-def test_quad_table_needs_the_drawn_count_among_its_points():
-    with pytest.raises(RecordError, match="holds 5 instances"):
-        record_tables.quad_record(NOTES, "\n".join(QUAD.splitlines()[:5]) + "\n")
-
-
-def test_crossing_table_keeps_every_cell():
-    run, stated, view, columns, rows = record_tables.crossing_record(CROSSINGS)
-    assert run == "make crossings of 2026-12-24"
-    assert "extracted" in view
-    assert columns == ["figure", "unit", "limit", "ss_cold_3v6", "ff_hot_3v0", "worst", "met"]
-    assert rows[0] == {"figure": "Conversion gain", "unit": "dB", "limit": "at least 8", "ss_cold_3v6": "9.99",
-                       "ff_hot_3v0": "8.86", "worst": "8.86", "met": "yes"}
-    assert rows[1]["worst"] == "" and rows[1]["met"] == ""
-    assert rows[2]["ss_cold_3v6"] == "-1.88"
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("9.99        8.86 ", "9.99        8.8x ", "not a number"),
-    ("Conversion gain (dB) at least 8   9.99", "Conversion gain (dB) at least 8   9.99 9", "between columns"),
-    ("The table below is from ``make crossings`` on 2026-12-24", "A run", "does not say which run"),
-    ("``make crossings`` on 2026-12-24", "make crossings recently", "no command and date"),
-    ("Results\n-------", "Outcome\n-------", "no section 'Results'"),
-    ("IIP3 (dBm)           at least -8  -1.88       -0.63",
-     "IIP3 (dBm)           at least -8  -1.88            ", "lacks its value"),
-    ("on the extracted core", "on the core", "does not say that the core is extracted"),
-    ("Conversion gain (dB)", "Conversion gain dB  ", "no unit"),
-])
-def test_garbled_crossing_table_fails(old, new, message):
-    assert old in CROSSINGS
-    with pytest.raises(RecordError, match=message):
-        record_tables.crossing_record(CROSSINGS.replace(old, new))
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("Sink (mA)", "Sinks(mA)", "columns"),
-    ("9.39", "9.3?", "not a number"),
-    ("========= =================== ========= ========= ========== ============ ===== ======== ========= "
-     "======== ================= ================ ===========\n\nSix", "\nSix", "found 2 rule lines"),
-])
-def test_garbled_quad_table_fails(old, new, message):
-    assert old in NOTES
-    with pytest.raises(RecordError, match=message):
-        record_tables.quad_record(NOTES.replace(old, new), QUAD)
-
-
-def test_tables_of_this_tree_give_records(tmp_path):
-    assert record_tables.main(["--out", str(tmp_path)]) == 0
-    quad = read_record(tmp_path / "quad_sweep.csv")
-    assert [row["instances"] for row in quad.rows if row["drawn"] == "yes"] == ["6"]
-    crossings = read_record(tmp_path / "crossings.csv")
-    assert "Conversion gain" in [row["figure"] for row in crossings.rows]
-
-
 @pytest.mark.parametrize("text, message", [
     ("row,value\ngain,9.3\n", "does not say how the record was generated"),
     ("# Generated by `x` from y\n# odd\nrow,value\ngain,9.3\n", "unreadable comment"),
@@ -244,11 +133,60 @@ def test_record_refuses_a_backtick_in_its_command(tmp_path):
 
 
 def test_committed_records_read_back():
-    for name in ("quad_sweep.csv", "crossings.csv"):
-        record = read_record(ROOT / "doc" / "records" / name)
-        assert record.command == "python3 scripts/record_tables.py"
-        assert record.run.startswith("make ") and record.notes["view"]
     for name in ("signoff_orpine_mixer.csv", "signoff_core.csv"):
         record = read_record(ROOT / "doc" / "records" / name, record_figures.COLUMNS)
         assert record.command.startswith("python3 scripts/record_figures.py")
         assert record.run and record.notes["view"]
+    for name in ("crossings.csv", "quad_sweep.csv", "schematic_gain.csv"):
+        record = read_table(ROOT / "doc" / "records" / name)
+        assert "-dirty" not in record.run, f"{name} comes from a run on an uncommitted tree"
+
+
+TABLE = ["instances", "gain_db", "commit", "date"]
+
+
+def test_table_round_trip(tmp_path):
+    rows = [{"instances": "4", "gain_db": "11.07", "commit": "3f2a9c1", "date": "2026-12-26"},
+            {"instances": "6", "gain_db": "10.71", "commit": "v1.2-3-g3f2a9c1-dirty", "date": "2026-12-27"}]
+    path = write_table(tmp_path / "quad.csv", TABLE, rows)
+    assert path.read_text().splitlines()[0] == "instances,gain_db,commit,date"
+    table = read_table(path, TABLE)
+    assert [table.number(row, "gain_db") for row in table.rows] == [11.07, 10.71]
+    assert table.run == "3f2a9c1 of 2026-12-26; v1.2-3-g3f2a9c1-dirty of 2026-12-27"
+
+
+@pytest.mark.parametrize("columns, row, message", [
+    (["instances", "gain_db"], {"instances": "4", "gain_db": "1"}, "last columns must be commit and date"),
+    (TABLE, {"instances": "4", "gain_db": "1", "date": "2026-12-26"}, "without its run's commit"),
+    (TABLE, {"instances": "4", "gain_db": "1", "commit": "3f2a9c1", "date": "26.12.2026"}, "without its run's"),
+    (TABLE, None, "no rows"),
+])
+def test_table_without_its_runs_is_not_written(tmp_path, columns, row, message):
+    with pytest.raises(RecordError, match=message):
+        write_table(tmp_path / "quad.csv", columns, [row] if row else [])
+    assert not (tmp_path / "quad.csv").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("# Generated by `x` from y\ninstances,gain_db,commit,date\n4,1,3f2a9c1,2026-12-26\n", "last columns"),
+    ("instances,gain_db\n4,1\n", "last columns are instances,gain_db"),
+    ("instances,gain_db,commit,date\n", "no rows"),
+    ("instances,gain_db,commit,date\n4,1,3f2a9c1\n", "3 fields"),
+    ("instances,gain_db,commit,date\n4,1,somebody,2026-12-26\n", "commit 'somebody'"),
+    ("instances,gain,commit,date\n4,1,3f2a9c1,2026-12-26\n", "columns instances,gain,commit,date"),
+    ("", "no header"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    path = tmp_path / "quad.csv"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
+        read_table(path, TABLE)
+
+
+def test_stamp_names_this_tree(tmp_path):
+    commit, date = records.run_stamp(ROOT)
+    path = tmp_path / "run.stamp"
+    path.write_text(f"{commit} {date}\n")
+    assert read_stamp(path) == (commit, date)
+    with pytest.raises(RecordError, match="git describe"):
+        records.run_stamp(tmp_path)

@@ -114,38 +114,6 @@ vcje_b cje_b 0 dc 0 ac 0
 vcje_e cje_e 0 dc 0
 xcje 0 cje_b cje_e 0 npn13G2 Nx=10
 
-* nodesets of the held states
-* From scratch, a held state's operating point fails at hot_wcs (source stepping fails and ngspice
-* falls back to a transient operating point). The seeds are the tt point, scaled to the supply
-* where a node follows it. Keep them fixed: seeds copied from the first operating point made the
-* same state fail there again.
-.param seed_ref=0.931 seed_iref=2.084 seed_lo={0.645*vdd} seed_rf={0.506*vdd} seed_if={0.65*vdd}
-.param seed_base={0.505*vdd} seed_emitter={0.27*vdd} seed_tail={0.246*vdd} seed_quad={0.426*vdd}
-.param seed_quad_l={0.395*vdd} seed_dac=1.033 seed_dacc=1.562 seed_cmp=1.234 seed_cmpc={0.462*vdd}
-.nodeset v(iref_a)={seed_iref} v(iref_g)={seed_iref} v(iref_h)={seed_iref} v(iref_l)={seed_iref}
-.nodeset v(vb_tail_a)={seed_ref} v(vb_tail_g)={seed_ref} v(vb_tail_h)={seed_ref} v(vb_tail_l)={seed_ref}
-.nodeset v(vb_ef_a)={seed_ref} v(vb_ef_g)={seed_ref} v(vb_ef_h)={seed_ref} v(vb_ef_l)={seed_ref}
-.nodeset v(vb_lo_a)={seed_lo} v(vb_lo_g)={seed_lo} v(vb_lo_h)={seed_lo} v(vb_lo_l)={seed_lo}
-.nodeset v(vb_rf_a)={seed_rf} v(vb_rf_g)={seed_rf} v(vb_rf_h)={seed_rf} v(vb_rf_l)={seed_rf}
-.nodeset v(vb_dac_a)={seed_dac} v(vb_dac_g)={seed_dac} v(vb_dac_h)={seed_dac} v(vb_dac_l)={seed_dac}
-.nodeset v(vb_dacc_a)={seed_dacc} v(vb_dacc_g)={seed_dacc} v(vb_dacc_h)={seed_dacc} v(vb_dacc_l)={seed_dacc}
-.nodeset v(vb_cmp_a)={seed_cmp} v(vb_cmp_g)={seed_cmp} v(vb_cmp_h)={seed_cmp} v(vb_cmp_l)={seed_cmp}
-.nodeset v(vb_cmpc_a)={seed_cmpc} v(vb_cmpc_g)={seed_cmpc} v(vb_cmpc_h)={seed_cmpc} v(vb_cmpc_l)={seed_cmpc}
-.nodeset v(lo_p)={seed_lo+state*hold} v(lo_n)={seed_lo-state*hold}
-.nodeset v(log_p)={seed_lo+state*hold} v(log_n)={seed_lo-state*hold}
-.nodeset v(lol_p)={seed_lo} v(lol_n)={seed_lo} v(if_p)={seed_if} v(if_n)={seed_if}
-.nodeset v(ifl_p)={seed_if} v(ifl_n)={seed_if}
-.nodeset v(xcore_a.base_p)={seed_base} v(xcore_a.base_n)={seed_base}
-.nodeset v(xcore_g.base_p)={seed_base} v(xcore_g.base_n)={seed_base}
-.nodeset v(xcore_l.base_p)={seed_base} v(xcore_l.base_n)={seed_base}
-.nodeset v(xcore_a.e_p)={seed_emitter} v(xcore_a.e_n)={seed_emitter}
-.nodeset v(xcore_g.e_p)={seed_emitter} v(xcore_g.e_n)={seed_emitter}
-.nodeset v(xcore_l.e_p)={seed_emitter} v(xcore_l.e_n)={seed_emitter}
-.nodeset v(xcore_a.tail)={seed_tail} v(xcore_g.tail)={seed_tail} v(xcore_l.tail)={seed_tail}
-.nodeset v(xcore_a.quad_in_p)={seed_quad} v(xcore_a.quad_in_n)={seed_quad}
-.nodeset v(xcore_g.quad_in_p)={seed_quad} v(xcore_g.quad_in_n)={seed_quad}
-.nodeset v(xcore_l.quad_in_p)={seed_quad_l} v(xcore_l.quad_in_n)={seed_quad_l}
-
 * KLU breaks .noise
 .options sparse
 

@@ -131,10 +131,11 @@ its own, which hold at the crossings alone: ``tail_drain`` and ``quad_vbc`` are 
 DC ladder in the orpine-mixer architecture (section Budgets), and ``follower_current`` must stay
 above zero. The supply current limit holds at tt alone, so that figure is printed too.
 
-The noise deck holds the quad at each of its two switched states through 25 ohm. From scratch,
-the operating point of a held state can fail at ``hot_wcs``, where the rsil loads are largest
-and the transistors fast. The deck therefore gives the held states nodesets, and
+The noise deck holds the quad at each of its two switched states through 25 ohm. ngspice goes on
+after a failed operating point, so the deck echoes the name of each analysis and
 ``benches/noise_post.py`` fails the run, with no figure, when the log shows any failed analysis.
+The deck has no nodesets, because fixed nodesets at the tt point made its operating point fail at
+``cold_bcs``.
 
 Results
 -------

@@ -183,24 +183,27 @@ def printed_lines(folder, corner, bench, rows, samples):
     return lines
 
 
-def crossing_lines(folder, corners, benches, config, samples=None, root=ROOT):
-    """Record lines of every run, corner by corner in the order given, each with its run's commit and date."""
+def crossing_lines(folder, corners, benches, config, samples=None, root=ROOT, runs=None):
+    """Record lines of every run, corner by corner in the order given, each with its run's commit and date.
+
+    runs, a list of (corner, bench), replaces the grid of corners and benches.
+    """
     rows, cells = config_rows(config, root)
-    unknown = [bench for bench in benches
-               if bench not in PRINTED and not any(row["bench"] == bench for row in rows.values())]
+    runs = runs or [(corner, bench) for corner in corners for bench in benches]
+    unknown = sorted({bench for _, bench in runs
+                      if bench not in PRINTED and not any(row["bench"] == bench for row in rows.values())})
     if unknown:
         raise TableError(f"neither a row nor a printed figure reads {', '.join(unknown)}")
     lines = []
-    for corner in corners:
-        for bench in benches:
-            print(f"crossings_table: reading {bench} at {corner}", file=sys.stderr)
-            verdicts, schematic = read_verdicts(Path(folder) / corner / f"{bench}.log", corner, bench, rows)
-            try:
-                commit, date = read_stamp(Path(folder) / corner / f"{bench}.stamp")
-            except RecordError as error:
-                raise TableError(str(error)) from None
-            extra = {"view": view_of(schematic, cells), "commit": commit, "date": date}
-            lines += [dict(line, **extra) for line in verdicts + printed_lines(folder, corner, bench, rows, samples)]
+    for corner, bench in runs:
+        print(f"crossings_table: reading {bench} at {corner}", file=sys.stderr)
+        verdicts, schematic = read_verdicts(Path(folder) / corner / f"{bench}.log", corner, bench, rows)
+        try:
+            commit, date = read_stamp(Path(folder) / corner / f"{bench}.stamp")
+        except RecordError as error:
+            raise TableError(str(error)) from None
+        extra = {"view": view_of(schematic, cells), "commit": commit, "date": date}
+        lines += [dict(line, **extra) for line in verdicts + printed_lines(folder, corner, bench, rows, samples)]
     return lines
 
 
@@ -219,20 +222,38 @@ def format_table(lines, corners):
                    for row in table)
 
 
+def parse_runs(texts):
+    """(corner, bench) of each CORNER/BENCH given, refusing repeats."""
+    runs = []
+    for text in texts:
+        corner, slash, bench = text.partition("/")
+        if not slash or not corner or not bench or "/" in bench:
+            raise TableError(f"run {text!r} is not CORNER/BENCH")
+        if (corner, bench) in runs:
+            raise TableError(f"run {text} is given twice")
+        runs.append((corner, bench))
+    return runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Table and record of the crossing runs of make crossings.")
     parser.add_argument("folder", help="folder with CORNER/BENCH.log, .stamp and .run of each run")
     parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--benches", nargs="+")
+    parser.add_argument("--runs", nargs="+", metavar="CORNER/BENCH",
+                        help="these runs in place of every bench at every corner")
     parser.add_argument("--samples", type=int, help="mismatch samples that each sampled run must have")
     parser.add_argument("--config", type=Path, default=ROOT / "crossings" / "crossings.toml")
     parser.add_argument("--record", type=Path, help="CSV record to write")
     args = parser.parse_args(argv)
 
+    if not args.benches and not args.runs:
+        parser.error("give --benches or --runs")
     try:
-        print(f"crossings_table: reading {len(args.corners) * len(args.benches)} runs in {args.folder}",
-              file=sys.stderr)
-        lines = crossing_lines(args.folder, args.corners, args.benches, args.config, args.samples)
+        runs = parse_runs(args.runs) if args.runs else [(corner, bench) for corner in args.corners
+                                                          for bench in args.benches]
+        print(f"crossings_table: reading {len(runs)} runs in {args.folder}", file=sys.stderr)
+        lines = crossing_lines(args.folder, args.corners, [], args.config, args.samples, runs=runs)
         if args.record:
             write_table(args.record, COLUMNS, lines)
             print(f"crossings_table: wrote {len(lines)} lines to {args.record}", file=sys.stderr)

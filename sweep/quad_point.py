@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts import lptv_noise, measure  # noqa: E402
+from scripts import lptv_noise, measure, ngspice_log  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 QUAD_DEVICE = re.compile(r"^xq([1-4])[a-z]\s+(.+)$", re.IGNORECASE)
@@ -203,15 +203,16 @@ def parse_figures(text, expected):
 
 
 def run_ngspice(work, deck_name, deck_text):
+    """Run a deck and return its log, both streams merged line by line."""
     (work / deck_name).write_text(deck_text)
     print(f"running {work / deck_name}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, capture_output=True, text=True,
-                            timeout=1800)
+    result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck_name], cwd=work,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
     log = work / (Path(deck_name).stem + ".log")
-    log.write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout)
     if result.returncode != 0:
         raise SweepError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in (result.stdout + result.stderr).splitlines():
+    for line in result.stdout.splitlines():
         if re.match(r"\s*error\b", line, re.IGNORECASE) or "measure" in line.lower() and "failed" in line.lower():
             raise SweepError(f"{deck_name}: ngspice reported {line.strip()}")
     return result.stdout
@@ -223,6 +224,14 @@ def run_post(command, expected):
     if result.returncode != 0:
         raise SweepError(f"{command[1]} failed: {result.stderr.strip()}")
     return parse_figures(result.stdout, expected)
+
+
+def check_noise_log(text):
+    """Refuse a noise run in which an analysis failed, since the deck reads on from the last good plot."""
+    try:
+        ngspice_log.check_log(text, "done")
+    except ngspice_log.LogError as error:
+        raise SweepError(f"noise.sp: {error}") from None
 
 
 def noise_estimate(work):
@@ -250,7 +259,7 @@ def run_point(work, header, netlist, count):
                                             f".param quad_instances={count}"),))
     if f".param quad_instances={count}\n" not in noise_deck:
         raise SweepError("the noise deck no longer sets its quad instance count in .param quad_instances")
-    run_ngspice(work, "noise.sp", noise_deck)
+    check_noise_log(run_ngspice(work, "noise.sp", noise_deck))
     figures["nf_ssb_db"] = noise_estimate(work)
 
     # Two tones

@@ -186,3 +186,28 @@ def test_record_reads_back_with_its_runs(tmp_path, capsys):
     assert len(table.rows) == 2 * (2 + 5)
     assert table.run == "3f2a9c1 of 2026-12-26; 3f2a9c1-dirty of 2026-12-27"
     assert record.read_text().startswith("corner,bench,row,figure,")
+
+
+def test_chosen_runs_make_a_partial_record(tmp_path):
+    write_run(tmp_path, "hot_wcs", "conversion")
+    write_run(tmp_path, "hot_wcs", "trim_search")
+    write_run(tmp_path, "cold_bcs", "conversion", status="missed")
+    record = tmp_path / "crossings.csv"
+    code = crossings_table.main([str(tmp_path), "--corners", *CORNERS, "--runs", "hot_wcs/conversion",
+                                 "hot_wcs/trim_search", "cold_bcs/conversion", "--config", str(CONFIG),
+                                 "--samples", "3", "--record", str(record)])
+    assert code == 0
+    rows = read_table(record, crossings_table.COLUMNS).rows
+    assert [(row["corner"], row["bench"]) for row in rows if row["row"] == "gain"] == [
+        ("hot_wcs", "conversion"), ("cold_bcs", "conversion")]
+    assert {row["bench"] for row in rows if row["corner"] == "cold_bcs"} == {"conversion"}
+
+
+@pytest.mark.parametrize("runs, message", [
+    (["hot_wcs"], "not CORNER/BENCH"),
+    (["hot_wcs/conversion/x"], "not CORNER/BENCH"),
+    (["hot_wcs/conversion", "hot_wcs/conversion"], "given twice"),
+])
+def test_garbled_runs_fail(runs, message):
+    with pytest.raises(crossings_table.TableError, match=message):
+        crossings_table.parse_runs(runs)

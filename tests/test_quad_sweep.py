@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "sweep"))
 
@@ -178,3 +178,13 @@ def test_record_refuses_a_point_without_its_run(tmp_path, capsys, change, messag
     assert quad_table.main([str(tmp_path), "5", "6", "--record", str(record), "--quad", str(quad)]) == 1
     assert message in capsys.readouterr().err
     assert not record.exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("noise_failed_op.log", "'operating point' failed"),
+    ("noise_stopped.log", "stopped before 'done'"),
+])
+def test_point_refuses_a_failed_noise_run(name, message):
+    quad_point.check_noise_log((CASES / "noise_clean.log").read_text())
+    with pytest.raises(quad_point.SweepError, match=message):
+        quad_point.check_noise_log((CASES / name).read_text())

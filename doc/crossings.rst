@@ -69,7 +69,9 @@ no limit is kept in the project's scripts. The figures of ``conversion`` that no
 taken from the run's own ``name = value`` lines and marked as printed. The script fails on a
 missing run, stamp or row line, a row that was not measured, a row line that it cannot read, a
 garbled number or a wrong count of samples. Only the full set of extracted runs replaces the
-committed record, and any smaller set writes its record under the build folder.
+committed record, and any smaller set writes its record under the build folder. To record a
+chosen set of finished runs, give the script ``--runs CROSSING/BENCH ...`` in place of
+``--benches``.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +142,21 @@ The deck has no nodesets, because fixed nodesets at the tt point made its operat
 Results
 -------
 
-RESULTS_TEXT
+The record below comes from ``make crossings`` at commit 5f96e07 on 2026-12-25 (UTC), with
+every block extracted from its drawing and two runs at a time (``CROSSING_JOBS=2``). The noise
+runs went first, with make on their own targets. The run stopped at ``trim_search`` at
+``ss_cold_3v6``, where the second mismatch sample had not finished when signoff's 30-minute
+time-out ended it. The runs that ran to the end were then recorded with
+``crossings/crossings_table.py --runs`` (every bench but ``trim_search`` at ``ss_cold_3v6``, every
+bench but ``trim_search`` and ``psrr`` at ``ff_hot_3v0``, and ``noise`` at the other three
+crossings). The other runs are still to be made.
 
-.. csv-table:: Crossing runs, written by ``make crossings``
+Every row that ran is met except the stretch noise estimate at ``hot_wcs`` (14.92 dB against
+14 dB). The lowest gain among the runs is 10.05 dB at ``ff_hot_3v0``. The ``sample`` column names
+the worst of seeds 1 to 3 where a bench runs under mismatch, and ``printed`` marks a figure that
+no row judges.
+
+.. csv-table:: Crossing runs of ``make crossings``, recorded by ``crossings/crossings_table.py``
    :file: records/crossings.csv
    :header-rows: 1
 
@@ -155,7 +169,8 @@ and ff_hot, through the same rules as the crossings but with the models configur
 signed-off figures, which are extracted, it gives the share of the gain that the drawings' wiring
 takes.
 
-SCHEMATIC_TEXT
+The record below comes from ``make schematic-gain`` at commit 24975f7 on 2026-12-25 (UTC), with
+every block schematic. The gain is 10.98 dB at tt, 11.39 dB at ss_cold and 10.67 dB at ff_hot.
 
 .. csv-table:: Schematic conversion runs, written by ``make schematic-gain``
    :file: records/schematic_gain.csv

@@ -136,8 +136,8 @@ above zero. The supply current limit holds at tt alone, so that figure is printe
 The noise deck holds the quad at each of its two switched states through 25 ohm. ngspice goes on
 after a failed operating point, so the deck echoes the name of each analysis and
 ``benches/noise_post.py`` fails the run, with no figure, when the log shows any failed analysis.
-The deck has no nodesets, because fixed nodesets at the tt point made its operating point fail at
-``cold_bcs``.
+The held states have no nodesets of their own, because fixed nodesets at the tt point made the
+deck's operating point fail at ``cold_bcs``.
 
 Results
 -------

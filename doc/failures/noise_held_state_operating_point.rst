@@ -12,6 +12,6 @@ first held state failed the same way at ``hot_wcs``.
 
 Without nodesets, the deck's operating point converged by dynamic gmin stepping in both held
 states at all five crossings (an operating-point copy of the deck through ``signoff sim``'s own
-netlists, 2026-12-25). The deck therefore has no nodesets. Each analysis echoes its name, and
+netlists, 2026-12-25). The held states therefore have no nodesets of their own. Each analysis echoes its name, and
 ``benches/noise_post.py`` fails the run with no figure when the log shows a failed analysis, so
 a lost operating point can no longer pass as a figure.

@@ -129,8 +129,11 @@ btemp temp_node 0 v=temper
 rtemp temp_node 0 1meg
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
+* Announce each analysis on its own line, so that the post script can name the one that failed,
+* because ngspice goes on after a failed operating point and reads the last good plot.
 
 * operating point: pair current, base resistance of one quad transistor, temperature
+echo "analysis: operating point"
 op
 let value = (v(xcore_a.e_p)+v(xcore_a.e_n)-2*v(xcore_a.tail))*abs(i(vre_ref))/0.09/2
 set i_q = "$&value"
@@ -142,12 +145,15 @@ set temp_c = "$&value"
 * state A
 alterparam state=1
 reset
+echo "analysis: state A noise"
 noise v(if_p,if_n) vrf lin 1 2.45g 2.45g
 let value = inoise_spectrum^2
 set in_a = "$&value"
+echo "analysis: state A transconductance"
 ac lin 1 2.45g 2.45g
 let value = mag(i(vifg_p)-i(vifg_n))
 set gm_a = "$&value"
+echo "analysis: state A injected noise"
 noise v(senseg) vrfg lin 1 2.45g 2.45g
 let value = inoise_spectrum^2
 set inj_a = "$&value"
@@ -155,12 +161,15 @@ set inj_a = "$&value"
 * state B
 alterparam state=-1
 reset
+echo "analysis: state B noise"
 noise v(if_p,if_n) vrf lin 1 2.45g 2.45g
 let value = inoise_spectrum^2
 set in_b = "$&value"
+echo "analysis: state B transconductance"
 ac lin 1 2.45g 2.45g
 let value = mag(i(vifg_p)-i(vifg_n))
 set gm_b = "$&value"
+echo "analysis: state B injected noise"
 noise v(senseg) vrfg lin 1 2.45g 2.45g
 let value = inoise_spectrum^2
 set inj_b = "$&value"
@@ -169,6 +178,7 @@ set inj_b = "$&value"
 alter vrf acmag=0
 alter vrfg acmag=0
 alter iz acmag=1
+echo "analysis: IF load"
 ac lin 1 10meg 10meg
 let value = mag(v(if_p))
 set z_load = "$&value"
@@ -176,14 +186,17 @@ alter iz acmag=0
 
 * Cje at the LO frequency
 alter vcje_b acmag=1
+echo "analysis: quad Cje"
 ac lin 1 2.44g 2.44g
 let value = quad_count*abs(imag(i(vcje_e)))/(2*pi*2.44e9)
 set cje = "$&value"
 
 * noise current of the DAC and comparator at the IF and at the RF
+echo "analysis: DAC and comparator noise at the IF"
 noise v(sense) vrf lin 1 10meg 10meg
 let value = (onoise_spectrum/1k)^2
 set if_extra = "$&value"
+echo "analysis: DAC and comparator noise at the RF"
 noise v(sense) vrf lin 1 2.45g 2.45g
 let value = (onoise_spectrum/1k)^2
 set rf_extra = "$&value"
@@ -191,11 +204,13 @@ echo "dac_comparator_if_a2 = $if_extra"
 echo "dac_comparator_rf_a2 = $rf_extra"
 
 * LO amplitude at the quad bases, 2 LO periods after 8 of settling
+echo "analysis: LO amplitude"
 tran 2p 4.1n 0 5p
 let vlo = v(lol_p)-v(lol_n)
 meas tran vlo_max max vlo from=3.28n to=4.1n
 meas tran vlo_min min vlo from=3.28n to=4.1n
 let v_lo = (vlo_max-vlo_min)/2
+echo "analysis: done"
 
 * hand the figures to the post script, with the DAC and comparator noise at the IF
 let gain_a = $gm_a*$z_load

@@ -69,7 +69,7 @@ its run (schematic, tt, 3.3 V, 27 C, R_E at 135 ohm and the loads at 1.35 kohm).
 
 .. csv-table:: Quad sweep
    :file: records/quad_sweep.csv
-   :header-rows: 5
+   :header-rows: 1
 
 A ratio of one needs eight instances, and eight and nine draw more than the 10 mA that the
 specification allows at 3.3 V and 27 C, so only four to seven are open. Over that range the noise

@@ -57,10 +57,20 @@ vsense_n ifh_src_n ifh_n 0
 xdac_h ifh_p ifh_n trim0 trim1 trim2 trim3 trim4 trim5 0 vb_dac_h vb_dacc_h vdd_logic vcc 0 trim_dac
 xcmp_h ifh_p ifh_n cmp_clk cmp_en cmp_h vb_cmp_h vb_cmpc_h vcc vdd_logic 0 comparator
 
+* hold the bias outputs that no block of a copy takes, and vb_lo, which only the held LO takes
+* Left open they give the operating point's first matrix a singular row, and gmin stepping then
+* fails with the comparators extracted. 1 Gohm draws under 3 nA.
+rfree_a1 vb_lo_a 0 1g
+rfree_a2 vb_ef_a 0 1g
+rfree_h1 vb_tail_h 0 1g
+rfree_h2 vb_rf_h 0 1g
+rfree_h3 vb_lo_h 0 1g
+rfree_h4 vb_ef_h 0 1g
+
 * seed the comparators' preamplifier nodes as en low leaves them
-* The pair and its dummies sit at zero current there, and the extracted npn13G2 self-heats; from
-* scratch, gmin and source stepping then fail. The emitters sit a threshold under vcc on their
-* hold and the collectors at vcc.
+* The pair sits at zero current there, and the extracted npn13G2 self-heats; from scratch, gmin
+* and source stepping then fail. The emitters sit a threshold under vcc on their hold and the
+* collectors at vcc.
 .nodeset v(xcmp_a.emit)={vdd-0.67} v(xcmp_h.emit)={vdd-0.67}
 .nodeset v(xcmp_a.col_p)={vdd} v(xcmp_a.col_n)={vdd} v(xcmp_h.col_p)={vdd} v(xcmp_h.col_n)={vdd}
 couth cmp_h 0 5f
@@ -79,6 +89,12 @@ vholdg_n holdg_n vb_lo_g {-state*hold}
 rlog_p holdg_p log_p 25
 rlog_n holdg_n log_n 25
 xcore_g rfg_p rfg_n log_p log_n ifg_p ifg_n vb_rf_g vb_tail_g 0 vdd_logic vcc 0 core
+rfree_g1 vb_lo_g 0 1g
+rfree_g2 vb_ef_g 0 1g
+rfree_g3 vb_dac_g 0 1g
+rfree_g4 vb_dacc_g 0 1g
+rfree_g5 vb_cmp_g 0 1g
+rfree_g6 vb_cmpc_g 0 1g
 vifg_p ifg_p 0 dc {0.68*vdd}
 vifg_n ifg_n 0 dc {0.68*vdd}
 * differential current into the held nodes, 1 V per mA: the noise injected ahead of the switches
@@ -93,6 +109,10 @@ rlo_sp lo_src_p lo_in_p 50
 rlo_sn lo_src_n lo_in_n 50
 xlo_l lo_in_p lo_in_n lol_p lol_n vb_lo_l vb_ef_l vcc 0 lo_buffer
 xcore_l rfl_p rfl_n lol_p lol_n ifl_p ifl_n vb_rf_l vb_tail_l 0 vdd_logic vcc 0 core
+rfree_l1 vb_dac_l 0 1g
+rfree_l2 vb_dacc_l 0 1g
+rfree_l3 vb_cmp_l 0 1g
+rfree_l4 vb_cmpc_l 0 1g
 rrfl_p rfl_p 0 50
 rrfl_n rfl_n 0 50
 rifl_p ifl_p 0 10k

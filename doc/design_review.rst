@@ -251,18 +251,31 @@ that covers it. No limit was eased.
        guard could not trip. The LO path was fitted at the nominal LO only, and the sweep ran to
        575 mV at the quad bases, where the followers would cut off. The records named no run.
      - serious
-     - {{V6 fix}}
+     - The quad is two switching pairs, tanh of the LO over a fitted switching
+       voltage, each with an emitter node and capacitance that give the switches their own IM3,
+       and the transconductor a degenerated pair. k3 is fitted at -28 and -22 dBm a tone and its
+       misfit printed at -25 dBm (0.74, 0.91 and 0.73% at tt, ss_cold and ff_hot); the LO path is
+       fitted over three LO powers, and the LO sweep stops before a follower falls under a tenth
+       of its sink. Against the transistors at an LO 3 dB low and -19 dBm tones, which the fit
+       never used, the model reads +0.04, +0.01 and +0.05 dB of gain and -0.27, -0.43 and
+       -0.15 dB of IIP3. Every record names its commit and UTC date (``make model`` of 60f411c
+       and 07db924, 2026-12-25).
      - ``make model`` and its records (Verilog-A model).
    * - V7
      - The crossing and quad sweep records were typed from the documents' tables by a
        transcription script, and the README's schematic gains stood in no record.
      - serious
-     - {{V7 fix}}
-     - {{V7 run}}
+     - ``make crossings``, ``make sweep-quad`` and ``make schematic-gain`` write their
+       records under ``doc/records/`` with the commit and UTC date of the run, and the documents
+       read their tables from those records. The transcription script is gone.
+     - ``tests/test_records.py``, ``tests/test_crossings_table.py`` and
+       ``tests/test_quad_sweep.py``, and the records themselves.
    * - V8
      - The crossing table retyped the limits and judged each row itself.
      - serious
-     - {{V8 fix}}
+     - Each verdict, value and worst sample comes from signoff's own ``row NAME, met``
+       or ``missed`` line of that run, and the script keeps no limit. The bounds that it judged
+       itself (tail drain, quad Vbc, follower current) are rows of ``crossings/crossings.toml``.
      - ``tests/test_crossings_table.py`` and the crossing table.
    * - V9
      - Figures of the review table, the trim notes and the fault patches stood without the run
@@ -283,13 +296,25 @@ that covers it. No limit was eased.
      - ``noise`` was not run at the crossings, and at a slow, hot, low-supply crossing its
        operating point failed after 22 CPU minutes.
      - serious
-     - {{V11 fix}}
+     - ``noise`` is one of the crossing benches. The deck names each analysis, and its
+       post script fails with no figure when any analysis failed or the deck stopped early. The
+       held states converge by gmin stepping at all five crossings without nodesets, which had
+       made them fail at cold_bcs. The noise estimate read 12.96, 13.94, 12.20, 14.92 and
+       12.14 dB at ss_cold_3v6, ff_hot_3v0, cold_bcs, hot_wcs and cold_3v6_bcs (``make
+       crossings`` of 5f96e07, 2026-12-25, every block extracted).
      - ``make crossings`` with ``noise``.
    * - V12
      - The worst of 20 supply-rejection samples was -38.7 dB in CI, 5 dB above the first cut,
        and its path was not known.
      - moderate
-     - {{V12 fix}}
+     - ``psrr`` feeds each block from its own vcc source and, at the worst frequency,
+       prints the gain of the ripple on each block's supply alone. The worst samples take the LO
+       buffer's path, then the bias block's. The LO buffer's returns, whose mismatch turned
+       supply ripple into a differential LO, are drawn 2 um wide along its output caps, which took
+       4 to 5 dB off that path. vb_rf's 3 pF moved from vcc to vss read 1.2 dB better on the
+       schematic (-43.6 against -42.5 dB, tt, 20 samples) and was not kept, because that cap lets
+       the supply ramp charge the coupling caps at power-up. {{V12 figures}} The aim of -45 dB is
+       not reached and stands on the pending list.
      - ``psrr`` prints ``path_core_db``, ``path_bias_db``, ``path_lo_buffer_db``,
        ``path_trim_dac_db`` and ``path_comparator_db`` and the worst frequency.
    * - V13

@@ -155,8 +155,9 @@ standard cells with the level shifter to its right. ``in_p`` and ``in_n`` are on
 left edge. The ``vcc`` rail crosses the block on Metal4, and ``vss`` is labelled at both bottom
 corners.
 
-- **Preamplifier array.** 16 columns of eight Nx=1 instances between two dummy columns on
-  ``vss``. The columns alternate ABBA between the ``in_p`` side and the ``in_n`` side, so both
+- **Preamplifier array.** 16 columns of eight Nx=1 instances between two dummy columns, which
+  keep the columns' wiring and ties on ``vss`` but hold no transistor (note *Comparator: noise
+  bench without an operating point once extracted*). The columns alternate ABBA between the ``in_p`` side and the ``in_n`` side, so both
   centroids sit on the array centre in x and y. The right half is the mirror image of the left,
   buses included.
 - **Fold.** The two pmos are mirrored about the axis, each in its own well on its collector, with

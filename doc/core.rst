@@ -71,8 +71,8 @@ its run (schematic, tt, 3.3 V, 27 C, R_E at 135 ohm and the loads at 1.35 kohm).
    :file: records/quad_sweep.csv
    :header-rows: 1
 
-A ratio of one needs eight instances, and eight and nine draw more than the 10 mA that the
-specification allows at 3.3 V and 27 C, so only four to seven are open. Over that range the noise
+A ratio of one needs eight instances. Nine draw more than the 10 mA that the specification
+allows at 3.3 V and 27 C, and eight leave 0.2 mA, so four to seven are open. Over that range the noise
 estimate has no minimum. It holds the capacitance terms at their low-frequency values below a
 ratio of one (Hull, section 7.2), so it follows the conversion gain, which falls by 0.1 to 0.19 dB
 an instance as the larger Cje loads the quad emitters and pulls V_LO down. The IIP3 rises by up to

@@ -313,9 +313,8 @@ mismatch the figure is the worst sample.
      -
      - met
 
-The model reads about 0.5 dB above the transistors at every corner, because its quad switches
-quasi-statically and leaves out the RF current at the quad emitters during each switching
-instant (Design notes, section Verilog-A model). The flow's DRC runs the kit's deck without its
+The model's quad is two exponential switching pairs with a capacitance at their emitters, so its
+gain and IIP3 follow LO power (Behavioural model). The flow's DRC runs the kit's deck without its
 chip-level density rules, which a block this small cannot meet without fill (Calibration
 logic, section Digital flow). The tie-distance and wide-metal rows read the drawn GDS, which is the
 same at every corner.
@@ -462,8 +461,9 @@ transistor, and eight or more draw more than the 10 mA that the specification al
 
 The model's IF spectrum with two tones at 2.450 and 2.451 GHz, -25 dBm each (IM3 at 9 and
 12 MHz), and its gain, IIP3 and noise estimate against LO power, from the model fitted at tt by
-``make model``. The model's IIP3 does not change with LO power, because its quad is linear in
-the RF current, and the noise column uses the LPTV estimate's inputs at each LO power:
+``make model``. The gain and IIP3 follow LO power through the switching pairs, the sweep stops
+before a follower falls under a tenth of its sink current, and the noise column uses the LPTV
+estimate's inputs at each LO power:
 
 .. image:: plots/model.png
 
@@ -484,9 +484,9 @@ run as follows.
      - Records the ``spec/values.csv`` of every configuration of a finished ``signoff run`` (under
        ``build/signoff``, or ``SIGNOFF_OUT``) as ``doc/records/signoff_CONFIG.csv``, with the limits
        of its spec rows
-   * - ``make records``
-     - Transcribes the quad sweep table of the design notes and the crossing table of the
-       crossings note
+   * - ``make crossings``, ``make sweep-quad``, ``make schematic-gain``
+     - Run the crossings, the quad sweep and the schematic's conversion gain, and write their
+       records under ``doc/records`` with the commit and date of the run
    * - ``make datasheet-plots``
      - Draws the plots under ``doc/plots`` from the records, and fails on a missing or garbled
        record, the model's included

@@ -27,8 +27,8 @@ run that covers it. No limit was eased.
      - The IIP3 budget left out the quad's own IM3 and the rsil crossing (0.68 times nominal
        at bcs and -40 C), where the pair alone gave -7.5 dBm.
      - serious
-     - Both terms budgeted, R_E of 150 ohm (135 ohm since the stretch gain change of the design
-       notes, with -5.89 dBm at cold_bcs on the schematic), a large IF drop kept safe by
+     - Both terms budgeted, R_E of 150 ohm (135 ohm since the stretch gain change, Mixer core,
+       section Gain and linearity, which gives -5.89 dBm at cold_bcs on the schematic with its run), a large IF drop kept safe by
        replica biasing. A 200 ohm shunt termination is the reserve.
      - ``two_tone`` at every corner. The rsil crossings are runs outside CI.
    * - R3
@@ -50,8 +50,7 @@ run that covers it. No limit was eased.
      - serious
      - The whole bench is cut to 0.895 us: the logic decides one bit a clock cycle, and the
        follower sinks' bias settles in about 0.3 us. The transient decks ran on KLU until it
-       lost operating points at the crossings (design notes, Shorter benches and the KLU
-       solver), and the conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
+       lost operating points at the crossings (Mixer, section Benches), and the conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
        The trim search runs the LO only in its two offset transients. The CPU time of each
        bench is recorded in the README.
      - CPU time in the README's results.
@@ -167,7 +166,8 @@ table gives its fix and the run that covers it.
      - ``make sweep-quad`` ran on the schematic before the drawing settled, with the follower
        sinks scaled at each point. Six instances were kept, because seven and more cost gain and
        eight and nine break the 10 mA supply limit.
-     - The recorded quad sweep in the design notes (``make sweep-quad``, schematic, tt).
+     - The recorded quad sweep (``make sweep-quad``, schematic, tt; Mixer core, section Quad
+       size).
    * - T1
      - The supply current settles about 0.5 us after the ramp at tt, so the offset before trim
        was read on a bias still moving, and a calibration enabled at the end of the ramp ended
@@ -177,8 +177,7 @@ table gives its fix and the run that covers it.
        ``whole`` enables at the end of the ramp, prints the power-up settling time, and reads the
        offset before trim after a second reset on the settled circuit. An early and a late
        enable end at the same code (+0.47 mV at tt, +0.44 mV at ss_cold, extracted core).
-     - ``whole`` at every corner, and the late-enable runs in the design notes (Power-up
-       settling and an early calibration).
+     - ``whole`` at every corner, and the late-enable runs (Mixer, section Power-up).
    * - T2
      - ``noise`` left out the trim DAC's current sources and the comparator preamplifier, which
        hang on the IF nodes.

@@ -251,10 +251,10 @@ and 2.455 GHz at -19 dBm each, read over 50 to 250 ns as in the two-tone bench. 
 of the 10 MHz tone, and the IIP3 the worse of IM3 at 5 and 20 MHz. The transistor run is the
 extracted netlist of the same fit run. The figures are recorded in
 ``model/records/held_back_CORNER.csv``. The ss_cold and ff_hot rows come from the ``make model``
-run above. The tt rows come from a second run of its last step on the same fit folders
-(``build/venv/bin/python scripts/model_records.py --jobs 1 --corner tt build/model/fit_tt
-build/model/noise_tt --work build/model/records --records model/records`` on 07db924), because the
-``noise`` bench at tt ran past signoff's 30 minutes in the first and left tt without records.
+run above. The tt rows come from ``make model MODEL_CORNERS=tt`` on 8b4c3c8 with the
+comparator's dummy columns emptied and the noise bench's nodesets and bias holds in the tree (the
+records name it ``8b4c3c8-dirty``; the changes landed as cfd6124 and 09cdb99), because the
+``noise`` bench at tt had found no operating point in the first run and left tt without records.
 
 .. list-table::
    :header-rows: 1

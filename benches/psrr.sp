@@ -47,6 +47,13 @@ xdac if_p if_n trim0 trim1 trim2 trim3 trim4 trim5 mute vb_dac vb_dacc vdd_logic
 xcmp if_p if_n cmp_clk cmp_en cmp vb_cmp vb_cmpc vcc_cmp vdd_logic 0 comparator
 cout cmp 0 5f
 
+* seed the comparator's preamplifier nodes as en low leaves them
+* The pair sits at zero current there, and the extracted npn13G2 self-heats, so from scratch the
+* operating point can fail. The emitters sit a threshold under vcc on their hold and the
+* collectors at vcc.
+.nodeset v(xcmp.emit)={vdd-0.67}
+.nodeset v(xcmp.col_p)={vdd} v(xcmp.col_n)={vdd}
+
 .control
 * ripple on every vcc pin at once
 ac dec 20 1meg 20meg

@@ -34,6 +34,13 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
+* seed the comparator's preamplifier nodes as en low leaves them
+* The pair sits at zero current there, and the extracted npn13G2 self-heats, so from scratch the
+* operating point can fail. The emitters sit a threshold under vcc on their hold and the
+* collectors at vcc. The flat extraction names them after the comparator's instance.
+.nodeset v(xdut.xcmp_emit)={vdd-0.67}
+.nodeset v(xdut.xcmp_col_p)={vdd} v(xdut.xcmp_col_n)={vdd}
+
 .control
 * ripple on vcc
 ac dec 20 1meg 20meg

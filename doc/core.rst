@@ -168,8 +168,10 @@ The noise estimate weights the noise injected ahead of the switching pairs (the 
 transconductor's) by f3, the LO-period mean of tanh^2 of the pair's switching (Hull, section 7.3,
 equation 7b, and chapter 9, equation 2), which is 0.854 at tt. The noise bench reads that share on
 a copy of the core with its IF nodes held, so the loads', DAC's and comparator's share keeps a
-weight of one. At tt the extracted core reads 13.55 dB (``signoff sim signoff/orpine_mixer.toml
-noise --corner tt``, 2026-12-25), against 14.01 dB with a weight of one.
+weight of one. With the core alone extracted it read 13.55 dB at tt (``signoff sim
+signoff/orpine_mixer.toml noise --corner tt``, 2026-12-25), against 14.01 dB with a weight of
+one. With every block extracted it reads 13.61, 13.01 and 13.86 dB at tt, ss_cold and ff_hot
+(the same command at each corner with the deck of 09cdb99, 2026-12-25).
 
 The trim DAC at mid-scale (code 32, mute low) and the idle comparator load the IF nodes in the
 noise bench, as in the product. At 2.45 GHz the capacitance at the DAC cascode sources lets the
@@ -213,7 +215,7 @@ BENCH --schematic`` and ``signoff sim crossings/crossings.toml two_tone --corner
 The scaled design takes 0.77 dB off the noise figure, but its IIP3 at the cold bcs crossing falls
 under the -6 dBm working target, as the first attempt's did, and its larger IF drop with the user
 load narrows the tail drain at the hot wcs crossing. It was not kept. The kept design meets the
-14 dB stretch row with the f3 weighting.
+14 dB stretch row at the three corners with the f3 weighting, by 0.14 dB at ff_hot.
 
 Drawing
 -------

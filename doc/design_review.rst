@@ -335,7 +335,11 @@ that covers it. No limit was eased.
        has the comparator off after calibration.
      - moderate
      - Tail and fold follow ``en`` through a level shifter; the emitters are held and the fold
-       drains switched, so that the pair's Vce stays low at either edge. {{V15 figures}}
+       drains switched, so that the pair's Vce stays low at either edge. With the
+       comparator off after calibration the supply current reads 7.94 mA at tt against 8.36 mA
+       before, and turning it off moves the offset after trim by at most 0.29 mV over the
+       trim search's 36 samples (``comparator_off_shift_mv``, CI run on a clean clone of 09cdb99,
+       2026-12-25).
      - ``whole`` (supply current) and ``trim_search`` (``comparator_off_shift_mv``).
    * - V16
      - The noise estimate weighted the noise injected ahead of the switches by one, where Hull's
@@ -344,7 +348,10 @@ that covers it. No limit was eased.
      - The injected share (source and transconductor, read on a copy of the core with its IF
        held) is weighted by f3; the loads', DAC's and comparator's share keeps a weight of one.
        f3 has known-answer tests (one for a hard switch, falling as the drive falls).
-       {{V16 figures}}
+       With every
+       block extracted the estimate reads 13.61, 13.01 and 13.86 dB at tt, ss_cold and ff_hot, so
+       the stretch row is met (``signoff sim signoff/orpine_mixer.toml noise`` at each corner on
+       09cdb99's deck, 2026-12-25).
      - ``noise`` and ``tests/test_lptv_noise.py``.
    * - W6
      - Drawing the LO buffer renames the followers' nets, so the conversion bench's device

@@ -66,8 +66,11 @@ The routes that matching depends on are mirror images about the axis:
 
 The top is 341.0 um x 650.1 um. DRC and LVS of ``signoff/mixer_analog.toml`` compare it with
 ``mixer_analog`` and every block under it, and the whole top is extracted flat for its rows. The
-run of that configuration with ``signoff run signoff/mixer_analog.toml`` at 761ac1d
-(2026-12-25, extracted analog top) read:
+table comes from ``signoff run signoff/mixer_analog.toml`` in ``.ci/run`` on a clean clone of
+09cdb99 (2026-12-25, extracted analog top). In that run one supply-rejection sample (ff_hot,
+sample 5) found no operating point within the time limit. The bench now seeds the comparator's
+preamplifier nodes, and that sample read -52.2 dB (``signoff sim signoff/mixer_analog.toml psrr
+--corner ff_hot --samples 5`` on 1c79078); the other 59 samples are those of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -78,21 +81,21 @@ run of that configuration with ``signoff run signoff/mixer_analog.toml`` at 761a
      - ss_cold
      - ff_hot
    * - Conversion gain (at least 8 dB)
-     - {{top gain tt}}
-     - {{top gain ss}}
-     - {{top gain ff}}
+     - 10.62
+     - 11.17
+     - 10.20
    * - IF with the mute on (at most 0.87 mV)
-     - {{top mute tt}}
-     - {{top mute ss}}
-     - {{top mute ff}}
+     - 0.250
+     - 0.279
+     - 0.254
    * - Supply rejection, worst of 20 samples (at most -30 dB)
-     - {{top psrr tt}}
-     - {{top psrr ss}}
-     - {{top psrr ff}}
+     - -41.1 (sample 17)
+     - -40.6 (sample 17)
+     - -41.3 (sample 17)
    * - LO at the IF pins (printed, uV)
-     - {{top lo tt}}
-     - {{top lo ss}}
-     - {{top lo ff}}
+     - 6.58
+     - 6.77
+     - 6.35
 
 Supply current
 --------------

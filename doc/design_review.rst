@@ -312,7 +312,8 @@ that covers it. No limit was eased.
        supply ripple into a differential LO, are drawn 2 um wide along its output caps, which took
        4 to 5 dB off that path. vb_rf's 3 pF moved from vcc to vss read 1.2 dB better on the
        schematic (-43.6 against -42.5 dB, tt, 20 samples) and was not kept, because that cap lets
-       the supply ramp charge the coupling caps at power-up. {{V12 figures}} The aim of -45 dB is
+       the supply ramp charge the coupling caps at power-up. In the CI run of 09cdb99 the analog top's worst samples read -41.1, -40.6
+       and -41.3 dB at tt, ss_cold and ff_hot. The aim of -45 dB is
        not reached and stands on the pending list.
      - ``psrr`` prints ``path_core_db``, ``path_bias_db``, ``path_lo_buffer_db``,
        ``path_trim_dac_db`` and ``path_comparator_db`` and the worst frequency.
@@ -328,7 +329,10 @@ that covers it. No limit was eased.
      - The bias ladder and its replicas have nodesets, the bench marks each analysis and stops at
        the first that fails, and no value of a failed analysis is kept. ``make corners`` runs
        ``trim_search`` and ``psrr`` on seed 9137 as well as on the sign-off's seeds.
-       {{V14 figures}}
+       On seed 9137 tt and ss_cold passed (1.42 and 1.01 mV after trim, a2633c9), and
+       an ff_hot sample stalled at a trip-point step on the comparator's shorted dummy
+       transistors, which are now removed; a full second-seed run of the final netlist is still
+       to be made.
      - ``trim_search`` at every corner on both seeds (``make corners``).
    * - V15
      - The comparator's tail and fold drew 0.4 mA whatever ``en`` was, though the supply budget

@@ -129,9 +129,9 @@ Two benches judge the trim:
   average at 25 ns and takes 10 LO periods. It prints the comparator offset, the DAC step, the DNL
   at the major carry and the offsets before and after trim.
 
-The figures below are from the CI run of 2026-12-25 on a clean clone of e5bc771 (record
-``doc/records/signoff_orpine_mixer.csv``), with the core extracted and the other blocks
-schematic. The mismatch rows give the worst of 12 samples.
+The figures below are from the CI run of 2026-12-25 on a clean clone of 09cdb99 (``.ci/run``,
+read from the run logs), with every block extracted. Sample 12 at ss_cold gave no value in that run. The mismatch rows give the worst of 12 samples, on the sign-off's
+seeds.
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +143,14 @@ schematic. The mismatch rows give the worst of 12 samples.
      - ff_hot
    * - Offset before trim, ``whole`` (mV)
      - printed
-     - 1.50
-     - 1.41
-     - 1.49
+     - 0.70
+     - 0.87
+     - 0.46
    * - Offset after trim, ``whole`` (mV)
      - at most 6
-     - 0.51
-     - 0.47
-     - 0.50
+     - 0.70
+     - 1.00
+     - 0.46
    * - Calibration time, ``whole`` (us)
      - at most 1.5
      - 0.562
@@ -158,14 +158,21 @@ schematic. The mismatch rows give the worst of 12 samples.
      - 0.562
    * - Offset before trim, ``trim_search``, worst sample (mV)
      - printed
-     - 5.97
-     - 10.17
-     - 4.45
+     - 4.92
+     - 12.69
+     - 3.66
    * - Offset after trim, ``trim_search``, worst sample (mV)
      - at most 6
-     - 1.76
-     - 1.30
-     - 1.51
+     - 1.41
+     - 1.64 (11 samples)
+     - 1.34
+
+``make corners`` runs ``trim_search`` and ``psrr`` again on seed 9137, so that the sign-off does
+not hang on one draw. On seed 9137, before the comparator's dummy transistors were removed
+(a2633c9, 2026-12-25), the worst sample after trim read 1.42 mV at tt and 1.01 mV at ss_cold, and
+ff_hot sample 3 found no operating point in a trip-point step; with the dummies removed (cfd6124)
+ff_hot samples 1 to 3 read at most 0.52 mV. The supply rejection's worst sample on seed 9137 read
+-37.7 dB (ss_cold, a2633c9). A full second-seed run on the final netlist has not been made.
 
 Power-up
 --------

@@ -33,6 +33,9 @@ def collect(root):
         # skip the layout checks and extraction, which are not simulation runs
         if len(parts) < 2 or parts[1] not in ("spec", "faults"):
             continue
+        if parts[1] == "faults" and len(parts) == 3:
+            groups[(parts[0], f"fault {parts[2]}")].append(folder)
+            continue
         if len(parts) < 4:
             raise TimesError(f"{folder} is not CONFIG/.../BENCH/RUN")
         config, bench = parts[0], parts[-2]

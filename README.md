@@ -34,91 +34,87 @@ assembles the drawn blocks into the analog top, which its own configuration extr
 
 ## Results
 
-Figures from the CI run of `.ci/run` on a clean clone of e5bc771 (`signoff run` of
-`signoff/orpine_mixer.toml` and `signoff/core.toml`, 2026-12-25, 1695 s), recorded in
-`doc/records/`. Every bench simulates the core extracted from its drawing, with the LO buffer,
-bias, trim DAC and comparator as schematics. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs,
-3.6 V, 85 C; the Vce row runs each corner at 3.6 V. Under mismatch the figure is the worst sample.
-The model rows come from the Verilog-A model fitted in the same run at each corner.
+Figures from `.ci/run` on a clean clone of 09cdb99 (2026-12-25), read from each run's log. Every
+block is simulated extracted from its drawing. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff,
+bcs, 3.6 V, 85 C. Under mismatch the figure is the worst sample. That run was stopped after 100
+minutes, before the models configuration's faults had run: one supply-rejection sample of the
+models configuration and one of the analog top (ff_hot, sample 1 and sample 5) found no operating
+point, and one trim-search sample (ss_cold, sample 12) gave no value. The supply-rejection
+benches now seed the comparator's preamplifier nodes (1c79078), and with that the two samples
+read -42.0 dB (models, ff_hot samples 1 to 6) and -52.2 dB (top). The figures of the final
+sign-off come from the CI run of the latest commit.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Conversion gain (`conversion`), extracted core | at least 8 dB | 10.57 | 11.12 | 10.16 | met |
-| Conversion gain of the drawn core alone (`core_gain`, `signoff/core.toml`) | at least 8 dB | 10.57 | 11.12 | 10.16 | met |
-| Conversion gain, stretch | at least 10 dB | 10.57 | 11.12 | 10.16 | met (stretch) |
-| IIP3 (`two_tone`) | at least -8 dBm | -1.78 | -3.12 | -1.41 | met |
-| Whole circuit gain after calibration (`whole`) | at least 8 dB | 10.61 | 11.17 | 10.18 | met |
-| Offset before trim, whole circuit | printed | 1.50 mV | 1.41 mV | 1.49 mV | printed |
-| Offset after calibration, whole circuit, -30 dBm carrier present | at most 6 mV | 0.51 | 0.47 | 0.50 | met |
-| Offset before trim, 12 samples a corner (`trim_search`) | printed | up to 5.97 mV | up to 10.17 mV | up to 4.45 mV | printed |
-| Offset after trim, 12 samples a corner | at most 6 mV | 1.76 | 1.30 | 1.51 | met |
-| IF left by the carrier with the mute on (`mute`, own row) | at most 0.87 mV | 0.25 | 0.29 | 0.26 | met |
-| Calibration time, enable at the end of the supply ramp | at most 1.5 us | 0.562 | 0.563 | 0.562 | met |
-| Supply rejection, 20 samples a corner (`psrr`) | at most -30 dB | -39.2 | -38.7 | -39.4 | met |
-| Highest npn Vce at 3.6 V (`whole`) | at most 1.5 V | 1.05 | 1.37 | 0.88 | met |
-| Supply current at 3.3 V, 27 C | at most 10 mA | 8.36 | | | met |
-| SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 14.01 | 13.31 | 14.34 | missed at tt and ff_hot (stretch) |
-| LO buffer overshoot (`lo_step`) | at most 20 % | 5.21 | 5.23 | 5.79 | met |
-| Model gain (`model`, own row), model | at least 8 dB | 11.09 | 11.61 | 10.67 | met |
-| Model gain less transistor gain, magnitude (`model`), model and extracted core | at most 1 dB | 0.53 | 0.50 | 0.51 | met |
-| Logic bench failures, reset unknowns (`logic`, Icarus) | 0 | 0, 0 | | | met |
-| Setup and hold slack of the routed logic, routing and DRC violations (`flow`) | at least 0 ns, at least 0 ns, 0 | 4.26, 0.10, 0 | | | met |
-| Tie distance, N+ outside a well (own rule, LU.b) | at most 20 um | 12.0 | | | met |
-| Wide-metal space, least margin over the rule (own rule) | at least 0 um | 0.265 | | | met |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain, schematic (`make schematic-gain`, `doc/records/schematic_gain.csv`) | at least 8 dB | 10.98 | 11.39 | 10.67 |
+| Conversion gain, every block extracted (`conversion`) | at least 8 dB | 10.63 | 11.18 | 10.20 |
+| Conversion gain of the assembled top, extracted whole (`signoff/mixer_analog.toml`) | at least 8 dB | 10.62 | 11.17 | 10.20 |
+| IIP3 (`two_tone`) | at least -8 dBm | -2.50 | -3.39 | -2.25 |
+| Offset before and after calibration, whole circuit (`whole`) | after at most 6 mV | 0.70, 0.70 | 0.87, 1.00 | 0.46, 0.46 |
+| Offset after trim, 12 samples a corner (`trim_search`) | at most 6 mV | 1.41 | 1.64 (11 samples) | 1.34 |
+| Calibration time | at most 1.5 us | 0.562 | 0.563 | 0.562 |
+| Supply current at 3.3 V, 27 C, comparator off after calibration | at most 10 mA | 7.94 | | |
+| SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 13.61 | 13.01 | 13.86 |
+| IF with the mute on, analog top | at most 0.87 mV | 0.250 | 0.279 | 0.254 |
+| Supply rejection, analog top, 20 samples a corner | at most -30 dB | -41.1 | -40.6 | -41.3 |
+| LO at the IF pins, analog top (printed) | | 6.58 uV | 6.77 uV | 6.35 uV |
+| LO amplitude at the quad bases (`signoff/lo_buffer.toml`) | at least 200 mV | 232.5 | 232.9 | 232.1 |
+| Decision time for 1 mV (`signoff/comparator.toml`) | at most 25 ns | 0.72 | 1.12 | 0.55 |
+| Power-up settling of the bias outputs (`signoff/bias.toml`) | at most 0.4 us | 0.292 | 0.315 | 0.286 |
+| base_p against base_n, extracted capacitance (`signoff/core.toml`) | at most 1 % | 0.38 | | |
 
-Both configurations end SIGNOFF PASS, and the four planted faults are caught (`shunt_tie` in
-`signoff/core.toml`; `lo_coupling_cap`, `readback_from_trial` and `emitter_width` in the models
-configuration). `signoff/pending` holds only the stretch noise row.
-
-The drawn core passes the kit's DRC deck with no errors and matches its netlist in LVS. It is
-163.5 by 170.9 um (27947 um2). R_E is 135 ohm and the loads 1.35 kohm; the design notes (section
-Stretch gain) give the attempts that brought the worst gain over 10 dB. The schematic gains of the
-same netlists, without the drawing's wiring, are 10.72, 11.16 and 10.38 dB at tt, ss_cold and
-ff_hot (`make crossings CROSSING_VIEW=schematic`, 2026-12-25), so extraction takes 0.05 to
-0.23 dB. The crossings of `doc/crossings.rst` add five corners outside CI, where the worst
-extracted gain is 10.01 dB and the worst IIP3 -5.22 dBm.
-
-The model reads about 0.5 dB above the transistors at every corner, because its quad switches
-quasi-statically. The flow's DRC runs the kit's deck without its chip-level density rules, which
-a block this small cannot meet without fill (design notes, section Calibration logic flow).
-
-The calibration decides one bit a clock cycle and ends 0.56 us after an enable at the end of the
-supply ramp. The whole bench also prints the power-up settling time, from the end of the supply
-ramp until the supply current stays within 1% of its final value: 0.31, 0.34 and 0.28 us at tt,
-ss_cold and ff_hot. It reads the supply
-current over the last IF period before a second reset and fails the run unless the current has
-settled there, and it reads the offset before trim after that reset.
-
-The offset rows under mismatch take 12 fixed-seed samples at each corner, and the supply
-rejection 20.
+The block configurations (core, LO buffer, bias, trim DAC, comparator) ended SIGNOFF PASS in that
+run, with their planted faults (`front_end_ties`, `ef_pad`) caught. `signoff/pending` lists what
+is still open. The crossings of `doc/crossings.rst` add five corners outside CI; their record
+holds 14 of its 35 runs so far.
 
 ## CPU time of each bench
 
-One ngspice thread a run, from the CI run above on 8 cores; seconds are wall time of one run,
-with every core loaded, which is its CPU time to within the load. Every deck runs on ngspice's
-default sparse solver (design notes, section Shorter benches and the KLU solver).
+One ngspice thread a run, as `scripts/bench_times.py` reads the run folders of the stopped CI run
+above: the seconds of a run are from the first file that it wrote to the last, with every core
+loaded, and runs still going when the run was stopped count up to that moment. The run folders
+add up to 1077 run minutes. With every block extracted, a transient takes two to three times as
+long as with the core alone extracted, so a whole CI run takes well over the 35 minutes that it
+was aimed at; the six `whole` runs and the trim search's 36 samples are the longest chains.
 
-| Bench | Runs in `signoff run` | Seconds a run | What one run is |
-|---|---|---|---|
-| `conversion` | 3, and 3 more in `signoff/core.toml` | 153 to 186 | 150 ns transient, 10 ps steps, and the DC point |
-| `mute` | 3 | 69 to 93 | the conversion stimulus, 150 ns, with the mute held on |
-| `two_tone` | 3 | 376 to 428 | 250 ns transient with two RF tones, 5 ps steps |
-| `whole` | 6 (each corner at its supply and at 3.6 V) | 436 to 748 | 0.895 us transient: supply ramp, calibration by the logic through d_cosim from an enable at the end of the ramp, conversion until the supply current has settled, then a second reset for the offset before trim |
-| `trim_search` | 36 (12 samples a corner) | 68 to 110 | 11 short transients that bisect the comparator trip point, DC trials, two 29 ns LO transients |
-| `psrr` | 60 (20 samples a corner) | 1 to 4 | AC at the DC point |
-| `noise` | 3 | 38 to 72 | .noise at the two switched states of the quad, and at 10 MHz and 2.45 GHz on a held copy of the DAC and comparator |
-| `lo_step` | 3 | 18 to 24 | 10 ps differential LO step |
-| `model` | 3 | 110 to 127 | block decks for the fit (about 15 s), the model on the conversion stimulus (2 s), and the transistors on it (the rest) |
-| `logic` | 1 | 1 | Icarus: the logic bench and the reset test |
-| `flow` | 1 | 123 | the stock OpenROAD flow of `cal_sar`: synthesis, placement, clock tree, routing, timing at the slow and fast libraries, and the kit's DRC deck |
-| `layout_rules` | 3 | 36 to 38 | tie distance and wide-metal spaces on the drawn GDS |
-
-The CI run took 28 minutes of wall time (1695 s). The models configuration's spec check took
-1386 s and its three faults 225 s, and the core's configuration ran beside it. The run of
-2026-12-25 before the sparse solver came back (a9ee4f1, KLU in the transient benches) took
-1425 s, and its check of the `emitter_width` fault failed for want of an operating point (design
-notes, section Verilog-A model). The three `whole` runs at 3.6 V start only after the trim-search and supply-rejection
-samples, and they end the spec check.
+| Configuration | Bench | Runs | Seconds a run | Run minutes |
+|---|---|---|---|---|
+| `bias` | `bias_settling` | 3 | 5 to 8 | 0.3 |
+| `bias` | `layout_rules` | 3 | 1 to 2 | 0.1 |
+| `comparator` | `comparator_decision` | 3 | 64 to 69 | 3.3 |
+| `comparator` | `layout_rules` | 3 | 1 to 2 | 0.1 |
+| `core` | `conversion` | 3 | 268 to 372 | 15.6 |
+| `core` | `fault front_end_ties` | 1 | 6 | 0.1 |
+| `core` | `faults/front_end_ties/run/spec: layout_rules` | 3 | 1 to 1 | 0.1 |
+| `core` | `faults/front_end_ties/run: cells` | 1 | 1 | 0.0 |
+| `core` | `layout_rules` | 3 | 1 to 2 | 0.1 |
+| `core` | `pairs` | 3 | 0 to 0 | 0.0 |
+| `lo_buffer` | `fault ef_pad` | 1 | 5 | 0.1 |
+| `lo_buffer` | `faults/ef_pad/run: cells` | 1 | 0 | 0.0 |
+| `lo_buffer` | `layout_rules` | 3 | 1 to 1 | 0.0 |
+| `lo_buffer` | `lo_amplitude` | 3 | 62 to 100 | 3.9 |
+| `mixer_analog` | `conversion` | 3 | 737 to 915 | 42.5 |
+| `mixer_analog` | `layout_rules` | 3 | 7 to 8 | 0.4 |
+| `mixer_analog` | `mute` | 3 | 858 to 1002 | 46.2 |
+| `mixer_analog` | `psrr` | 60 | 7 to 1717 | 55.1 |
+| `orpine_mixer` | `conversion` | 3 | 563 to 844 | 35.7 |
+| `orpine_mixer` | `fault emitter_width` | 1 | 3 | 0.0 |
+| `orpine_mixer` | `fault lo_coupling_cap` | 1 | 0 | 0.0 |
+| `orpine_mixer` | `fault readback_from_trial` | 1 | 1 | 0.0 |
+| `orpine_mixer` | `faults/emitter_width/run: cells` | 3 | 0 to 1 | 0.0 |
+| `orpine_mixer` | `faults/readback_from_trial/run/spec: logic` | 1 | 0 | 0.0 |
+| `orpine_mixer` | `flow` | 1 | 150 | 2.5 |
+| `orpine_mixer` | `lo_step` | 3 | 52 to 65 | 2.9 |
+| `orpine_mixer` | `logic` | 1 | 1 | 0.0 |
+| `orpine_mixer` | `model` | 3 | 442 to 654 | 26.1 |
+| `orpine_mixer` | `mute` | 3 | 276 to 351 | 15.9 |
+| `orpine_mixer` | `noise` | 3 | 572 to 783 | 34.7 |
+| `orpine_mixer` | `psrr` | 60 | 10 to 1246 | 46.8 |
+| `orpine_mixer` | `trim_search` | 36 | 0 to 1061 | 231.4 |
+| `orpine_mixer` | `two_tone` | 3 | 1855 to 1928 | 94.8 |
+| `orpine_mixer` | `whole` | 6 | 2286 to 6268 | 417.4 |
+| `trim_dac` | `dac_settling` | 3 | 14 to 18 | 0.8 |
+| `trim_dac` | `layout_rules` | 3 | 1 to 1 | 0.1 |
 
 ## The two commands
 
@@ -149,7 +145,7 @@ Other targets, run outside CI:
 | `make extract` | DRC, LVS and extraction of the core, then its conversion bench at tt |
 | `make layout-plot` | redraws `doc/BLOCK_layout.png` for every block and `doc/mixer_layout.png` for the top |
 | `make record-signoff SIGNOFF_RUN="..."` | records the figures of a finished `signoff run` under `doc/records/` |
-| `make records` | records the quad sweep and crossing tables of the documents under `doc/records/` |
+| `make schematic-gain` | the conversion gain with every block schematic at each corner, recorded under `doc/records/` |
 | `make datasheet-plots` | draws the datasheet's plots under `doc/plots/` from the records alone |
 | `make logic-check`, `make logic-demo` | the logic bench and reset test in Icarus, and a short d_cosim run of the logic in ngspice |
 

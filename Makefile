@@ -76,15 +76,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The models configuration in one lane and the blocks' own, one after another, in a second
-# Each run spreads its corners and samples over the cores, so two lanes keep them all busy
-# without seven runs' simulations competing for memory at once.
+# The lanes share the cores without running more simulations than there are cores: the blocks'
+# lane takes two, and its configurations hold about a fifth of the simulation time.
+CORES := $(shell nproc)
+BLOCK_JOBS := 2
+MAIN_JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? n - $(BLOCK_JOBS) : 1 )))
+
 signoff: logic-cosim
 	mkdir -p build
 	@status=0; configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
 	blocks=$$(echo "$$configs" | grep -v '^$(CONFIG)$$'); \
-	$(SIGNOFF) run $(CONFIG) > build/signoff-$$(basename $(CONFIG) .toml).log 2>&1 & \
+	$(SIGNOFF) run $(CONFIG) -j $(MAIN_JOBS) > build/signoff-$$(basename $(CONFIG) .toml).log 2>&1 & \
 	( lane=0; for config in $$blocks; do \
-	    $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 || lane=1; \
+	    $(SIGNOFF) run $$config -j $(BLOCK_JOBS) > build/signoff-$$(basename $$config .toml).log 2>&1 || lane=1; \
 	  done; exit $$lane ) & \
 	for job in 1 2; do wait -n || status=1; done; \
 	for config in $$configs; do \

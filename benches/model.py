@@ -114,15 +114,7 @@ destroy all
 """
 
 TRANSCONDUCTOR_DECK = """model fit, transconductor and quad with the LO held
-.include {header}
-.include {netlist}
-
-* supplies and reference
-vcc vcc 0 {{vdd}}
-vdl vdd_logic 0 {{vdd_logic}}
-iref vcc iref 50u
-xbias iref vcc 0 vb_tail vb_rf vb_lo vb_ef vb_dac vb_dacc vb_cmp vb_cmpc bias
-
+""" + model_sim.BIASED_HEAD + """
 * quad bases held either side of vb_lo through the followers' output resistance
 vhold_p hold_p vb_lo dc {hold}
 vhold_n hold_n vb_lo dc {hold_n}

@@ -10,7 +10,8 @@ conversion gain of the assembled analog top, 2.45 GHz RF at -30 dBm to 10 MHz IF
 * mute off
 rmute 0 mute 50
 
-.options method=gear reltol=1e-4
+* KLU: the sparse solver spent half of each run factoring (note Benches: KLU lost operating points)
+.options klu method=gear reltol=1e-4
 .control
 * Probe only the top's pins and its own nets, which extraction of the whole top keeps.
 save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.lo_p) v(xdut.lo_n) i(vcc)

@@ -198,16 +198,21 @@ has settled by then.
 Benches
 -------
 
-Every bench runs on ngspice's default sparse solver (note *Benches: KLU lost operating points at
-the crossings*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
+The ``whole``, ``conversion``, ``mute``, ``two_tone`` and ``top_conversion`` decks run on
+ngspice's KLU solver, which factors the 5585 equations of the extracted blocks several times
+faster than the default sparse solver and gave the same figures. Every other bench runs on the
+sparse solver: KLU lost the trim search's operating points in 6 of 30 mismatch samples, and it
+breaks ``.noise`` (notes *CI: the sparse solver's factoring ran CI over its time limit* and
+*Benches: KLU lost operating points at the crossings*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
 and ``two_tone`` stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the
 conversion stimulus completes whole periods in 100 ns, and the IF settles with a time constant
 near 4 ns. The two-tone bench keeps a 5 ps step, because 10 ps moved the IIP3 by 0.07 dB.
 
 The ``whole`` bench runs 0.895 us with a maximum step of 20 ps. ngspice lowers its truncation
 tolerance to 1 in any deck with XSPICE devices, and the bench sets it back to 7 with ``xtrtol``.
-A longer step is the remaining lever on its run time, and it costs accuracy. At ss_cold the
-truncation error holds the step near 9 ps once the calibration starts. The bench writes the
+A longer step is the remaining lever on its run time, and it costs accuracy. Run by hand from
+the folders of the CI run of 09cdb99, the bench took 48656 steps at tt and 48731 at ss_cold and
+3.6 V, so the 20 ps limit sets the step nearly everywhere. The bench writes the
 simulated points and not an interpolated grid (note *Whole circuit: garbled waveforms with a step
 above the print step*).
 

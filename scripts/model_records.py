@@ -90,41 +90,33 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 cout cmp 0 5f
 """
 
-SWEEP_DECK = """model LO-power sweep, {what}
-.include {header}
-.include {wrapper}
-.include model_card.spice
-{stimulus}
+# Stimulus, mute held off, and the control lines that run the points and keep the pins
+# (format fields stimulus, points; a first control line goes in front of the save)
+SWEEP_TAIL = """{stimulus}
 rmute 0 mute 50
 
 .options method=gear reltol=1e-4
 .control
-pre_osdi {osdi}
-save v(if_p) v(if_n) v(rf_p) v(rf_n)
+{first}save v(if_p) v(if_n) v(rf_p) v(rf_n)
 set wr_singlescale
 set wr_vecnames
 {points}
 .endc
 .end
 """
+
+SWEEP_DECK = """model LO-power sweep, {what}
+.include {header}
+.include {wrapper}
+.include model_card.spice
+""" + SWEEP_TAIL.replace("{first}", "pre_osdi {osdi}\n")
 
 
 TRANSISTOR_DECK = """transistor held-back check, {what}
 .include {header}
 .include {netlist}
 .include {root}/circuit/mixer_analog.spice
-{stimulus}
-rmute 0 mute 50
-
-.options method=gear reltol=1e-4
-.control
-save v(if_p) v(if_n) v(rf_p) v(rf_n)
-set wr_singlescale
-set wr_vecnames
-{points}
-.endc
-.end
-"""
+""" + SWEEP_TAIL.replace("{first}", "")
 
 lo_emf = model_sim.lo_emf
 

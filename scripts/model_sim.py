@@ -34,8 +34,8 @@ LO_COLUMNS = ("time", "vpin", "ipin", "vbase", "vemitter", "ifollower_p", "ifoll
 # Lowest follower current at which an LO power still counts, a tenth of the 2.6 mA sink
 FOLLOWER_FLOOR = 0.26e-3
 
-LO_DECK = """model LO buffer into the core at {count} LO powers
-.include {header}
+# Head of a deck that feeds blocks from the supplies and the bias block (format fields header, netlist)
+BIASED_HEAD = """.include {header}
 .include {netlist}
 
 * supplies and reference
@@ -43,7 +43,10 @@ vcc vcc 0 {{vdd}}
 vdl vdd_logic 0 {{vdd_logic}}
 iref vcc iref 50u
 xbias iref vcc 0 vb_tail vb_rf vb_lo vb_ef vb_dac vb_dacc vb_cmp vb_cmpc bias
+"""
 
+LO_DECK = """model LO buffer into the core at {count} LO powers
+""" + BIASED_HEAD + """
 * LO from 100 ohm differential
 .param alo=0.15
 vlo_p lo_src_p 0 sin(0 {{alo}} {f_lo:g} 0 0 0)

@@ -9,4 +9,6 @@ too small" after gmin and source stepping, the two-tone deck on the extracted co
 failed the same way, and so did the model bench's held transconductor deck at ff_hot with the
 ``emitter_width`` fault.
 
-Every bench runs on the default sparse solver again.
+Every bench ran on the default sparse solver again, until CI ran over its time limit with every
+block extracted: five transient decks are back on KLU (note *CI: the sparse solver's factoring ran
+CI over its time limit*).

@@ -76,11 +76,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The models configuration in one lane and the blocks' own, one after another, in a second
-# The lanes share the cores without running more simulations than there are cores: the blocks'
-# lane takes two, and its configurations hold about a fifth of the simulation time.
+# The blocks' lane takes two cores and ends in under half an hour; the models configuration takes
+# them all, so that it has them once that lane has ended.
 CORES := $(shell nproc)
 BLOCK_JOBS := 2
-MAIN_JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? n - $(BLOCK_JOBS) : 1 )))
+MAIN_JOBS := $(CORES)
 
 signoff: logic-cosim
 	mkdir -p build

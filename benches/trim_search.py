@@ -281,9 +281,10 @@ def run_search(work, header, netlist, vdd_logic):
                                 decision_stop=f"{DECISION_TIME + 1e-9:g}"))
     write_spiceinit(work)
     print(f"running {deck}", file=sys.stderr)
-    # Line-buffer both streams into one, so each warning lands under the analysis that gave it
+    # Line-buffer both streams into one, so each warning lands under the analysis that gave it.
+    # The limit sits a minute under the bench's 60 minutes in the models configuration.
     result = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", deck.name], cwd=work,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=1800)
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=3540)
     (work / "trim_search.log").write_text(result.stdout)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}, see {work / 'trim_search.log'}")

@@ -50,7 +50,7 @@ run that covers it. No limit was eased.
      - serious
      - The whole bench is cut to 0.895 us: the logic decides one bit a clock cycle, and the
        follower sinks' bias settles in about 0.3 us. The transient decks ran on KLU until it
-       lost operating points at the crossings; with every block extracted, five of them are
+       lost operating points at the crossings; with every block extracted, four of them are
        back on KLU, whose factoring is several times faster (Mixer, section Benches). The
        conversion, mute and two-tone benches read one period of their lowest tone from 50 ns.
        The trim search runs the LO only in its two offset transients. The CPU time of each

@@ -198,10 +198,11 @@ has settled by then.
 Benches
 -------
 
-The ``whole``, ``conversion``, ``mute``, ``two_tone`` and ``top_conversion`` decks run on
+The ``whole``, ``mute``, ``two_tone`` and ``top_conversion`` decks run on
 ngspice's KLU solver, which factors the 5585 equations of the extracted blocks several times
 faster than the default sparse solver and gave the same figures. Every other bench runs on the
-sparse solver: KLU lost the trim search's operating points in 6 of 30 mismatch samples, and it
+sparse solver: KLU lost the trim search's operating points in 6 of 30 mismatch samples and the
+``lo_coupling_cap`` fault's in ``conversion``, and it
 breaks ``.noise`` (notes *CI: the sparse solver's factoring ran CI over its time limit* and
 *Benches: KLU lost operating points at the crossings*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
 and ``two_tone`` stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the

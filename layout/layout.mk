@@ -13,8 +13,11 @@ BLOCK_GDS := $(patsubst layout/%.py,build/layout/%.gds,$(BLOCK_SCRIPTS))
 
 layout: $(BLOCK_GDS)
 
+# Each drawing gets a temporary folder of its own: the kit's PCell library writes and removes a
+# fixed file name in it, and two drawings made at once removed each other's.
 build/layout/%.gds: layout/%.py layout/draw.py | $(VENV)/installed
-	$(KLAYOUT_PYTHON) $< $@
+	@tmp=$$(mktemp -d); echo "$(KLAYOUT_PYTHON) $< $@"; \
+	TMPDIR=$$tmp $(KLAYOUT_PYTHON) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 
 # DRC and LVS, the extracted netlist, then the extracted core's gain at tt
 extract: layout

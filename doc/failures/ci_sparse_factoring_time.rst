@@ -8,7 +8,9 @@ sparse solver spent 431 and 1070 s of them factoring. The two configurations tha
 side had 16 simulations on the 8 cores at once, and the whole bench's runs started last.
 
 Fix: the transient decks whose operating point KLU finds at every corner of the sign-off run on
-KLU again: ``whole``, ``conversion``, ``mute``, ``two_tone`` and ``top_conversion``. ``whole``
+KLU again: ``whole``, ``mute``, ``two_tone`` and ``top_conversion``. ``conversion`` went back to
+the sparse solver after the CI run of 2d2a8f3, in which KLU found no operating point for the
+``lo_coupling_cap`` fault's layout, so that the fault went uncaught. ``whole``
 starts with every supply at zero, so its operating point is trivial. On the same netlists KLU ran
 the whole bench at ss_cold and 3.6 V in 930 s, the conversion deck at tt in 166 s against 348 s,
 and the two-tone deck at tt in 446 s against 1101 s, and every figure agreed with the sparse
@@ -20,6 +22,6 @@ stepping), even with each analysis started from the last one's solution through 
 with a 1 Tohm shunt on every node; the sparse solver finds all of them. The noise bench stays on
 the sparse solver, whose ``.noise`` KLU breaks, and so do the supply-rejection and model benches.
 
-The crossings run the same five decks outside CI. KLU lost operating points there before (note
+The crossings run the same four decks outside CI. KLU lost operating points there before (note
 *Benches: KLU lost operating points at the crossings*), so a crossing run of these decks that fails
 on its operating point is a solver failure to be read as such, not a figure.

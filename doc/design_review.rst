@@ -333,8 +333,10 @@ that covers it. No limit was eased.
        ``trim_search`` and ``psrr`` on seed 9137 as well as on the sign-off's seeds.
        On seed 9137 tt and ss_cold passed (1.42 and 1.01 mV after trim, a2633c9), and
        an ff_hot sample stalled at a trip-point step on the comparator's shorted dummy
-       transistors, which are now removed; a full second-seed run of the final netlist is still
-       to be made.
+       transistors, which are now removed. On the final netlists seed 9137 passed ``psrr`` at
+       every corner (worst -37.70 dB, ss_cold) and ``trim_search`` at tt (worst 1.42 mV); the
+       trim search's second seed at ss_cold and ff_hot is still to be made (Mixer, section
+       Offset trim).
      - ``trim_search`` at every corner on both seeds (``make corners``).
    * - V15
      - The comparator's tail and fold drew 0.4 mA whatever ``en`` was, though the supply budget

@@ -34,15 +34,15 @@ assembles the drawn blocks into the analog top, which its own configuration extr
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of 09cdb99 (2026-12-25), read from each run's log. Every
-block is simulated extracted from its drawing. ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff,
-bcs, 3.6 V, 85 C. Under mismatch the figure is the worst sample. That run was stopped after 100
-minutes, before the models configuration's faults had run: one supply-rejection sample of the
-models configuration and one of the analog top (ff_hot, sample 1 and sample 5) found no operating
-point, and one trim-search sample (ss_cold, sample 12) gave no value. The supply-rejection
-benches now seed the comparator's preamplifier nodes (1c79078), and with that the two samples
-read -42.0 dB (models, ff_hot samples 1 to 6) and -52.2 dB (top). The figures of the final
-sign-off come from the CI run of the latest commit.
+Figures from `.ci/run` on clean clones of 2d2a8f3 and 63f2566 (2026-12-25), which ran the same
+netlists, read from each configuration's `spec/values.csv`; the trim search's figures are from the
+run of 63f2566. Every block is simulated extracted from its drawing. ss_cold is ss, wcs, 3.0 V,
+-40 C; ff_hot is ff, bcs, 3.6 V, 85 C. Under mismatch the figure is the worst sample. In both runs
+the five block configurations and the analog top's ended SIGNOFF PASS. In the models
+configuration the trim search's sample 12 at ss_cold gave no value (its row is on the pending
+list); in the run of 2d2a8f3 two planted faults also went uncaught, one on a temporary-file clash
+of two layout builds and one on KLU, both repaired in 63f2566. The run of 63f2566 had not ended
+when this was written.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -70,51 +70,54 @@ holds 14 of its 35 runs so far.
 
 ## CPU time of each bench
 
-One ngspice thread a run, as `scripts/bench_times.py` reads the run folders of the stopped CI run
-above: the seconds of a run are from the first file that it wrote to the last, with every core
-loaded, and runs still going when the run was stopped count up to that moment. The run folders
-add up to 1077 run minutes. With every block extracted, a transient takes two to three times as
-long as with the core alone extracted, so a whole CI run takes well over the 35 minutes that it
-was aimed at; the six `whole` runs and the trim search's 36 samples are the longest chains.
+One ngspice thread a run, as `scripts/bench_times.py` reads the run folders of the CI run of
+2d2a8f3 above: the seconds of a run are from the first file that it wrote to the last, with every
+core loaded. The 243 runs add up to 662.9 run minutes. `/usr/bin/time` read 1 h 22 min of wall time
+for the whole `.ci/run` and 469 CPU minutes (user and system, every process it waited for), on
+8 cores. That is well over the 35 minutes aimed at: the trim search's 36 samples, the six `whole`
+runs and the models configuration's faults, which run after its rows, are the longest chains. In
+that run the trim search's sample 12 at ss_cold was stopped at 30 minutes; in the run of 63f2566
+it ran 41 minutes.
 
 | Configuration | Bench | Runs | Seconds a run | Run minutes |
 |---|---|---|---|---|
-| `bias` | `bias_settling` | 3 | 5 to 8 | 0.3 |
-| `bias` | `layout_rules` | 3 | 1 to 2 | 0.1 |
-| `comparator` | `comparator_decision` | 3 | 64 to 69 | 3.3 |
-| `comparator` | `layout_rules` | 3 | 1 to 2 | 0.1 |
-| `core` | `conversion` | 3 | 268 to 372 | 15.6 |
+| `bias` | `bias_settling` | 3 | 5 to 17 | 0.5 |
+| `bias` | `layout_rules` | 3 | 1 to 1 | 0.1 |
+| `comparator` | `comparator_decision` | 3 | 35 to 59 | 2.5 |
+| `comparator` | `layout_rules` | 3 | 1 to 1 | 0.1 |
+| `core` | `conversion` | 3 | 129 to 139 | 6.6 |
 | `core` | `fault front_end_ties` | 1 | 6 | 0.1 |
-| `core` | `faults/front_end_ties/run/spec: layout_rules` | 3 | 1 to 1 | 0.1 |
+| `core` | `faults/front_end_ties/run/spec: layout_rules` | 3 | 1 to 1 | 0.0 |
 | `core` | `faults/front_end_ties/run: cells` | 1 | 1 | 0.0 |
-| `core` | `layout_rules` | 3 | 1 to 2 | 0.1 |
+| `core` | `layout_rules` | 3 | 1 to 1 | 0.0 |
 | `core` | `pairs` | 3 | 0 to 0 | 0.0 |
-| `lo_buffer` | `fault ef_pad` | 1 | 5 | 0.1 |
-| `lo_buffer` | `faults/ef_pad/run: cells` | 1 | 0 | 0.0 |
-| `lo_buffer` | `layout_rules` | 3 | 1 to 1 | 0.0 |
-| `lo_buffer` | `lo_amplitude` | 3 | 62 to 100 | 3.9 |
-| `mixer_analog` | `conversion` | 3 | 737 to 915 | 42.5 |
-| `mixer_analog` | `layout_rules` | 3 | 7 to 8 | 0.4 |
-| `mixer_analog` | `mute` | 3 | 858 to 1002 | 46.2 |
-| `mixer_analog` | `psrr` | 60 | 7 to 1717 | 55.1 |
-| `orpine_mixer` | `conversion` | 3 | 563 to 844 | 35.7 |
-| `orpine_mixer` | `fault emitter_width` | 1 | 3 | 0.0 |
-| `orpine_mixer` | `fault lo_coupling_cap` | 1 | 0 | 0.0 |
+| `lo_buffer` | `fault ef_pad` | 1 | 4 | 0.1 |
+| `lo_buffer` | `faults/ef_pad/run: cells` | 1 | 1 | 0.0 |
+| `lo_buffer` | `layout_rules` | 3 | 0 to 1 | 0.0 |
+| `lo_buffer` | `lo_amplitude` | 3 | 51 to 73 | 3.0 |
+| `mixer_analog` | `conversion` | 3 | 149 to 164 | 7.8 |
+| `mixer_analog` | `layout_rules` | 3 | 3 to 4 | 0.2 |
+| `mixer_analog` | `mute` | 3 | 153 to 178 | 8.2 |
+| `mixer_analog` | `psrr` | 60 | 5 to 69 | 11.4 |
+| `orpine_mixer` | `conversion` | 3 | 184 to 221 | 9.9 |
+| `orpine_mixer` | `fault emitter_width` | 1 | 0 | 0.0 |
+| `orpine_mixer` | `fault lo_coupling_cap` | 1 | 10 | 0.2 |
 | `orpine_mixer` | `fault readback_from_trial` | 1 | 1 | 0.0 |
-| `orpine_mixer` | `faults/emitter_width/run: cells` | 3 | 0 to 1 | 0.0 |
+| `orpine_mixer` | `faults/lo_coupling_cap/run/spec: conversion` | 3 | 2 to 2 | 0.1 |
+| `orpine_mixer` | `faults/lo_coupling_cap/run: cells` | 5 | 0 to 1 | 0.1 |
 | `orpine_mixer` | `faults/readback_from_trial/run/spec: logic` | 1 | 0 | 0.0 |
-| `orpine_mixer` | `flow` | 1 | 150 | 2.5 |
-| `orpine_mixer` | `lo_step` | 3 | 52 to 65 | 2.9 |
-| `orpine_mixer` | `logic` | 1 | 1 | 0.0 |
-| `orpine_mixer` | `model` | 3 | 442 to 654 | 26.1 |
-| `orpine_mixer` | `mute` | 3 | 276 to 351 | 15.9 |
-| `orpine_mixer` | `noise` | 3 | 572 to 783 | 34.7 |
-| `orpine_mixer` | `psrr` | 60 | 10 to 1246 | 46.8 |
-| `orpine_mixer` | `trim_search` | 36 | 0 to 1061 | 231.4 |
-| `orpine_mixer` | `two_tone` | 3 | 1855 to 1928 | 94.8 |
-| `orpine_mixer` | `whole` | 6 | 2286 to 6268 | 417.4 |
-| `trim_dac` | `dac_settling` | 3 | 14 to 18 | 0.8 |
-| `trim_dac` | `layout_rules` | 3 | 1 to 1 | 0.1 |
+| `orpine_mixer` | `flow` | 1 | 126 | 2.1 |
+| `orpine_mixer` | `lo_step` | 3 | 63 to 71 | 3.4 |
+| `orpine_mixer` | `logic` | 1 | 0 | 0.0 |
+| `orpine_mixer` | `model` | 3 | 447 to 582 | 24.8 |
+| `orpine_mixer` | `mute` | 3 | 132 to 187 | 8.3 |
+| `orpine_mixer` | `noise` | 3 | 641 to 881 | 39.1 |
+| `orpine_mixer` | `psrr` | 60 | 17 to 183 | 35.5 |
+| `orpine_mixer` | `trim_search` | 36 | 0 to 1014 | 200.8 |
+| `orpine_mixer` | `two_tone` | 3 | 524 to 561 | 26.8 |
+| `orpine_mixer` | `whole` | 6 | 1023 to 4429 | 270.2 |
+| `trim_dac` | `dac_settling` | 3 | 12 to 22 | 0.9 |
+| `trim_dac` | `layout_rules` | 3 | 0 to 1 | 0.0 |
 
 ## The two commands
 

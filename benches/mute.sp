@@ -6,7 +6,7 @@ mute depth, the conversion stimulus with the mute on
 vmute mute_src 0 {vdd_logic}
 rmute mute_src mute 50
 
-* KLU, which gave the same figures at every sign-off corner in well under the sparse solver's time
+* KLU, which gave the sparse solver's figures at every sign-off corner and factors several times faster
 * (note CI: the sparse solver's factoring ran CI over its time limit)
 .options klu method=gear reltol=1e-4
 .control

@@ -10,7 +10,7 @@ conversion gain of the assembled analog top, 2.45 GHz RF at -30 dBm to 10 MHz IF
 * mute off
 rmute 0 mute 50
 
-* KLU, which gave the same figures at every sign-off corner in well under the sparse solver's time
+* KLU, which gave the sparse solver's figures at every sign-off corner and factors several times faster
 * (note CI: the sparse solver's factoring ran CI over its time limit)
 .options klu method=gear reltol=1e-4
 .control

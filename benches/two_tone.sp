@@ -43,7 +43,7 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
-* KLU, which gave the same figures at every sign-off corner in well under the sparse solver's time
+* KLU, which gave the sparse solver's figures at every sign-off corner and factors several times faster
 * (note CI: the sparse solver's factoring ran CI over its time limit)
 .options klu method=gear reltol=1e-4
 .control

@@ -96,7 +96,9 @@ xdut rf_p rf_n lo_in_p lo_in_n if_p if_n iref mute cmp_en cmp_clk
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp vcc vdd_logic 0 mixer_analog
 cout cmp 0 5f
 
-.options method=gear reltol=1e-4
+* Straight to gmin stepping, where the plain Newton start fails at every operating point of
+* the extracted blocks (note Trim search: sample 12 at ss_cold gives no value)
+.options noopiter method=gear reltol=1e-4
 .control
 * differential impedance of the IF nodes at mid-scale
 ac {load_points}
@@ -135,7 +137,9 @@ xcore rf_p rf_n lo_p lo_n if_p if_n vb_rf vb_tail 0 vdd_logic vcc 0 core
 vif_p if_p 0 dc {{0.68*vdd}}
 vif_n if_n 0 dc {{0.68*vdd}}
 
-.options method=gear reltol=1e-4
+* Straight to gmin stepping, where the plain Newton start fails at every operating point of
+* the extracted blocks (note Trim search: sample 12 at ss_cold gives no value)
+.options noopiter method=gear reltol=1e-4
 .control
 * quad sweep: base voltage and transconductance at each hold
 {hold_points}
@@ -167,7 +171,10 @@ TRANSISTOR_DECK = """transistor conversion, 2.45 GHz RF at -30 dBm to 10 MHz IF
 .include {root}/benches/conversion_stimulus.spice
 rmute 0 mute 50
 
-.options method=gear reltol=1e-4
+* KLU, as in the conversion bench: on the emitter_width fault's netlist at ff_hot the sparse solver
+* ran each step about four times slower and past the bench's 30 minutes
+* (note Model bench: the emitter width fault ran past its time).
+.options klu method=gear reltol=1e-4
 .control
 save v(if_p) v(if_n) v(rf_p) v(rf_n) i(vcc)
 tran {step} {stop} 0 {step}

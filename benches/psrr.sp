@@ -54,6 +54,10 @@ cout cmp 0 5f
 .nodeset v(xcmp.emit)={vdd-0.67}
 .nodeset v(xcmp.col_p)={vdd} v(xcmp.col_n)={vdd}
 
+* Straight to gmin stepping, where the plain Newton start fails at every operating point of the
+* extracted blocks (note Trim search: sample 12 at ss_cold gives no value)
+.options noopiter
+
 .control
 * ripple on every vcc pin at once
 ac dec 20 1meg 20meg

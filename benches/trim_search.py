@@ -86,7 +86,10 @@ cout cmp 0 5f
 .nodeset v(xdut.vb_lo)={{0.62*vdd+0.08}} v(xdut.xbias.rep_mid)={{0.81*vdd+0.04}}
 .nodeset v(xdut.xbias.rep_e)={{0.62*vdd-0.62}} v(xdut.vb_rf)={{0.62*vdd-0.38}}
 
-.options method=gear reltol=1e-4
+* Straight to gmin stepping: the plain Newton start fails at every operating point of this deck,
+* and at ss_cold its NaN left the next gmin stepping unable to converge in one mismatch sample
+* (note Trim search: sample 12 at ss_cold gives no value).
+.options noopiter method=gear reltol=1e-4
 .control
 * Figures pass between analyses as control variables, because each analysis opens its own plot.
 * alterparam takes one parameter at a time. Counters live in the constant plot, so they are

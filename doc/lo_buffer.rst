@@ -239,4 +239,6 @@ net of the layout.
 
 The models configuration's ``lo_coupling_cap`` fault shrinks the output caps in this drawing as
 well as in the netlist, because the extracted drawing is what its conversion bench simulates
-(note *LO coupling cap fault missed with the LO buffer extracted*).
+(note *LO coupling cap fault missed with the LO buffer extracted*). The ef pad keeps 1 um clear
+of the return resistor's Metal5 head, so that a narrower cap is drawn without shorting its plates
+(note *LO buffer: the coupling cap fault's drawing shorted its caps*).

@@ -205,13 +205,20 @@ has settled by then.
 Benches
 -------
 
-The ``whole``, ``mute``, ``two_tone`` and ``top_conversion`` decks run on
-ngspice's KLU solver, which factors the 5585 equations of the extracted blocks several times
-faster than the default sparse solver and gave the same figures. Every other bench runs on the
-sparse solver: KLU lost the trim search's operating points in 6 of 30 mismatch samples and the
-``lo_coupling_cap`` fault's in ``conversion``, and it
-breaks ``.noise`` (notes *CI: the sparse solver's factoring ran CI over its time limit* and
-*Benches: KLU lost operating points at the crossings*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
+The ``conversion``, ``whole``, ``mute``, ``two_tone`` and ``top_conversion`` decks and the model
+bench's transistor conversion run on ngspice's KLU solver, which factors the 5585 equations of
+the extracted blocks several times faster than the default sparse solver and gave the same
+figures. Every other bench runs on the sparse solver: KLU lost the trim search's operating
+points in 6 of 30 mismatch samples, and it breaks ``.noise`` (notes *CI: the sparse solver's
+factoring ran CI over its time limit*, *Model bench: the emitter width fault ran past its time*
+and *Benches: KLU lost operating points at the crossings*).
+
+On the extracted blocks ngspice's plain Newton start fails at every operating point, each of
+which then falls back to gmin stepping. The trim search, the supply-rejection, noise and model
+benches, which compute many operating points, set ``noopiter`` and go to gmin stepping at once.
+That saved about 17 s an operating point at ss_cold, and it let the trim search's sample 12 at
+ss_cold converge, where the failed start had left a NaN behind (note *Trim search: sample 12 at
+ss_cold gives no value*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
 and ``two_tone`` stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the
 conversion stimulus completes whole periods in 100 ns, and the IF settles with a time constant
 near 4 ns. The two-tone bench keeps a 5 ps step, because 10 ps moved the IIP3 by 0.07 dB.

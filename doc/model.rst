@@ -430,6 +430,10 @@ stays met and the ``model_gain`` row must fail. On a copy of 932eadc with the pa
 ``make layout`` run, ``signoff sim signoff/orpine_mixer.toml model --corner tt`` (2026-12-25) read
 6.01 dB on the model and 6.02 dB on the transistors, so ``model_gain`` was missed. Its k3 misfit at
 -25 dBm was 1.2% and its emitter ripple misfit 2.5%, so the fit stands with the fault in place.
+At ff_hot the fault's transistor conversion ran past the bench's 30 minutes on the sparse solver
+in the CI run of 18f977b; on KLU, ``signoff sim signoff/orpine_mixer.toml model --corner ff_hot``
+on a patched copy (2026-12-26) took 274 s and read 5.73 dB on the model and 5.70 dB on the
+transistors (note *Model bench: the emitter width fault ran past its time*).
 
 Records
 -------

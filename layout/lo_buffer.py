@@ -192,10 +192,14 @@ for sign, side in ((-1, "p"), (1, "n")):
     side_stack(sign, pad_x, FB_Y - 0.4, pad_x + 2.0, FB_Y + 0.4, "m3", "m5")
 
     # Output cap: top plate down to the ef pad, bottom plate to the pin on the top edge
+    # The pad sits under the cap's left edge, but keeps 1 um clear of the return resistor's Metal5
+    # head: a cap narrower than about 7 um would otherwise short the pad's stack to the LO pin.
     side_place(output_cap, sign, OUTPUT_CAP_X, OUTPUT_CAP_Y)
-    ef_pad = (OUTPUT_CAP_X + 0.5, EF_Y - 1.3, OUTPUT_CAP_X + 3.5, EF_Y + 1.3)
+    ef_x = min(OUTPUT_CAP_X + 0.5, RETURN_X + RETURN_LENGTH + 0.28 - 0.45 - 1.0 - 3.0)
+    ef_pad = (ef_x, EF_Y - 1.3, ef_x + 3.0, EF_Y + 1.3)
     side_stack(sign, *ef_pad, "m3", "tm1")
     side_rect("tm1", sign, ef_pad[0], ef_pad[1], ef_pad[2], OUTPUT_CAP_Y + 2.0)
+    side_rect("tm1", sign, ef_pad[0], OUTPUT_CAP_Y, OUTPUT_CAP_X + 2.0, OUTPUT_CAP_Y + 2.0)
     side_rect("m3", sign, drain_x - 1.0, EF_Y - 0.5, ef_pad[0] + 0.1, EF_Y + 0.5)
     side_rect("m5", sign, LO_X - 1.0, OUTPUT_CAP_Y + OUTPUT_CAP_SIDE, LO_X + 1.0, TOP)
     d.label("m5", f"lo_{side}", mirror_x(LO_X, sign), TOP - 0.3)

@@ -8,9 +8,11 @@ sparse solver spent 431 and 1070 s of them factoring. The two configurations tha
 side had 16 simulations on the 8 cores at once, and the whole bench's runs started last.
 
 Fix: the transient decks whose operating point KLU finds at every corner of the sign-off run on
-KLU again: ``whole``, ``mute``, ``two_tone`` and ``top_conversion``. ``conversion`` went back to
-the sparse solver after the CI run of 2d2a8f3, in which KLU found no operating point for the
-``lo_coupling_cap`` fault's layout, so that the fault went uncaught. ``whole``
+KLU again: ``conversion``, ``whole``, ``mute``, ``two_tone`` and ``top_conversion``.
+``conversion`` went back to the sparse solver for one commit (63f2566), after KLU had found no
+operating point for the ``lo_coupling_cap`` fault's layout; the sparse solver found none either,
+and the cause was a short in that drawing (note *LO buffer: the coupling cap fault's drawing
+shorted its caps*). ``whole``
 starts with every supply at zero, so its operating point is trivial. On the same netlists KLU ran
 the whole bench at ss_cold and 3.6 V in 930 s, the conversion deck at tt in 166 s against 348 s,
 and the two-tone deck at tt in 446 s against 1101 s, and every figure agreed with the sparse

@@ -21,7 +21,10 @@ solver's to 0.0001 dB or mV.
 The trim search stays on the sparse solver. Under KLU, 6 of its first 30 samples lost an
 operating point ("singular matrix" at a PSP transistor's noise node, then a failed source
 stepping), even with each analysis started from the last one's solution through ``alter`` and
-with a 1 Tohm shunt on every node; the sparse solver finds all of them. The noise bench stays on
+with a 1 Tohm shunt on every node; the sparse solver finds all of them. With ``noopiter`` as well
+(the decks of 6d0f7d8, ss_cold, 2026-12-26) KLU lost the operating points of samples 1 and 3 in
+their first six (source stepping failed after a singular matrix at a PSP transistor's noise
+node), and the samples that it finished took as long as on the sparse solver. The noise bench stays on
 the sparse solver, whose ``.noise`` KLU breaks, and so do the supply-rejection and model benches.
 
 The crossings run the same four decks outside CI. KLU lost operating points there before (note

@@ -141,9 +141,9 @@ vcje_b cje_b 0 dc 0 ac 0
 vcje_e cje_e 0 dc 0
 xcje 0 cje_b cje_e 0 npn13G2 Nx=10
 
-* KLU breaks .noise. Straight to gmin stepping, where the plain Newton start fails at every
-* operating point of the extracted blocks (note Trim search: sample 12 at ss_cold gives no value).
-.options sparse noopiter
+* KLU breaks .noise. The plain Newton start stays: without it the operating point at tt failed
+* (note Noise: the operating point without the plain Newton start).
+.options sparse
 
 * simulation temperature as a voltage, for the post script
 btemp temp_node 0 v=temper

@@ -216,11 +216,12 @@ factoring ran CI over its time limit*, *Model bench: the emitter width fault ran
 and *Benches: KLU lost operating points at the crossings*).
 
 On the extracted blocks ngspice's plain Newton start fails at every operating point, each of
-which then falls back to gmin stepping. The trim search, the supply-rejection, noise and model
-benches, which compute many operating points, set ``noopiter`` and go to gmin stepping at once.
-That saved about 17 s an operating point at ss_cold, and it let the trim search's sample 12 at
-ss_cold converge, where the failed start had left a NaN behind (note *Trim search: sample 12 at
-ss_cold gives no value*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
+which then falls back to gmin stepping. The trim search, the supply-rejection and model benches,
+which compute many operating points, set ``noopiter`` and go to gmin stepping at once. That saved
+about 17 s an operating point at ss_cold, and it let the trim search's sample 12 at ss_cold
+converge, where the failed start had left a NaN behind (note *Trim search: sample 12 at ss_cold
+gives no value*). The noise bench keeps the plain start, without which its operating point at tt
+failed (note *Noise: the operating point without the plain Newton start*). The conversion and mute benches stop at 150 ns and read one IF period from 50 ns,
 and ``two_tone`` stops at 250 ns and reads one 5 MHz period from 50 ns. Every tone of the
 conversion stimulus completes whole periods in 100 ns, and the IF settles with a time constant
 near 4 ns. The two-tone bench keeps a 5 ps step, because 10 ps moved the IIP3 by 0.07 dB.

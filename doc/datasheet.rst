@@ -159,159 +159,18 @@ of each block (Crossings, section Results).
 Results
 -------
 
-The figures below come from the CI run of 2026-12-25 on a clean clone of commit e5bc771
-(``.ci/run``, which runs ``signoff run`` on the models configuration and on the drawn core's own
-configuration), recorded in ``doc/records/signoff_orpine_mixer.csv`` and
-``doc/records/signoff_core.csv``. Every bench of that run simulates the core extracted from its
-drawing, with the LO buffer, bias, trim DAC and comparator as schematics. signoff labels the
-models configuration's figures "on the schematic" although its core is extracted. The model rows
-come from the Verilog-A model fitted in the same run at each corner, and the flow rows from the
-stock OpenROAD flow of the calibration logic. The Vce row runs each corner at 3.6 V. Under
-mismatch the figure is the worst sample.
+The figures below come from the CI run of 2026-12-26 on a clean clone of 8b9884e (``.ci/run``,
+which runs ``signoff run`` on every configuration in ``signoff/``), recorded one configuration a
+file in ``doc/records/signoff_CONFIG.csv`` and written into this table by ``make
+datasheet-table``. Every block is simulated extracted from its drawing, and the analog top's
+configuration (``mixer_analog``) extracts the assembled top whole. The model rows come from the
+Verilog-A model fitted in the same run at each corner, and the flow rows from the stock OpenROAD
+flow of the calibration logic. The Vce row runs each corner at 3.6 V. Under mismatch, and for
+the Vce row, the figure is the worst one at its corner: the lowest under a lower limit, else the
+highest. A row of the configuration's own follows the specification's rows, and a stretch row
+gates nothing.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 10 10 10 22
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Status
-   * - Conversion gain (dB), extracted core
-     - at least 8
-     - 10.57
-     - 11.12
-     - 10.16
-     - met
-   * - Conversion gain of the drawn core's own configuration (dB), extracted core
-     - at least 8
-     - 10.57
-     - 11.12
-     - 10.16
-     - met
-   * - Conversion gain, stretch goal (dB), extracted core
-     - at least 10
-     - 10.57
-     - 11.12
-     - 10.16
-     - met (stretch)
-   * - IIP3 (dBm), extracted core
-     - at least -8
-     - -1.78
-     - -3.12
-     - -1.41
-     - met
-   * - Whole circuit gain after calibration (dB), extracted core
-     - at least 8
-     - 10.61
-     - 11.17
-     - 10.18
-     - met
-   * - Offset before trim, whole circuit (mV), extracted core
-     - printed
-     - 1.50
-     - 1.41
-     - 1.49
-     - printed
-   * - Offset after calibration, whole circuit, -30 dBm carrier present (mV), extracted core
-     - at most 6
-     - 0.51
-     - 0.47
-     - 0.50
-     - met
-   * - Offset before trim, 12 mismatch samples a corner (mV), extracted core
-     - printed
-     - up to 5.97
-     - up to 10.17
-     - up to 4.45
-     - printed
-   * - Offset after trim, 12 mismatch samples a corner (mV), extracted core
-     - at most 6
-     - 1.76
-     - 1.30
-     - 1.51
-     - met
-   * - Calibration time after an enable at the end of the supply ramp (us), extracted core
-     - at most 1.5
-     - 0.562
-     - 0.563
-     - 0.562
-     - met
-   * - Supply to IF gain, worst of 20 mismatch samples (dB), extracted core
-     - at most -30
-     - -39.2
-     - -38.7
-     - -39.4
-     - met
-   * - Highest npn Vce at 3.6 V, calibration included (V), extracted core
-     - at most 1.5
-     - 1.05
-     - 1.37
-     - 0.88
-     - met
-   * - Supply current at 3.3 V and 27 C (mA), extracted core
-     - at most 10
-     - 8.36
-     -
-     -
-     - met
-   * - SSB noise figure, LPTV estimate (dB), extracted core
-     - at most 14 (stretch)
-     - 14.01
-     - 13.31
-     - 14.34
-     - missed at tt and ff_hot (stretch)
-   * - LO buffer overshoot at the quad bases (%), extracted core
-     - at most 20
-     - 5.21
-     - 5.23
-     - 5.79
-     - met
-   * - IF left by a -30 dBm carrier with the mute on (mV), extracted core
-     - at most 0.87 (project's own row)
-     - 0.254
-     - 0.285
-     - 0.260
-     - met
-   * - Logic bench failures and unknown outputs after reset (Icarus)
-     - 0
-     - 0, 0
-     -
-     -
-     - met
-   * - Tie distance, N+ outside a well (um), drawn core
-     - at most 20
-     - 12.0
-     -
-     -
-     - met
-   * - Wide-metal space, least margin over the rule (um), drawn core
-     - at least 0
-     - 0.265
-     -
-     -
-     - met
-   * - Model conversion gain (dB), model fitted to the extracted core (project's own row)
-     - at least 8
-     - 11.09
-     - 11.61
-     - 10.67
-     - met
-   * - Model gain less the transistors' gain, magnitude (dB), model and extracted core
-     - at most 1
-     - 0.53
-     - 0.50
-     - 0.51
-     - met
-   * - Setup and hold slack of the routed logic (ns), routing and DRC violations, slow and fast
-       libraries with a 5% derate
-     - at least 0, at least 0, 0
-     - 4.26, 0.10, 0
-     -
-     -
-     - met
+.. include:: datasheet_results.rst
 
 The model's quad is two exponential switching pairs with a capacitance at their emitters, so its
 gain and IIP3 follow LO power (Behavioural model). The flow's DRC runs the kit's deck without its

@@ -100,11 +100,12 @@ preamplifier nodes, and that sample read -52.2 dB (``signoff sim signoff/mixer_a
 Supply current
 --------------
 
-The mixer draws 8.36 mA at 3.3 V and 27 C against the specification's 10 mA (``whole`` in the CI
-run of 2026-12-25 on a clean clone of e5bc771, record ``doc/records/signoff_orpine_mixer.csv``).
-The LO followers' sinks take 5.2 mA of it and the core's tail 1.2 mA. In that run the comparator
-still drew its 0.4 mA of tail and fold current after calibration. It now draws current only while
-``cmp_en`` is high (Comparator, section Enable).
+The mixer draws 7.94 mA at 3.3 V and 27 C against the specification's 10 mA (``whole`` in the CI
+run of 2026-12-26 on a clean clone of 8b9884e, record ``doc/records/signoff_orpine_mixer.csv``),
+read after calibration, with the comparator off: it draws its tail and fold current only while
+``cmp_en`` is high (Comparator, section Enable). In the CI run of e5bc771, when the comparator
+still drew them after calibration, the mixer drew 8.36 mA; the LO followers' sinks took 5.2 mA
+of it and the core's tail 1.2 mA.
 
 Offset trim
 -----------
@@ -129,9 +130,9 @@ Two benches judge the trim:
   average at 25 ns and takes 10 LO periods. It prints the comparator offset, the DAC step, the DNL
   at the major carry and the offsets before and after trim.
 
-The figures below are from the CI run of 2026-12-25 on a clean clone of 09cdb99 (``.ci/run``,
-read from the run logs), with every block extracted. Sample 12 at ss_cold gave no value in that run. The mismatch rows give the worst of 12 samples, on the sign-off's
-seeds.
+The figures below are from the CI run of 2026-12-26 on a clean clone of 8b9884e (``.ci/run``,
+record ``doc/records/signoff_orpine_mixer.csv``), with every block extracted. The mismatch rows
+give the worst of 12 samples, on the sign-off's seeds.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ seeds.
    * - Offset after trim, ``trim_search``, worst sample (mV)
      - at most 6
      - 1.41
-     - 1.64 (11 samples)
+     - 1.64
      - 1.34
 
 ``make corners`` runs ``trim_search`` and ``psrr`` again on seed 9137, so that the sign-off does

@@ -12,8 +12,12 @@ class TimesError(Exception):
 
 
 def run_seconds(folder):
-    """Seconds from the first file that a run wrote to the last."""
-    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+    """Seconds from the first file that a run wrote to the last.
+
+    A link (the whole bench links the compiled logic into its folder) carries the time of its
+    target, which was built before the run, so links are left out.
+    """
+    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
     if len(stamps) < 2:
         raise TimesError(f"{folder} holds fewer than two files, so it gives no time")
     return max(stamps) - min(stamps)

@@ -28,6 +28,16 @@ def test_known_times(tmp_path):
     assert table[("mixer", "psrr")] == pytest.approx([4])
 
 
+def test_a_link_to_an_older_file_does_not_count(tmp_path):
+    print("timing a run whose folder links a file built 2000 s before it")
+    folder = make_run(tmp_path, "mixer/spec/whole/tt", 3000, 3700)
+    built = tmp_path / "cal_cosim.vvp"
+    built.write_text("compiled\n")
+    os.utime(built, (1000, 1000))
+    (folder / "cosim4479").symlink_to(built)
+    assert bench_times.collect(tmp_path)[("mixer", "whole")] == pytest.approx([700])
+
+
 def test_both_orders_give_the_same_span(tmp_path, capsys):
     print("timing the same two runs written in either order")
     make_run(tmp_path, "a/spec/whole/tt", 0, 600)

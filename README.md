@@ -34,15 +34,13 @@ assembles the drawn blocks into the analog top, which its own configuration extr
 
 ## Results
 
-Figures from `.ci/run` on clean clones of 2d2a8f3 and 63f2566 (2026-12-25), which ran the same
-netlists, read from each configuration's `spec/values.csv`; the trim search's figures are from the
-run of 63f2566. Every block is simulated extracted from its drawing. ss_cold is ss, wcs, 3.0 V,
--40 C; ff_hot is ff, bcs, 3.6 V, 85 C. Under mismatch the figure is the worst sample. In both runs
-the five block configurations and the analog top's ended SIGNOFF PASS. In the models
-configuration the trim search's sample 12 at ss_cold gave no value (its row is on the pending
-list); in the run of 2d2a8f3 two planted faults also went uncaught, one on a temporary-file clash
-of two layout builds and one on KLU, both repaired in 63f2566. The run of 63f2566 had not ended
-when this was written.
+Figures from `.ci/run` on a clean clone of 8b9884e (2026-12-26), read from each configuration's
+`spec/values.csv` and recorded in `doc/records/signoff_CONFIG.csv`. Every block is simulated
+extracted from its drawing, and the analog top's configuration extracts the assembled top whole.
+ss_cold is ss, wcs, 3.0 V, -40 C; ff_hot is ff, bcs, 3.6 V, 85 C. Under mismatch the figure is
+the worst sample. Every configuration ended SIGNOFF PASS in that run, with its planted faults
+caught: `front_end_ties` (core), `ef_pad` (LO buffer), and `lo_coupling_cap`, `emitter_width` and
+`readback_from_trial` (models configuration). The datasheet's results table holds every row.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -51,7 +49,7 @@ when this was written.
 | Conversion gain of the assembled top, extracted whole (`signoff/mixer_analog.toml`) | at least 8 dB | 10.62 | 11.17 | 10.20 |
 | IIP3 (`two_tone`) | at least -8 dBm | -2.50 | -3.39 | -2.25 |
 | Offset before and after calibration, whole circuit (`whole`) | after at most 6 mV | 0.70, 0.70 | 0.87, 1.00 | 0.46, 0.46 |
-| Offset after trim, 12 samples a corner (`trim_search`) | at most 6 mV | 1.41 | 1.64 (11 samples) | 1.34 |
+| Offset after trim, 12 samples a corner (`trim_search`) | at most 6 mV | 1.41 | 1.64 | 1.34 |
 | Calibration time | at most 1.5 us | 0.562 | 0.563 | 0.562 |
 | Supply current at 3.3 V, 27 C, comparator off after calibration | at most 10 mA | 7.94 | | |
 | SSB noise figure, LPTV estimate (`noise`) | at most 14 dB (stretch) | 13.61 | 13.01 | 13.86 |
@@ -61,63 +59,63 @@ when this was written.
 | LO amplitude at the quad bases (`signoff/lo_buffer.toml`) | at least 200 mV | 232.5 | 232.9 | 232.1 |
 | Decision time for 1 mV (`signoff/comparator.toml`) | at most 25 ns | 0.72 | 1.12 | 0.55 |
 | Power-up settling of the bias outputs (`signoff/bias.toml`) | at most 0.4 us | 0.292 | 0.315 | 0.286 |
+| DAC settling after the major carry (`signoff/trim_dac.toml`) | at most 20 ns | 1.69 | 3.01 | 4.05 |
 | base_p against base_n, extracted capacitance (`signoff/core.toml`) | at most 1 % | 0.38 | | |
 
-The block configurations (core, LO buffer, bias, trim DAC, comparator) ended SIGNOFF PASS in that
-run, with their planted faults (`front_end_ties`, `ef_pad`) caught. `signoff/pending` lists what
-is still open. The crossings of `doc/crossings.rst` add five corners outside CI; their record
-holds 14 of its 35 runs so far.
+`signoff/pending` lists what is still open. The crossings of `doc/crossings.rst` add five corners
+outside CI.
 
 ## CPU time of each bench
 
 One ngspice thread a run, as `scripts/bench_times.py` reads the run folders of the CI run of
-2d2a8f3 above: the seconds of a run are from the first file that it wrote to the last, with every
-core loaded. The 243 runs add up to 662.9 run minutes. `/usr/bin/time` read 1 h 22 min of wall time
-for the whole `.ci/run` and 469 CPU minutes (user and system, every process it waited for), on
-8 cores. That is well over the 35 minutes aimed at: the trim search's 36 samples, the six `whole`
-runs and the models configuration's faults, which run after its rows, are the longest chains. In
-that run the trim search's sample 12 at ss_cold was stopped at 30 minutes; in the run of 63f2566
-it ran 41 minutes.
+8b9884e above: the seconds of a run are from the first file that it wrote to the last, with every
+core loaded. The 251 runs add up to 426.3 run minutes. `/usr/bin/time` read 53 min 45 s of wall
+time for the whole `.ci/run` and 363.6 CPU minutes (user and system, every process it waited
+for), on 8 cores. That is over the 35 minutes aimed at. The models configuration's rows took
+44.6 minutes and its faults 8.0 more; its six `whole` runs and 36 trim-search samples are the
+largest shares, and the three `whole` runs at 3.6 V started about 30 minutes into its rows.
 
 | Configuration | Bench | Runs | Seconds a run | Run minutes |
 |---|---|---|---|---|
-| `bias` | `bias_settling` | 3 | 5 to 17 | 0.5 |
-| `bias` | `layout_rules` | 3 | 1 to 1 | 0.1 |
-| `comparator` | `comparator_decision` | 3 | 35 to 59 | 2.5 |
+| `bias` | `bias_settling` | 3 | 7 to 12 | 0.5 |
+| `bias` | `layout_rules` | 3 | 1 to 5 | 0.1 |
+| `comparator` | `comparator_decision` | 3 | 40 to 74 | 2.9 |
 | `comparator` | `layout_rules` | 3 | 1 to 1 | 0.1 |
-| `core` | `conversion` | 3 | 129 to 139 | 6.6 |
-| `core` | `fault front_end_ties` | 1 | 6 | 0.1 |
-| `core` | `faults/front_end_ties/run/spec: layout_rules` | 3 | 1 to 1 | 0.0 |
-| `core` | `faults/front_end_ties/run: cells` | 1 | 1 | 0.0 |
-| `core` | `layout_rules` | 3 | 1 to 1 | 0.0 |
+| `core` | `conversion` | 3 | 122 to 151 | 7.0 |
+| `core` | `fault front_end_ties` | 1 | 8 | 0.1 |
+| `core` | `faults/front_end_ties/run/spec: layout_rules` | 3 | 1 to 1 | 0.1 |
+| `core` | `faults/front_end_ties/run: cells` | 1 | 2 | 0.0 |
+| `core` | `layout_rules` | 3 | 1 to 1 | 0.1 |
 | `core` | `pairs` | 3 | 0 to 0 | 0.0 |
-| `lo_buffer` | `fault ef_pad` | 1 | 4 | 0.1 |
+| `lo_buffer` | `fault ef_pad` | 1 | 6 | 0.1 |
 | `lo_buffer` | `faults/ef_pad/run: cells` | 1 | 1 | 0.0 |
 | `lo_buffer` | `layout_rules` | 3 | 0 to 1 | 0.0 |
-| `lo_buffer` | `lo_amplitude` | 3 | 51 to 73 | 3.0 |
-| `mixer_analog` | `conversion` | 3 | 149 to 164 | 7.8 |
-| `mixer_analog` | `layout_rules` | 3 | 3 to 4 | 0.2 |
-| `mixer_analog` | `mute` | 3 | 153 to 178 | 8.2 |
-| `mixer_analog` | `psrr` | 60 | 5 to 69 | 11.4 |
-| `orpine_mixer` | `conversion` | 3 | 184 to 221 | 9.9 |
-| `orpine_mixer` | `fault emitter_width` | 1 | 0 | 0.0 |
-| `orpine_mixer` | `fault lo_coupling_cap` | 1 | 10 | 0.2 |
+| `lo_buffer` | `lo_amplitude` | 3 | 53 to 81 | 3.3 |
+| `mixer_analog` | `conversion` | 3 | 214 to 233 | 11.1 |
+| `mixer_analog` | `layout_rules` | 3 | 4 to 6 | 0.2 |
+| `mixer_analog` | `mute` | 3 | 195 to 227 | 10.3 |
+| `mixer_analog` | `psrr` | 60 | 5 to 83 | 13.8 |
+| `orpine_mixer` | `conversion` | 3 | 197 to 237 | 10.6 |
+| `orpine_mixer` | `fault emitter_width` | 1 | 479 | 8.0 |
+| `orpine_mixer` | `fault lo_coupling_cap` | 1 | 269 | 4.5 |
 | `orpine_mixer` | `fault readback_from_trial` | 1 | 1 | 0.0 |
-| `orpine_mixer` | `faults/lo_coupling_cap/run/spec: conversion` | 3 | 2 to 2 | 0.1 |
+| `orpine_mixer` | `faults/emitter_width/run/spec: model` | 3 | 225 to 371 | 14.1 |
+| `orpine_mixer` | `faults/emitter_width/run: cells` | 5 | 0 to 1 | 0.1 |
+| `orpine_mixer` | `faults/lo_coupling_cap/run/spec: conversion` | 3 | 130 to 136 | 6.6 |
 | `orpine_mixer` | `faults/lo_coupling_cap/run: cells` | 5 | 0 to 1 | 0.1 |
 | `orpine_mixer` | `faults/readback_from_trial/run/spec: logic` | 1 | 0 | 0.0 |
-| `orpine_mixer` | `flow` | 1 | 126 | 2.1 |
-| `orpine_mixer` | `lo_step` | 3 | 63 to 71 | 3.4 |
+| `orpine_mixer` | `flow` | 1 | 119 | 2.0 |
+| `orpine_mixer` | `lo_step` | 3 | 62 to 72 | 3.3 |
 | `orpine_mixer` | `logic` | 1 | 0 | 0.0 |
-| `orpine_mixer` | `model` | 3 | 447 to 582 | 24.8 |
-| `orpine_mixer` | `mute` | 3 | 132 to 187 | 8.3 |
-| `orpine_mixer` | `noise` | 3 | 641 to 881 | 39.1 |
-| `orpine_mixer` | `psrr` | 60 | 17 to 183 | 35.5 |
-| `orpine_mixer` | `trim_search` | 36 | 0 to 1014 | 200.8 |
-| `orpine_mixer` | `two_tone` | 3 | 524 to 561 | 26.8 |
-| `orpine_mixer` | `whole` | 6 | 1023 to 4429 | 270.2 |
-| `trim_dac` | `dac_settling` | 3 | 12 to 22 | 0.9 |
-| `trim_dac` | `layout_rules` | 3 | 0 to 1 | 0.0 |
+| `orpine_mixer` | `model` | 3 | 230 to 388 | 15.1 |
+| `orpine_mixer` | `mute` | 3 | 129 to 157 | 7.1 |
+| `orpine_mixer` | `noise` | 3 | 578 to 755 | 34.3 |
+| `orpine_mixer` | `psrr` | 60 | 7 to 25 | 14.3 |
+| `orpine_mixer` | `trim_search` | 36 | 185 to 277 | 136.8 |
+| `orpine_mixer` | `two_tone` | 3 | 554 to 621 | 29.5 |
+| `orpine_mixer` | `whole` | 6 | 706 to 1135 | 89.1 |
+| `trim_dac` | `dac_settling` | 3 | 17 to 18 | 0.9 |
+| `trim_dac` | `layout_rules` | 3 | 1 to 4 | 0.1 |
 
 ## The two commands
 

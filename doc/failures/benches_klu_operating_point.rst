@@ -12,3 +12,9 @@ failed the same way, and so did the model bench's held transconductor deck at ff
 Every bench ran on the default sparse solver again, until CI ran over its time limit with every
 block extracted: five transient decks are back on KLU (note *CI: the sparse solver's factoring ran
 CI over its time limit*).
+
+With every block extracted, a run of ``make crossings`` on 8b9884e (2026-12-26) lost the mute
+deck's operating point at ff_hot_3v0 on KLU ("Transient op failed, timestep too small"), the
+same failure again. The nine crossing runs that had ended when the run was stopped for CI met
+their rows. The mute deck stays on KLU, whose operating point holds at every corner of the
+sign-off; at the crossings, that run's failure is a solver failure and gives no figure.

@@ -73,7 +73,10 @@ core loaded. The 251 runs add up to 426.3 run minutes. `/usr/bin/time` read 53 m
 time for the whole `.ci/run` and 363.6 CPU minutes (user and system, every process it waited
 for), on 8 cores. That is over the 35 minutes aimed at. The models configuration's rows took
 44.6 minutes and its faults 8.0 more; its six `whole` runs and 36 trim-search samples are the
-largest shares, and the three `whole` runs at 3.6 V started about 30 minutes into its rows.
+largest shares, and the three `whole` runs at 3.6 V started about 30 minutes into its rows. A
+second clean-clone run, of 6d141ce, which changes only documents, records and the CPU table's
+script, took 1 h 4 min 54 s and 433.9 CPU minutes, with those runs starting 35 minutes into the
+rows: signoff's order of runs varies from run to run.
 
 | Configuration | Bench | Runs | Seconds a run | Run minutes |
 |---|---|---|---|---|

@@ -120,8 +120,17 @@ Operating conditions
      - 50 uA into ``iref``
    * - Calibration clock
      - 20 MHz with 25 ns high and 25 ns low
+   * - Supply ramp
+     - ``vcc``, ``vdd_logic`` and the reference current together from 0 to their final values in
+       100 ns or longer
+   * - LO during calibration
+     - running at the stated drive from before ``en`` rises until ``done`` rises
    * - Carrier at the RF pins during calibration
      - up to -30 dBm, the level at which the offset after calibration is verified
+
+A faster supply ramp, such as 10 ns, drives the transconductor pair's Vce above the
+specification's 1.5 V just after the ramp at ss, 3.6 V and -40 C (whole circuit, every analog
+block extracted).
 
 The specification's corners pair the process with the supply and temperature as below.
 
@@ -153,8 +162,8 @@ The specification's corners pair the process with the supply and temperature as 
      - 1.32
      - 85
 
-Five crossings outside these pairings were run once on the extracted core with the short benches
-of each block (Crossings, section Results).
+Five crossings outside these pairings are run outside CI with the short benches of each block
+(Results, below, and Crossings, section Results).
 
 Results
 -------
@@ -178,9 +187,10 @@ chip-level density rules, which a block this small cannot meet without fill (Cal
 logic, section Digital flow). The tie-distance and wide-metal rows read the drawn GDS, which is the
 same at every corner.
 
-The five crossings of the specification's ranges were run once outside CI with ``make
-crossings`` on 2026-12-25, on the extracted core with the other blocks as schematics, and are
-recorded in ``doc/records/crossings.csv``. Offsets and supply rejection are the worst of three
+The figures of the five crossings below come from the crossings record,
+``doc/records/crossings.csv``, written from ``make crossings`` at commit 5f96e07 on 2026-12-25
+with every block extracted. The record holds part of the crossing runs, and a figure that it
+does not hold reads "not run on the present design". Supply rejection is the worst of three
 mismatch samples.
 
 .. list-table::
@@ -193,38 +203,38 @@ mismatch samples.
      - hot_wcs
      - cold_3v6_bcs
    * - Conversion gain (dB)
-     - 11.22
-     - 10.01
-     - 10.70
-     - 10.17
-     - 10.82
+     - 11.29
+     - 10.05
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
    * - IIP3 (dBm)
-     - -2.85
-     - -1.59
-     - -5.22
-     - 0.73
-     - -5.03
+     - -3.21
+     - -2.35
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
    * - IF with the mute on (mV)
-     - 0.303
-     - 0.256
-     - 0.497
-     - 0.192
-     - 0.540
+     - 0.296
+     - 0.251
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
    * - Offset after trim, worst sample (mV)
-     - 1.14
-     - 0.81
-     - 0.92
-     - 1.24
-     - 0.79
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
    * - Supply to IF gain, worst sample (dB)
-     - -48.9
-     - -47.2
-     - -49.2
-     - -42.5
-     - -49.9
+     - -43.5
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
+     - not run on the present design
 
-Every row is met at every crossing. The lowest gain is at ff_hot_3v0 and the lowest IIP3 at
-cold_bcs (Crossings, section Results).
+Every figure in the table meets its row. Among them the lowest gain is 10.05 dB at ff_hot_3v0
+and the lowest IIP3 -3.21 dBm at ss_cold_3v6 (Crossings, section Results).
 
 Calibration
 -----------
@@ -261,7 +271,9 @@ edge after ``en`` rises, or the fifth after reset is released with ``en`` alread
 rises on the 10th rising edge after a late ``en`` and on the 12th after an enable at the end of
 the supply ramp, which at 20 MHz is 0.46 and 0.56 us. The specification allows 1.5 us.
 
-You can raise ``en`` as soon as the supplies and the reference have ramped. The bias of the trim
+You can raise ``en`` as soon as the supplies and the reference have ramped, in 100 ns or longer,
+and the LO is running at its stated drive (section Operating conditions). A calibration with the
+LO off fails the specification's 6 mV offset row under mismatch. The bias of the trim
 DAC settles within about 150 ns of the ramp, and an enable at the end of the ramp and one 250 ns
 later end on the same code. The supply current settles later, in about 0.3 us, but the
 differential offset that the search trims settles before the first decision.
@@ -303,7 +315,8 @@ Curves
 Every plot below is drawn by ``make datasheet-plots`` from the committed records under
 ``doc/records`` alone, and its last line names the record and the run that made its figures.
 
-Gain and IIP3 at the corners of the specification and at the five crossings, extracted core:
+Gain and IIP3 at the corners of the specification and at the crossings that the crossings
+record holds, every block extracted:
 
 .. image:: plots/gain_iip3.png
 

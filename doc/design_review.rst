@@ -379,3 +379,9 @@ that covers it. No limit was eased.
        supply paths, not in a cascoded tail, which does not fit the tail drain at the hot wcs
        crossing.
      - The block configurations and ``signoff/mixer_analog.toml``.
+   * - W8
+     - The documents named no supply ramp and no LO during calibration, and the datasheet's
+       crossing table held an earlier design's figures.
+     - serious
+     - Operating-condition rows for both; the crossing table reads the crossings record.
+     - Datasheet, section Operating conditions.

@@ -187,7 +187,11 @@ the CI run of 63f2566. Every sample met the row, the worst at 1.01 mV after trim
 Power-up
 --------
 
-You can raise ``en`` as soon as the supplies and the reference have ramped. ``vb_dac`` settles
+You can raise ``en`` as soon as the supplies and the reference have ramped, in 100 ns or longer,
+and the LO is running at its stated drive (orpine-mixer datasheet, section Operating
+conditions). With the LO off the quad sits balanced, and its own Vbe mismatch sets an IF offset
+other than the one with the LO switching, so a calibration with the LO off fails the
+specification's 6 mV offset row under mismatch. ``vb_dac`` settles
 about 150 ns after the ramp (note *Bias: calibration enabled at the end of the ramp ended one code
 away*), and in runs of 2026-12-24 with R_E at 150 ohm an enable at the end of the ramp and one at
 350 ns ended on the same code at tt and ss_cold (``signoff sim signoff/orpine_mixer.toml whole

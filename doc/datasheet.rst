@@ -162,7 +162,7 @@ The specification's corners pair the process with the supply and temperature as 
      - 1.32
      - 85
 
-Five crossings outside these pairings are run outside CI with the short benches of each block
+Five crossings beyond these pairings are run outside CI with the short benches of each block
 (Results, below, and Crossings, section Results).
 
 Results

@@ -380,8 +380,8 @@ that covers it. No limit was eased.
        crossing.
      - The block configurations and ``signoff/mixer_analog.toml``.
    * - W8
-     - The documents named no supply ramp and no LO during calibration, and the datasheet's
-       crossing table held an earlier design's figures.
+     - The documents named no supply ramp or LO during calibration, and the datasheet's crossing
+       table held an earlier design's figures.
      - serious
-     - Operating-condition rows for both; the crossing table reads the crossings record.
-     - Datasheet, section Operating conditions.
+     - Operating-condition rows for both; crossing figures from the record.
+     - None: ``whole`` ramps in 100 ns, LO running.
